@@ -1,0 +1,46 @@
+# suitra build and test flow
+
+SHELL := /bin/bash
+CARGO ?= cargo
+SUITRA := target/release/suitra
+DESIGN := design/mx2_stage.toml
+CONFIG := signoff/mx2_stage.toml
+
+.PHONY: all views layout check-layout update-views doc-images test clean
+
+all: views layout check-layout
+
+# Build the tool
+$(SUITRA): Cargo.toml Cargo.lock $(wildcard src/*.rs)
+	$(CARGO) build --release --locked
+
+# Write the SPICE views
+views: $(SUITRA)
+	$(SUITRA) --design $(DESIGN) netlist --out build/views
+
+# Write the GDS and LEF views
+layout: $(SUITRA)
+	$(SUITRA) --design $(DESIGN) layout --gds build/gds --lef build/views
+
+# Check the capacitor array's placement
+check-layout: layout
+	$(SUITRA) --design $(DESIGN) check-layout build/gds/mx2_cap_array.gds
+
+# Copy fresh views over the committed ones
+update-views: views layout
+	cp build/views/*.spice build/views/*.lef views/
+
+# Render the layout pictures of the user guide
+doc-images: layout
+	klayout -zz -r doc/render_layout.py -rd gds=build/gds/mx2_cap_array.gds -rd png=doc/images/mx2_cap_array.png
+
+# Run the Rust tests, build everything and sign off
+test:
+	$(CARGO) test --release --locked
+	$(MAKE) all
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

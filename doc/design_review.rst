@@ -1,0 +1,77 @@
+=============
+Design review
+=============
+
+This table gives you every finding against the plan in "suitra architecture", the fix made in the plan, and the test or run that covers it. Rows R1 to R9 are the findings of "Design review of the architecture". Rows R10 to R12 come from a second review of the plan, whose cases were worked from the plan and the specification without simulation.
+
+Where a row says that its cover is not built yet, its key (suitra:review:R1 and so on) is listed in signoff/pending until that cover exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1. Settling split was inconsistent
+     - The plan ended slewing at 0.1 V after 20 ns and counted linear settling from there. A Miller op-amp leaves slewing only when the error falls to 2/(β gm/ID), which is 0.36 V at ss and 85 C. With the plan's values a single-pole model ends 2.2 mV off at 190 ns.
+     - high
+     - The time constant comes from T = τ[(V0/V_L - 1) + ln(V_L/ε)] and a step model with both poles, sized at the slow corner with cap high. The op-amp needs at least 37 MHz there.
+     - Not built yet (suitra:review:R1). The planned cover is a unit test of the step model against a hand calculation and an ngspice macro-model run, and the settle bench at the three corners.
+   * - R2. Settle load was too light
+     - A fixed 3.0 pF per side assumed a 50 fF unit and a next stage starting from the common mode. The kit's MIM unit is 53.0 fF (61.3 fF at cap high). The real next stage keeps C1 at a reference and C2 and C3 at its old residue, and the output must move up to 3 pC per side instead of 1.5 pC.
+     - high
+     - Unit values come from the model expression at each corner. Every settling bench is loaded by a real next stage that carries the worst stored state.
+     - Not built yet (suitra:review:R2). The planned cover is a unit test of the unit value against an ngspice AC run of one cap_mim_m3_1 at three cap corners, and the settle bench with its next-stage load.
+   * - R3. Mismatch constants were per device
+     - The kit's 8.2 mV um (nfet) and 12 mV um (pfet) are single-device σ(VT). A pair sized with 8.2 mV um for σ = 1.27 mV gave σ = 1.71 mV, and the worst of 30 samples pushed the residue to 0.983 Vref.
+     - high
+     - Pairs are sized with 11.6 and 17.0 mV um. The load pair and the latch are added to the offset budget, and the comparator input capacitance (about 0.2 pF per side) is carried into the load.
+     - Not built yet (suitra:review:R3). The planned cover is a unit test that reads the kit's constants, and the comparator_offset and peak_residue rows over 30 mismatch samples.
+   * - R4. CI time did not fit
+     - The CI table was summed wrongly and counted each fault at 8 minutes. Because signoff re-extracts each fault's copy and re-runs its whole row with the samples, the estimated run exceeded 60 minutes on 2 cores.
+     - high
+     - The faults are costed in full. The rate r of the extracted stage is measured at its first extraction and the CI table is rebuilt from it. The residue bench finds the trip point in one transient of at most 7 cycles and reports a safe-side peak.
+     - Not built yet (suitra:review:R4). The planned cover is the measured r with the rebuilt CI table when mx2_stage is first extracted, and the CI run time recorded when each issue is closed.
+   * - R5. Clamp-removal fault was not shown to fail
+     - At ss and 3.0 V the switched-capacitor CMFB refresh from ideal sources pulls the control node back by charge sharing in every PHI1. The clamp-less copy may then leave the rail in about 1 us and still meet the startup row. A continuous start-up path outside the clamp and an .ic with uic weakened the test further.
+     - high
+     - Before sizing, the clamp-less op-amp is simulated in the PHI1 connection with the outputs at VDD at the three corners to find the node that holds the stuck state. The clamp and any continuous start-up path act on that node. The stuck time without the clamp is recorded, and the startup bench uses .ic without uic. If the clamp-less copy is not stuck past the specification's 2 us, the design is not weakened and the fault stays a listed miss.
+     - Not built yet (suitra:review:R5). The planned cover is the recorded stuck-state study and the remove_startup_clamp fault.
+   * - R6. A one-unit C3 cannot be centred on an even core
+     - In the 12 x 10 core the centre is a corner shared by four units. A one-unit C3P or C3N sits half a pitch off centre, and a check for exact centring fails on every build.
+     - medium
+     - C3P and C3N take diagonally opposite cells of the central 2 x 2 block. The check requires their joint centroid at the centre and exact centring of each C1 and C2 group.
+     - ``suitra check-layout`` on the built GDS, which also confirms that the dummy ring is complete and tied to VSS. Its tests in tests/layout_check.rs include a moved C1 unit (moved_c1_unit_fails), both C3 units on one side (c3_pair_on_one_side_fails), a missing ring dummy (missing_ring_dummy_fails), a garbled GDS and a missing GDS. The faults move_c1_unit, c3_same_side and remove_ring_dummy in signoff/mx2_stage.toml must make the check fail.
+   * - R7. Pending keys under suitra: excused no sign-off row
+     - The configuration is named mx2_stage, and signoff treats a key such as suitra:spec:settling_error as a project item. An unmet binding row then ends SIGNOFF FAIL instead of OPEN.
+     - medium
+     - Sign-off items are listed under mx2_stage:spec:ROW (ROW/schematic before the layout exists) or mx2_stage:CHECK:ITEM. Keys under suitra: are kept for the project's deliverables.
+     - ``signoff run`` in CI, which ends SIGNOFF OPEN and not FAIL, with the unmet rows listed in signoff/pending under mx2_stage:spec:ROW keys. signoff refuses a ROW/schematic row while nothing fails under it, so those rows are added with the first schematic benches.
+   * - R8. Noise figure read low and missed a term
+     - ``.noise`` through a fully-on nfet_g5v0d10v5 switch read 46.9 uV rms against a kT/C of 64.3 uV, because the kit gives such a device negative thermal noise. The op-amp noise frozen on the top plates in PHI1 (about 72 uV for Cc = 1.06 pF) was left out.
+     - medium
+     - The op-amp noise comes from ``.noise`` without switches, and the sampled, PHI1 and switch terms are added by calculation. Cc and the tail current are sized with the PHI1 term in view, and the best figure is printed if the stretch row stays unmet.
+     - Not built yet (suitra:review:R8). The planned cover is the noise bench and one hand calculation of its figure.
+   * - R9. Power-down with an ideal IBIAS sink
+     - With PD high and the ideal 10 uA sink of the bench still on, the opened IBIAS pin falls to -0.56 V or -28 V and forward-biases a junction. VDD then supplies 5 to 10 uA, the powerdown row fails, and the startup bench starts outside the device ratings.
+     - medium
+     - Every bench turns its IBIAS source off while PD is high, as the shared bias generator will. The powerdown bench checks that the pin stays between VSS and VDD.
+     - Not built yet (suitra:review:R9). The planned cover is the powerdown and startup benches.
+   * - R10. S1 and S2 cannot be measured at transistor level
+     - Calibrating a stage in a chain needs its codes at one zero input with D forced to 0 and then to 1. The stage can neither force D nor zero its input, and at any input the comparator picks one D, so only one of the two codes exists. Inputs 5 mV either side of the trip point put 1.931 x 10 mV = 19 mV of error into S1 - S2. The fault would appear only in the third release, after the layout, LEF and symbol are signed off.
+     - high
+     - The stage gets two more inputs. While CAL is high, the stage samples VCM instead of VINP and VINN, and DCAL replaces the comparator's bit in the reference gating. The chain bench measures S1 and S2 through them.
+     - Not built yet (suitra:review:R10). The planned cover is the chain bench.
+   * - R11. A late decision hides below the peak residue
+     - At the slow corner, with the input just past the trip point and the previous D opposite, the SR latch holds the old D until the new decision, and PHI2 first connects the wrong reference. If D changes 10 ns after PHI2 rises, the output may have to cross up to 1.9 V in 80 ns. With τ = 9 ns about 3.6 mV of error is left at 190 ns. The residue magnitude is then about 0.962 Vref, below the specification's 0.98 Vref, and the peak_residue row passes.
+     - high
+     - A check on the extracted stage at every corner shows that, with 0.5 mV of overdrive after an opposite decision, D and the reference gating are valid before PHI2 rises.
+     - Not built yet (suitra:review:R11). The planned cover is the decision timing check.
+   * - R12. The stuck state can be at VSS
+     - The stuck state is searched for and tested only with the outputs at VDD. With an NMOS input pair folded into an NMOS second stage, both outputs sit at VSS after a long sleep. PHI1 ties them to the inputs and the pair is off. The fold current drives the first-stage outputs high, and the second-stage NMOS devices hold the outputs at VSS.
+     - high
+     - The search starts from VSS as well as from VDD, and the clamp must release every stuck state found. The startup bench reports the longer of the two start times.
+     - Not built yet (suitra:review:R12). The planned cover is the stuck-state search from both rails and the startup bench.

@@ -1,0 +1,20 @@
+//! suitra: MX2 pipeline stage compiler
+
+pub mod cap_array;
+pub mod design;
+pub mod gds;
+pub mod geom;
+pub mod kit;
+pub mod layout_check;
+pub mod lef;
+pub mod netlist;
+
+use std::path::Path;
+
+/// Write a text file, creating its folder
+pub fn write_text(path: &Path, text: &str) -> Result<(), String> {
+    if let Some(dir) = path.parent() {
+        std::fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
+    }
+    std::fs::write(path, text).map_err(|e| format!("cannot write {}: {e}", path.display()))
+}
