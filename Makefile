@@ -6,13 +6,17 @@ SUITRA := target/release/suitra
 DESIGN := design/mx2_stage.toml
 CONFIG := signoff/mx2_stage.toml
 
-.PHONY: all views layout check-layout update-views doc-images test clean
+.PHONY: all tables views layout check-layout update-views doc-images test clean
 
-all: views layout check-layout
+all: tables views layout check-layout
 
 # Build the tool
 $(SUITRA): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 	$(CARGO) build --release --locked
+
+# Sweep the devices into gm/ID tables
+tables: $(SUITRA)
+	$(SUITRA) --design $(DESIGN) tables --limits signoff/mx2_stage.limits.toml --out build/gmid
 
 # Write the SPICE views
 views: $(SUITRA)
@@ -30,9 +34,10 @@ check-layout: layout
 update-views: views layout
 	cp build/views/*.spice build/views/*.lef views/
 
-# Render the layout pictures of the user guide
+# Render the layout picture and the gm/ID curves of the user guide
 doc-images: layout
 	klayout -zz -r doc/render_layout.py -rd gds=build/gds/mx2_cap_array.gds -rd png=doc/images/mx2_cap_array.png
+	$(SUITRA) --design $(DESIGN) tables --limits signoff/mx2_stage.limits.toml --out build/gmid --plot doc/images
 
 # Run the Rust tests, build everything and sign off
 test:

@@ -24,12 +24,12 @@ Where a row says that its cover is not built yet, its key (suitra:review:R1 and 
      - A fixed 3.0 pF per side assumed a 50 fF unit and a next stage starting from the common mode. The kit's MIM unit is 53.0 fF (61.3 fF at cap high). The real next stage keeps C1 at a reference and C2 and C3 at its old residue, and the output must move up to 3 pC per side instead of 1.5 pC.
      - high
      - Unit values come from the model expression at each corner. Every settling bench is loaded by a real next stage that carries the worst stored state.
-     - Not built yet (suitra:review:R2). The planned cover is a unit test of the unit value against an ngspice AC run of one cap_mim_m3_1 at three cap corners, and the settle bench with its next-stage load.
+     - The test mim_unit_matches_an_ac_run (tests/tables.rs) compares the unit value that suitra reads from the model expression with an ngspice AC run of one cap_mim_m3_1 at the three cap corners. The settle bench with its next-stage load is not built yet (suitra:review:R2).
    * - R3. Mismatch constants were per device
      - The kit's 8.2 mV um (nfet) and 12 mV um (pfet) are single-device σ(VT). A pair sized with 8.2 mV um for σ = 1.27 mV gave σ = 1.71 mV, and the worst of 30 samples pushed the residue to 0.983 Vref.
      - high
      - Pairs are sized with 11.6 and 17.0 mV um. The load pair and the latch are added to the offset budget, and the comparator input capacitance (about 0.2 pF per side) is carried into the load.
-     - Not built yet (suitra:review:R3). The planned cover is a unit test that reads the kit's constants, and the comparator_offset and peak_residue rows over 30 mismatch samples.
+     - The test pair_constants_match_the_kit_line (tests/tables.rs) reads the kit's constants and compares the nfet pair constant with the kit's own note. The comparator_offset and peak_residue rows over 30 mismatch samples are not built yet (suitra:review:R3).
    * - R4. CI time did not fit
      - The CI table was summed wrongly and counted each fault at 8 minutes. Because signoff re-extracts each fault's copy and re-runs its whole row with the samples, the estimated run exceeded 60 minutes on 2 cores.
      - high

@@ -1,13 +1,17 @@
 //! suitra: MX2 pipeline stage compiler
 
 pub mod cap_array;
+pub mod corners;
 pub mod design;
 pub mod gds;
 pub mod geom;
 pub mod kit;
+pub mod kit_facts;
 pub mod layout_check;
 pub mod lef;
 pub mod netlist;
+pub mod plots;
+pub mod tables;
 
 use std::path::Path;
 

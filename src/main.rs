@@ -4,8 +4,10 @@ use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 use std::process::ExitCode;
 use suitra::cap_array::{self, Placement, CELL_NAME, PORTS};
+use suitra::corners::{self, Corner};
 use suitra::design::Design;
-use suitra::{gds, layout_check, lef, netlist};
+use suitra::tables::{self, Device, Grid, Job};
+use suitra::{gds, kit_facts, layout_check, lef, netlist, plots};
 
 #[derive(Parser)]
 #[command(
@@ -35,6 +37,31 @@ enum Command {
         #[arg(long, default_value = "build/views")]
         lef: PathBuf,
     },
+    /// Sweep the devices into gm/ID tables at every corner
+    Tables {
+        /// Limits file whose corners the tables cover
+        #[arg(long, default_value = "signoff/mx2_stage.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "build/gmid")]
+        out: PathBuf,
+        /// Parallel ngspice runs (default: every core)
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// Only this device (nfet or pfet)
+        #[arg(long)]
+        device: Option<String>,
+        /// Only this corner
+        #[arg(long)]
+        corner: Option<String>,
+        /// Only these lengths in um
+        #[arg(long, value_delimiter = ',')]
+        length: Vec<f64>,
+        /// Also plot the curves at the limits file's corners into this folder
+        #[arg(long)]
+        plot: Option<PathBuf>,
+    },
+    /// Print the kit facts that the sizing reads from the model files
+    KitFacts,
     /// Check the capacitor array's placement in its GDS
     CheckLayout {
         #[arg(default_value = "build/gds/mx2_cap_array.gds")]
@@ -64,6 +91,81 @@ fn run(cli: Cli) -> Result<bool, String> {
             let lef_path = lef_dir.join(format!("{CELL_NAME}.lef"));
             lef::write(&drawing, &PORTS, &lef_path, &source)?;
             println!("wrote {}", lef_path.display());
+            Ok(true)
+        }
+        Command::Tables {
+            limits,
+            out,
+            jobs,
+            device,
+            corner,
+            length,
+            plot,
+        } => {
+            let locked = corners::from_limits(&limits)?;
+            let mut corners = locked.clone();
+            corners.push(Corner::nominal("sf", "sf", 3.3, 27.0));
+            corners.push(Corner::nominal("fs", "fs", 3.3, 27.0));
+            if let Some(name) = &corner {
+                corners.retain(|c| &c.name == name);
+                if corners.is_empty() {
+                    return Err(format!("no corner {name} in {} or sf and fs", limits.display()));
+                }
+            }
+            let devices = match &device {
+                Some(name) => vec![Device::from_name(name)?],
+                None => Device::ALL.to_vec(),
+            };
+            let mut grid = Grid::standard();
+            if !length.is_empty() {
+                grid.lengths_um = length;
+            }
+
+            // Refuse a corner the kit lacks before any run starts
+            for c in &corners {
+                corners::model_header(c)?;
+            }
+            let mut work = Vec::new();
+            for &d in &devices {
+                for c in &corners {
+                    for &l in &grid.lengths_um {
+                        work.push(Job {
+                            device: d,
+                            corner: c.clone(),
+                            length_um: l,
+                        });
+                    }
+                }
+            }
+            let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+            println!(
+                "sweeping {} devices at {} corners on {workers} workers",
+                devices.len(),
+                corners.len()
+            );
+            for path in tables::build(work, &grid, &out, workers)? {
+                println!("wrote {}", path.display());
+            }
+
+            // Plot the curves at the locked corners
+            if let Some(folder) = plot {
+                let names: Vec<String> = locked.iter().map(|c| c.name.clone()).collect();
+                for path in plots::write(&out, &names, &folder)? {
+                    println!("wrote {}", path.display());
+                }
+            }
+            Ok(true)
+        }
+        Command::KitFacts => {
+            let (w, l) = (design.capacitors.unit_width_um, design.capacitors.unit_length_um);
+            for cap in ["nom", "high", "low"] {
+                println!("mim_unit_ff_{cap} = {:.3}", kit_facts::mim_unit_ff(cap, w, l)?);
+            }
+            for device in ["nfet_g5v0d10v5", "pfet_g5v0d10v5"] {
+                let m = kit_facts::vth_mismatch(device)?;
+                println!("{device}_avt_mv_um = {:.2}", m.device_mv_um);
+                println!("{device}_pair_avt_mv_um = {:.2}", m.pair_mv_um());
+            }
             Ok(true)
         }
         Command::CheckLayout { gds: path } => {

@@ -1,0 +1,108 @@
+=============
+gm/ID tables
+=============
+
+suitra sizes the stage from gm/ID tables that it builds itself from ngspice sweeps of the two devices of the stage, sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5. You build them with ``make tables`` (``make`` does it too), which runs
+
+::
+
+   suitra tables --limits signoff/mx2_stage.limits.toml --out build/gmid
+
+The tables are not committed. They are rebuilt from the kit's models on every build.
+
+Sweeps
+======
+
+Each device is swept at every corner of the specification's limits file (tt, ss_hot and ff_cold, read from the file) and at sf and fs at 3.3 V and 27 C. The models are loaded as signoff loads them: the kit's combined library with the corner's own FET, resistor and capacitor parameter files and the corner's temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Axis
+     - Values
+   * - L
+     - 0.5, 0.6, 0.8, 1, 1.5, 2, 3 and 4 um
+   * - VGS
+     - 0 to 3.6 V in 20 mV steps (181 points)
+   * - VDS
+     - 0.3, 0.8, 1.5 and 2.5 V
+   * - VSB
+     - 0 and 0.6 V
+   * - W, nf
+     - 10 um, 1
+
+For the pfet every voltage is the magnitude of the source-referred one (VSG, VSD, VBS). Each length at each corner is one ngspice run with one thread (``set num_threads=1``) in its own folder under build/gmid/runs/, and the runs go side by side on every core, or on ``--jobs N``. On this machine the 80 runs take 4.5 s on 8 workers and 14 s on 2. ``--device``, ``--corner`` and ``--length`` select a part of the sweep.
+
+Table format
+============
+
+There is one text file per device and corner, named DEVICE_CORNER.tbl (for example nfet_g5v0d10v5_tt.tbl). It starts with a header of one key per line:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Line
+     - Contents
+   * - ``# suitra gm/ID table, format 1``
+     - the format, which every reader checks first
+   * - ``device``, ``corner``
+     - the device and the corner's name
+   * - ``width_um``
+     - the swept width
+   * - ``lengths_um``, ``vds_v``, ``vsb_v``
+     - the values of each axis, rising
+   * - ``vgs_v``
+     - the VGS step and the number of VGS points, starting at 0 V
+   * - ``columns``
+     - the seven stored figures, in order
+   * - ``points``
+     - the number of point lines that follow
+
+Each point line holds seven numbers: ID/W (A/um), gm/ID (1/V), gds/ID (1/V), Cgg/W (F/um), Cgd/W (F/um, magnitude), fT = gm/(2π Cgg) (Hz) and VT (V). The points run in the order L, VSB, VDS, VGS, with VGS fastest. The file ends with a line ``end``. A reader refuses a file whose header is damaged, whose point count differs from its grid, whose last line is not ``end``, or that holds a word or a NaN in a point. A sweep that gives a NaN is refused when it is written, so no point is ever filled in.
+
+Lookup
+======
+
+A lookup interpolates linearly in L, VDS and VSB between the stored values, and along VGS on each stored curve. You ask either by VGS or by gm/ID. A gm/ID lookup reads each curve on its falling side above its peak, where the devices of the stage are biased, and it ignores points below 0.1 nA/um, where leakage rather than the channel sets the slope. The point it returns gives the answers that the sizing needs:
+
+- the width for a drain current (ID divided by ID/W),
+- the intrinsic gain gm/gds,
+- fT and Cgg per width.
+
+A lookup outside the grid in any axis, or at a gm/ID that the curve does not reach, is refused with a one-line error that names the axis and the table's range.
+
+The test ``lookup_matches_a_direct_operating_point`` compares one lookup with a direct ngspice ``.op`` of the device at the same bias (L = 1.5 um, VDS = 0.8 V, VSB = 0.6 V, gm/ID = 12 /V). In the run of 2026-12-20 on this machine, ID, gm and gds agreed within 0.5% for both devices at tt and ss_hot, against the test's bar of 2%.
+
+Kit facts
+=========
+
+``suitra kit-facts`` prints the figures that the sizing takes from the kit besides the tables. Each is read from the model files, never typed in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - MIM unit of 5.0 um x 5.0 um, cap nominal, high, low
+     - 53.045, 61.347, 45.484 fF
+   * - nfet_g5v0d10v5 threshold mismatch, one device and pair
+     - 8.20 and 11.60 mV um
+   * - pfet_g5v0d10v5 threshold mismatch, one device and pair
+     - 12.00 and 16.97 mV um
+
+The MIM unit is the model's expression, the area capacitance times the drawn sides each grown by the edge term, at each cap corner. The test ``mim_unit_matches_an_ac_run`` compares it with an ngspice AC run of one cap_mim_m3_1 at the three corners. The pair constant is sqrt(2) times the device's, and the test ``pair_constants_match_the_kit_line`` compares the nfet's with the kit's own note on that constant (11.6 mV um).
+
+Curves
+======
+
+``make doc-images`` runs ``suitra tables --plot doc/images``, which draws the curves of both devices at the three corners of the specification, at L = 0.5, 1 and 4 um, VDS = 1.5 V and VSB = 0.
+
+.. image:: images/nfet_g5v0d10v5_gm_id.png
+.. image:: images/nfet_g5v0d10v5_gain.png
+.. image:: images/nfet_g5v0d10v5_ft.png
+.. image:: images/pfet_g5v0d10v5_gm_id.png
+.. image:: images/pfet_g5v0d10v5_gain.png
+.. image:: images/pfet_g5v0d10v5_ft.png

@@ -1,0 +1,193 @@
+//! gm/ID curves as PNG
+
+use crate::tables::{Device, Table, ID_W_FLOOR};
+use plotters::prelude::*;
+use plotters::style::{register_font, FontStyle};
+use std::path::{Path, PathBuf};
+
+const FONT: &str = "/usr/share/fonts/truetype/dejavu/DejaVuSans.ttf";
+const LENGTHS_UM: [f64; 3] = [0.5, 1.0, 4.0];
+const VDS: f64 = 1.5;
+
+/// One plotted quantity against another
+struct Kind {
+    file: &'static str,
+    title: &'static str,
+    x_label: &'static str,
+    y_label: &'static str,
+    log_x: bool,
+    log_y: bool,
+}
+
+const KINDS: [Kind; 3] = [
+    Kind {
+        file: "gm_id",
+        title: "gm/ID against ID/W",
+        x_label: "ID/W (A/um)",
+        y_label: "gm/ID (1/V)",
+        log_x: true,
+        log_y: false,
+    },
+    Kind {
+        file: "gain",
+        title: "intrinsic gain against gm/ID",
+        x_label: "gm/ID (1/V)",
+        y_label: "gm/gds",
+        log_x: false,
+        log_y: true,
+    },
+    Kind {
+        file: "ft",
+        title: "fT against gm/ID",
+        x_label: "gm/ID (1/V)",
+        y_label: "fT (Hz)",
+        log_x: false,
+        log_y: true,
+    },
+];
+
+fn load_font() -> Result<(), String> {
+    let bytes = std::fs::read(FONT)
+        .map_err(|_| format!("the plots need the DejaVu Sans font at {FONT} (Debian's fonts-dejavu-core)"))?;
+    register_font("sans-serif", FontStyle::Normal, Box::leak(bytes.into_boxed_slice()))
+        .map_err(|_| format!("{FONT} is not a readable font"))
+}
+
+/// Curve of one kind from one table at one length, VDS = 1.5 V and VSB = 0
+fn curve(table: &Table, kind: &Kind, length_um: f64) -> Result<Vec<(f64, f64)>, String> {
+    let points = (1..table.grid.vgs_count)
+        .map(|k| table.at_vgs(length_um, VDS, 0.0, table.grid.vgs(k)))
+        .collect::<Result<Vec<_>, _>>()?;
+
+    // Plot above the current floor, and against gm/ID only above its peak, as the lookup reads the table
+    let floor = points.iter().position(|p| p.id_w >= ID_W_FLOOR).unwrap_or(points.len());
+    let peak = (floor..points.len()).fold(
+        floor,
+        |best, k| if points[k].gm_id > points[best].gm_id { k } else { best },
+    );
+    let start = if kind.file == "gm_id" { floor } else { peak };
+    Ok(points[start..]
+        .iter()
+        .map(|p| match kind.file {
+            "gm_id" => (p.id_w, p.gm_id),
+            "gain" => (p.gm_id, p.intrinsic_gain()),
+            _ => (p.gm_id, p.ft),
+        })
+        .filter(|&(x, y)| x > 0.0 && y > 0.0)
+        .collect())
+}
+
+/// Axis label: powers of ten on a log axis, plain numbers on a linear one
+fn label(value: f64, log: bool) -> String {
+    if log {
+        format!("{value:.0e}")
+    } else {
+        format!("{value}")
+    }
+}
+
+fn draw(
+    path: &Path,
+    device: Device,
+    kind: &Kind,
+    curves: &[(String, RGBColor, Vec<(f64, f64)>)],
+) -> Result<(), String> {
+    let all: Vec<&(f64, f64)> = curves.iter().flat_map(|c| c.2.iter()).collect();
+    if all.is_empty() {
+        return Err(format!("{}: nothing to plot", path.display()));
+    }
+    let range = |f: fn(&(f64, f64)) -> f64| {
+        all.iter()
+            .map(|p| f(p))
+            .fold((f64::INFINITY, f64::NEG_INFINITY), |(lo, hi), v| (lo.min(v), hi.max(v)))
+    };
+    let (x0, x1) = range(|p| p.0);
+    let (y0, y1) = range(|p| p.1);
+    let error = |e: &dyn std::fmt::Display| format!("{}: {e}", path.display());
+
+    let root = BitMapBackend::new(path, (900, 600)).into_drawing_area();
+    root.fill(&WHITE).map_err(|e| error(&e))?;
+    let caption = format!("{}: {}, VDS = {VDS} V, VSB = 0", device.name(), kind.title);
+    let mut builder = ChartBuilder::on(&root);
+    builder
+        .caption(caption, ("sans-serif", 22))
+        .margin(15)
+        .x_label_area_size(45)
+        .y_label_area_size(70);
+
+    // Draw on the axes that the kind asks for
+    macro_rules! finish {
+        ($chart:expr) => {{
+            let mut chart = $chart;
+            chart
+                .configure_mesh()
+                .x_desc(kind.x_label)
+                .y_desc(kind.y_label)
+                .label_style(("sans-serif", 15))
+                .x_label_formatter(&|v| label(*v, kind.log_x))
+                .y_label_formatter(&|v| label(*v, kind.log_y))
+                .draw()
+                .map_err(|e| error(&e))?;
+            for (label, colour, points) in curves {
+                let colour = *colour;
+                chart
+                    .draw_series(LineSeries::new(points.iter().copied(), colour.stroke_width(2)))
+                    .map_err(|e| error(&e))?
+                    .label(label.as_str())
+                    .legend(move |(x, y)| PathElement::new(vec![(x, y), (x + 20, y)], colour.stroke_width(2)));
+            }
+            chart
+                .configure_series_labels()
+                .background_style(WHITE.mix(0.8))
+                .border_style(BLACK)
+                .label_font(("sans-serif", 14))
+                .draw()
+                .map_err(|e| error(&e))?;
+        }};
+    }
+    match (kind.log_x, kind.log_y) {
+        (true, _) => finish!(builder
+            .build_cartesian_2d((x0..x1).log_scale(), 0.0..y1 * 1.05)
+            .map_err(|e| error(&e))?),
+        (false, true) => finish!(builder
+            .build_cartesian_2d(x0..x1, (y0..y1).log_scale())
+            .map_err(|e| error(&e))?),
+        (false, false) => finish!(builder.build_cartesian_2d(x0..x1, y0..y1).map_err(|e| error(&e))?),
+    }
+    root.present().map_err(|e| error(&e))
+}
+
+/// Write the curves of both devices at the given corners
+pub fn write(tables_dir: &Path, corners: &[String], out: &Path) -> Result<Vec<PathBuf>, String> {
+    load_font()?;
+    std::fs::create_dir_all(out).map_err(|e| format!("cannot create {}: {e}", out.display()))?;
+    let colours = [RGBColor(200, 30, 30), RGBColor(30, 110, 200), RGBColor(30, 150, 60)];
+    let mut written = Vec::new();
+    for device in Device::ALL {
+        let tables: Vec<Table> = corners
+            .iter()
+            .map(|c| Table::load(&tables_dir.join(Table::file_name(device, c))))
+            .collect::<Result<_, _>>()?;
+        for kind in &KINDS {
+            let mut curves = Vec::new();
+            for (table, colour) in tables.iter().zip(colours) {
+                for (i, &length) in LENGTHS_UM.iter().enumerate() {
+                    let shade = RGBColor(
+                        (colour.0 as u32 * (3 - i as u32) / 3 + 60 * i as u32) as u8,
+                        (colour.1 as u32 * (3 - i as u32) / 3 + 60 * i as u32) as u8,
+                        (colour.2 as u32 * (3 - i as u32) / 3 + 60 * i as u32) as u8,
+                    );
+                    curves.push((
+                        format!("{} L = {length} um", table.corner),
+                        shade,
+                        curve(table, kind, length)?,
+                    ));
+                }
+            }
+            let path = out.join(format!("{}_{}.png", device.name(), kind.file));
+            draw(&path, device, kind, &curves)?;
+            written.push(path);
+        }
+    }
+    Ok(written)
+}

@@ -1,0 +1,725 @@
+//! gm/ID tables from ngspice sweeps
+
+use crate::corners::{model_header, Corner};
+use std::collections::BTreeMap;
+use std::io::IsTerminal;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::{Arc, Mutex};
+
+/// Swept device
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Device {
+    Nfet,
+    Pfet,
+}
+
+impl Device {
+    pub const ALL: [Device; 2] = [Device::Nfet, Device::Pfet];
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Device::Nfet => "nfet_g5v0d10v5",
+            Device::Pfet => "pfet_g5v0d10v5",
+        }
+    }
+
+    pub fn from_name(name: &str) -> Result<Device, String> {
+        Device::ALL
+            .into_iter()
+            .find(|d| d.name() == name || d.name().starts_with(name))
+            .ok_or_else(|| format!("no device {name}; the tables cover nfet_g5v0d10v5 and pfet_g5v0d10v5"))
+    }
+
+    /// Sign of the terminal voltages against the source
+    fn sign(self) -> f64 {
+        match self {
+            Device::Nfet => 1.0,
+            Device::Pfet => -1.0,
+        }
+    }
+}
+
+/// Bias grid of every table
+#[derive(Debug, Clone, PartialEq)]
+pub struct Grid {
+    pub width_um: f64,
+    pub lengths_um: Vec<f64>,
+    pub vds: Vec<f64>,
+    pub vsb: Vec<f64>,
+    pub vgs_step: f64,
+    pub vgs_count: usize,
+}
+
+impl Grid {
+    pub fn standard() -> Grid {
+        Grid {
+            width_um: 10.0,
+            lengths_um: vec![0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0],
+            vds: vec![0.3, 0.8, 1.5, 2.5],
+            vsb: vec![0.0, 0.6],
+            vgs_step: 0.02,
+            vgs_count: 181,
+        }
+    }
+
+    pub fn vgs(&self, k: usize) -> f64 {
+        k as f64 * self.vgs_step
+    }
+
+    fn vgs_max(&self) -> f64 {
+        self.vgs((self.vgs_count - 1).max(0))
+    }
+}
+
+/// Least ID/W that the gm/ID lookup uses; below it leakage sets the slope, not the channel
+pub const ID_W_FLOOR: f64 = 1e-10;
+
+/// Stored figures of one bias point
+pub const COLUMNS: [&str; 7] = [
+    "id_w_a_per_um",
+    "gm_id_per_v",
+    "gds_id_per_v",
+    "cgg_w_f_per_um",
+    "cgd_w_f_per_um",
+    "ft_hz",
+    "vt_v",
+];
+
+/// One bias point, read from a table
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Point {
+    pub vgs: f64,
+    pub id_w: f64,
+    pub gm_id: f64,
+    pub gds_id: f64,
+    pub cgg_w: f64,
+    pub cgd_w: f64,
+    pub ft: f64,
+    pub vt: f64,
+}
+
+impl Point {
+    fn from_values(vgs: f64, v: &[f64; 7]) -> Point {
+        Point {
+            vgs,
+            id_w: v[0],
+            gm_id: v[1],
+            gds_id: v[2],
+            cgg_w: v[3],
+            cgd_w: v[4],
+            ft: v[5],
+            vt: v[6],
+        }
+    }
+
+    fn blend(points: &[(f64, Point)]) -> Point {
+        let mut out = Point {
+            vgs: 0.0,
+            id_w: 0.0,
+            gm_id: 0.0,
+            gds_id: 0.0,
+            cgg_w: 0.0,
+            cgd_w: 0.0,
+            ft: 0.0,
+            vt: 0.0,
+        };
+        for (w, p) in points {
+            out.vgs += w * p.vgs;
+            out.id_w += w * p.id_w;
+            out.gm_id += w * p.gm_id;
+            out.gds_id += w * p.gds_id;
+            out.cgg_w += w * p.cgg_w;
+            out.cgd_w += w * p.cgd_w;
+            out.ft += w * p.ft;
+            out.vt += w * p.vt;
+        }
+        out
+    }
+
+    /// Intrinsic gain gm/gds
+    pub fn intrinsic_gain(&self) -> f64 {
+        self.gm_id / self.gds_id
+    }
+
+    /// Width in um that carries `current` amperes at this point
+    pub fn width_um(&self, current: f64) -> f64 {
+        current / self.id_w
+    }
+}
+
+/// One ngspice run: a device at a corner and one length
+#[derive(Debug, Clone)]
+pub struct Job {
+    pub device: Device,
+    pub corner: Corner,
+    pub length_um: f64,
+}
+
+impl Job {
+    fn folder(&self) -> String {
+        format!("{}_{}_l{}", self.device.name(), self.corner.name, self.length_um)
+    }
+}
+
+fn instance(device: Device, width: f64, length: f64) -> String {
+    format!(
+        "xm1 d g 0 b sky130_fd_pr__{} W={width} L={length} nf=1\n",
+        device.name()
+    )
+}
+
+fn probe(device: Device, quantity: &str) -> String {
+    format!("@m.xm1.msky130_fd_pr__{}[{quantity}]", device.name())
+}
+
+const QUANTITIES: [&str; 6] = ["id", "gm", "gds", "cgg", "cgd", "vth"];
+
+/// Sweep deck of one job
+pub fn sweep_deck(job: &Job, grid: &Grid) -> Result<String, String> {
+    let device = job.device;
+    let s = device.sign();
+    let probes: Vec<String> = QUANTITIES.iter().map(|q| probe(device, q)).collect();
+    let mut deck = format!(
+        "* gm/ID sweep of {} at {}, L = {} um\n",
+        device.name(),
+        job.corner.name,
+        job.length_um
+    );
+    deck += &model_header(&job.corner)?;
+    deck += "vd d 0 0\nvg g 0 0\nvb b 0 0\n";
+    deck += &instance(device, grid.width_um, job.length_um);
+    deck += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset appendwrite\noption numdgt=8\n";
+    deck += &format!("save {}\n", probes.join(" "));
+    for &vsb in &grid.vsb {
+        deck += &format!("alter vb dc = {}\n", -s * vsb);
+        for &vds in &grid.vds {
+            deck += &format!("alter vd dc = {}\n", s * vds);
+            deck += &format!("dc vg 0 {} {}\n", s * grid.vgs_max(), s * grid.vgs_step);
+            deck += &format!("wrdata sweep.txt {}\n", probes.join(" "));
+        }
+    }
+    deck += ".endc\n.end\n";
+    Ok(deck)
+}
+
+fn run_ngspice(dir: &Path, deck: &str) -> Result<(), String> {
+    std::fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
+    std::fs::write(dir.join("run.sp"), deck).map_err(|e| format!("cannot write {}: {e}", dir.display()))?;
+    for stale in ["sweep.txt", "op.txt"] {
+        let _ = std::fs::remove_file(dir.join(stale));
+    }
+    let log = std::fs::File::create(dir.join("run.log")).map_err(|e| format!("cannot write run.log: {e}"))?;
+    let status = Command::new("ngspice")
+        .args(["-b", "run.sp"])
+        .current_dir(dir)
+        .stdout(log.try_clone().map_err(|e| e.to_string())?)
+        .stderr(log)
+        .status()
+        .map_err(|e| format!("cannot start ngspice: {e}"))?;
+    if !status.success() {
+        return Err(format!(
+            "ngspice failed ({status}); see {}",
+            dir.join("run.log").display()
+        ));
+    }
+    let text = std::fs::read_to_string(dir.join("run.log")).unwrap_or_default();
+    if let Some(line) = text.lines().find(|l| l.contains("Error") || l.contains("error:")) {
+        return Err(format!(
+            "ngspice reported '{}'; see {}",
+            line.trim(),
+            dir.join("run.log").display()
+        ));
+    }
+    Ok(())
+}
+
+/// Figures of every VGS step of every VSB and VDS, in that order
+fn parse_sweep(text: &str, job: &Job, grid: &Grid) -> Result<Vec<[f64; 7]>, String> {
+    let where_ = format!("{} at {} L = {}", job.device.name(), job.corner.name, job.length_um);
+    let mut blocks: Vec<Vec<Vec<f64>>> = Vec::new();
+    for line in text.lines() {
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        if fields.is_empty() {
+            continue;
+        }
+        if fields[0].parse::<f64>().is_err() {
+            blocks.push(Vec::new());
+            continue;
+        }
+        let numbers: Result<Vec<f64>, _> = fields.iter().map(|f| f.parse::<f64>()).collect();
+        let numbers = numbers.map_err(|_| format!("{where_}: unreadable sweep line '{line}'"))?;
+        if numbers.len() != QUANTITIES.len() + 1 {
+            return Err(format!(
+                "{where_}: sweep line with {} columns, not {}",
+                numbers.len(),
+                QUANTITIES.len() + 1
+            ));
+        }
+        blocks
+            .last_mut()
+            .ok_or_else(|| format!("{where_}: sweep data before its header"))?
+            .push(numbers);
+    }
+    let expected = grid.vsb.len() * grid.vds.len();
+    if blocks.len() != expected {
+        return Err(format!(
+            "{where_}: {} sweeps in the output, not {expected}",
+            blocks.len()
+        ));
+    }
+
+    let mut values = Vec::new();
+    for block in blocks {
+        if block.len() != grid.vgs_count {
+            return Err(format!(
+                "{where_}: a sweep has {} points, not {}",
+                block.len(),
+                grid.vgs_count
+            ));
+        }
+        for (k, row) in block.iter().enumerate() {
+            let vgs = grid.vgs(k);
+            if (row[0].abs() - vgs).abs() > 1e-6 {
+                return Err(format!("{where_}: sweep point {k} is at {} V, not {vgs} V", row[0]));
+            }
+            let (id, gm, gds, cgg, cgd, vth) = (
+                row[1].abs(),
+                row[2].abs(),
+                row[3].abs(),
+                row[4].abs(),
+                row[5].abs(),
+                row[6].abs(),
+            );
+            let w = grid.width_um;
+            let point = [
+                id / w,
+                gm / id,
+                gds / id,
+                cgg / w,
+                cgd / w,
+                gm / (2.0 * std::f64::consts::PI * cgg),
+                vth,
+            ];
+            if let Some(bad) = point.iter().position(|v| !v.is_finite()) {
+                return Err(format!("{where_}: {} is not a number at VGS = {vgs} V", COLUMNS[bad]));
+            }
+            values.push(point);
+        }
+    }
+    Ok(values)
+}
+
+/// Run one job in its own folder
+pub fn run_job(job: &Job, grid: &Grid, runs: &Path) -> Result<Vec<[f64; 7]>, String> {
+    let dir = runs.join(job.folder());
+    run_ngspice(&dir, &sweep_deck(job, grid)?).map_err(|e| format!("{}: {e}", job.folder()))?;
+    let text = std::fs::read_to_string(dir.join("sweep.txt")).map_err(|_| {
+        format!(
+            "{}: ngspice wrote no sweep.txt; see {}",
+            job.folder(),
+            dir.join("run.log").display()
+        )
+    })?;
+    parse_sweep(&text, job, grid)
+}
+
+/// Operating point of one device by a direct ngspice .op: (ID, gm, gds) in A and S
+pub fn operating_point(
+    device: Device,
+    corner: &Corner,
+    width_um: f64,
+    length_um: f64,
+    bias: (f64, f64, f64),
+    dir: &Path,
+) -> Result<(f64, f64, f64), String> {
+    let (vgs, vds, vsb) = bias;
+    let s = device.sign();
+    let mut deck = format!("* operating point of {}\n", device.name());
+    deck += &model_header(corner)?;
+    deck += &format!("vd d 0 {}\nvg g 0 {}\nvb b 0 {}\n", s * vds, s * vgs, -s * vsb);
+    deck += &instance(device, width_um, length_um);
+    deck += &format!(
+        ".control\nset num_threads=1\nsave {} {} {}\nop\n",
+        probe(device, "id"),
+        probe(device, "gm"),
+        probe(device, "gds")
+    );
+    for q in ["id", "gm", "gds"] {
+        deck += &format!("let {q} = abs({})\necho \"{q} = $&{q}\"\n", probe(device, q));
+    }
+    deck += ".endc\n.end\n";
+    run_ngspice(dir, &deck)?;
+    let log = std::fs::read_to_string(dir.join("run.log")).map_err(|e| e.to_string())?;
+    let read = |name: &str| -> Result<f64, String> {
+        log.lines()
+            .find_map(|l| {
+                l.strip_prefix(&format!("{name} = "))
+                    .and_then(|v| v.trim().parse::<f64>().ok())
+            })
+            .ok_or_else(|| format!("the .op run printed no {name}; see {}", dir.join("run.log").display()))
+    };
+    Ok((read("id")?, read("gm")?, read("gds")?))
+}
+
+/// Table of one device at one corner
+#[derive(Debug, Clone)]
+pub struct Table {
+    pub device: Device,
+    pub corner: String,
+    pub grid: Grid,
+    /// Points in the order length, VSB, VDS, VGS, with VGS fastest
+    pub values: Vec<[f64; 7]>,
+}
+
+const FORMAT_LINE: &str = "# suitra gm/ID table, format 1";
+
+fn list(values: &[f64]) -> String {
+    values.iter().map(|v| v.to_string()).collect::<Vec<_>>().join(" ")
+}
+
+impl Table {
+    pub fn file_name(device: Device, corner: &str) -> String {
+        format!("{}_{corner}.tbl", device.name())
+    }
+
+    pub fn to_text(&self) -> String {
+        let g = &self.grid;
+        let mut out = format!("{FORMAT_LINE}\n");
+        out += &format!("device {}\ncorner {}\n", self.device.name(), self.corner);
+        out += &format!(
+            "width_um {}\nlengths_um {}\nvds_v {}\nvsb_v {}\n",
+            g.width_um,
+            list(&g.lengths_um),
+            list(&g.vds),
+            list(&g.vsb)
+        );
+        out += &format!(
+            "vgs_v {} {}\ncolumns {}\npoints {}\n",
+            g.vgs_step,
+            g.vgs_count,
+            COLUMNS.join(" "),
+            self.values.len()
+        );
+        for v in &self.values {
+            out += &v.iter().map(|x| format!("{x:.6e}")).collect::<Vec<_>>().join(" ");
+            out.push('\n');
+        }
+        out += "end\n";
+        out
+    }
+
+    pub fn parse(text: &str, source: &str) -> Result<Table, String> {
+        let mut lines = text.lines();
+        let mut next = |key: &str| -> Result<Vec<String>, String> {
+            let line = lines
+                .next()
+                .ok_or_else(|| format!("{source}: the table ends before '{key}'"))?;
+            let mut fields = line.split_whitespace().map(str::to_string);
+            if fields.next().as_deref() != Some(key) {
+                return Err(format!("{source}: expected '{key}', found '{line}'"));
+            }
+            Ok(fields.collect())
+        };
+        let numbers = |fields: Vec<String>, key: &str| -> Result<Vec<f64>, String> {
+            fields
+                .iter()
+                .map(|f| {
+                    f.parse::<f64>()
+                        .map_err(|_| format!("{source}: '{key}' holds {f}, not a number"))
+                })
+                .collect()
+        };
+        if text.lines().next() != Some(FORMAT_LINE) {
+            return Err(format!("{source}: not a suitra gm/ID table of format 1"));
+        }
+        let _ = next("#")?;
+        let device = Device::from_name(next("device")?.first().map(String::as_str).unwrap_or(""))?;
+        let corner = next("corner")?.join(" ");
+        let width = numbers(next("width_um")?, "width_um")?;
+        let lengths_um = numbers(next("lengths_um")?, "lengths_um")?;
+        let vds = numbers(next("vds_v")?, "vds_v")?;
+        let vsb = numbers(next("vsb_v")?, "vsb_v")?;
+        let vgs = numbers(next("vgs_v")?, "vgs_v")?;
+        let columns = next("columns")?;
+        let points = numbers(next("points")?, "points")?;
+        if width.len() != 1 || vgs.len() != 2 || points.len() != 1 || columns != COLUMNS {
+            return Err(format!("{source}: garbled header"));
+        }
+        let grid = Grid {
+            width_um: width[0],
+            lengths_um,
+            vds,
+            vsb,
+            vgs_step: vgs[0],
+            vgs_count: vgs[1] as usize,
+        };
+        for (name, axis) in [
+            ("lengths_um", &grid.lengths_um),
+            ("vds_v", &grid.vds),
+            ("vsb_v", &grid.vsb),
+        ] {
+            if axis.len() < 2 || axis.windows(2).any(|w| w[1] <= w[0]) {
+                return Err(format!("{source}: {name} must rise through at least two values"));
+            }
+        }
+        let expected = grid.lengths_um.len() * grid.vsb.len() * grid.vds.len() * grid.vgs_count;
+        if points[0] as usize != expected || grid.vgs_count < 2 {
+            return Err(format!(
+                "{source}: header gives {} points, the grid {expected}",
+                points[0]
+            ));
+        }
+
+        // Read every point, refusing NaN and short lines
+        let mut values = Vec::with_capacity(expected);
+        let mut ended = false;
+        for line in lines {
+            if line == "end" {
+                ended = true;
+                break;
+            }
+            let v = numbers(line.split_whitespace().map(str::to_string).collect(), "a point")?;
+            if v.len() != COLUMNS.len() {
+                return Err(format!(
+                    "{source}: point {} has {} values, not {}",
+                    values.len(),
+                    v.len(),
+                    COLUMNS.len()
+                ));
+            }
+            if let Some(bad) = v.iter().position(|x| !x.is_finite()) {
+                return Err(format!(
+                    "{source}: point {} has {} = {}",
+                    values.len(),
+                    COLUMNS[bad],
+                    v[bad]
+                ));
+            }
+            values.push([v[0], v[1], v[2], v[3], v[4], v[5], v[6]]);
+        }
+        if !ended || values.len() != expected {
+            return Err(format!(
+                "{source}: truncated, {} of {expected} points and {} end line",
+                values.len(),
+                if ended { "an" } else { "no" }
+            ));
+        }
+        Ok(Table {
+            device,
+            corner,
+            grid,
+            values,
+        })
+    }
+
+    pub fn load(path: &Path) -> Result<Table, String> {
+        let text = std::fs::read_to_string(path).map_err(|e| format!("cannot read table {}: {e}", path.display()))?;
+        Table::parse(&text, &path.display().to_string())
+    }
+
+    fn index(&self, il: usize, isb: usize, ids: usize, k: usize) -> usize {
+        let g = &self.grid;
+        ((il * g.vsb.len() + isb) * g.vds.len() + ids) * g.vgs_count + k
+    }
+
+    /// Point on one stored VGS curve, interpolated in VGS
+    fn curve_at(&self, il: usize, isb: usize, ids: usize, vgs: f64) -> Point {
+        let g = &self.grid;
+        let x = (vgs / g.vgs_step).clamp(0.0, (g.vgs_count - 1) as f64);
+        let k = (x.floor() as usize).min(g.vgs_count - 2);
+        let t = x - k as f64;
+        let a = Point::from_values(g.vgs(k), &self.values[self.index(il, isb, ids, k)]);
+        let b = Point::from_values(g.vgs(k + 1), &self.values[self.index(il, isb, ids, k + 1)]);
+        Point::blend(&[(1.0 - t, a), (t, b)])
+    }
+
+    /// VGS where gm/ID falls to `target` above its peak, on one stored curve
+    fn curve_vgs_for(&self, il: usize, isb: usize, ids: usize, target: f64) -> Result<f64, String> {
+        let g = &self.grid;
+        let gm_id: Vec<f64> = (0..g.vgs_count)
+            .map(|k| self.values[self.index(il, isb, ids, k)][1])
+            .collect();
+        let start = (0..g.vgs_count)
+            .find(|&k| self.values[self.index(il, isb, ids, k)][0] >= ID_W_FLOOR)
+            .ok_or_else(|| {
+                format!(
+                    "no point of the table at L = {} um carries {ID_W_FLOOR} A/um",
+                    g.lengths_um[il]
+                )
+            })?;
+        let peak = (start..g.vgs_count).fold(start, |best, k| if gm_id[k] > gm_id[best] { k } else { best });
+        let last = gm_id[g.vgs_count - 1];
+        if target > gm_id[peak] || target < last {
+            return Err(format!(
+                "gm/ID = {target} /V is outside the table, which spans {last:.2} to {:.2} /V at L = {} um, VDS = {} V, VSB = {} V",
+                gm_id[peak], g.lengths_um[il], g.vds[ids], g.vsb[isb]
+            ));
+        }
+        for k in peak..g.vgs_count - 1 {
+            if gm_id[k] >= target && target >= gm_id[k + 1] {
+                let t = if gm_id[k] == gm_id[k + 1] {
+                    0.0
+                } else {
+                    (gm_id[k] - target) / (gm_id[k] - gm_id[k + 1])
+                };
+                return Ok(g.vgs(k) + t * g.vgs_step);
+            }
+        }
+        Err(format!(
+            "gm/ID = {target} /V is not crossed above the peak at L = {} um",
+            g.lengths_um[il]
+        ))
+    }
+
+    /// Blend the eight stored curves around (L, VDS, VSB)
+    fn around(
+        &self,
+        length_um: f64,
+        vds: f64,
+        vsb: f64,
+        at: impl Fn(usize, usize, usize) -> Result<Point, String>,
+    ) -> Result<Point, String> {
+        let g = &self.grid;
+        let (il, tl) = bracket(&g.lengths_um, length_um, "L", "um")?;
+        let (ids, td) = bracket(&g.vds, vds, "VDS", "V")?;
+        let (isb, ts) = bracket(&g.vsb, vsb, "VSB", "V")?;
+        let mut parts = Vec::new();
+        for (dl, wl) in [(0, 1.0 - tl), (1, tl)] {
+            for (dd, wd) in [(0, 1.0 - td), (1, td)] {
+                for (ds, ws) in [(0, 1.0 - ts), (1, ts)] {
+                    let weight = wl * wd * ws;
+                    if weight > 0.0 {
+                        parts.push((weight, at(il + dl, isb + ds, ids + dd)?));
+                    }
+                }
+            }
+        }
+        Ok(Point::blend(&parts))
+    }
+
+    /// Look up a bias point by VGS
+    pub fn at_vgs(&self, length_um: f64, vds: f64, vsb: f64, vgs: f64) -> Result<Point, String> {
+        if !(0.0..=self.grid.vgs_max() + 1e-12).contains(&vgs) {
+            return Err(format!(
+                "VGS = {vgs} V is outside the table (0 to {} V)",
+                self.grid.vgs_max()
+            ));
+        }
+        self.around(length_um, vds, vsb, |il, isb, ids| Ok(self.curve_at(il, isb, ids, vgs)))
+    }
+
+    /// Look up a bias point by gm/ID, on the side of the curve above its peak
+    pub fn at_gm_id(&self, length_um: f64, vds: f64, vsb: f64, gm_id: f64) -> Result<Point, String> {
+        self.around(length_um, vds, vsb, |il, isb, ids| {
+            let vgs = self.curve_vgs_for(il, isb, ids, gm_id)?;
+            Ok(self.curve_at(il, isb, ids, vgs))
+        })
+    }
+}
+
+/// Lower index and fraction of `x` on a rising axis
+fn bracket(axis: &[f64], x: f64, name: &str, unit: &str) -> Result<(usize, f64), String> {
+    let (first, last) = (axis[0], axis[axis.len() - 1]);
+    let tolerance = 1e-9 * (last - first).abs().max(1.0);
+    if !x.is_finite() || x < first - tolerance || x > last + tolerance {
+        return Err(format!(
+            "{name} = {x} {unit} is outside the table ({first} to {last} {unit})"
+        ));
+    }
+    let i = axis
+        .windows(2)
+        .position(|w| x <= w[1] + tolerance)
+        .unwrap_or(axis.len() - 2);
+    let t = ((x - axis[i]) / (axis[i + 1] - axis[i])).clamp(0.0, 1.0);
+    Ok((i, t))
+}
+
+/// Sweep every job on up to `workers` parallel ngspice runs and write one table per device and corner
+pub fn build(jobs: Vec<Job>, grid: &Grid, out: &Path, workers: usize) -> Result<Vec<PathBuf>, String> {
+    let runs = out.join("runs");
+    let total = jobs.len();
+    let queue = Arc::new(Mutex::new(jobs.clone().into_iter().enumerate().collect::<Vec<_>>()));
+    let results: Arc<Mutex<BTreeMap<usize, Result<Vec<[f64; 7]>, String>>>> = Arc::default();
+    // Redraw the bar on a terminal, and print a line at every tenth in a log
+    let terminal = std::io::stderr().is_terminal();
+    let progress = |done: usize| {
+        let filled = done * 40 / total.max(1);
+        let bar = format!(
+            "  sweeping [{}{}] {done}/{total} runs",
+            "#".repeat(filled),
+            ".".repeat(40 - filled)
+        );
+        if terminal {
+            eprint!("\r{bar}");
+        } else if done == total || (done * 10 / total.max(1)) != ((done.max(1) - 1) * 10 / total.max(1)) {
+            eprintln!("{bar}");
+        }
+    };
+    progress(0);
+
+    // Let each worker take jobs until the queue is empty or a run has failed
+    std::thread::scope(|scope| {
+        for _ in 0..workers.max(1) {
+            let queue = Arc::clone(&queue);
+            let results = Arc::clone(&results);
+            let runs = runs.clone();
+            scope.spawn(move || loop {
+                let next = {
+                    let failed = results.lock().unwrap().values().any(|r| r.is_err());
+                    if failed {
+                        None
+                    } else {
+                        queue.lock().unwrap().pop()
+                    }
+                };
+                let Some((index, job)) = next else { break };
+                let result = run_job(&job, grid, &runs);
+                let mut done = results.lock().unwrap();
+                done.insert(index, result);
+                progress(done.len());
+            });
+        }
+    });
+    if terminal {
+        eprintln!();
+    }
+
+    // Gather the runs into tables
+    let results = Arc::try_unwrap(results)
+        .map_err(|_| "sweep workers still hold results")?
+        .into_inner()
+        .unwrap();
+    if let Some(Err(e)) = results.values().find(|r| r.is_err()) {
+        return Err(e.clone());
+    }
+    if results.len() != total {
+        return Err(format!("only {} of {total} sweeps finished", results.len()));
+    }
+    let mut tables: BTreeMap<(Device, String), Vec<(f64, Vec<[f64; 7]>)>> = BTreeMap::new();
+    for (index, result) in results {
+        let job = &jobs[index];
+        tables
+            .entry((job.device, job.corner.name.clone()))
+            .or_default()
+            .push((job.length_um, result?));
+    }
+    let mut written = Vec::new();
+    for ((device, corner), mut parts) in tables {
+        parts.sort_by(|a, b| a.0.partial_cmp(&b.0).unwrap());
+        let lengths: Vec<f64> = parts.iter().map(|p| p.0).collect();
+        let table = Table {
+            device,
+            corner: corner.clone(),
+            grid: Grid {
+                lengths_um: lengths,
+                ..grid.clone()
+            },
+            values: parts.into_iter().flat_map(|p| p.1).collect(),
+        };
+        let path = out.join(Table::file_name(device, &corner));
+        crate::write_text(&path, &table.to_text())?;
+        written.push(path);
+    }
+    Ok(written)
+}

@@ -1,0 +1,332 @@
+//! gm/ID table and kit fact tests
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use suitra::corners::{self, model_header, Corner};
+use suitra::kit_facts;
+use suitra::tables::{self, Device, Grid, Job, Table};
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("tables").join(name);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn locked_corner(name: &str) -> Corner {
+    let all = corners::from_limits(Path::new("signoff/mx2_stage.limits.toml")).unwrap();
+    all.into_iter().find(|c| c.name == name).unwrap()
+}
+
+/// Table of made-up values on the standard grid, with gm/ID falling in VGS above a peak
+fn synthetic() -> Table {
+    let grid = Grid::standard();
+    let mut values = Vec::new();
+    for &l in &grid.lengths_um {
+        for &vsb in &grid.vsb {
+            for &vds in &grid.vds {
+                for k in 0..grid.vgs_count {
+                    let vgs = grid.vgs(k);
+                    let gm_id = 25.0 / (1.0 + (vgs - 0.4).abs() * 4.0) + vds * 0.1 - vsb;
+                    values.push([1e-6 * vgs / l, gm_id, 0.1 / l, 1e-15 * l, 2e-16, 1e9 / l, 0.8 + vsb]);
+                }
+            }
+        }
+    }
+    Table {
+        device: Device::Nfet,
+        corner: "tt".into(),
+        grid,
+        values,
+    }
+}
+
+#[test]
+fn lookups_at_the_grid_edges() {
+    let table = synthetic();
+    let inside = [
+        (0.5, 0.3, 0.0, 0.0),
+        (4.0, 2.5, 0.6, 3.6),
+        (0.5, 2.5, 0.0, 1.0),
+        (4.0, 0.3, 0.6, 1.0),
+    ];
+    for (l, vds, vsb, vgs) in inside {
+        println!("inside: L {l} VDS {vds} VSB {vsb} VGS {vgs}");
+        table.at_vgs(l, vds, vsb, vgs).unwrap();
+    }
+    let outside = [
+        (0.499, 1.0, 0.0, 1.0, "L = 0.499"),
+        (4.001, 1.0, 0.0, 1.0, "L = 4.001"),
+        (1.0, 0.299, 0.0, 1.0, "VDS = 0.299"),
+        (1.0, 2.501, 0.0, 1.0, "VDS = 2.501"),
+        (1.0, 1.0, -0.001, 1.0, "VSB = -0.001"),
+        (1.0, 1.0, 0.601, 1.0, "VSB = 0.601"),
+        (1.0, 1.0, 0.0, -0.001, "VGS = -0.001"),
+        (1.0, 1.0, 0.0, 3.601, "VGS = 3.601"),
+    ];
+    for (l, vds, vsb, vgs, text) in outside {
+        let error = table.at_vgs(l, vds, vsb, vgs).unwrap_err();
+        assert!(error.contains(text) && error.contains("outside the table"), "{error}");
+    }
+
+    // Ask for gm/ID above the peak and below the last point
+    assert!(table
+        .at_gm_id(1.0, 0.8, 0.0, 40.0)
+        .unwrap_err()
+        .contains("outside the table"));
+    assert!(table
+        .at_gm_id(1.0, 0.8, 0.0, 0.5)
+        .unwrap_err()
+        .contains("outside the table"));
+    let point = table.at_gm_id(1.0, 0.8, 0.0, 10.0).unwrap();
+    assert!((point.gm_id - 10.0).abs() < 0.05, "{point:?}");
+    assert!(point.vgs > 0.4);
+}
+
+#[test]
+fn interpolation_is_linear_between_grid_lines() {
+    let table = synthetic();
+
+    // Check halfway in L, where ID/W of the made-up table is the mean of its neighbours
+    let a = table.at_vgs(1.0, 0.8, 0.0, 1.0).unwrap();
+    let b = table.at_vgs(1.5, 0.8, 0.0, 1.0).unwrap();
+    let mid = table.at_vgs(1.25, 0.8, 0.0, 1.0).unwrap();
+    assert!((mid.id_w - (a.id_w + b.id_w) / 2.0).abs() < 1e-18);
+    assert!((a.id_w - 1e-6).abs() < 1e-15, "{a:?}");
+}
+
+#[test]
+fn garbled_tables_fail() {
+    let text = synthetic().to_text();
+    Table::parse(&text, "whole").unwrap();
+
+    // Cut the table short
+    let cut = &text[..text.len() / 2];
+    let error = Table::parse(cut, "cut").unwrap_err();
+    assert!(
+        error.contains("truncated") || error.contains("values, not 7"),
+        "{error}"
+    );
+
+    // Drop only the end line
+    let no_end = text.trim_end().trim_end_matches("end");
+    assert!(Table::parse(no_end, "no end").unwrap_err().contains("truncated"));
+
+    // Put a NaN and a word into points
+    let nan = text.replacen("e-6 ", "e-6 NaN ", 1);
+    let nan = nan.replacen(&text.lines().nth(10).unwrap().to_string(), &"NaN ".repeat(7), 1);
+    assert!(Table::parse(&nan, "nan").is_err());
+    let word = text.replacen(text.lines().nth(12).unwrap(), "0 1 2 three 4 5 6", 1);
+    assert!(Table::parse(&word, "word").unwrap_err().contains("three"));
+
+    // Damage the header
+    assert!(Table::parse(&text.replacen("points", "pints", 1), "header").is_err());
+    assert!(Table::parse("", "empty").is_err());
+    assert!(Table::load(Path::new("build/gmid/absent.tbl"))
+        .unwrap_err()
+        .contains("cannot read"));
+}
+
+#[test]
+fn nan_point_names_its_column() {
+    let text = synthetic().to_text();
+    let line = text.lines().nth(10).unwrap();
+    let mut fields: Vec<String> = line.split_whitespace().map(str::to_string).collect();
+    fields[2] = "NaN".into();
+    let error = Table::parse(&text.replacen(line, &fields.join(" "), 1), "nan").unwrap_err();
+    assert!(error.contains("gds_id_per_v = NaN"), "{error}");
+}
+
+#[test]
+fn lookup_matches_a_direct_operating_point() {
+    let out = scratch("op");
+    let grid = Grid {
+        lengths_um: vec![1.0, 1.5],
+        ..Grid::standard()
+    };
+    for corner_name in ["tt", "ss_hot"] {
+        let corner = locked_corner(corner_name);
+        let jobs: Vec<Job> = Device::ALL
+            .iter()
+            .flat_map(|&d| grid.lengths_um.iter().map(move |&l| (d, l)))
+            .map(|(device, length_um)| Job {
+                device,
+                corner: corner.clone(),
+                length_um,
+            })
+            .collect();
+        println!("sweeping both devices at {corner_name}");
+        tables::build(jobs, &grid, &out, 2).unwrap();
+
+        for device in Device::ALL {
+            let table = Table::load(&out.join(Table::file_name(device, corner_name))).unwrap();
+            let point = table.at_gm_id(1.5, 0.8, 0.6, 12.0).unwrap();
+            assert!((point.width_um(2.0 * point.id_w * 10.0) - 20.0).abs() < 1e-9);
+            let dir = out.join(format!("op_{}_{corner_name}", device.name()));
+            let (id, gm, gds) =
+                tables::operating_point(device, &corner, 10.0, 1.5, (point.vgs, 0.8, 0.6), &dir).unwrap();
+            let looked = (
+                point.id_w * 10.0,
+                point.gm_id * point.id_w * 10.0,
+                point.gds_id * point.id_w * 10.0,
+            );
+            println!(
+                "{} {corner_name} VGS {:.4}: ID {:.4e}/{:.4e} gm {:.4e}/{:.4e} gds {:.4e}/{:.4e}",
+                device.name(),
+                point.vgs,
+                looked.0,
+                id,
+                looked.1,
+                gm,
+                looked.2,
+                gds
+            );
+            for (name, table_value, op_value) in [("ID", looked.0, id), ("gm", looked.1, gm), ("gds", looked.2, gds)] {
+                let error = (table_value / op_value - 1.0).abs();
+                assert!(
+                    error < 0.02,
+                    "{} {corner_name}: {name} from the table is {table_value:e}, from .op {op_value:e}",
+                    device.name()
+                );
+            }
+        }
+    }
+}
+
+#[test]
+fn mim_unit_matches_an_ac_run() {
+    let out = scratch("mim");
+    for (corner_name, cap) in [("tt", "nom"), ("ss_hot", "high"), ("ff_cold", "low")] {
+        let corner = locked_corner(corner_name);
+        assert_eq!(corner.cap, cap);
+        let expected = kit_facts::mim_unit_ff(cap, 5.0, 5.0).unwrap();
+
+        // Measure one unit by its AC current at 1 MHz
+        let deck = format!(
+            "* one MIM unit\n{}xc top 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1\nvtop top 0 dc 0 ac 1\n.control\nset num_threads=1\nac lin 1 1e6 1e6\nlet c = abs(i(vtop))/(2*pi*1e6)*1e15\necho \"c_ff = $&c\"\n.endc\n.end\n",
+            model_header(&corner).unwrap()
+        );
+        let dir = out.join(corner_name);
+        std::fs::create_dir_all(&dir).unwrap();
+        std::fs::write(dir.join("run.sp"), deck).unwrap();
+        let output = Command::new("ngspice")
+            .args(["-b", "run.sp"])
+            .current_dir(&dir)
+            .output()
+            .unwrap();
+        let text = String::from_utf8_lossy(&output.stdout);
+        let measured: f64 = text
+            .lines()
+            .find_map(|l| l.strip_prefix("c_ff = "))
+            .unwrap()
+            .trim()
+            .parse()
+            .unwrap();
+        println!("{corner_name}: model expression {expected:.3} fF, AC run {measured:.3} fF");
+        assert!((measured / expected - 1.0).abs() < 1e-3);
+    }
+
+    // Compare with the unit values of the plan, to one decimal
+    for (cap, plan) in [("nom", 53.0), ("high", 61.3), ("low", 45.5)] {
+        assert!(
+            (kit_facts::mim_unit_ff(cap, 5.0, 5.0).unwrap() - plan).abs() < 0.05,
+            "{cap}"
+        );
+    }
+    assert!(kit_facts::mim_unit_ff("nokit", 5.0, 5.0)
+        .unwrap_err()
+        .contains("no cap corner nokit"));
+}
+
+#[test]
+fn pair_constants_match_the_kit_line() {
+    let nfet = kit_facts::vth_mismatch("nfet_g5v0d10v5").unwrap();
+
+    // Read the kit's pair figure from its note ("data 11.6/sqrt(2)")
+    let data = nfet
+        .note
+        .split("data ")
+        .nth(1)
+        .and_then(|s| s.split('/').next())
+        .unwrap();
+    let kit_pair: f64 = data.trim().parse().unwrap();
+    println!(
+        "nfet: {} mV um per device, pair {:.2}, kit line {kit_pair}",
+        nfet.device_mv_um,
+        nfet.pair_mv_um()
+    );
+    assert!((nfet.pair_mv_um() - kit_pair).abs() < 0.01);
+
+    let pfet = kit_facts::vth_mismatch("pfet_g5v0d10v5").unwrap();
+    assert!((pfet.device_mv_um - 12.0).abs() < 1e-9);
+    assert!((pfet.pair_mv_um() - 17.0).abs() < 0.05);
+    assert!(kit_facts::vth_mismatch("nokit_fet")
+        .unwrap_err()
+        .contains("no mismatch constant"));
+}
+
+#[test]
+fn runs_that_cannot_work_fail_clearly() {
+    // Name a process the kit lacks
+    let nokit = Corner::nominal("nokit", "nokit", 3.3, 27.0);
+    assert!(model_header(&nokit)
+        .unwrap_err()
+        .contains("the kit has no process nokit"));
+
+    // Ask for a length that no model bin holds, so ngspice fails
+    let job = Job {
+        device: Device::Nfet,
+        corner: locked_corner("tt"),
+        length_um: 0.01,
+    };
+    let error = tables::run_job(&job, &Grid::standard(), &scratch("failed")).unwrap_err();
+    println!("{error}");
+    assert!(error.contains("ngspice"), "{error}");
+
+    // Run the command without the kit's location
+    let output = Command::new(env!("CARGO_BIN_EXE_suitra"))
+        .args(["tables", "--out"])
+        .arg(scratch("no_pdk"))
+        .env_remove("PDK_ROOT")
+        .output()
+        .unwrap();
+    assert!(!output.status.success());
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert_eq!(stderr.lines().count(), 1, "{stderr}");
+    assert!(stderr.contains("PDK_ROOT is not set"), "{stderr}");
+
+    // Name a corner that is in no limits file
+    let output = Command::new(env!("CARGO_BIN_EXE_suitra"))
+        .args(["tables", "--corner", "nokit"])
+        .output()
+        .unwrap();
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("no corner nokit"));
+}
+
+#[test]
+fn plots_are_written_for_both_devices() {
+    let dir = scratch("plots");
+    let corners: Vec<String> = ["tt", "ss_hot", "ff_cold"].iter().map(|c| c.to_string()).collect();
+    for device in Device::ALL {
+        for corner in &corners {
+            let table = Table {
+                device,
+                corner: corner.clone(),
+                ..synthetic()
+            };
+            std::fs::write(dir.join(Table::file_name(device, corner)), table.to_text()).unwrap();
+        }
+    }
+    let written = suitra::plots::write(&dir, &corners, &dir.join("png")).unwrap();
+    assert_eq!(written.len(), 6);
+    for path in written {
+        println!("wrote {}", path.display());
+        let bytes = std::fs::read(&path).unwrap();
+        assert_eq!(&bytes[1..4], b"PNG");
+    }
+
+    // Refuse a corner with no table
+    assert!(suitra::plots::write(&dir, &["nokit".to_string()], &dir.join("png"))
+        .unwrap_err()
+        .contains("cannot read table"));
+}

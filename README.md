@@ -2,7 +2,7 @@
 
 suitra sizes and compiles one stage of a 1-bit-per-stage pipeline ADC on SKY130: the MX2 stage of radix 56/29 with digital self-calibration ("A 15-b 1-Msample/s Digitally Self-Calibrated Pipeline ADC", sections II to V), built from g5v0d10v5 devices and MIM capacitors at 3.3 V for a duty-cycled sensor node. You change the design input in `design/mx2_stage.toml` and run suitra again instead of sizing and drawing by hand.
 
-The first compiled cell is the capacitor array `mx2_cap_array`. The op-amp, comparator, switches, the whole stage, the sizing engine and the calibration model follow in later releases. `signoff/pending` lists every part and figure that is not there yet.
+suitra builds its own gm/ID tables of both devices at every corner, and the first compiled cell is the capacitor array `mx2_cap_array`. The op-amp, comparator, switches, the whole stage, the sizing engine and the calibration model follow in later releases. `signoff/pending` lists every part and figure that is not there yet.
 
 ## Set-up and use
 
@@ -10,7 +10,7 @@ You need the machine's EDA tools (ngspice, Magic, Netgen, KLayout), the kit unde
 
 | Command | What it does |
 |---|---|
-| `make` | builds suitra, writes the SPICE views, the GDS and the LEF of every cell, and checks the capacitor array's placement |
+| `make` | builds suitra, sweeps the gm/ID tables, writes the SPICE views, the GDS and the LEF of every cell, and checks the capacitor array's placement |
 | `make test` | runs the Rust tests, builds everything from source, runs `signoff run signoff/mx2_stage.toml` and prints `signoff/pending` |
 
 `make test` fails when signoff ends with SIGNOFF FAIL or SIGNOFF ERROR. It passes on SIGNOFF OPEN, which means that everything that failed is on the pending list. Only SIGNOFF PASS on the last line of `signoff run` is signed off. `.ci/run` installs what the flow needs and calls `make test`.
@@ -19,9 +19,10 @@ Other targets:
 
 | Target | What it does |
 |---|---|
+| `make tables` | sweeps both devices at every corner into build/gmid/ |
 | `make check-layout` | checks the dummy ring and the centroids of the capacitor groups in the GDS |
 | `make update-views` | copies freshly built views over the committed ones in `views/`, which signoff compares with every build |
-| `make doc-images` | renders the layout pictures of the user guide with KLayout |
+| `make doc-images` | renders the layout picture and the gm/ID curves of the user guide |
 
 ## Layout of the repository
 
@@ -33,8 +34,8 @@ Other targets:
 | `benches/` | ngspice testbenches that signoff runs on the extracted cells |
 | `signoff/` | the sign-off configuration, the locked copy of the specification's limits and the pending list |
 | `tests/` | Rust tests, own test inputs (`tests/cases`), planted faults (`tests/faults`) |
-| `doc/` | the user guide and the design review table |
+| `doc/` | the user guide (the stage, the capacitor array, the gm/ID tables) and the design review table |
 
 ## Packages
 
-suitra is written in Rust and takes its packages from crates.io: gds21 and lef21 at version 3.0.0-pre.2 for the GDS and LEF views, clap for the command line, and serde with toml for the design input. `Cargo.lock` pins every version.
+suitra is written in Rust and takes its packages from crates.io: gds21 and lef21 at version 3.0.0-pre.2 for the GDS and LEF views, plotters for the curves, clap for the command line, and serde with toml for the design input. `Cargo.lock` pins every version. The curves use the DejaVu Sans font of Debian's fonts-dejavu-core, which `.ci/run` installs where it is missing.
