@@ -27,7 +27,7 @@ impl Device {
     pub fn from_name(name: &str) -> Result<Device, String> {
         Device::ALL
             .into_iter()
-            .find(|d| d.name() == name || d.name().starts_with(name))
+            .find(|d| !name.is_empty() && (d.name() == name || d.name().starts_with(name)))
             .ok_or_else(|| format!("no device {name}; the tables cover nfet_g5v0d10v5 and pfet_g5v0d10v5"))
     }
 
