@@ -72,9 +72,9 @@ enum Command {
 fn run(cli: Cli) -> Result<bool, String> {
     let design = Design::load(&cli.design)?;
     let source = cli.design.display().to_string();
-    let placement = Placement::new(&design)?;
     match cli.command {
         Command::Netlist { out } => {
+            let placement = Placement::new(&design)?;
             let path = out.join(format!("{CELL_NAME}.spice"));
             suitra::write_text(&path, &netlist::cap_array(&design, &placement, &source))?;
             println!("wrote {}", path.display());
@@ -84,6 +84,7 @@ fn run(cli: Cli) -> Result<bool, String> {
             gds: gds_dir,
             lef: lef_dir,
         } => {
+            let placement = Placement::new(&design)?;
             let drawing = cap_array::draw(&design, &placement)?;
             let gds_path = gds_dir.join(format!("{CELL_NAME}.gds"));
             gds::write(&drawing, &gds_path)?;

@@ -206,9 +206,7 @@ pub fn sweep_deck(job: &Job, grid: &Grid) -> Result<String, String> {
 fn run_ngspice(dir: &Path, deck: &str) -> Result<(), String> {
     std::fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
     std::fs::write(dir.join("run.sp"), deck).map_err(|e| format!("cannot write {}: {e}", dir.display()))?;
-    for stale in ["sweep.txt", "op.txt"] {
-        let _ = std::fs::remove_file(dir.join(stale));
-    }
+    let _ = std::fs::remove_file(dir.join("sweep.txt"));
     let log = std::fs::File::create(dir.join("run.log")).map_err(|e| format!("cannot write run.log: {e}"))?;
     let status = Command::new("ngspice")
         .args(["-b", "run.sp"])

@@ -119,7 +119,11 @@ fn garbled_tables_fail() {
     assert!(Table::parse(&word, "word").unwrap_err().contains("three"));
 
     // Damage the header
-    assert!(Table::parse(&text.replacen("device nfet_g5v0d10v5", "device", 1), "no device").unwrap_err().contains("no device"));
+    assert!(
+        Table::parse(&text.replacen("device nfet_g5v0d10v5", "device", 1), "no device")
+            .unwrap_err()
+            .contains("no device")
+    );
     assert!(Table::parse(&text.replacen("points", "pints", 1), "header").is_err());
     assert!(Table::parse("", "empty").is_err());
     assert!(Table::load(Path::new("build/gmid/absent.tbl"))
