@@ -32,7 +32,7 @@ Each device is swept at every corner of the specification's limits file (tt, ss_
    * - W, nf
      - 10 um, 1
 
-For the pfet every voltage is the magnitude of the source-referred one (VSG, VSD, VBS). Each length at each corner is one ngspice run with one thread (``set num_threads=1``) in its own folder under build/gmid/runs/, and the runs go side by side on every core, or on ``--jobs N``. On this machine the 80 runs take 4.5 s on 8 workers and 14 s on 2. ``--device``, ``--corner`` and ``--length`` select a part of the sweep.
+For the pfet every voltage is the magnitude of the source-referred one (VSG, VSD, VBS). Each length at each corner is one ngspice run with one thread (``set num_threads=1``) in its own folder under build/gmid/runs/, and the runs go side by side on every core, or on ``--jobs N``. In a run of ``suitra tables`` of 2026-12-20 on an 8-core machine, the 80 runs took 4.5 s on 8 workers and 14 s on 2 (``--jobs 2``). ``--device``, ``--corner`` and ``--length`` select a part of the sweep.
 
 Table format
 ============
