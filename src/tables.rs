@@ -70,6 +70,23 @@ impl Grid {
     fn vgs_max(&self) -> f64 {
         self.vgs((self.vgs_count - 1).max(0))
     }
+
+    /// Refuse a grid that a table cannot be read back on
+    pub fn check(&self) -> Result<(), String> {
+        for (name, axis) in [
+            ("lengths_um", &self.lengths_um),
+            ("vds_v", &self.vds),
+            ("vsb_v", &self.vsb),
+        ] {
+            if axis.len() < 2 || axis.windows(2).any(|w| w[1] <= w[0]) {
+                return Err(format!("{name} must rise through at least two values, not {axis:?}"));
+            }
+        }
+        if self.vgs_count < 2 || !(self.vgs_step > 0.0) || !(self.width_um > 0.0) {
+            return Err("the VGS sweep needs a positive step, two points and a positive width".into());
+        }
+        Ok(())
+    }
 }
 
 /// Least ID/W that the gm/ID lookup uses; below it leakage sets the slope, not the channel
@@ -452,17 +469,9 @@ impl Table {
             vgs_step: vgs[0],
             vgs_count: vgs[1] as usize,
         };
-        for (name, axis) in [
-            ("lengths_um", &grid.lengths_um),
-            ("vds_v", &grid.vds),
-            ("vsb_v", &grid.vsb),
-        ] {
-            if axis.len() < 2 || axis.windows(2).any(|w| w[1] <= w[0]) {
-                return Err(format!("{source}: {name} must rise through at least two values"));
-            }
-        }
+        grid.check().map_err(|e| format!("{source}: {e}"))?;
         let expected = grid.lengths_um.len() * grid.vsb.len() * grid.vds.len() * grid.vgs_count;
-        if points[0] as usize != expected || grid.vgs_count < 2 {
+        if points[0] as usize != expected {
             return Err(format!(
                 "{source}: header gives {} points, the grid {expected}",
                 points[0]
@@ -635,6 +644,22 @@ fn bracket(axis: &[f64], x: f64, name: &str, unit: &str) -> Result<(usize, f64),
 
 /// Sweep every job on up to `workers` parallel ngspice runs and write one table per device and corner
 pub fn build(jobs: Vec<Job>, grid: &Grid, out: &Path, workers: usize) -> Result<Vec<PathBuf>, String> {
+    // Refuse a grid whose tables could not be read back, before any run
+    let mut lengths: Vec<f64> = jobs.iter().map(|j| j.length_um).collect();
+    lengths.sort_by(|a, b| a.partial_cmp(b).unwrap_or(std::cmp::Ordering::Equal));
+    lengths.dedup();
+    Grid {
+        lengths_um: lengths,
+        ..grid.clone()
+    }
+    .check()?;
+    let mut seen = std::collections::BTreeSet::new();
+    for job in &jobs {
+        if !seen.insert((job.device, job.corner.name.clone(), job.length_um.to_bits())) {
+            return Err(format!("{} is asked for twice", job.folder()));
+        }
+    }
+
     let runs = out.join("runs");
     let total = jobs.len();
     let queue = Arc::new(Mutex::new(jobs.clone().into_iter().enumerate().collect::<Vec<_>>()));

@@ -335,3 +335,70 @@ fn plots_are_written_for_both_devices() {
         .unwrap_err()
         .contains("cannot read table"));
 }
+
+/// Table whose every curve follows one made-up shape of (ID/W, gm/ID) against the VGS step
+fn shaped(curve: impl Fn(usize) -> (f64, f64)) -> Table {
+    let mut table = synthetic();
+    let count = table.grid.vgs_count;
+    for (i, point) in table.values.iter_mut().enumerate() {
+        let (id_w, gm_id) = curve(i % count);
+        point[0] = id_w;
+        point[1] = gm_id;
+    }
+    table
+}
+
+#[test]
+fn gm_id_lookup_takes_the_greatest_peak_in_both_orders() {
+    let base = |k: usize| 20.0 - 0.1 * k as f64;
+
+    // Put the higher hump early
+    let early = shaped(|k| (1e-6, if k == 5 { 25.0 } else { base(k) }));
+    let vgs = early.at_gm_id(1.0, 0.8, 0.0, 22.0).unwrap().vgs;
+    println!("early hump: VGS {vgs:.4}");
+    assert!(vgs > 0.10 && vgs < 0.12, "{vgs}");
+
+    // Put the higher hump late
+    let late = shaped(|k| (1e-6, if k == 100 { 25.0 } else { base(k) }));
+    let vgs = late.at_gm_id(1.0, 0.8, 0.0, 22.0).unwrap().vgs;
+    println!("late hump: VGS {vgs:.4}");
+    assert!(vgs > 2.00 && vgs < 2.02, "{vgs}");
+}
+
+#[test]
+fn gm_id_lookup_floor_is_exact() {
+    let base = |k: usize| 20.0 - 0.1 * k as f64;
+    let with_first = |id_w: f64| shaped(move |k| if k == 0 { (id_w, 30.0) } else { (1e-6, base(k)) });
+
+    // Ignore a peak just below 0.1 nA/um, and use one just above it
+    let below = with_first(0.99e-10).at_gm_id(1.0, 0.8, 0.0, 25.0).unwrap_err();
+    assert!(below.contains("outside the table"), "{below}");
+    let above = with_first(1.01e-10).at_gm_id(1.0, 0.8, 0.0, 25.0).unwrap();
+    assert!(above.vgs < 0.02, "{above:?}");
+
+    // Refuse a curve that never reaches the floor
+    let dark = shaped(|k| (1e-11, base(k)));
+    assert!(dark.at_gm_id(1.0, 0.8, 0.0, 10.0).unwrap_err().contains("carries"));
+}
+
+#[test]
+fn build_refuses_a_grid_it_could_not_read_back() {
+    let corner = locked_corner("tt");
+    let job = |length_um: f64| Job {
+        device: Device::Nfet,
+        corner: corner.clone(),
+        length_um,
+    };
+    let out = scratch("grid");
+
+    // Ask for one length only, then for one length twice
+    let one = Grid {
+        lengths_um: vec![1.0],
+        ..Grid::standard()
+    };
+    let error = tables::build(vec![job(1.0)], &one, &out, 1).unwrap_err();
+    assert!(error.contains("lengths_um must rise"), "{error}");
+    let error = tables::build(vec![job(1.0), job(1.0), job(2.0)], &Grid::standard(), &out, 1).unwrap_err();
+    assert!(error.contains("asked for twice"), "{error}");
+    assert!(!out.join("runs").exists(), "a run started");
+}
