@@ -1,6 +1,4 @@
 * mx2_cap_array capacitance bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../views/mx2_cap_array.spice
 
 * Hold every port at AC ground, so each AC current is one coupling
 * The summing nodes sit at mid-supply, as the op-amp inputs do.
