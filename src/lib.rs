@@ -1,5 +1,6 @@
 //! suitra: MX2 pipeline stage compiler
 
+pub mod bench;
 pub mod cap_array;
 pub mod corners;
 pub mod design;

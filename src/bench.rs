@@ -1,0 +1,225 @@
+//! Bench runs outside signoff
+
+use crate::corners::{self, model_header, Corner};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+/// Whether a deck line loads a file (.lib, .include or .inc)
+fn loads_a_file(line: &str) -> bool {
+    let first = line.split_whitespace().next().unwrap_or("").to_ascii_lowercase();
+    matches!(first.as_str(), ".lib" | ".include" | ".inc")
+}
+
+/// Deck text with the corner's models, supply and the given cells in place of the deck's own
+pub fn compose(deck: &str, corner: &Corner, cells: &[PathBuf]) -> Result<String, String> {
+    let mut lines = deck.lines();
+    let title = lines.next().ok_or("the deck is empty, so it has no title line")?;
+    let mut out = format!("{title}\n");
+    out += &model_header(corner)?;
+    out += &format!(".param vdd={}\n", corner.vdd);
+
+    // Include each cell by its absolute path, because ngspice runs in the run's own folder
+    for cell in cells {
+        let path = std::fs::canonicalize(cell).map_err(|e| format!("cannot find cell file {}: {e}", cell.display()))?;
+        out += &format!(".include {}\n", path.display());
+    }
+
+    for line in lines.filter(|l| !loads_a_file(l)) {
+        out += line;
+        out.push('\n');
+    }
+    Ok(out)
+}
+
+/// Every "name = number" line of a log, with each expected name present and finite
+pub fn parse_figures(log: &str, expected: &[String], run: &str) -> Result<BTreeMap<String, Vec<f64>>, String> {
+    let mut figures: BTreeMap<String, Vec<f64>> = BTreeMap::new();
+    for line in log.lines() {
+        let Some((name, rest)) = line.split_once('=') else {
+            continue;
+        };
+        let name = name.trim();
+        if name.is_empty() || name.contains(char::is_whitespace) {
+            continue;
+        }
+
+        // Take the first token, because a measure line goes on with "at=" or "targ="
+        let token = rest.split_whitespace().next().unwrap_or("");
+        match token.parse::<f64>() {
+            Ok(value) => figures.entry(name.to_string()).or_default().push(value),
+            Err(_) if expected.iter().any(|e| e == name) => {
+                return Err(format!("{run}: {name} = '{token}' is not a number"));
+            }
+            Err(_) => {}
+        }
+    }
+
+    for name in expected {
+        let values = figures
+            .get(name)
+            .ok_or_else(|| format!("{run}: the log prints no {name}"))?;
+        if let Some(bad) = values.iter().find(|v| !v.is_finite()) {
+            return Err(format!("{run}: {name} = {bad}, not a finite number"));
+        }
+    }
+    Ok(figures)
+}
+
+/// One ngspice run of a deck at a corner in its own folder
+pub fn run(
+    deck_path: &Path,
+    corner: &Corner,
+    cells: &[PathBuf],
+    dir: &Path,
+    expected: &[String],
+) -> Result<BTreeMap<String, Vec<f64>>, String> {
+    let name = dir.display().to_string();
+    let deck =
+        std::fs::read_to_string(deck_path).map_err(|e| format!("{name}: cannot read {}: {e}", deck_path.display()))?;
+    let text = compose(&deck, corner, cells).map_err(|e| format!("{name}: {e}"))?;
+    std::fs::create_dir_all(dir).map_err(|e| format!("{name}: cannot create the folder: {e}"))?;
+    std::fs::write(dir.join("run.sp"), text).map_err(|e| format!("{name}: cannot write run.sp: {e}"))?;
+
+    // Run ngspice on one thread, its output going to run.log
+    let log_path = dir.join("run.log");
+    let log = std::fs::File::create(&log_path).map_err(|e| format!("{name}: cannot write run.log: {e}"))?;
+    let status = Command::new("ngspice")
+        .args(["-b", "run.sp"])
+        .current_dir(dir)
+        .env("OMP_NUM_THREADS", "1")
+        .stdout(log.try_clone().map_err(|e| format!("{name}: {e}"))?)
+        .stderr(log)
+        .status()
+        .map_err(|e| format!("{name}: cannot start ngspice: {e}"))?;
+    if !status.success() {
+        return Err(format!("{name}: ngspice failed ({status}); see {}", log_path.display()));
+    }
+
+    let log = std::fs::read_to_string(&log_path).map_err(|e| format!("{name}: cannot read run.log: {e}"))?;
+    parse_figures(&log, expected, &name)
+}
+
+fn read_toml(path: &Path) -> Result<toml::Table, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
+    text.parse()
+        .map_err(|e: toml::de::Error| format!("{}: {}", path.display(), e.message().trim()))
+}
+
+/// Files that a configuration includes, relative to the project's root
+fn includes(config: &Path, table: &toml::Table) -> Result<Vec<PathBuf>, String> {
+    let bad = || format!("{}: include must be a path or a list of paths", config.display());
+    match table.get("include") {
+        None => Ok(Vec::new()),
+        Some(toml::Value::String(path)) => Ok(vec![PathBuf::from(path)]),
+        Some(toml::Value::Array(list)) => list
+            .iter()
+            .map(|v| v.as_str().map(PathBuf::from).ok_or_else(bad))
+            .collect(),
+        Some(_) => Err(bad()),
+    }
+}
+
+/// Entries of one array of tables, such as [[bench]]
+fn entries<'a>(table: &'a toml::Table, key: &str) -> Vec<&'a toml::Table> {
+    table
+        .get(key)
+        .and_then(|v| v.as_array())
+        .map(|list| list.iter().filter_map(|v| v.as_table()).collect())
+        .unwrap_or_default()
+}
+
+/// Deck of a bench, from the configuration's [[bench]] entries
+pub fn deck_of(config: &Path, bench: &str) -> Result<PathBuf, String> {
+    let table = read_toml(config)?;
+    let benches = entries(&table, "bench");
+    let entry = benches
+        .iter()
+        .find(|b| b.get("name").and_then(|v| v.as_str()) == Some(bench));
+    let Some(entry) = entry else {
+        let names: Vec<&str> = benches
+            .iter()
+            .filter_map(|b| b.get("name").and_then(|v| v.as_str()))
+            .collect();
+        return Err(format!(
+            "{}: no bench {bench} (the benches are {})",
+            config.display(),
+            names.join(", ")
+        ));
+    };
+    entry
+        .get("deck")
+        .and_then(|v| v.as_str())
+        .map(PathBuf::from)
+        .ok_or_else(|| format!("{}: bench {bench} has no deck", config.display()))
+}
+
+/// Figures of a bench that the [[spec]] rows of the configuration and its included files judge
+pub fn figures_of(config: &Path, bench: &str) -> Result<Vec<String>, String> {
+    deck_of(config, bench)?;
+    let top = read_toml(config)?;
+    let mut tables = vec![top.clone()];
+    for path in includes(config, &top)? {
+        tables.push(read_toml(&path)?);
+    }
+
+    let prefix = format!("{bench}.");
+    let mut figures: Vec<String> = Vec::new();
+    for table in &tables {
+        for row in entries(table, "spec") {
+            let figure = row.get("figure").and_then(|v| v.as_str()).unwrap_or("");
+            if let Some(name) = figure.strip_prefix(&prefix) {
+                if !figures.iter().any(|f| f == name) {
+                    figures.push(name.to_string());
+                }
+            }
+        }
+    }
+    if figures.is_empty() {
+        return Err(format!(
+            "{}: no [[spec]] row judges a figure of bench {bench}",
+            config.display()
+        ));
+    }
+    Ok(figures)
+}
+
+/// Corner of that name from the limits file that the configuration includes
+pub fn corner_of(config: &Path, name: &str) -> Result<Corner, String> {
+    let top = read_toml(config)?;
+    let mut searched = Vec::new();
+    for path in includes(config, &top)? {
+        if read_toml(&path)?.contains_key("corner") {
+            if let Some(corner) = corners::from_limits(&path)?.into_iter().find(|c| c.name == name) {
+                return Ok(corner);
+            }
+            searched.push(path.display().to_string());
+        }
+    }
+    if searched.is_empty() {
+        return Err(format!(
+            "{}: no included file holds [[corner]] entries",
+            config.display()
+        ));
+    }
+    Err(format!("no corner {name} in {}", searched.join(" or ")))
+}
+
+/// SPICE views of a folder (FOLDER/*.spice), sorted by name
+pub fn views(folder: &Path) -> Result<Vec<PathBuf>, String> {
+    let listing = std::fs::read_dir(folder).map_err(|e| format!("cannot list {}: {e}", folder.display()))?;
+    let mut cells = Vec::new();
+    for entry in listing {
+        let path = entry
+            .map_err(|e| format!("cannot list {}: {e}", folder.display()))?
+            .path();
+        if path.extension().is_some_and(|x| x == "spice") {
+            cells.push(path);
+        }
+    }
+    cells.sort();
+    if cells.is_empty() {
+        return Err(format!("{} holds no .spice view", folder.display()));
+    }
+    Ok(cells)
+}
