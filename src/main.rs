@@ -1,13 +1,13 @@
 //! suitra command line
 
 use clap::{Parser, Subcommand};
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use suitra::cap_array::{self, Placement, CELL_NAME, PORTS};
 use suitra::corners::{self, Corner};
 use suitra::design::Design;
 use suitra::tables::{self, Device, Grid, Job};
-use suitra::{gds, kit_facts, layout_check, lef, netlist, plots};
+use suitra::{bench, gds, kit_facts, layout_check, lef, netlist, plots};
 
 #[derive(Parser)]
 #[command(
@@ -59,6 +59,18 @@ enum Command {
         /// Also plot the curves at the limits file's corners into this folder
         #[arg(long)]
         plot: Option<PathBuf>,
+    },
+    /// Run one bench of the sign-off configuration on the committed views at one corner
+    Bench {
+        /// Bench name, as in the configuration's [[bench]] entries
+        name: String,
+        /// Corner of the limits file that the configuration includes
+        #[arg(long)]
+        corner: String,
+        #[arg(long, default_value = "signoff/mx2_stage.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "build/bench")]
+        out: PathBuf,
     },
     /// Print the kit facts that the sizing reads from the model files
     KitFacts,
@@ -155,6 +167,26 @@ fn run(cli: Cli) -> Result<bool, String> {
                     println!("wrote {}", path.display());
                 }
             }
+            Ok(true)
+        }
+        Command::Bench {
+            name,
+            corner,
+            config,
+            out,
+        } => {
+            let deck = bench::deck_of(&config, &name)?;
+            let expected = bench::figures_of(&config, &name)?;
+            let corner = bench::corner_of(&config, &corner)?;
+            let cells = bench::views(Path::new("views"))?;
+            let dir = out.join(format!("{name}_{}", corner.name));
+            let figures = bench::run(&deck, &corner, &cells, &dir, &expected)?;
+            for (figure, values) in &figures {
+                for value in values {
+                    println!("{figure} = {value}");
+                }
+            }
+            println!("run folder {}", dir.display());
             Ok(true)
         }
         Command::KitFacts => {
