@@ -1,0 +1,185 @@
+//! Bench runner tests
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+use suitra::bench;
+use suitra::corners::{self, Corner};
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("bench").join(name);
+    if dir.exists() {
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+/// Kit root of this machine, which every test here needs
+fn pdk_root() -> String {
+    let root = std::env::var("PDK_ROOT").expect("PDK_ROOT must be set to run the bench tests");
+    let root = root.trim_end_matches('/').to_string();
+    assert!(!root.is_empty(), "PDK_ROOT must name a folder below /");
+    root
+}
+
+fn tt() -> Corner {
+    let all = corners::from_limits(Path::new("signoff/mx2_stage.limits.toml")).unwrap();
+    all.into_iter().find(|c| c.name == "tt").unwrap()
+}
+
+fn suitra_bench(pdk_root: &Path, out: &Path) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_suitra"))
+        .args(["bench", "cap_array", "--corner", "tt", "--out"])
+        .arg(out)
+        .env("PDK_ROOT", pdk_root)
+        .output()
+        .unwrap()
+}
+
+#[test]
+fn bench_follows_pdk_root_to_a_linked_kit() {
+    let first = pdk_root();
+
+    // Reach the same kit through a second root
+    let second = scratch("kit");
+    std::os::unix::fs::symlink(Path::new(&first).join("sky130A"), second.join("sky130A")).unwrap();
+    let out = scratch("linked");
+    println!("running cap_array at tt with PDK_ROOT = {}", second.display());
+    let output = suitra_bench(&second, &out);
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    print!("{stdout}");
+    assert!(output.status.success(), "{stderr}");
+    assert!(
+        stdout.lines().any(|l| l.starts_with("c1_over_c2_ppm = ")),
+        "no c1_over_c2_ppm in {stdout}"
+    );
+
+    // Read the deck from the run folder that the last line names
+    let folder = stdout
+        .lines()
+        .last()
+        .and_then(|l| l.strip_prefix("run folder "))
+        .expect("the last line names the run folder");
+    let deck = std::fs::read_to_string(Path::new(folder).join("run.sp")).unwrap();
+    assert!(deck.contains(&format!("{}/sky130A/", second.display())), "{deck}");
+    assert!(!deck.contains(&format!("{first}/sky130A/")), "{deck}");
+}
+
+#[test]
+fn bench_without_a_kit_fails_in_one_line() {
+    pdk_root();
+    let empty = scratch("empty_kit");
+    let output = suitra_bench(&empty, &scratch("no_kit"));
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    println!("empty PDK_ROOT: {stderr}");
+    assert!(!output.status.success());
+    assert_eq!(stderr.lines().count(), 1, "{stderr}");
+    assert!(stderr.contains("PDK_ROOT holds no sky130A combined models"), "{stderr}");
+}
+
+#[test]
+fn unknown_benches_and_corners_are_refused() {
+    let config = Path::new("signoff/mx2_stage.toml");
+    assert_eq!(bench::figures_of(config, "cap_array").unwrap(), ["c1_over_c2_ppm"]);
+    assert_eq!(
+        bench::deck_of(config, "cap_array").unwrap(),
+        Path::new("benches/cap_array.sp")
+    );
+    for error in [
+        bench::figures_of(config, "nokit").unwrap_err(),
+        bench::deck_of(config, "nokit").unwrap_err(),
+        bench::corner_of(config, "nokit").unwrap_err(),
+    ] {
+        println!("{error}");
+        assert!(error.contains("nokit") && !error.contains('\n'), "{error}");
+    }
+}
+
+#[test]
+fn figures_are_read_strictly() {
+    let expected = vec!["c1_over_c2_ppm".to_string(), "unit_ff".to_string()];
+    let good = "Circuit: * mx2_cap_array capacitance bench\n\
+                Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n\
+                unit_ff = 5.304500e+01\n\
+                c1_over_c2_ppm = -1.234567e+02\n\
+                tdelay              =  1.500000e-09 targ=  2.500000e-09 trig=  1.000000e-09\n";
+    let figures = bench::parse_figures(good, &expected, "good").unwrap();
+    println!("good log: {figures:?}");
+    assert_eq!(figures["c1_over_c2_ppm"], [-123.4567]);
+    assert_eq!(figures["tdelay"], [1.5e-9]);
+    assert!(!figures.contains_key("Doing analysis at TEMP"));
+
+    // Keep both values of a figure printed twice
+    let twice = format!("{good}c1_over_c2_ppm = 2.5\n");
+    let figures = bench::parse_figures(&twice, &expected, "twice").unwrap();
+    assert_eq!(figures["c1_over_c2_ppm"], [-123.4567, 2.5]);
+
+    // Refuse a missing, a garbled and a nan figure
+    let missing = good.replace("unit_ff", "unit_pf");
+    let garbled = good.replace("-1.234567e+02", "12x4");
+    let nan = good.replace("-1.234567e+02", "nan");
+    for (run, log, words) in [
+        ("missing", missing, "no unit_ff"),
+        ("garbled", garbled, "12x4"),
+        ("nan", nan, "NaN"),
+    ] {
+        let error = bench::parse_figures(&log, &expected, run).unwrap_err();
+        println!("{run}: {error}");
+        assert!(error.starts_with(&format!("{run}: ")), "{error}");
+        assert!(error.contains(words) && !error.contains('\n'), "{error}");
+    }
+}
+
+#[test]
+fn compose_replaces_the_deck_own_models_and_cells() {
+    pdk_root();
+    let deck = "* composed bench\n\
+                .lib /nowhere/sky130.lib.spice tt\n\
+                \x20 .LIB /nowhere/sky130.lib.spice ff\n\
+                .include ../views/dropped_view.spice\n\
+                \t.inc dropped_inc.spice\n\
+                r1 a 0 1k\n\
+                .end\n";
+    let view = PathBuf::from("views/mx2_cap_array.spice");
+    let text = bench::compose(deck, &tt(), &[view.clone()]).unwrap();
+    println!("{text}");
+
+    let lines: Vec<&str> = text.lines().collect();
+    assert_eq!(lines[0], "* composed bench");
+    assert!(!text.contains("/nowhere/") && !text.contains("dropped_"), "{text}");
+    assert!(!lines
+        .iter()
+        .any(|l| l.trim_start().to_ascii_lowercase().starts_with(".lib")));
+    assert!(lines.contains(&".param vdd=3.3"));
+    let absolute = std::fs::canonicalize(&view).unwrap();
+    assert!(
+        lines.contains(&format!(".include {}", absolute.display()).as_str()),
+        "{text}"
+    );
+    assert!(lines.contains(&"r1 a 0 1k") && lines.last() == Some(&".end"));
+}
+
+#[test]
+fn no_committed_file_names_the_kit_root() {
+    let root = pdk_root();
+    let output = Command::new("git")
+        .args(["ls-files", "-z"])
+        .output()
+        .expect("git must be on this machine to list the committed files");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+
+    let mut count = 0;
+    let mut naming = Vec::new();
+    for name in output.stdout.split(|&b| b == 0).filter(|n| !n.is_empty()) {
+        let path = String::from_utf8_lossy(name).to_string();
+        let bytes = std::fs::read(&path).unwrap_or_else(|e| panic!("cannot read committed file {path}: {e}"));
+        if bytes.windows(root.len()).any(|w| w == root.as_bytes()) {
+            naming.push(path);
+        }
+        count += 1;
+    }
+    println!("searched {count} committed files for the kit root");
+    assert!(count > 0, "git lists no files");
+    assert!(naming.is_empty(), "these files name the kit root: {naming:?}");
+}
