@@ -2,6 +2,7 @@
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::{Mutex, MutexGuard};
 use suitra::corners::{self, model_header, Corner};
 use suitra::kit_facts;
 use suitra::tables::{self, Device, Grid, Job, Table};
@@ -10,6 +11,12 @@ fn scratch(name: &str) -> PathBuf {
     let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("tables").join(name);
     std::fs::create_dir_all(&dir).unwrap();
     dir
+}
+
+/// Turn to run ngspice, so that the tests of this file start at most two runs at once
+fn ngspice_turn() -> MutexGuard<'static, ()> {
+    static TURN: Mutex<()> = Mutex::new(());
+    TURN.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
 }
 
 fn locked_corner(name: &str) -> Corner {
@@ -143,6 +150,7 @@ fn nan_point_names_its_column() {
 
 #[test]
 fn lookup_matches_a_direct_operating_point() {
+    let _turn = ngspice_turn();
     let out = scratch("op");
     let grid = Grid {
         lengths_um: vec![1.0, 1.5],
@@ -199,6 +207,7 @@ fn lookup_matches_a_direct_operating_point() {
 
 #[test]
 fn mim_unit_matches_an_ac_run() {
+    let _turn = ngspice_turn();
     let out = scratch("mim");
     for (corner_name, cap) in [("tt", "nom"), ("ss_hot", "high"), ("ff_cold", "low")] {
         let corner = locked_corner(corner_name);
@@ -271,6 +280,7 @@ fn pair_constants_match_the_kit_line() {
 
 #[test]
 fn runs_that_cannot_work_fail_clearly() {
+    let _turn = ngspice_turn();
     // Name a process the kit lacks
     let nokit = Corner::nominal("nokit", "nokit", 3.3, 27.0);
     assert!(model_header(&nokit)
