@@ -205,6 +205,83 @@ fn lookup_matches_a_direct_operating_point() {
     }
 }
 
+/// Off-grid cases that miss the 2% bar against .op: (device, corner, L in um)
+const OFF_GRID_MISSES: [(Device, &str, f64); 0] = [];
+
+#[test]
+fn lookup_matches_a_direct_operating_point_off_grid() {
+    let _turn = ngspice_turn();
+    let out = scratch("off_grid");
+    let grid = Grid {
+        lengths_um: vec![0.6, 0.8, 1.0, 1.5, 2.0, 3.0],
+        ..Grid::standard()
+    };
+    let (vds, vsb, gm_id, width) = (0.8, 0.6, 12.0, 10.0);
+    let mut failures = Vec::new();
+    for corner_name in ["tt", "ss_hot"] {
+        let corner = locked_corner(corner_name);
+        let jobs: Vec<Job> = Device::ALL
+            .iter()
+            .flat_map(|&d| grid.lengths_um.iter().map(move |&l| (d, l)))
+            .map(|(device, length_um)| Job {
+                device,
+                corner: corner.clone(),
+                length_um,
+            })
+            .collect();
+        println!("sweeping both devices at {corner_name}");
+        tables::build(jobs, &grid, &out, 2).unwrap();
+
+        for device in Device::ALL {
+            let table = Table::load(&out.join(Table::file_name(device, corner_name))).unwrap();
+            for length in [0.7, 1.25, 2.5] {
+                let point = table.at_gm_id(length, vds, vsb, gm_id).unwrap();
+                let dir = out.join(format!("op_{}_{corner_name}_l{length}", device.name()));
+                let (id, gm, gds) =
+                    tables::operating_point(device, &corner, width, length, (point.vgs, vds, vsb), &dir).unwrap();
+                let looked = (
+                    point.id_w * width,
+                    point.gm_id * point.id_w * width,
+                    point.gds_id * point.id_w * width,
+                );
+
+                // Compare each figure with the bar, and hold a listed miss apart from CI
+                let errors: Vec<(&str, f64, f64, f64)> =
+                    [("ID", looked.0, id), ("gm", looked.1, gm), ("gds", looked.2, gds)]
+                        .into_iter()
+                        .map(|(name, table_value, op_value)| {
+                            (name, table_value, op_value, table_value / op_value - 1.0)
+                        })
+                        .collect();
+                let missed = errors.iter().any(|e| !(e.3.abs() < 0.02));
+                let listed = OFF_GRID_MISSES
+                    .iter()
+                    .any(|&(d, c, l)| d == device && c == corner_name && l == length);
+                let figures: Vec<String> = errors
+                    .iter()
+                    .map(|(name, t, o, e)| format!("{name} {t:.4e}/{o:.4e} ({:+.2}%)", e * 100.0))
+                    .collect();
+                let line = format!(
+                    "{} {corner_name} L {length} VGS {:.4}: {}",
+                    device.name(),
+                    point.vgs,
+                    figures.join(" ")
+                );
+                match (missed, listed) {
+                    (true, true) => println!("MISS {line}"),
+                    (true, false) => {
+                        println!("FAIL {line}");
+                        failures.push(line);
+                    }
+                    (false, true) => println!("PASS {line} (listed as a miss)"),
+                    (false, false) => println!("PASS {line}"),
+                }
+            }
+        }
+    }
+    assert!(failures.is_empty(), "off the 2% bar against .op: {failures:#?}");
+}
+
 #[test]
 fn mim_unit_matches_an_ac_run() {
     let _turn = ngspice_turn();
