@@ -154,6 +154,27 @@ impl Point {
         out
     }
 
+    /// Point between two lengths, at weight `tu` in 1/L and `tl` in L towards `b`
+    ///
+    /// The capacitances per width grow with L, so they stay linear in L, and fT is formed again from
+    /// the blended gm/ID, ID/W and Cgg/W.
+    fn across_length(a: &Point, b: &Point, tu: f64, tl: f64) -> Point {
+        let inverse = |x: f64, y: f64| (1.0 - tu) * x + tu * y;
+        let linear = |x: f64, y: f64| (1.0 - tl) * x + tl * y;
+        let mut out = Point {
+            vgs: inverse(a.vgs, b.vgs),
+            id_w: inverse(a.id_w, b.id_w),
+            gm_id: inverse(a.gm_id, b.gm_id),
+            gds_id: inverse(a.gds_id, b.gds_id),
+            cgg_w: linear(a.cgg_w, b.cgg_w),
+            cgd_w: linear(a.cgd_w, b.cgd_w),
+            ft: 0.0,
+            vt: inverse(a.vt, b.vt),
+        };
+        out.ft = out.gm_id * out.id_w / (2.0 * std::f64::consts::PI * out.cgg_w);
+        out
+    }
+
     /// Intrinsic gain gm/gds
     pub fn intrinsic_gain(&self) -> f64 {
         self.gm_id / self.gds_id
@@ -591,18 +612,36 @@ impl Table {
         let (il, tl) = bracket(&g.lengths_um, length_um, "L", "um")?;
         let (ids, td) = bracket(&g.vds, vds, "VDS", "V")?;
         let (isb, ts) = bracket(&g.vsb, vsb, "VSB", "V")?;
-        let mut parts = Vec::new();
+
+        // Blend VDS and VSB on each of the two bracketing lengths
+        let mut sides = Vec::new();
         for (dl, wl) in [(0, 1.0 - tl), (1, tl)] {
+            if wl == 0.0 {
+                sides.push(None);
+                continue;
+            }
+            let mut parts = Vec::new();
             for (dd, wd) in [(0, 1.0 - td), (1, td)] {
                 for (ds, ws) in [(0, 1.0 - ts), (1, ts)] {
-                    let weight = wl * wd * ws;
-                    if weight > 0.0 {
-                        parts.push((weight, at(il + dl, isb + ds, ids + dd)?));
+                    if wd * ws > 0.0 {
+                        parts.push((wd * ws, at(il + dl, isb + ds, ids + dd)?));
                     }
                 }
             }
+            sides.push(Some(Point::blend(&parts)));
         }
-        Ok(Point::blend(&parts))
+
+        // Blend across L in 1/L, because the kit's models are binned in L and linear in 1/L inside a bin
+        let (short, long) = (g.lengths_um[il], g.lengths_um[il + 1]);
+        let length = short + tl * (long - short);
+        let tu = (1.0 / length - 1.0 / short) / (1.0 / long - 1.0 / short);
+        let (a, b) = match (sides[0], sides[1]) {
+            (Some(a), Some(b)) => (a, b),
+            (Some(a), None) => (a, a),
+            (None, Some(b)) => (b, b),
+            (None, None) => return Err(format!("L = {length_um} um falls between no two table lengths")),
+        };
+        Ok(Point::across_length(&a, &b, tu, tl))
     }
 
     /// Look up a bias point by VGS
