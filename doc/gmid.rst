@@ -65,7 +65,7 @@ Each point line holds seven numbers: ID/W (A/um), gm/ID (1/V), gds/ID (1/V), Cgg
 Lookup
 ======
 
-A lookup interpolates linearly in L, VDS and VSB between the stored values, and along VGS on each stored curve. You ask either by VGS or by gm/ID. A gm/ID lookup reads each curve on its falling side above its peak, where the devices of the stage are biased, and it ignores points below 0.1 nA/um, where leakage rather than the channel sets the slope. The point it returns gives the answers that the sizing needs:
+A lookup interpolates between the stored values. On each of the two stored lengths around the L you ask for, it interpolates linearly in VDS and VSB, and along VGS on each stored curve. It then blends the two lengths in 1/L for ID/W, gm/ID, gds/ID, VGS and VT, because the kit bins both models in L (bin edges at 0.5, 0.6, 0.8, 1, 2 and 4 um) and BSIM binning makes the model parameters linear in 1/L inside a bin. Cgg/W and Cgd/W grow with L and are blended linearly in L, and fT is formed again from the blended gm/ID, ID/W and Cgg/W. You ask either by VGS or by gm/ID. A gm/ID lookup reads each curve on its falling side above its peak, where the devices of the stage are biased, and it ignores points below 0.1 nA/um, where leakage rather than the channel sets the slope. The point it returns gives the answers that the sizing needs:
 
 - the width for a drain current (ID divided by ID/W),
 - the intrinsic gain gm/gds,
@@ -74,6 +74,132 @@ A lookup interpolates linearly in L, VDS and VSB between the stored values, and 
 A lookup outside the grid in any axis, or at a gm/ID that the curve does not reach, is refused with a one-line error that names the axis and the table's range.
 
 The test ``lookup_matches_a_direct_operating_point`` compares one lookup with a direct ngspice ``.op`` of the device at the same bias (L = 1.5 um, VDS = 0.8 V, VSB = 0.6 V, gm/ID = 12 /V). In the run of 2026-12-20 on this machine, ID, gm and gds agreed within 0.5% for both devices at tt and ss_hot, against the test's bar of 2%.
+
+The test ``lookup_matches_a_direct_operating_point_off_grid`` makes the same comparison at lengths between the grid points (L = 0.7, 1.25 and 2.5 um) for both devices at tt and ss_hot. The table below gives the error in percent of the table's ID, gm and gds against the ``.op`` values, from its runs of 2026-12-20 on this machine, first with L interpolated linearly and then in 1/L.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 10 11 11 11 11 11 11
+
+   * - Device
+     - Corner
+     - L (um)
+     - ID, in L
+     - gm, in L
+     - gds, in L
+     - ID, in 1/L
+     - gm, in 1/L
+     - gds, in 1/L
+   * - nfet
+     - tt
+     - 0.7
+     - +8.1
+     - +6.1
+     - +18.0
+     - +2.6
+     - +1.8
+     - +7.6
+   * - nfet
+     - tt
+     - 1.25
+     - +8.0
+     - +7.8
+     - +26.2
+     - +2.1
+     - +2.0
+     - +10.1
+   * - nfet
+     - tt
+     - 2.5
+     - +4.7
+     - +4.5
+     - +1.1
+     - +0.1
+     - +0.1
+     - -3.0
+   * - pfet
+     - tt
+     - 0.7
+     - +12.4
+     - +9.0
+     - +16.2
+     - +5.5
+     - +3.8
+     - +7.4
+   * - pfet
+     - tt
+     - 1.25
+     - +10.7
+     - +11.0
+     - +21.9
+     - +4.3
+     - +4.3
+     - +10.5
+   * - pfet
+     - tt
+     - 2.5
+     - +4.1
+     - +4.1
+     - +9.9
+     - -0.9
+     - -0.4
+     - -0.2
+   * - nfet
+     - ss_hot
+     - 0.7
+     - +6.4
+     - +5.0
+     - +16.1
+     - +1.7
+     - +1.1
+     - +6.5
+   * - nfet
+     - ss_hot
+     - 1.25
+     - +7.2
+     - +7.4
+     - +23.8
+     - +2.2
+     - +2.1
+     - +9.1
+   * - nfet
+     - ss_hot
+     - 2.5
+     - +4.3
+     - +4.3
+     - +0.2
+     - +0.3
+     - +0.4
+     - -3.1
+   * - pfet
+     - ss_hot
+     - 0.7
+     - +14.5
+     - +10.9
+     - +25.4
+     - +7.4
+     - +5.3
+     - +15.1
+   * - pfet
+     - ss_hot
+     - 1.25
+     - +10.2
+     - +10.4
+     - +18.4
+     - +3.9
+     - +3.9
+     - +8.0
+   * - pfet
+     - ss_hot
+     - 2.5
+     - +4.6
+     - +4.1
+     - +10.6
+     - -0.9
+     - -0.8
+     - +0.0
+
+With L interpolated linearly, every case was off by more than 2%. In 1/L, only the pfet at 2.5 um met the bar at both corners. The nfet at 2.5 um kept ID and gm within 0.4% but its gds was 3% low. At 0.7 and 1.25 um, ID was still up to 7.4% high and gds up to 15% high. The ten cases that miss stay in the test as listed misses, which it prints as MISS without failing. Between grid lengths, take a lookup's gds as an estimate and check the gain by simulation where it matters.
 
 Kit facts
 =========
