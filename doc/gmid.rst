@@ -34,6 +34,8 @@ Each device is swept at every corner of the specification's limits file (tt, ss_
 
 For the pfet every voltage is the magnitude of the source-referred one (VSG, VSD, VBS). Each length at each corner is one ngspice run with one thread (``set num_threads=1``) in its own folder under build/gmid/runs/, and the runs go side by side on every core, or on ``--jobs N``. In a run of ``suitra tables`` of 2026-12-20 on an 8-core machine, the 80 runs took 4.5 s on 8 workers and 14 s on 2 (``--jobs 2``). ``--device``, ``--corner`` and ``--length`` select a part of the sweep.
 
+Every run must give every value that the grid asks for. Each sweep also writes the drain and bulk voltages next to its figures, and suitra refuses a run that exits with an error, whose output lacks a sweep or a point, holds a line it cannot read, or sits at another VGS, VDS or VSB than asked. The error is one line that names the run's folder. The word "Error" in the ngspice log is not a test, because a run can stop early without it.
+
 Table format
 ============
 

@@ -213,11 +213,19 @@ fn probe(device: Device, quantity: &str) -> String {
 
 const QUANTITIES: [&str; 6] = ["id", "gm", "gds", "cgg", "cgd", "vth"];
 
+/// Vectors that a sweep saves and writes, after its VGS scale
+fn sweep_vectors(device: Device) -> Vec<String> {
+    let mut vectors: Vec<String> = QUANTITIES.iter().map(|q| probe(device, q)).collect();
+    vectors.push("v(d)".into());
+    vectors.push("v(b)".into());
+    vectors
+}
+
 /// Sweep deck of one job
 pub fn sweep_deck(job: &Job, grid: &Grid) -> Result<String, String> {
     let device = job.device;
     let s = device.sign();
-    let probes: Vec<String> = QUANTITIES.iter().map(|q| probe(device, q)).collect();
+    let vectors = sweep_vectors(device).join(" ");
     let mut deck = format!(
         "* gm/ID sweep of {} at {}, L = {} um\n",
         device.name(),
@@ -228,97 +236,117 @@ pub fn sweep_deck(job: &Job, grid: &Grid) -> Result<String, String> {
     deck += "vd d 0 0\nvg g 0 0\nvb b 0 0\n";
     deck += &instance(device, grid.width_um, job.length_um);
     deck += ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\nset appendwrite\noption numdgt=8\n";
-    deck += &format!("save {}\n", probes.join(" "));
+    deck += &format!("save {vectors}\n");
     for &vsb in &grid.vsb {
         deck += &format!("alter vb dc = {}\n", -s * vsb);
         for &vds in &grid.vds {
             deck += &format!("alter vd dc = {}\n", s * vds);
             deck += &format!("dc vg 0 {} {}\n", s * grid.vgs_max(), s * grid.vgs_step);
-            deck += &format!("wrdata sweep.txt {}\n", probes.join(" "));
+            deck += &format!("wrdata sweep.txt {vectors}\n");
         }
     }
     deck += ".endc\n.end\n";
     Ok(deck)
 }
 
-fn run_ngspice(dir: &Path, deck: &str) -> Result<(), String> {
-    std::fs::create_dir_all(dir).map_err(|e| format!("cannot create {}: {e}", dir.display()))?;
-    std::fs::write(dir.join("run.sp"), deck).map_err(|e| format!("cannot write {}: {e}", dir.display()))?;
-    let _ = std::fs::remove_file(dir.join("sweep.txt"));
-    let log = std::fs::File::create(dir.join("run.log")).map_err(|e| format!("cannot write run.log: {e}"))?;
+/// Run a deck with ngspice in `dir`, failing on a non-zero exit
+fn run_ngspice(dir: &Path, deck: &str, run: &str) -> Result<(), String> {
+    std::fs::create_dir_all(dir).map_err(|e| format!("{run}: cannot create {}: {e}", dir.display()))?;
+    std::fs::write(dir.join("run.sp"), deck).map_err(|e| format!("{run}: cannot write run.sp: {e}"))?;
+
+    // Remove the last run's output, because the sweep deck appends to it
+    for old in ["sweep.txt", "run.log"] {
+        match std::fs::remove_file(dir.join(old)) {
+            Err(e) if e.kind() != std::io::ErrorKind::NotFound => {
+                return Err(format!("{run}: cannot remove the old {old}: {e}"));
+            }
+            _ => {}
+        }
+    }
+
+    let log_path = dir.join("run.log");
+    let log = std::fs::File::create(&log_path).map_err(|e| format!("{run}: cannot write run.log: {e}"))?;
     let status = Command::new("ngspice")
         .args(["-b", "run.sp"])
         .current_dir(dir)
-        .stdout(log.try_clone().map_err(|e| e.to_string())?)
+        .stdout(log.try_clone().map_err(|e| format!("{run}: {e}"))?)
         .stderr(log)
         .status()
-        .map_err(|e| format!("cannot start ngspice: {e}"))?;
+        .map_err(|e| format!("{run}: cannot start ngspice: {e}"))?;
     if !status.success() {
-        return Err(format!(
-            "ngspice failed ({status}); see {}",
-            dir.join("run.log").display()
-        ));
-    }
-    let text = std::fs::read_to_string(dir.join("run.log")).unwrap_or_default();
-    if let Some(line) = text.lines().find(|l| l.contains("Error") || l.contains("error:")) {
-        return Err(format!(
-            "ngspice reported '{}'; see {}",
-            line.trim(),
-            dir.join("run.log").display()
-        ));
+        return Err(format!("{run}: ngspice failed ({status}); see {}", log_path.display()));
     }
     Ok(())
 }
 
 /// Figures of every VGS step of every VSB and VDS, in that order
 fn parse_sweep(text: &str, job: &Job, grid: &Grid) -> Result<Vec<[f64; 7]>, String> {
-    let where_ = format!("{} at {} L = {}", job.device.name(), job.corner.name, job.length_um);
+    let run = job.folder();
+    let vectors = sweep_vectors(job.device);
+    let columns = vectors.len() + 1;
     let mut blocks: Vec<Vec<Vec<f64>>> = Vec::new();
     for line in text.lines() {
         let fields: Vec<&str> = line.split_whitespace().collect();
         if fields.is_empty() {
             continue;
         }
+
+        // Start a block at each header, and refuse any other line that is not all numbers
         if fields[0].parse::<f64>().is_err() {
+            let names: Vec<String> = fields[1..].iter().map(|f| f.to_ascii_lowercase()).collect();
+            if names != vectors {
+                return Err(format!("{run}: unreadable sweep line '{}'", line.trim()));
+            }
             blocks.push(Vec::new());
             continue;
         }
         let numbers: Result<Vec<f64>, _> = fields.iter().map(|f| f.parse::<f64>()).collect();
-        let numbers = numbers.map_err(|_| format!("{where_}: unreadable sweep line '{line}'"))?;
-        if numbers.len() != QUANTITIES.len() + 1 {
+        let numbers = numbers.map_err(|_| format!("{run}: unreadable sweep line '{}'", line.trim()))?;
+        if numbers.len() != columns {
             return Err(format!(
-                "{where_}: sweep line with {} columns, not {}",
-                numbers.len(),
-                QUANTITIES.len() + 1
+                "{run}: sweep line with {} columns, not {columns}",
+                numbers.len()
             ));
         }
         blocks
             .last_mut()
-            .ok_or_else(|| format!("{where_}: sweep data before its header"))?
+            .ok_or_else(|| format!("{run}: sweep data before its header"))?
             .push(numbers);
     }
     let expected = grid.vsb.len() * grid.vds.len();
     if blocks.len() != expected {
-        return Err(format!(
-            "{where_}: {} sweeps in the output, not {expected}",
-            blocks.len()
-        ));
+        return Err(format!("{run}: {} sweeps in the output, not {expected}", blocks.len()));
     }
 
+    let s = job.device.sign();
     let mut values = Vec::new();
-    for block in blocks {
+    for (i, block) in blocks.iter().enumerate() {
+        let (vsb, vds) = (grid.vsb[i / grid.vds.len()], grid.vds[i % grid.vds.len()]);
         if block.len() != grid.vgs_count {
             return Err(format!(
-                "{where_}: a sweep has {} points, not {}",
+                "{run}: the sweep at VDS = {vds} V, VSB = {vsb} V has {} points, not {}",
                 block.len(),
                 grid.vgs_count
             ));
         }
         for (k, row) in block.iter().enumerate() {
+            // Check the bias of every point, where a NaN fails too
             let vgs = grid.vgs(k);
-            if (row[0].abs() - vgs).abs() > 1e-6 {
-                return Err(format!("{where_}: sweep point {k} is at {} V, not {vgs} V", row[0]));
+            if !((row[0] - s * vgs).abs() <= 1e-6) {
+                return Err(format!(
+                    "{run}: sweep point {k} is at VGS = {} V, not {vgs} V",
+                    s * row[0] + 0.0
+                ));
             }
+            let (drain, bulk) = (row[columns - 2], row[columns - 1]);
+            if !((drain - s * vds).abs() <= 1e-6) || !((bulk + s * vsb).abs() <= 1e-6) {
+                return Err(format!(
+                    "{run}: the sweep for VDS = {vds} V, VSB = {vsb} V ran at VDS = {} V, VSB = {} V",
+                    s * drain + 0.0,
+                    -s * bulk + 0.0
+                ));
+            }
+
             let (id, gm, gds, cgg, cgd, vth) = (
                 row[1].abs(),
                 row[2].abs(),
@@ -338,7 +366,10 @@ fn parse_sweep(text: &str, job: &Job, grid: &Grid) -> Result<Vec<[f64; 7]>, Stri
                 vth,
             ];
             if let Some(bad) = point.iter().position(|v| !v.is_finite()) {
-                return Err(format!("{where_}: {} is not a number at VGS = {vgs} V", COLUMNS[bad]));
+                return Err(format!(
+                    "{run}: {} is not a number at VGS = {vgs} V, VDS = {vds} V, VSB = {vsb} V",
+                    COLUMNS[bad]
+                ));
             }
             values.push(point);
         }
@@ -346,29 +377,34 @@ fn parse_sweep(text: &str, job: &Job, grid: &Grid) -> Result<Vec<[f64; 7]>, Stri
     Ok(values)
 }
 
-/// Run one job in its own folder
-pub fn run_job(job: &Job, grid: &Grid, runs: &Path) -> Result<Vec<[f64; 7]>, String> {
-    let dir = runs.join(job.folder());
-    run_ngspice(&dir, &sweep_deck(job, grid)?).map_err(|e| format!("{}: {e}", job.folder()))?;
+/// Run a given deck text as one job in its own folder, and read its sweep
+pub fn run_sweep(job: &Job, grid: &Grid, runs: &Path, deck: &str) -> Result<Vec<[f64; 7]>, String> {
+    let run = job.folder();
+    let dir = runs.join(&run);
+    run_ngspice(&dir, deck, &run)?;
     let text = std::fs::read_to_string(dir.join("sweep.txt")).map_err(|_| {
         format!(
-            "{}: ngspice wrote no sweep.txt; see {}",
-            job.folder(),
+            "{run}: ngspice wrote no sweep.txt; see {}",
             dir.join("run.log").display()
         )
     })?;
     parse_sweep(&text, job, grid)
 }
 
-/// Operating point of one device by a direct ngspice .op: (ID, gm, gds) in A and S
-pub fn operating_point(
+/// Run one job in its own folder
+pub fn run_job(job: &Job, grid: &Grid, runs: &Path) -> Result<Vec<[f64; 7]>, String> {
+    let deck = sweep_deck(job, grid).map_err(|e| format!("{}: {e}", job.folder()))?;
+    run_sweep(job, grid, runs, &deck)
+}
+
+/// Deck of a direct ngspice .op of one device, which echoes id, gm and gds
+pub fn operating_point_deck(
     device: Device,
     corner: &Corner,
     width_um: f64,
     length_um: f64,
     bias: (f64, f64, f64),
-    dir: &Path,
-) -> Result<(f64, f64, f64), String> {
+) -> Result<String, String> {
     let (vgs, vds, vsb) = bias;
     let s = device.sign();
     let mut deck = format!("* operating point of {}\n", device.name());
@@ -385,17 +421,39 @@ pub fn operating_point(
         deck += &format!("let {q} = abs({})\necho \"{q} = $&{q}\"\n", probe(device, q));
     }
     deck += ".endc\n.end\n";
-    run_ngspice(dir, &deck)?;
-    let log = std::fs::read_to_string(dir.join("run.log")).map_err(|e| e.to_string())?;
+    Ok(deck)
+}
+
+/// Run an operating point deck in `dir` and read (ID, gm, gds) from its log
+pub fn run_operating_point(deck: &str, dir: &Path) -> Result<(f64, f64, f64), String> {
+    let run = dir.display().to_string();
+    run_ngspice(dir, deck, &run)?;
+
+    // Read each value once, refusing a missing, garbled or repeated one
+    let log = std::fs::read_to_string(dir.join("run.log")).map_err(|e| format!("{run}: cannot read run.log: {e}"))?;
+    let names: Vec<String> = ["id", "gm", "gds"].iter().map(|n| n.to_string()).collect();
+    let figures = crate::bench::parse_figures(&log, &names, &run)?;
     let read = |name: &str| -> Result<f64, String> {
-        log.lines()
-            .find_map(|l| {
-                l.strip_prefix(&format!("{name} = "))
-                    .and_then(|v| v.trim().parse::<f64>().ok())
-            })
-            .ok_or_else(|| format!("the .op run printed no {name}; see {}", dir.join("run.log").display()))
+        match figures[name].as_slice() {
+            [value] => Ok(*value),
+            values => Err(format!("{run}: the .op run printed {name} {} times", values.len())),
+        }
     };
     Ok((read("id")?, read("gm")?, read("gds")?))
+}
+
+/// Operating point of one device by a direct ngspice .op: (ID, gm, gds) in A and S
+pub fn operating_point(
+    device: Device,
+    corner: &Corner,
+    width_um: f64,
+    length_um: f64,
+    bias: (f64, f64, f64),
+    dir: &Path,
+) -> Result<(f64, f64, f64), String> {
+    let deck = operating_point_deck(device, corner, width_um, length_um, bias)
+        .map_err(|e| format!("{}: {e}", dir.display()))?;
+    run_operating_point(&deck, dir)
 }
 
 /// Table of one device at one corner
