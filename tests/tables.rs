@@ -421,6 +421,135 @@ fn runs_that_cannot_work_fail_clearly() {
     assert!(String::from_utf8_lossy(&output.stderr).contains("no corner nokit"));
 }
 
+/// Deck with one line added after the first line that starts with `start`
+fn insert_after_first(deck: &str, start: &str, added: &str) -> String {
+    let mut done = false;
+    let mut out = String::new();
+    for line in deck.lines() {
+        out += line;
+        out.push('\n');
+        if !done && line.starts_with(start) {
+            out += added;
+            out.push('\n');
+            done = true;
+        }
+    }
+    assert!(done, "the deck has no line starting with {start}");
+    out
+}
+
+/// Deck with its last line that starts with `start` replaced
+fn replace_last(deck: &str, start: &str, replacement: &str) -> String {
+    let mut lines: Vec<&str> = deck.lines().collect();
+    let last = lines
+        .iter()
+        .rposition(|l| l.starts_with(start))
+        .unwrap_or_else(|| panic!("the deck has no line starting with {start}"));
+    lines[last] = replacement;
+    lines.join("\n") + "\n"
+}
+
+fn assert_one_line_naming(error: &str, run: &str, words: &str) {
+    assert!(
+        error.starts_with(&format!("{run}: ")),
+        "the error does not name {run}: {error}"
+    );
+    assert!(!error.contains('\n'), "the error has more than one line: {error}");
+    assert!(error.contains(words), "the error does not say '{words}': {error}");
+}
+
+#[test]
+fn damaged_sweep_decks_fail_in_one_line() {
+    let _turn = ngspice_turn();
+    let runs = scratch("damaged");
+    let grid = Grid::standard();
+    for device in Device::ALL {
+        let job = Job {
+            device,
+            corner: locked_corner("tt"),
+            length_um: 1.0,
+        };
+        let run = format!("{}_tt_l1", device.name());
+        let sign = if device == Device::Nfet { 1.0 } else { -1.0 };
+        let deck = tables::sweep_deck(&job, &grid).unwrap();
+
+        // Pass the untouched deck
+        let values = tables::run_sweep(&job, &grid, &runs, &deck).unwrap();
+        println!("{run}: untouched deck gives {} points", values.len());
+        assert_eq!(values.len(), grid.vsb.len() * grid.vds.len() * grid.vgs_count);
+
+        // Quit after the first sweep, which prints no error word
+        let early = insert_after_first(&deck, "wrdata", "quit");
+        // Stop the last sweep at 3.0 V instead of 3.6 V
+        let short = replace_last(&deck, "dc vg", &format!("dc vg 0 {} {}", sign * 3.0, sign * 0.02));
+        // Garble the ID of the second point after the last sweep
+        assert_eq!(deck.matches(".endc\n").count(), 1);
+        let garbled = deck.replace(".endc\n", "shell sed -i '3s/e/x/2' sweep.txt\n.endc\n");
+        // Hold the second VDS block at 0.9 V instead of 0.8 V
+        let from = format!("alter vd dc = {}\n", sign * 0.8);
+        assert!(deck.contains(&from), "the deck has no line '{from}'");
+        let shifted = deck.replacen(&from, &format!("alter vd dc = {}\n", sign * 0.9), 1);
+
+        for (case, text, words) in [
+            ("ends early", early, "1 sweeps in the output, not 8"),
+            ("cut short", short, "has 151 points, not 181"),
+            ("garbled number", garbled, "unreadable sweep line"),
+            (
+                "wrong VDS",
+                shifted,
+                "VDS = 0.8 V, VSB = 0 V ran at VDS = 0.9 V, VSB = 0 V",
+            ),
+        ] {
+            let error = tables::run_sweep(&job, &grid, &runs, &text).unwrap_err();
+            println!("{run}, {case}: {error}");
+            assert_one_line_naming(&error, &run, words);
+
+            // Check that the garbled deck really wrote a garbled number
+            if case == "garbled number" {
+                let sweep = std::fs::read_to_string(runs.join(&run).join("sweep.txt")).unwrap();
+                let field = sweep
+                    .lines()
+                    .nth(2)
+                    .unwrap()
+                    .split_whitespace()
+                    .nth(1)
+                    .unwrap()
+                    .to_string();
+                println!("{run}: the garbled point holds ID = {field}");
+                assert!(field.parse::<f64>().is_err(), "{field}");
+            }
+        }
+    }
+}
+
+#[test]
+fn damaged_operating_point_runs_fail_in_one_line() {
+    let _turn = ngspice_turn();
+    let corner = locked_corner("tt");
+    let deck = tables::operating_point_deck(Device::Nfet, &corner, 10.0, 1.0, (1.1, 0.8, 0.6)).unwrap();
+    let dir = scratch("op_damaged");
+    let run = dir.display().to_string();
+
+    // Pass the untouched deck
+    let (id, gm, gds) = tables::run_operating_point(&deck, &dir).unwrap();
+    println!("untouched .op: ID {id:.4e} gm {gm:.4e} gds {gds:.4e}");
+    assert!(id > 0.0 && gm > 0.0 && gds > 0.0);
+
+    // Drop the echo of gds, then garble it with a trailing word
+    let echo = "echo \"gds = $&gds\"";
+    assert!(deck.contains(echo), "the deck has no line '{echo}'");
+    let missing = deck.replace(&format!("{echo}\n"), "");
+    let garbled = deck.replace(echo, "set tail = x4\necho \"gds = $&gds$tail\"");
+    for (case, text, words) in [
+        ("missing gds", missing, "prints no gds"),
+        ("garbled gds", garbled, "x4' is not a number"),
+    ] {
+        let error = tables::run_operating_point(&text, &dir).unwrap_err();
+        println!("{case}: {error}");
+        assert_one_line_naming(&error, &run, words);
+    }
+}
+
 #[test]
 fn plots_are_written_for_both_devices() {
     let dir = scratch("plots");
