@@ -81,13 +81,15 @@ pub fn run(
     std::fs::create_dir_all(dir).map_err(|e| format!("{name}: cannot create the folder: {e}"))?;
     std::fs::write(dir.join("run.sp"), text).map_err(|e| format!("{name}: cannot write run.sp: {e}"))?;
 
-    // Run ngspice on one thread, its output going to run.log
+    // Set one thread in the folder's own .spiceinit, because ngspice takes two when a deck sets none
+    std::fs::write(dir.join(".spiceinit"), "set num_threads=1\n")
+        .map_err(|e| format!("{name}: cannot write .spiceinit: {e}"))?;
+
     let log_path = dir.join("run.log");
     let log = std::fs::File::create(&log_path).map_err(|e| format!("{name}: cannot write run.log: {e}"))?;
     let status = Command::new("ngspice")
         .args(["-b", "run.sp"])
         .current_dir(dir)
-        .env("OMP_NUM_THREADS", "1")
         .stdout(log.try_clone().map_err(|e| format!("{name}: {e}"))?)
         .stderr(log)
         .status()
