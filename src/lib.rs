@@ -12,6 +12,7 @@ pub mod layout_check;
 pub mod lef;
 pub mod netlist;
 pub mod plots;
+pub mod step;
 pub mod tables;
 
 use std::path::Path;
