@@ -6,9 +6,9 @@ SUITRA := target/release/suitra
 DESIGN := design/mx2_stage.toml
 CONFIG := signoff/mx2_stage.toml
 
-.PHONY: all tables views layout check-layout update-views doc-images test clean
+.PHONY: all tables size views verify layout check-layout update-views doc-images test clean
 
-all: tables views layout check-layout
+all: tables size views layout check-layout
 
 # Build the tool
 $(SUITRA): Cargo.toml Cargo.lock $(wildcard src/*.rs)
@@ -18,9 +18,13 @@ $(SUITRA): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 tables: $(SUITRA)
 	$(SUITRA) --design $(DESIGN) tables --limits signoff/mx2_stage.limits.toml --out build/gmid
 
+# Size the op-amp from the tables
+size: tables
+	$(SUITRA) --design $(DESIGN) size --limits signoff/mx2_stage.limits.toml --tables build/gmid --out build/sizing
+
 # Write the SPICE views
-views: $(SUITRA)
-	$(SUITRA) --design $(DESIGN) netlist --out build/views
+views: size
+	$(SUITRA) --design $(DESIGN) netlist --out build/views --sizing build/sizing
 
 # Write the GDS and LEF views
 layout: $(SUITRA)

@@ -9,6 +9,7 @@ pub struct Design {
     pub stage: Stage,
     pub capacitors: Capacitors,
     pub cap_array: CapArray,
+    pub opamp: Opamp,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -34,6 +35,102 @@ pub struct Capacitors {
 pub struct CapArray {
     pub core_columns: u32,
     pub core_rows: u32,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Opamp {
+    pub slow_corner: String,
+    pub settle_ns: f64,
+    pub decision_ns: f64,
+    pub settle_error_mv: f64,
+    pub amplify_margin_deg: f64,
+    pub unity_margin_deg: f64,
+    pub gain_margin_db: f64,
+    pub summing_parasitic_ff: f64,
+    pub comparator_input_ff: f64,
+    pub wiring_ff: f64,
+    pub stored_charge_ns: f64,
+    pub ibias_ua: f64,
+    pub compensation_units: u32,
+    pub sense_units: u32,
+    pub refresh_units: u32,
+    pub nulling_factor: f64,
+    pub finger_um: f64,
+    pub pair_gm_id: f64,
+    pub pair_length_um: f64,
+    pub load_gm_id: f64,
+    pub load_length_um: f64,
+    pub second_gm_id: f64,
+    pub second_length_um: f64,
+    pub bias_length_um: f64,
+    pub bias_units: u32,
+    pub cmfb_gm_id: f64,
+    pub nulling_length_um: f64,
+    pub unity_switch_fingers: u32,
+}
+
+impl Opamp {
+    fn validate(&self) -> Result<(), String> {
+        for (name, value) in [
+            ("settle_ns", self.settle_ns),
+            ("settle_error_mv", self.settle_error_mv),
+            ("stored_charge_ns", self.stored_charge_ns),
+            ("ibias_ua", self.ibias_ua),
+            ("nulling_factor", self.nulling_factor),
+            ("finger_um", self.finger_um),
+            ("pair_gm_id", self.pair_gm_id),
+            ("pair_length_um", self.pair_length_um),
+            ("load_gm_id", self.load_gm_id),
+            ("load_length_um", self.load_length_um),
+            ("second_gm_id", self.second_gm_id),
+            ("second_length_um", self.second_length_um),
+            ("bias_length_um", self.bias_length_um),
+            ("cmfb_gm_id", self.cmfb_gm_id),
+            ("nulling_length_um", self.nulling_length_um),
+        ] {
+            if !(value.is_finite() && value > 0.0) {
+                return Err(format!("opamp.{name} must be positive, not {value}"));
+            }
+        }
+        for (name, value) in [
+            ("decision_ns", self.decision_ns),
+            ("gain_margin_db", self.gain_margin_db),
+            ("summing_parasitic_ff", self.summing_parasitic_ff),
+            ("comparator_input_ff", self.comparator_input_ff),
+            ("wiring_ff", self.wiring_ff),
+        ] {
+            if !(value.is_finite() && value >= 0.0) {
+                return Err(format!("opamp.{name} must not be negative, not {value}"));
+            }
+        }
+        if self.decision_ns >= self.settle_ns {
+            return Err(format!(
+                "opamp.decision_ns ({}) leaves no settling time before settle_ns ({})",
+                self.decision_ns, self.settle_ns
+            ));
+        }
+        for (name, value) in [
+            ("amplify_margin_deg", self.amplify_margin_deg),
+            ("unity_margin_deg", self.unity_margin_deg),
+        ] {
+            if !(value > 0.0 && value < 90.0) {
+                return Err(format!("opamp.{name} must lie between 0 and 90 degrees, not {value}"));
+            }
+        }
+        for (name, value) in [
+            ("compensation_units", self.compensation_units),
+            ("sense_units", self.sense_units),
+            ("refresh_units", self.refresh_units),
+            ("bias_units", self.bias_units),
+            ("unity_switch_fingers", self.unity_switch_fingers),
+        ] {
+            if value == 0 {
+                return Err(format!("opamp.{name} needs at least one unit"));
+            }
+        }
+        Ok(())
+    }
 }
 
 impl Design {
@@ -71,7 +168,7 @@ impl Design {
         if caps.c1_units == 0 || caps.c2_units == 0 || caps.c3_units == 0 {
             return Err("capacitors: C1, C2 and C3 need at least one unit each".into());
         }
-        Ok(())
+        self.opamp.validate()
     }
 
     /// Drawn unit size in nanometres

@@ -11,8 +11,10 @@ pub mod kit_facts;
 pub mod layout_check;
 pub mod lef;
 pub mod netlist;
+pub mod opamp;
 pub mod plots;
 pub mod step;
+pub mod switches;
 pub mod tables;
 
 use std::path::Path;

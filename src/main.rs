@@ -7,7 +7,7 @@ use suitra::cap_array::{self, Placement, CELL_NAME, PORTS};
 use suitra::corners::{self, Corner};
 use suitra::design::Design;
 use suitra::tables::{self, Device, Grid, Job};
-use suitra::{bench, gds, kit_facts, layout_check, lef, netlist, plots};
+use suitra::{bench, gds, kit_facts, layout_check, lef, netlist, opamp, plots, switches};
 
 #[derive(Parser)]
 #[command(
@@ -29,6 +29,9 @@ enum Command {
     Netlist {
         #[arg(long, default_value = "build/views")]
         out: PathBuf,
+        /// Folder of the sizing that `suitra size` wrote
+        #[arg(long, default_value = "build/sizing")]
+        sizing: PathBuf,
     },
     /// Write the GDS and LEF views
     Layout {
@@ -72,6 +75,15 @@ enum Command {
         #[arg(long, default_value = "build/bench")]
         out: PathBuf,
     },
+    /// Size the op-amp from the gm/ID tables and predict it at every corner
+    Size {
+        #[arg(long, default_value = "signoff/mx2_stage.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "build/gmid")]
+        tables: PathBuf,
+        #[arg(long, default_value = "build/sizing")]
+        out: PathBuf,
+    },
     /// Print the kit facts that the sizing reads from the model files
     KitFacts,
     /// Check the capacitor array's placement in its GDS
@@ -85,10 +97,16 @@ fn run(cli: Cli) -> Result<bool, String> {
     let design = Design::load(&cli.design)?;
     let source = cli.design.display().to_string();
     match cli.command {
-        Command::Netlist { out } => {
+        Command::Netlist { out, sizing } => {
             let placement = Placement::new(&design)?;
             let path = out.join(format!("{CELL_NAME}.spice"));
             suitra::write_text(&path, &netlist::cap_array(&design, &placement, &source))?;
+            println!("wrote {}", path.display());
+
+            // Write the op-amp from its sizing
+            let sized = opamp::Sizing::load(&sizing.join(format!("{}.json", opamp::CELL_NAME)))?;
+            let path = out.join(format!("{}.spice", opamp::CELL_NAME));
+            suitra::write_text(&path, &netlist::opamp(&sized))?;
             println!("wrote {}", path.display());
             Ok(true)
         }
@@ -187,6 +205,26 @@ fn run(cli: Cli) -> Result<bool, String> {
                 }
             }
             println!("run folder {}", dir.display());
+            Ok(true)
+        }
+        Command::Size { limits, tables, out } => {
+            // Measure the unity-gain switch at VCM at every corner
+            let (nfet, pfet) = opamp::unity_switch(&design);
+            let mut corner_tables = Vec::new();
+            for corner in corners::from_limits(&limits)? {
+                let dir = out.join("runs").join(format!("unity_switch_{}", corner.name));
+                let ohm = switches::on_resistance(&corner, &nfet, &pfet, design.stage.vcm_v, &dir)?;
+                println!("unity-gain switch at {}: {ohm:.1} ohm", corner.name);
+                corner_tables.push(opamp::CornerTables::load(&tables, &corner, ohm)?);
+            }
+            let corners = corner_tables;
+            let sizing = opamp::size(&design, &corners, &source)?;
+            let json = out.join(format!("{}.json", opamp::CELL_NAME));
+            suitra::write_text(&json, &sizing.to_json())?;
+            let report = sizing.report();
+            suitra::write_text(&out.join(format!("{}.txt", opamp::CELL_NAME)), &report)?;
+            print!("{report}");
+            println!("wrote {}", json.display());
             Ok(true)
         }
         Command::KitFacts => {

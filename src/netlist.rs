@@ -2,6 +2,7 @@
 
 use crate::cap_array::{Group, Placement, CELL_NAME, PORTS};
 use crate::design::Design;
+use crate::opamp::{self, Mos, Sizing};
 
 /// Format a length in micrometres without trailing zeros
 fn um(value: f64) -> String {
@@ -38,5 +39,126 @@ pub fn cap_array(design: &Design, placement: &Placement, source: &str) -> String
         ));
     }
     out.push_str(".ends\n");
+    out
+}
+
+/// One kit transistor in xschem's form
+fn mos(name: &str, drain: &str, gate: &str, source: &str, bulk: &str, device: &Mos) -> String {
+    format!(
+        "{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{} L={} W={} nf=1 mult={m} m={m}\n",
+        device.device.name(),
+        um(device.l_um),
+        um(device.w_um),
+        m = device.m
+    )
+}
+
+/// One group of MIM units, top plate first
+fn mim(name: &str, top: &str, bottom: &str, sizing: &Sizing, units: u32) -> String {
+    let c = &sizing.capacitors;
+    format!(
+        "{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 W={} L={} MF={units} m={units}\n",
+        um(c.unit_w_um),
+        um(c.unit_l_um)
+    )
+}
+
+fn subckt_head(name: &str, ports: &[&str]) -> String {
+    let mut out = format!("\n** sch_path: {name}\n.subckt {name} {}\n", ports.join(" "));
+    for port in ports {
+        out += &format!("*.iopin {port}\n");
+    }
+    out
+}
+
+/// Subcircuits of the op-amp: its core, its start-up clamp and the cell that joins them
+pub fn opamp(sizing: &Sizing) -> String {
+    let d = &sizing.devices;
+    let c = &sizing.capacitors;
+    let mut out = format!(
+        "** suitra generated this netlist from the sizing of {}; rebuild it with `make views`\n",
+        sizing.source
+    );
+
+    // Write the core: bias, two stages, compensation and CMFB
+    let core_ports = [
+        "INP", "INN", "OUTP", "OUTN", "VCM", "PHI1", "PHI2", "PD", "IBIAS", "VDD", "VSS", "TAIL", "PBIAS", "VC",
+    ];
+    out += &subckt_head("mx2_opamp_core", &core_ports);
+    for (name, input, output) in [("XMPD", "PD", "PDB"), ("XMI1", "PHI1", "PHI1B"), ("XMI2", "PHI2", "PHI2B")] {
+        out += &mos(&format!("{name}N"), output, input, "VSS", "VSS", &d.inverter_n);
+        out += &mos(&format!("{name}P"), output, input, "VDD", "VDD", &d.inverter_p);
+    }
+    out += &mos("XMB", "PBIAS", "PBIAS", "VDD", "VDD", &d.bias);
+    out += &mos("XMBS", "IBIAS", "PD", "PBIAS", "VDD", &d.pd_switch);
+    out += &mos("XMBU", "PBIAS", "PDB", "VDD", "VDD", &d.pd_pullup);
+    out += &mos("XM5", "TAIL", "PBIAS", "VDD", "VDD", &d.tail);
+    out += &mos("XM1", "X1", "INP", "TAIL", "TAIL", &d.pair);
+    out += &mos("XM2", "X2", "INN", "TAIL", "TAIL", &d.pair);
+    out += &mos("XM3", "X1", "VLOAD", "VSS", "VSS", &d.load);
+    out += &mos("XM4", "X2", "VLOAD", "VSS", "VSS", &d.load);
+    out += &mos("XM6P", "OUTP", "X1", "VSS", "VSS", &d.second);
+    out += &mos("XM6N", "OUTN", "X2", "VSS", "VSS", &d.second);
+    out += &mos("XM7P", "OUTP", "PBIAS", "VDD", "VDD", &d.source);
+    out += &mos("XM7N", "OUTN", "PBIAS", "VDD", "VDD", &d.source);
+    out += &mos("XMZP", "X1", "VDD", "ZP", "VSS", &d.nulling);
+    out += &mos("XMZN", "X2", "VDD", "ZN", "VSS", &d.nulling);
+    out += &mim("XCCP", "ZP", "OUTP", sizing, c.compensation);
+    out += &mim("XCCN", "ZN", "OUTN", sizing, c.compensation);
+
+    // Sense the output common mode on VC, refreshed from VCM while PHI1 is high
+    out += &mim("XCSP", "VC", "OUTP", sizing, c.sense);
+    out += &mim("XCSN", "VC", "OUTN", sizing, c.sense);
+    out += &mim("XCRP", "RPB", "RPA", sizing, c.refresh);
+    out += &mim("XCRN", "RNB", "RNA", sizing, c.refresh);
+    for (name, a, b, on, off) in [
+        ("XS1", "RPA", "OUTP", "PHI1", "PHI1B"),
+        ("XS2", "RPB", "VC", "PHI1", "PHI1B"),
+        ("XS3", "RPA", "VCM", "PHI2", "PHI2B"),
+        ("XS4", "RPB", "VCM", "PHI2", "PHI2B"),
+        ("XS5", "RNA", "OUTN", "PHI1", "PHI1B"),
+        ("XS6", "RNB", "VC", "PHI1", "PHI1B"),
+        ("XS7", "RNA", "VCM", "PHI2", "PHI2B"),
+        ("XS8", "RNB", "VCM", "PHI2", "PHI2B"),
+    ] {
+        out += &mos(&format!("{name}N"), a, on, b, "VSS", &d.switch_n);
+        out += &mos(&format!("{name}P"), a, off, b, "VDD", &d.switch_p);
+    }
+
+    out += &mos("XM8", "CTAIL", "PBIAS", "VDD", "VDD", &d.cmfb_tail);
+    out += &mos("XM9", "VLOAD", "VC", "CTAIL", "CTAIL", &d.cmfb_pair);
+    out += &mos("XM10", "VSS", "VCM", "CTAIL", "CTAIL", &d.cmfb_pair);
+    out += &mos("XM11", "VLOAD", "VLOAD", "VSS", "VSS", &d.cmfb_diode);
+    out += &mos("XM12", "VLOAD", "PD", "VSS", "VSS", &d.park);
+    out += ".ends\n";
+
+    // Write the clamp: it takes the tail current when the tail source leaves saturation
+    let clamp_ports = ["TAIL", "PBIAS", "OUTP", "OUTN", "VC", "VDD", "VSS"];
+    out += &subckt_head("mx2_opamp_clamp", &clamp_ports);
+    out += &mos("XMQ", "DET", "PBIAS", "TAIL", "VDD", &d.detector);
+    out += &mos("XMH1", "DET", "VDD", "HOLD", "VSS", &d.hold);
+    out += &mos("XMH2", "HOLD", "VDD", "VSS", "VSS", &d.hold);
+    out += &mos("XMKP", "OUTP", "DET", "VSS", "VSS", &d.pull);
+    out += &mos("XMKN", "OUTN", "DET", "VSS", "VSS", &d.pull);
+
+    // Give VC a continuous path to the output common mode, which also defines the operating point without clocks
+    for (side, output) in [("P", "OUTP"), ("N", "OUTN")] {
+        for k in 0..opamp::SENSE_PATH_SERIES {
+            let from = if k == 0 { output.to_string() } else { format!("R{side}{k}") };
+            let to = if k + 1 == opamp::SENSE_PATH_SERIES {
+                "VC".to_string()
+            } else {
+                format!("R{side}{}", k + 1)
+            };
+            out += &mos(&format!("XMR{side}{}", k + 1), &from, "VDD", &to, "VSS", &d.sense_path);
+        }
+    }
+    out += ".ends\n";
+
+    // Join them in the cell
+    out += &subckt_head(opamp::CELL_NAME, &opamp::PORTS);
+    out += &format!("XCORE {} mx2_opamp_core\n", core_ports.join(" "));
+    out += &format!("XCLAMP {} mx2_opamp_clamp\n", clamp_ports.join(" "));
+    out += ".ends\n";
     out
 }

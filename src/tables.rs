@@ -8,7 +8,8 @@ use std::process::Command;
 use std::sync::{Arc, Mutex};
 
 /// Swept device
-#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, serde::Serialize, serde::Deserialize)]
+#[serde(rename_all = "lowercase")]
 pub enum Device {
     Nfet,
     Pfet,
@@ -250,7 +251,7 @@ pub fn sweep_deck(job: &Job, grid: &Grid) -> Result<String, String> {
 }
 
 /// Run a deck with ngspice in `dir`, failing on a non-zero exit
-fn run_ngspice(dir: &Path, deck: &str, run: &str) -> Result<(), String> {
+pub fn run_ngspice(dir: &Path, deck: &str, run: &str) -> Result<(), String> {
     std::fs::create_dir_all(dir).map_err(|e| format!("{run}: cannot create {}: {e}", dir.display()))?;
     std::fs::write(dir.join("run.sp"), deck).map_err(|e| format!("{run}: cannot write run.sp: {e}"))?;
 
@@ -711,6 +712,43 @@ impl Table {
             ));
         }
         self.around(length_um, vds, vsb, |il, isb, ids| Ok(self.curve_at(il, isb, ids, vgs)))
+    }
+
+    /// VGS where ID/W reaches `target` on one stored curve, which rises with VGS
+    fn curve_vgs_for_density(&self, il: usize, isb: usize, ids: usize, target: f64) -> Result<f64, String> {
+        let g = &self.grid;
+        let density: Vec<f64> = (0..g.vgs_count)
+            .map(|k| self.values[self.index(il, isb, ids, k)][0])
+            .collect();
+        let (first, last) = (density[0], density[g.vgs_count - 1]);
+        if !(target >= first && target <= last) {
+            return Err(format!(
+                "ID/W = {target:e} A/um is outside the table, which spans {first:.3e} to {last:.3e} A/um at L = {} um, VDS = {} V, VSB = {} V",
+                g.lengths_um[il], g.vds[ids], g.vsb[isb]
+            ));
+        }
+        for k in 0..g.vgs_count - 1 {
+            if density[k] <= target && target <= density[k + 1] {
+                let t = if density[k + 1] == density[k] {
+                    0.0
+                } else {
+                    (target - density[k]) / (density[k + 1] - density[k])
+                };
+                return Ok(g.vgs(k) + t * g.vgs_step);
+            }
+        }
+        Err(format!(
+            "ID/W = {target:e} A/um is not crossed at L = {} um, because the curve does not rise",
+            g.lengths_um[il]
+        ))
+    }
+
+    /// Look up a bias point by current density ID/W in A/um
+    pub fn at_id_w(&self, length_um: f64, vds: f64, vsb: f64, id_w: f64) -> Result<Point, String> {
+        self.around(length_um, vds, vsb, |il, isb, ids| {
+            let vgs = self.curve_vgs_for_density(il, isb, ids, id_w)?;
+            Ok(self.curve_at(il, isb, ids, vgs))
+        })
     }
 
     /// Look up a bias point by gm/ID, on the side of the curve above its peak
