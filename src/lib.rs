@@ -16,6 +16,7 @@ pub mod plots;
 pub mod step;
 pub mod switches;
 pub mod tables;
+pub mod verify;
 
 use std::path::Path;
 

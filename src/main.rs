@@ -7,7 +7,7 @@ use suitra::cap_array::{self, Placement, CELL_NAME, PORTS};
 use suitra::corners::{self, Corner};
 use suitra::design::Design;
 use suitra::tables::{self, Device, Grid, Job};
-use suitra::{bench, gds, kit_facts, layout_check, lef, netlist, opamp, plots, switches};
+use suitra::{bench, gds, kit_facts, layout_check, lef, netlist, opamp, plots, switches, verify};
 
 #[derive(Parser)]
 #[command(
@@ -82,6 +82,22 @@ enum Command {
         #[arg(long, default_value = "build/gmid")]
         tables: PathBuf,
         #[arg(long, default_value = "build/sizing")]
+        out: PathBuf,
+    },
+    /// Compare the sizing's predictions with simulations of the sized schematic at every corner
+    Verify {
+        #[arg(long, default_value = "signoff/mx2_stage.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "signoff/mx2_stage.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "build/sizing")]
+        sizing: PathBuf,
+        /// Folder of the views to simulate
+        #[arg(long, default_value = "build/views")]
+        views: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        #[arg(long, default_value = "build/verify")]
         out: PathBuf,
     },
     /// Print the kit facts that the sizing reads from the model files
@@ -226,6 +242,34 @@ fn run(cli: Cli) -> Result<bool, String> {
             print!("{report}");
             println!("wrote {}", json.display());
             Ok(true)
+        }
+        Command::Verify {
+            config,
+            limits,
+            sizing,
+            views,
+            pending,
+            out,
+        } => {
+            let sized = opamp::Sizing::load(&sizing.join(format!("{}.json", opamp::CELL_NAME)))?;
+            let deck = bench::deck_of(&config, "opamp_ac")?;
+            let cells = bench::views(&views)?;
+            let corners = corners::from_limits(&limits)?;
+            let report = verify::run(&design, &sized, &corners, &deck, &cells, &out)?;
+            let text = report.text();
+            suitra::write_text(&out.join(format!("{}.txt", opamp::CELL_NAME)), &text)?;
+            print!("{text}");
+
+            // Hold every miss to its pending row
+            let listed = std::fs::read_to_string(&pending).map_err(|e| format!("cannot read {}: {e}", pending.display()))?;
+            let problems = verify::check_pending(&report, &listed);
+            for key in report.miss_keys() {
+                println!("MISS {key}");
+            }
+            for problem in &problems {
+                println!("FAIL {problem}");
+            }
+            Ok(problems.is_empty())
         }
         Command::KitFacts => {
             let (w, l) = (design.capacitors.unit_width_um, design.capacitors.unit_length_um);

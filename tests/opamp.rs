@@ -1,0 +1,329 @@
+//! Op-amp sizing and verify tests
+
+use std::path::{Path, PathBuf};
+use suitra::corners::{self, Corner};
+use suitra::design::Design;
+use suitra::opamp::{self, CornerTables, Prediction, Requirement, Sizing};
+use suitra::tables::{self, Device, Grid, Job};
+use suitra::verify::{self, Bar, Report, Row};
+
+fn design() -> Design {
+    Design::load(Path::new("design/mx2_stage.toml")).expect("design input")
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("opamp").join(name);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+fn locked_corners() -> Vec<Corner> {
+    corners::from_limits(Path::new("signoff/mx2_stage.limits.toml")).unwrap()
+}
+
+/// Prediction that meets every target of the design input by a wide margin
+fn good(corner: &str) -> Prediction {
+    Prediction {
+        corner: corner.into(),
+        tail_ua: 50.0,
+        second_ua: 250.0,
+        current_ua: 570.0,
+        gm_pair_us: 400.0,
+        gm_load_us: 300.0,
+        gm_second_us: 3000.0,
+        gm_source_us: 2000.0,
+        stage1_db: 44.0,
+        stage2_db: 44.0,
+        dc_gain_db: 88.0,
+        gbw_hz: 50e6,
+        ugf_hz: 45e6,
+        pm_deg: 55.0,
+        p2_hz: 80e6,
+        nulling_ohm: 400.0,
+        unity_switch_ohm: 60.0,
+        loop_crossover_hz: 22e6,
+        loop_pm_deg: 70.0,
+        unity_crossover_hz: 45e6,
+        unity_pm_deg: 52.0,
+        slew_v_per_us: 40.0,
+        settle_ns: 60.0,
+        charge_ns: 12.0,
+        tail_headroom_v: 0.3,
+        first_output_v: 0.93,
+    }
+}
+
+fn requirement() -> Requirement {
+    Requirement {
+        corner: "ss_hot".into(),
+        beta: 0.48,
+        load_ff: 4900.0,
+        step_v: 0.9655,
+        error_mv: 0.25,
+        window_ns: 85.0,
+        v_linear: 0.3,
+        pole_ratio: 1.94,
+        gbw_hz: 38e6,
+        crossover_hz: 17e6,
+        tau_ns: 8.5,
+        single_pole_ns: 80.0,
+        stored_charge_pc: 3.6,
+        charge_current_ua: 158.0,
+        gm1_us: 340.0,
+        gm6_us: 2500.0,
+    }
+}
+
+#[test]
+fn judge_catches_each_target_just_past_its_limit() {
+    let design = design();
+    let o = &design.opamp;
+    let floor = opamp::DC_GAIN_LIMIT_DB + o.gain_margin_db;
+    let cases: [(&str, fn(&mut Prediction, f64), f64); 4] = [
+        ("DC gain", |p, v| p.dc_gain_db = v, floor),
+        ("amplify phase margin", |p, v| p.loop_pm_deg = v, o.amplify_margin_deg),
+        ("unity-gain phase margin", |p, v| p.unity_pm_deg = v, o.unity_margin_deg),
+        ("settling takes", |p, v| p.settle_ns = v, requirement().window_ns),
+    ];
+    for (text, set, limit) in cases {
+        // Step just inside, then just outside, on the side each target keeps
+        let low_is_bad = text != "settling takes";
+        let (inside, outside) = if low_is_bad {
+            (limit + 0.01, limit - 0.01)
+        } else {
+            (limit - 0.01, limit + 0.01)
+        };
+        let mut p = good("tt");
+        set(&mut p, inside);
+        assert!(opamp::judge(&design, &requirement(), &[p.clone()]).is_empty(), "{text} inside");
+        set(&mut p, outside);
+        let misses = opamp::judge(&design, &requirement(), &[p]);
+        println!("{text}: {misses:?}");
+        assert_eq!(misses.len(), 1);
+        assert!(misses[0].contains(text), "{misses:?}");
+    }
+}
+
+#[test]
+fn judge_names_the_failing_corner_in_both_orders() {
+    let design = design();
+    let mut bad = good("ss_hot");
+    bad.dc_gain_db = 70.0;
+    for order in [vec![good("tt"), bad.clone()], vec![bad.clone(), good("tt")]] {
+        let misses = opamp::judge(&design, &requirement(), &order);
+        println!("{misses:?}");
+        assert_eq!(misses.len(), 1);
+        assert!(misses[0].starts_with("ss_hot: DC gain"), "{misses:?}");
+    }
+}
+
+#[test]
+fn verify_factor_is_the_same_either_way_and_holds_its_bar() {
+    let row = |predicted: f64, simulated: f64| Row {
+        figure: "gm_pair".into(),
+        unit: "uS".into(),
+        corner: "tt".into(),
+        predicted,
+        simulated,
+        bar: Bar::Factor(verify::GM_BAR),
+    };
+    assert!((row(110.0, 100.0).factor() - row(100.0, 110.0).factor()).abs() < 1e-12);
+    assert!(!row(109.99, 100.0).missed());
+    assert!(row(110.01, 100.0).missed());
+    assert!(!row(100.0, 109.99).missed());
+    assert!(row(100.0, 110.01).missed());
+
+    // Refuse a zero, a negative or a NaN figure
+    for (p, s) in [(0.0, 100.0), (100.0, -1.0), (f64::NAN, 100.0), (100.0, f64::NAN)] {
+        assert!(row(p, s).missed(), "{p} {s}");
+    }
+
+    // Only print a figure without a bar
+    let printed = Row {
+        bar: Bar::Printed,
+        ..row(1.0, 1000.0)
+    };
+    assert!(!printed.missed());
+}
+
+#[test]
+fn verify_rows_need_every_simulated_figure() {
+    let p = good("tt");
+    let ac: Vec<(String, f64)> = verify::AC_FIGURES.iter().map(|n| (n.to_string(), 1.0)).collect();
+    let gm: Vec<(String, f64)> = ["gm_pair", "gm_load", "gm_second", "gm_source", "idd"]
+        .iter()
+        .map(|n| (n.to_string(), 1e-4))
+        .collect();
+    assert_eq!(verify::rows(&p, &ac, &gm).unwrap().len(), 12);
+    for missing in 0..ac.len() {
+        let mut short = ac.clone();
+        let name = short.remove(missing).0;
+        let error = verify::rows(&p, &short, &gm).unwrap_err();
+        assert!(error.contains(&name), "{error}");
+    }
+    let error = verify::rows(&p, &ac, &gm[1..]).unwrap_err();
+    assert!(error.contains("gm_pair"), "{error}");
+}
+
+#[test]
+fn verify_holds_every_miss_to_a_pending_row() {
+    let miss = Row {
+        figure: "ugf".into(),
+        unit: "MHz".into(),
+        corner: "ff_cold".into(),
+        predicted: 60.0,
+        simulated: 40.0,
+        bar: Bar::Factor(verify::GBW_BAR),
+    };
+    let fine = Row {
+        figure: "gm_pair".into(),
+        predicted: 100.0,
+        simulated: 101.0,
+        bar: Bar::Factor(verify::GM_BAR),
+        ..miss.clone()
+    };
+    let report = Report {
+        rows: vec![fine.clone(), miss.clone()],
+    };
+    assert_eq!(report.miss_keys(), vec!["suitra:verify:mx2_opamp:ugf".to_string()]);
+
+    // List the miss, forget it, and list a row that no longer misses
+    let listed = "suitra:verify:mx2_opamp:ugf   ff_cold is 1.5 times off\n";
+    assert!(verify::check_pending(&report, listed).is_empty());
+    let forgotten = verify::check_pending(&report, "suitra:size  other\n");
+    assert!(forgotten[0].contains("not listed"), "{forgotten:?}");
+    let stale = verify::check_pending(&Report { rows: vec![fine] }, listed);
+    assert!(stale[0].contains("no longer misses"), "{stale:?}");
+}
+
+#[test]
+fn sizing_refuses_inputs_it_cannot_use() {
+    let design = design();
+
+    // Read tables from a folder that holds none
+    let corner = locked_corners().remove(0);
+    let error = CornerTables::load(&scratch("empty"), &corner, 60.0)
+        .err()
+        .expect("no tables");
+    assert!(error.contains("cannot read table"), "{error}");
+
+    // Refuse a design input without its op-amp section and with a bad value
+    let text = std::fs::read_to_string("design/mx2_stage.toml").unwrap();
+    let cut = &text[..text.find("[opamp]").unwrap()];
+    assert!(Design::parse(cut).unwrap_err().contains("opamp"));
+    let bad = text.replace("amplify_margin_deg = 65.0", "amplify_margin_deg = 95.0");
+    assert!(Design::parse(&bad).unwrap_err().contains("amplify_margin_deg"));
+    let bad = text.replace("decision_ns = 5.0", "decision_ns = 95.0");
+    assert!(Design::parse(&bad).unwrap_err().contains("decision_ns"));
+    let bad = text.replace("bias_units = 2", "bias_units = 0");
+    assert!(Design::parse(&bad).unwrap_err().contains("bias_units"));
+
+    // Refuse a sizing file that is missing or garbled
+    assert!(Sizing::load(&scratch("none").join("mx2_opamp.json"))
+        .unwrap_err()
+        .contains("run `suitra size` first"));
+    let garbled = scratch("garbled").join("mx2_opamp.json");
+    std::fs::write(&garbled, "{\"source\": 3").unwrap();
+    assert!(Sizing::load(&garbled).is_err());
+    let _ = design;
+}
+
+/// Tables of both devices at the locked corners, built once into the test's own folder
+fn built_tables() -> Vec<(Corner, PathBuf)> {
+    let out = scratch("tables");
+    let grid = Grid::standard();
+    let corners = locked_corners();
+    let missing = corners.iter().any(|c| {
+        Device::ALL
+            .iter()
+            .any(|&d| !out.join(tables::Table::file_name(d, &c.name)).is_file())
+    });
+    if missing {
+        println!("sweeping both devices at the three locked corners");
+        let jobs: Vec<Job> = corners
+            .iter()
+            .flat_map(|c| {
+                Device::ALL.iter().flat_map(move |&device| {
+                    Grid::standard().lengths_um.into_iter().map(move |length_um| Job {
+                        device,
+                        corner: c.clone(),
+                        length_um,
+                    })
+                })
+            })
+            .collect();
+        tables::build(jobs, &grid, &out, 2).unwrap();
+    }
+    corners.into_iter().map(|c| (c, out.clone())).collect()
+}
+
+#[test]
+fn sizing_uses_only_table_lengths_and_meets_its_targets() {
+    let design = design();
+    let corners: Vec<CornerTables> = built_tables()
+        .iter()
+        .map(|(c, dir)| CornerTables::load(dir, c, 100.0).unwrap())
+        .collect();
+    let sizing = opamp::size(&design, &corners, "design/mx2_stage.toml").unwrap();
+    print!("{}", sizing.report());
+    let grid = Grid::standard();
+    for (name, mos) in opamp::device_list(&sizing.devices) {
+        let table_sized = !["switch_n", "switch_p", "inverter_n", "inverter_p", "pd_switch", "pd_pullup", "park", "sense_path", "hold"]
+            .contains(&name);
+        if table_sized {
+            assert!(
+                grid.lengths_um.iter().any(|l| (l - mos.l_um).abs() < 1e-9),
+                "{name} has L = {} um, off the tables",
+                mos.l_um
+            );
+        }
+    }
+    assert!(sizing.iterations <= opamp::MAX_ITERATIONS);
+    assert!(sizing.misses.is_empty(), "{:?}", sizing.misses);
+
+    // Refuse an off-grid length and a slow corner the limits lack
+    let mut off = design.clone();
+    off.opamp.load_length_um = 1.25;
+    let error = opamp::size(&off, &corners, "off").unwrap_err();
+    assert!(error.contains("not a length of the gm/ID tables"), "{error}");
+    let mut nokit = design.clone();
+    nokit.opamp.slow_corner = "nokit".into();
+    let error = opamp::size(&nokit, &corners, "nokit").unwrap_err();
+    assert!(error.contains("slow_corner nokit"), "{error}");
+}
+
+#[test]
+fn sizing_follows_the_settling_budget() {
+    let design = design();
+    let corners: Vec<CornerTables> = built_tables()
+        .iter()
+        .map(|(c, dir)| CornerTables::load(dir, c, 100.0).unwrap())
+        .collect();
+    let base = opamp::size(&design, &corners, "base").unwrap();
+
+    // Halve the window: the required GBW and the pair's current must rise
+    let mut tight = design.clone();
+    tight.opamp.settle_ns = 50.0;
+    let tight = opamp::size(&tight, &corners, "tight").unwrap();
+    println!(
+        "GBW {:.1} -> {:.1} MHz, tail {} -> {} units",
+        base.requirement.gbw_hz / 1e6,
+        tight.requirement.gbw_hz / 1e6,
+        base.devices.tail.m,
+        tight.devices.tail.m
+    );
+    assert!(tight.requirement.gbw_hz > 1.5 * base.requirement.gbw_hz);
+    assert!(tight.devices.tail.m > base.devices.tail.m);
+
+    // Check gm1 = 2π GBW Cc by hand at the slow corner
+    let r = &base.requirement;
+    let unit = suitra::kit_facts::mim_unit_ff("high", 5.0, 5.0).unwrap() * 1e-15;
+    let cc = design.opamp.compensation_units as f64 * unit;
+    let gm1 = 2.0 * std::f64::consts::PI * r.gbw_hz * cc;
+    println!("gm1 by hand {:.1} uS, sizer {:.1} uS", gm1 * 1e6, r.gm1_us);
+    assert!((gm1 * 1e6 / r.gm1_us - 1.0).abs() < 1e-6);
+
+    // Check the feedback factor by hand: 29 units over 57 units and the summing node's own parasitic
+    let beta = 29.0 * unit / (57.0 * unit + design.opamp.summing_parasitic_ff * 1e-15);
+    assert!((beta - r.beta).abs() < 1e-9, "{beta} {}", r.beta);
+}
