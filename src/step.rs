@@ -75,7 +75,9 @@ pub fn single_pole_time(tau: f64, v0: f64, v_linear: f64, epsilon: f64) -> f64 {
 pub fn response(lp: &Loop, v0: f64, dt: f64, t_end: f64) -> Result<Vec<(f64, f64)>, String> {
     lp.check()?;
     if !(v0 > 0.0 && dt > 0.0 && t_end > dt) {
-        return Err(format!("step model: needs a positive step and time, not {v0} V over {t_end} s"));
+        return Err(format!(
+            "step model: needs a positive step and time, not {v0} V over {t_end} s"
+        ));
     }
     let wu = 2.0 * PI * lp.gbw_hz;
     let w2 = 2.0 * PI * lp.p2_hz;
@@ -111,7 +113,9 @@ pub fn response(lp: &Loop, v0: f64, dt: f64, t_end: f64) -> Result<Vec<(f64, f64
 /// Last time at which the output lies more than `epsilon` from `v0`
 pub fn settle_time(lp: &Loop, v0: f64, epsilon: f64) -> Result<f64, String> {
     if !(epsilon > 0.0 && epsilon < v0) {
-        return Err(format!("step model: the error bound {epsilon} V must lie between 0 and the step {v0} V"));
+        return Err(format!(
+            "step model: the error bound {epsilon} V must lie between 0 and the step {v0} V"
+        ));
     }
 
     // Run long enough for the slowest case the model covers
@@ -138,14 +142,7 @@ pub fn settle_time(lp: &Loop, v0: f64, epsilon: f64) -> Result<f64, String> {
 }
 
 /// Least GBW that settles within `window` seconds, with the second pole at `p2_ratio` times the crossover
-pub fn required_gbw(
-    beta: f64,
-    v_pair: f64,
-    p2_ratio: f64,
-    v0: f64,
-    epsilon: f64,
-    window: f64,
-) -> Result<f64, String> {
+pub fn required_gbw(beta: f64, v_pair: f64, p2_ratio: f64, v0: f64, epsilon: f64, window: f64) -> Result<f64, String> {
     if !(p2_ratio > 0.0 && window > 0.0) {
         return Err("step model: the pole ratio and the window must be positive".into());
     }
@@ -187,7 +184,9 @@ pub fn required_gbw(
 /// Ratio of the second pole to β·GBW that gives a two-pole loop `margin_deg` of phase margin
 pub fn pole_ratio_for_margin(margin_deg: f64) -> Result<f64, String> {
     if !(margin_deg > 0.0 && margin_deg < 90.0) {
-        return Err(format!("step model: a phase margin of {margin_deg} degrees has no two-pole loop"));
+        return Err(format!(
+            "step model: a phase margin of {margin_deg} degrees has no two-pole loop"
+        ));
     }
 
     // With r = fc/p2 = cot(PM), β·GBW = fc sqrt(1 + r²), so p2/(β·GBW) = 1/(r sqrt(1 + r²))
