@@ -56,6 +56,9 @@ impl Loop {
                 return Err(format!("step model: {name} must be positive, not {value}"));
             }
         }
+        if self.beta > 1.0 {
+            return Err(format!("step model: beta must not exceed 1, not {}", self.beta));
+        }
         Ok(())
     }
 }
@@ -141,10 +144,15 @@ pub fn settle_time(lp: &Loop, v0: f64, epsilon: f64) -> Result<f64, String> {
     Ok(t0 + (t1 - t0) * e0 / (e0 - e1))
 }
 
-/// Least GBW that settles within `window` seconds, with the second pole at `p2_ratio` times the crossover
+/// Range of GBW in Hz that `required_gbw` searches
+pub const GBW_SEARCH_HZ: (f64, f64) = (1.0, 1e12);
+
+/// Least GBW that settles within `window` seconds, with the second pole at `p2_ratio` times β·GBW
 pub fn required_gbw(beta: f64, v_pair: f64, p2_ratio: f64, v0: f64, epsilon: f64, window: f64) -> Result<f64, String> {
-    if !(p2_ratio > 0.0 && window > 0.0) {
-        return Err("step model: the pole ratio and the window must be positive".into());
+    if !(p2_ratio > 0.0 && p2_ratio.is_finite() && window > 0.0 && window.is_finite()) {
+        return Err(format!(
+            "step model: the pole ratio and the window must be positive and finite, not {p2_ratio} and {window} s"
+        ));
     }
     let time_at = |gbw: f64| -> Result<f64, String> {
         let lp = Loop {
@@ -156,26 +164,26 @@ pub fn required_gbw(beta: f64, v_pair: f64, p2_ratio: f64, v0: f64, epsilon: f64
         settle_time(&lp, v0, epsilon)
     };
 
-    // Bracket the answer, then halve the bracket
-    let (mut low, mut high) = (1e5, 1e6);
-    let mut doublings = 0;
-    while time_at(high)? > window {
-        low = high;
-        high *= 2.0;
-        doublings += 1;
-        if doublings > 30 {
-            return Err(format!("step model: no GBW settles within {window:.3e} s"));
-        }
+    // Check both ends of the range
+    let (mut low, mut high) = GBW_SEARCH_HZ;
+    if time_at(high)? > window {
+        return Err(format!(
+            "step model: no GBW up to {high:.0e} Hz settles within {window:.3e} s"
+        ));
     }
-    for _ in 0..50 {
+    if time_at(low)? <= window {
+        return Err(format!(
+            "step model: a GBW of {low} Hz, the low end of the search, already settles within {window:.3e} s"
+        ));
+    }
+
+    // Halve the bracket in log scale
+    while high / low > 1.0005 {
         let mid = (low * high).sqrt();
         if time_at(mid)? > window {
             low = mid;
         } else {
             high = mid;
-        }
-        if high / low < 1.0005 {
-            break;
         }
     }
     Ok(high)

@@ -395,6 +395,22 @@ fn required_gbw_sits_at_the_edge_of_the_window() {
 }
 
 #[test]
+fn required_gbw_finds_the_least_on_both_sides_of_its_start() {
+    let ratio = step::pole_ratio_for_margin(65.0).unwrap();
+    let product = 40e6 * step::settle_time(&design_loop(40e6, 65.0), V0, EPSILON).unwrap();
+
+    // Ask for a long and a short window, whose answers lie far below and far above 1 MHz
+    for window in [1e-3, 1e-9] {
+        let gbw = step::required_gbw(BETA, V_PAIR, ratio, V0, EPSILON, window);
+        println!("window {window:e} s: GBW {gbw:?}, scaled {:.5e} Hz", product / window);
+        let gbw = gbw.unwrap();
+        assert!((gbw * window / product - 1.0).abs() < 1e-3, "window {window:e} s");
+        assert!(step::settle_time(&design_loop(gbw, 65.0), V0, EPSILON).unwrap() <= window);
+        assert!(step::settle_time(&design_loop(0.99 * gbw, 65.0), V0, EPSILON).unwrap() > window);
+    }
+}
+
+#[test]
 fn ringing_settles_after_its_last_excursion() {
     let lp = design_loop(40e6, 30.0);
     let fine = step::response(&lp, V0, lp.tau() / 1000.0, 1e-6).unwrap();
@@ -453,7 +469,7 @@ fn ringing_matches_an_ngspice_macro_model() {
 fn bad_inputs_fail_clearly() {
     let good = design_loop(40e6, 65.0);
     let edits: [(&str, fn(&mut Loop, f64), &[f64]); 4] = [
-        ("beta", |lp, v| lp.beta = v, &[0.0, -0.49, f64::NAN]),
+        ("beta", |lp, v| lp.beta = v, &[0.0, -0.49, f64::NAN, 1.01]),
         ("GBW", |lp, v| lp.gbw_hz = v, &[0.0, -40e6, f64::INFINITY]),
         ("second pole", |lp, v| lp.p2_hz = v, &[0.0, -1e6, f64::NAN]),
         ("pair range", |lp, v| lp.v_pair = v, &[0.0, -0.1]),
@@ -468,7 +484,10 @@ fn bad_inputs_fail_clearly() {
         }
     }
 
-    // Accept ε just inside the step
+    // Accept β just at 1 and ε just inside the step
+    let mut unity = good;
+    unity.beta = 1.0;
+    step::settle_time(&unity, V0, EPSILON).unwrap();
     step::settle_time(&good, V0, V0 * (1.0 - 1e-9)).unwrap();
 
     // Refuse ε outside 0..V0
@@ -496,10 +515,11 @@ fn bad_inputs_fail_clearly() {
         (ratio, 0.0),
         (ratio, -85e-9),
         (ratio, f64::NAN),
+        (ratio, f64::INFINITY),
     ] {
         let error = step::required_gbw(BETA, V_PAIR, p2_ratio, V0, EPSILON, window).unwrap_err();
         println!("ratio {p2_ratio}, window {window}: {error}");
-        assert!(error.contains("must be positive"), "{error}");
+        assert!(error.contains("must be positive and finite"), "{error}");
     }
     for beta in [0.0, -0.49] {
         let error = step::required_gbw(beta, V_PAIR, ratio, V0, EPSILON, 85e-9).unwrap_err();
@@ -511,4 +531,28 @@ fn bad_inputs_fail_clearly() {
     assert!(step::required_gbw(BETA, V_PAIR, ratio, V0, 1.0, 85e-9)
         .unwrap_err()
         .contains("between 0 and the step"));
+}
+
+#[test]
+fn windows_beyond_the_search_range_fail() {
+    let ratio = step::pole_ratio_for_margin(65.0).unwrap();
+    let product = 40e6 * step::settle_time(&design_loop(40e6, 65.0), V0, EPSILON).unwrap();
+    let (low, high) = step::GBW_SEARCH_HZ;
+
+    // Ask for windows that need 1% inside and 1% outside each end of the range
+    for (name, gbw, meets) in [
+        ("top, inside", 0.99 * high, true),
+        ("top, outside", 1.01 * high, false),
+        ("bottom, inside", 1.01 * low, true),
+        ("bottom, outside", 0.99 * low, false),
+    ] {
+        let window = product / gbw;
+        let result = step::required_gbw(BETA, V_PAIR, ratio, V0, EPSILON, window);
+        println!("{name}: window {window:.4e} s needs {gbw:.4e} Hz, got {result:?}");
+        match (meets, result) {
+            (true, Ok(found)) => assert!((found / gbw - 1.0).abs() < 1e-3, "{name}"),
+            (false, Err(error)) => assert!(error.contains("GBW"), "{error}"),
+            (_, other) => panic!("{name}: {other:?}"),
+        }
+    }
 }
