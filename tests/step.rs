@@ -209,8 +209,8 @@ fn slewing_single_pole_matches_the_hand_formula() {
 
     // The tanh pair gives less current than the hard limit min(x, 1) at every error, most near
     // V_L (tanh 1 = 0.76), so the model arrives later. With x = error/V_L it obeys dx/dt = -tanh(x)/τ,
-    // whose exact time is τ ln(sinh x0/sinh xε) = τ ln(6.0502/0.0025) = 7.792τ, so the gap to the
-    // hard limit stays between 0 and (1 - ln 2)τ = 0.307τ for every step.
+    // whose exact time is τ ln(sinh x0/sinh xε) = τ ln(6.0502/0.0025) = 7.792τ. The gap to the hard
+    // limit therefore stays between 0 and (1 - ln 2)τ = 0.307τ for every step that slews.
     let model = step::settle_time(&lp, v0, epsilon).unwrap();
     let exact_tanh = tau * ((v0 / lp.v_linear()).sinh() / (epsilon / lp.v_linear()).sinh()).ln();
     let gap = (model - formula) / tau;
@@ -275,7 +275,7 @@ fn slewing_to_the_end_is_a_ramp() {
     for (name, epsilon, v_linear) in [("V_L at ε", 1e-3, 1e-3), ("V_L at ε/10", 1e-2, 1e-3)] {
         let lp = loop_at(0.5, 10e6, 10.0, v_linear * 0.5);
 
-        // Work the ramp by hand: SR = 2π 10 MHz V_pair, T = (V0 - ε)/SR
+        // Work the ramp by hand: SR = 2π 10 MHz 0.5 mV = 31.42 kV/s, T = 0.999/SR = 31.80 us and 0.99/SR = 31.51 us
         let ramp = (v0 - epsilon) / lp.slew_rate();
         let model = step::settle_time(&lp, v0, epsilon).unwrap();
         let formula = step::single_pole_time(lp.tau(), v0, lp.v_linear(), epsilon);
