@@ -19,7 +19,7 @@ Where a row says that its cover is not built yet, its key (suitra:review:R1 and 
      - The plan ended slewing at 0.1 V after 20 ns and counted linear settling from there. A Miller op-amp leaves slewing only when the error falls to 2/(β gm/ID), which is 0.36 V at ss and 85 C. With the plan's values a single-pole model ends 2.2 mV off at 190 ns.
      - high
      - The time constant comes from T = τ[(V0/V_L - 1) + ln(V_L/ε)] and a step model with both poles, sized at the slow corner with cap high. The op-amp needs at least 37 MHz there.
-     - Not built yet (suitra:review:R1). The planned cover is a unit test of the step model against a hand calculation and an ngspice macro-model run, and the settle bench at the three corners.
+     - The tests of tests/step.rs compare the step model with hand calculations of the settling formula at both edges of slewing and with an ngspice macro-model of the loop at β = 0.49, 40 MHz and 65 degrees. The settle bench at the three corners is not built yet (suitra:review:R1).
    * - R2. Settle load was too light
      - A fixed 3.0 pF per side assumed a 50 fF unit and a next stage starting from the common mode. The kit's MIM unit is 53.0 fF (61.3 fF at cap high). The real next stage keeps C1 at a reference and C2 and C3 at its old residue, and the output must move up to 3 pC per side instead of 1.5 pC.
      - high
