@@ -121,11 +121,12 @@ pub fn settle_time(lp: &Loop, v0: f64, epsilon: f64) -> Result<f64, String> {
         ));
     }
 
-    // Run long enough for the slowest case the model covers
-    let tau = lp.tau().max(1.0 / (2.0 * PI * lp.p2_hz.max(1.0)));
+    // Run long enough for the slower pole, in steps that resolve the loop and stay stable on the faster
+    let tau2 = 1.0 / (2.0 * PI * lp.p2_hz);
+    let tau = lp.tau().max(tau2);
     let slewing = v0 / lp.slew_rate().max(1e-30);
     let t_end = 40.0 * tau + 2.0 * slewing;
-    let dt = tau.min(1.0 / (2.0 * PI * lp.p2_hz)) / 200.0;
+    let dt = (lp.tau() / 200.0).min(tau2 / 4.0);
     let wave = response(lp, v0, dt, t_end)?;
     let last_out = wave
         .iter()
