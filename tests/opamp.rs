@@ -230,6 +230,8 @@ fn sizing_refuses_inputs_it_cannot_use() {
 
 /// Tables of both devices at the locked corners, built once into the test's own folder
 fn built_tables() -> Vec<(Corner, PathBuf)> {
+    static BUILD: std::sync::Mutex<()> = std::sync::Mutex::new(());
+    let _turn = BUILD.lock().unwrap_or_else(|e| e.into_inner());
     let out = scratch("tables");
     let grid = Grid::standard();
     let corners = locked_corners();
