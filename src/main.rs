@@ -1,7 +1,7 @@
 //! suitra command line
 
 use clap::{Parser, Subcommand};
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::process::ExitCode;
 use suitra::cap_array::{self, Placement, CELL_NAME, PORTS};
 use suitra::corners::{self, Corner};
@@ -60,7 +60,7 @@ enum Command {
         #[arg(long)]
         plot: Option<PathBuf>,
     },
-    /// Run one bench of the sign-off configuration on the committed views at one corner
+    /// Run one bench of the sign-off configuration on a folder of views at one corner
     Bench {
         /// Bench name, as in the configuration's [[bench]] entries
         name: String,
@@ -71,6 +71,9 @@ enum Command {
         config: PathBuf,
         #[arg(long, default_value = "build/bench")]
         out: PathBuf,
+        /// Folder whose SPICE views the bench loads, such as the views of a patched copy
+        #[arg(long, default_value = "views")]
+        views: PathBuf,
     },
     /// Print the kit facts that the sizing reads from the model files
     KitFacts,
@@ -174,11 +177,12 @@ fn run(cli: Cli) -> Result<bool, String> {
             corner,
             config,
             out,
+            views,
         } => {
             let deck = bench::deck_of(&config, &name)?;
             let expected = bench::figures_of(&config, &name)?;
             let corner = bench::corner_of(&config, &corner)?;
-            let cells = bench::views(Path::new("views"))?;
+            let cells = bench::views(&views)?;
             let dir = out.join(format!("{name}_{}", corner.name));
             let figures = bench::run(&deck, &corner, &cells, &dir, &expected)?;
             for (figure, values) in &figures {

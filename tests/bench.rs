@@ -68,6 +68,104 @@ fn bench_follows_pdk_root_to_a_linked_kit() {
     assert!(!deck.contains(&format!("{first}/sky130A/")), "{deck}");
 }
 
+/// Figure of that name from the "name = value" lines of suitra bench
+fn printed(stdout: &str, name: &str) -> f64 {
+    let prefix = format!("{name} = ");
+    let line = stdout
+        .lines()
+        .find(|l| l.starts_with(&prefix))
+        .unwrap_or_else(|| panic!("no {name} in {stdout}"));
+    line[prefix.len()..].parse().unwrap()
+}
+
+fn suitra_bench_views(views: &Path, out: &Path) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_suitra"))
+        .args(["bench", "cap_array", "--corner", "tt", "--views"])
+        .arg(views)
+        .arg("--out")
+        .arg(out)
+        .output()
+        .unwrap()
+}
+
+#[test]
+fn bench_loads_the_views_of_another_folder() {
+    pdk_root();
+
+    // Patch a copy of the views with one more unit in C1P
+    let views = scratch("patched_views");
+    let text = std::fs::read_to_string("views/mx2_cap_array.spice").unwrap();
+    let patched = text.replace(
+        "XC1P SUMP B1P sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28",
+        "XC1P SUMP B1P sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=29 m=29",
+    );
+    assert_ne!(patched, text, "the committed view has no C1P line of 28 units");
+    std::fs::write(views.join("mx2_cap_array.spice"), patched).unwrap();
+
+    // Run the bench on the committed views and on the patched copy
+    println!("running cap_array at tt on views/");
+    let committed = suitra_bench_views(Path::new("views"), &scratch("committed_views_out"));
+    let committed_out = String::from_utf8_lossy(&committed.stdout).to_string();
+    assert!(
+        committed.status.success(),
+        "{}",
+        String::from_utf8_lossy(&committed.stderr)
+    );
+    println!("running cap_array at tt on {}", views.display());
+    let output = suitra_bench_views(&views, &scratch("patched_views_out"));
+    let stdout = String::from_utf8_lossy(&output.stdout).to_string();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+
+    // Expect half a unit of extra C1 in 28, about 17900 ppm
+    let before = printed(&committed_out, "c1_over_c2_ppm");
+    let after = printed(&stdout, "c1_over_c2_ppm");
+    println!("c1_over_c2_ppm: {before} on views/, {after} on the patched copy");
+    assert!(before.abs() < 1500.0, "{before}");
+    assert!((after - 1e6 / 56.0).abs() < 1500.0, "{after}");
+
+    // Check that the deck loads the patched file and no committed one
+    let folder = stdout
+        .lines()
+        .last()
+        .and_then(|l| l.strip_prefix("run folder "))
+        .expect("the last line names the run folder");
+    let deck = std::fs::read_to_string(Path::new(folder).join("run.sp")).unwrap();
+    let patched_path = std::fs::canonicalize(views.join("mx2_cap_array.spice")).unwrap();
+    let committed_path = std::fs::canonicalize("views/mx2_cap_array.spice").unwrap();
+    assert!(
+        deck.contains(&format!(".include {}\n", patched_path.display())),
+        "{deck}"
+    );
+    assert!(!deck.contains(&committed_path.display().to_string()), "{deck}");
+}
+
+#[test]
+fn bench_on_a_folder_without_views_fails_in_one_line() {
+    pdk_root();
+    let empty = scratch("no_views");
+    let output = suitra_bench_views(&empty, &scratch("no_views_out"));
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    println!("empty views folder: {stderr}");
+    assert!(!output.status.success());
+    assert_eq!(stderr.lines().count(), 1, "{stderr}");
+    assert!(
+        stderr.contains(&format!("{} holds no .spice view", empty.display())),
+        "{stderr}"
+    );
+
+    // Refuse a folder that does not exist
+    let missing = empty.join("nokit");
+    let output = suitra_bench_views(&missing, &scratch("missing_views_out"));
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    println!("missing views folder: {stderr}");
+    assert!(!output.status.success());
+    assert_eq!(stderr.lines().count(), 1, "{stderr}");
+    assert!(
+        stderr.contains(&format!("cannot list {}", missing.display())),
+        "{stderr}"
+    );
+}
+
 #[test]
 fn bench_without_a_kit_fails_in_one_line() {
     pdk_root();

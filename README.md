@@ -24,7 +24,7 @@ Other targets:
 | `make update-views` | copies freshly built views over the committed ones in `views/`, which signoff compares with every build |
 | `make doc-images` | renders the layout picture and the gm/ID curves of the user guide |
 
-While you work on a bench, `suitra bench cap_array --corner tt` runs one bench of `signoff/mx2_stage.toml` on the committed views at one corner of the specification, with the models and cells loaded as signoff loads them. It takes the kit from `$PDK_ROOT`, prints every figure of the log as "name = value" and names its run folder under build/bench/. It fails when ngspice fails or when a figure that a specification row judges is missing or not a number.
+While you work on a bench, `suitra bench cap_array --corner tt` runs one bench of `signoff/mx2_stage.toml` on the committed views at one corner of the specification, with the models and cells loaded as signoff loads them. It takes the kit from `$PDK_ROOT`, prints every figure of the log as "name = value" and names its run folder under build/bench/. It fails when ngspice fails or when a figure that a specification row judges is missing or not a number. With `--views DIR` the bench loads the SPICE views of that folder instead of `views/`, for example those of a patched copy in a study.
 
 ## Layout of the repository
 
