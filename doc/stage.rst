@@ -110,6 +110,8 @@ Whether a topology has a stuck state, and at which rail, is not known before sim
 
 Before the op-amp is sized, the clamp-less op-amp is simulated in the PHI1 connection at the three corners of the specification, once with both outputs forced to VDD and once with both forced to VSS. The outputs are set with .ic and without uic, because with uic only the named piece of an extracted RC net is set. The node that holds each stuck state is identified, and the clamp must release every stuck state found. A continuous start-up path counts as part of the clamp, and the remove_startup_clamp fault removes both.
 
+The opamp_start bench runs this study. It holds two copies of mx2_opamp in the PHI1 connection, each with its own unity-gain and input switches and 57 units on each summing node, and starts one copy with both outputs at VDD and the other with both at VSS. The CMFB clocks run as in the stage for 5 us. A copy has recovered when its output common mode stays within 10 mV, and its differential output within 5 mV, of their own waveforms over the last clock period, compared at the same phase of the clock. The bands follow the waveform because the switched CMFB leaves a ripple on the common mode in every period. The bench prints the recovery time of each copy (recover_vdd_ns, recover_vss_ns) and the longer of the two (recover_ns), which the opamp_start row judges. A copy whose final common mode lies more than 0.2 V from VCM, or that leaves a band within the last 1 us of the run, has not recovered. Its time is then the run length, and its flag (stuck_vdd or stuck_vss) is 1. To run the bench on a patched copy of the op-amp, such as the clamp-less one, you give its folder of views with ``suitra bench opamp_start --corner tt --views DIR``.
+
 The time that the clamp-less copy stays stuck is recorded. If it does not exceed the startup limit of the specification, the design is not weakened to make it so, and the fault stays a listed miss. The startup bench releases PD with the outputs at each rail in turn and reports the longer of the two start times.
 
 Calibration
