@@ -1,16 +1,17 @@
 * mx2_opamp start-up bench in the sample-phase connection
 
-* Supply, common mode and power-down
+* Feed the supply, common mode and power-down
 vdd vdd 0 {vdd}
 vcm vcm 0 1.5
 vpd pd 0 0
 
 * Run the CMFB clocks as in the stage
-* PHI1 is high at time zero, so the initial state lies in the sample phase.
+* PHI1 starts high, so the operating point lies in the sample phase. Its later rising edges run
+* from 199 ns to 200 ns in each period.
 vphi1 phi1 0 pulse({vdd} 0 96n 1n 1n 102n 200n)
 vphi2 phi2 0 pulse(0 {vdd} 99n 1n 1n 96n 200n)
 
-* Copy A starts with both outputs at VDD
+* Place copy A, which starts from VDD
 xopa inpa inna outpa outna vcm phi1 phi2 pd ibiasa vdd 0 mx2_opamp
 iba ibiasa 0 10u
 xufpa outpa vdd inna 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=8
@@ -24,7 +25,7 @@ xinpb bpa 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4
 xinna bna vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4
 xinnb bna 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4
 
-* Copy B starts with both outputs at VSS
+* Place copy B, which starts from VSS
 xopb inpb innb outpb outnb vcm phi1 phi2 pd ibiasb vdd 0 mx2_opamp
 ibb ibiasb 0 10u
 xufpc outpb vdd innb 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=8
