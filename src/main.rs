@@ -1,7 +1,7 @@
 //! suitra command line
 
 use clap::{Parser, Subcommand};
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 use std::process::ExitCode;
 use suitra::cap_array::{self, Placement, CELL_NAME, PORTS};
 use suitra::corners::{self, Corner};
@@ -63,7 +63,7 @@ enum Command {
         #[arg(long)]
         plot: Option<PathBuf>,
     },
-    /// Run one bench of the sign-off configuration on the committed views at one corner
+    /// Run one bench of the sign-off configuration on a folder of views at one corner
     Bench {
         /// Bench name, as in the configuration's [[bench]] entries
         name: String,
@@ -74,6 +74,9 @@ enum Command {
         config: PathBuf,
         #[arg(long, default_value = "build/bench")]
         out: PathBuf,
+        /// Folder whose SPICE views the bench loads, such as the views of a patched copy
+        #[arg(long, default_value = "views")]
+        views: PathBuf,
     },
     /// Size the op-amp from the gm/ID tables and predict it at every corner
     Size {
@@ -208,11 +211,12 @@ fn run(cli: Cli) -> Result<bool, String> {
             corner,
             config,
             out,
+            views,
         } => {
             let deck = bench::deck_of(&config, &name)?;
             let expected = bench::figures_of(&config, &name)?;
             let corner = bench::corner_of(&config, &corner)?;
-            let cells = bench::views(Path::new("views"))?;
+            let cells = bench::views(&views)?;
             let dir = out.join(format!("{name}_{}", corner.name));
             let figures = bench::run(&deck, &corner, &cells, &dir, &expected)?;
             for (figure, values) in &figures {
