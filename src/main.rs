@@ -103,6 +103,19 @@ enum Command {
         #[arg(long, default_value = "build/verify")]
         out: PathBuf,
     },
+    /// Run the stuck-state study: the core without its clamp, and the op-amp with it, from both rails
+    StudyStuck {
+        #[arg(long, default_value = "signoff/mx2_stage.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "signoff/mx2_stage.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "study/stuck_state.sp")]
+        deck: PathBuf,
+        #[arg(long, default_value = "build/views")]
+        views: PathBuf,
+        #[arg(long, default_value = "build/study")]
+        out: PathBuf,
+    },
     /// Print the kit facts that the sizing reads from the model files
     KitFacts,
     /// Check the capacitor array's placement in its GDS
@@ -274,6 +287,74 @@ fn run(cli: Cli) -> Result<bool, String> {
                 println!("FAIL {problem}");
             }
             Ok(problems.is_empty())
+        }
+        Command::StudyStuck {
+            config,
+            limits,
+            deck,
+            views,
+            out,
+        } => {
+            let cells = bench::views(&views)?;
+            let start_deck = bench::deck_of(&config, "opamp_start")?;
+            let names = |list: &[&str]| list.iter().map(|s| s.to_string()).collect::<Vec<_>>();
+            let study_figures = names(&[
+                "op_cm_mv",
+                "op_tail_v",
+                "recover_vdd_ns",
+                "recover_vss_ns",
+                "stuck_vdd",
+                "stuck_vss",
+                "run_ns",
+                "end_tail_vdd_v",
+                "end_first_vdd_v",
+                "end_tail_vss_v",
+                "end_first_vss_v",
+            ]);
+            let start_figures = names(&["recover_vdd_ns", "recover_vss_ns", "stuck_vdd", "stuck_vss"]);
+            let one = |figures: &std::collections::BTreeMap<String, Vec<f64>>, name: &str| -> Result<f64, String> {
+                match figures.get(name).map(Vec::as_slice) {
+                    Some([value]) => Ok(*value),
+                    _ => Err(format!("the study printed {name} other than once")),
+                }
+            };
+
+            // Run the clamp-less core and the whole op-amp at every corner
+            let mut text = String::from(
+                "corner   rail  without clamp                          with clamp\n",
+            );
+            for corner in corners::from_limits(&limits)? {
+                println!("study: {} without and with the clamp", corner.name);
+                let bare = bench::run(&deck, &corner, &cells, &out.join(format!("stuck_{}", corner.name)), &study_figures)?;
+                let whole = bench::run(&start_deck, &corner, &cells, &out.join(format!("start_{}", corner.name)), &start_figures)?;
+                text += &format!(
+                    "{:<8} op    DC solution: common mode {:+.0} mV, tail {:.3} V\n",
+                    corner.name,
+                    one(&bare, "op_cm_mv")?,
+                    one(&bare, "op_tail_v")?
+                );
+                for rail in ["vdd", "vss"] {
+                    let state = |figures: &std::collections::BTreeMap<String, Vec<f64>>| -> Result<String, String> {
+                        let time = one(figures, &format!("recover_{rail}_ns"))?;
+                        Ok(if one(figures, &format!("stuck_{rail}"))? > 0.5 {
+                            format!("stuck to the end ({time:.0} ns)")
+                        } else {
+                            format!("recovers in {time:.0} ns")
+                        })
+                    };
+                    text += &format!(
+                        "{:<8} {rail:<5} {:<26} tail {:.3} V, first stage {:.3} V   {}\n",
+                        corner.name,
+                        state(&bare)?,
+                        one(&bare, &format!("end_tail_{rail}_v"))?,
+                        one(&bare, &format!("end_first_{rail}_v"))?,
+                        state(&whole)?
+                    );
+                }
+            }
+            suitra::write_text(&out.join("stuck_state.txt"), &text)?;
+            print!("{text}");
+            Ok(true)
         }
         Command::KitFacts => {
             let (w, l) = (design.capacitors.unit_width_um, design.capacitors.unit_length_um);
