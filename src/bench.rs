@@ -94,12 +94,30 @@ pub fn run(
         .stderr(log)
         .status()
         .map_err(|e| format!("{name}: cannot start ngspice: {e}"))?;
-    if !status.success() {
-        return Err(format!("{name}: ngspice failed ({status}); see {}", log_path.display()));
-    }
-
     let log = std::fs::read_to_string(&log_path).map_err(|e| format!("{name}: cannot read run.log: {e}"))?;
+    if !status.success() {
+        return Err(format!(
+            "{name}: ngspice failed ({status}){}; see {}",
+            error_lines(&log),
+            log_path.display()
+        ));
+    }
     parse_figures(&log, expected, &name)
+}
+
+/// Error lines of a log on one line, such as a deck's own reason for quitting
+fn error_lines(log: &str) -> String {
+    let mut lines: Vec<&str> = Vec::new();
+    for line in log.lines().map(str::trim).filter(|l| l.starts_with("Error")) {
+        if !lines.contains(&line) {
+            lines.push(line);
+        }
+    }
+    if lines.is_empty() {
+        String::new()
+    } else {
+        format!(": {}", lines.join("; "))
+    }
 }
 
 fn read_toml(path: &Path) -> Result<toml::Table, String> {
