@@ -6,7 +6,7 @@ SUITRA := target/release/suitra
 DESIGN := design/mx2_stage.toml
 CONFIG := signoff/mx2_stage.toml
 
-.PHONY: all tables size views verify layout check-layout update-views doc-images test clean
+.PHONY: all tables size views verify stuck-study layout check-layout update-views doc-images test clean
 
 all: tables size views layout check-layout
 
@@ -26,6 +26,14 @@ size: tables
 views: size
 	$(SUITRA) --design $(DESIGN) netlist --out build/views --sizing build/sizing
 
+# Compare the op-amp's predictions with simulations of its schematic
+verify: views
+	$(SUITRA) --design $(DESIGN) verify --config $(CONFIG) --sizing build/sizing --views build/views
+
+# Start the op-amp core without its clamp, and the op-amp with it, from both rails
+stuck-study: views
+	$(SUITRA) --design $(DESIGN) study-stuck --config $(CONFIG) --views build/views
+
 # Write the GDS and LEF views
 layout: $(SUITRA)
 	$(SUITRA) --design $(DESIGN) layout --gds build/gds --lef build/views
@@ -38,15 +46,16 @@ check-layout: layout
 update-views: views layout
 	cp build/views/*.spice build/views/*.lef views/
 
-# Render the layout picture and the gm/ID curves of the user guide
-doc-images: layout
+# Render the layout picture, the gm/ID curves and the op-amp's Bode plot of the user guide
+doc-images: layout views
 	klayout -zz -r doc/render_layout.py -rd gds=build/gds/mx2_cap_array.gds -rd png=doc/images/mx2_cap_array.png
 	$(SUITRA) --design $(DESIGN) tables --limits signoff/mx2_stage.limits.toml --out build/gmid --plot doc/images
+	$(SUITRA) --design $(DESIGN) bode --corner tt --config $(CONFIG) --views build/views --png doc/images/mx2_opamp_bode.png
 
-# Run the Rust tests, build everything and sign off
+# Run the Rust tests, build everything, verify the sizing and sign off
 test:
 	$(CARGO) test --release --locked
-	$(MAKE) all
+	$(MAKE) all verify
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status

@@ -81,9 +81,8 @@ pub fn run(
     std::fs::create_dir_all(dir).map_err(|e| format!("{name}: cannot create the folder: {e}"))?;
     std::fs::write(dir.join("run.sp"), text).map_err(|e| format!("{name}: cannot write run.sp: {e}"))?;
 
-    // Set one thread in the folder's own .spiceinit, because ngspice takes two when a deck sets none
-    std::fs::write(dir.join(".spiceinit"), "set num_threads=1\n")
-        .map_err(|e| format!("{name}: cannot write .spiceinit: {e}"))?;
+    // Start ngspice as signoff does, because ngspice takes two threads and no compatibility mode by default
+    corners::write_spiceinit(dir).map_err(|e| format!("{name}: {e}"))?;
 
     let log_path = dir.join("run.log");
     let log = std::fs::File::create(&log_path).map_err(|e| format!("{name}: cannot write run.log: {e}"))?;

@@ -60,6 +60,15 @@ pub fn from_limits(path: &Path) -> Result<Vec<Corner>, String> {
     Ok(corners)
 }
 
+/// Start-up file of every ngspice run: one thread, and the kit's own compatibility mode as signoff sets it
+pub const SPICEINIT: &str = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n";
+
+/// Write the start-up file into a run's folder
+pub fn write_spiceinit(dir: &Path) -> Result<(), String> {
+    std::fs::write(dir.join(".spiceinit"), SPICEINIT)
+        .map_err(|e| format!("cannot write {}: {e}", dir.join(".spiceinit").display()))
+}
+
 /// Folder of the kit's combined ngspice models
 pub fn model_dir() -> Result<PathBuf, String> {
     let root = std::env::var("PDK_ROOT")

@@ -116,6 +116,20 @@ enum Command {
         #[arg(long, default_value = "build/study")]
         out: PathBuf,
     },
+    /// Run opamp_ac at one corner and draw the Bode plot of the op-amp and the amplify loop
+    Bode {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long, default_value = "signoff/mx2_stage.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "build/views")]
+        views: PathBuf,
+        #[arg(long, default_value = "build/bench")]
+        out: PathBuf,
+        /// PNG to write
+        #[arg(long, default_value = "doc/images/mx2_opamp_bode.png")]
+        png: PathBuf,
+    },
     /// Print the kit facts that the sizing reads from the model files
     KitFacts,
     /// Check the capacitor array's placement in its GDS
@@ -278,7 +292,8 @@ fn run(cli: Cli) -> Result<bool, String> {
             print!("{text}");
 
             // Hold every miss to its pending row
-            let listed = std::fs::read_to_string(&pending).map_err(|e| format!("cannot read {}: {e}", pending.display()))?;
+            let listed =
+                std::fs::read_to_string(&pending).map_err(|e| format!("cannot read {}: {e}", pending.display()))?;
             let problems = verify::check_pending(&report, &listed);
             for key in report.miss_keys() {
                 println!("MISS {key}");
@@ -320,13 +335,23 @@ fn run(cli: Cli) -> Result<bool, String> {
             };
 
             // Run the clamp-less core and the whole op-amp at every corner
-            let mut text = String::from(
-                "corner   rail  without clamp                          with clamp\n",
-            );
+            let mut text = String::from("corner   rail  without clamp                          with clamp\n");
             for corner in corners::from_limits(&limits)? {
                 println!("study: {} without and with the clamp", corner.name);
-                let bare = bench::run(&deck, &corner, &cells, &out.join(format!("stuck_{}", corner.name)), &study_figures)?;
-                let whole = bench::run(&start_deck, &corner, &cells, &out.join(format!("start_{}", corner.name)), &start_figures)?;
+                let bare = bench::run(
+                    &deck,
+                    &corner,
+                    &cells,
+                    &out.join(format!("stuck_{}", corner.name)),
+                    &study_figures,
+                )?;
+                let whole = bench::run(
+                    &start_deck,
+                    &corner,
+                    &cells,
+                    &out.join(format!("start_{}", corner.name)),
+                    &start_figures,
+                )?;
                 text += &format!(
                     "{:<8} op    DC solution: common mode {:+.0} mV, tail {:.3} V\n",
                     corner.name,
@@ -354,6 +379,39 @@ fn run(cli: Cli) -> Result<bool, String> {
             }
             suitra::write_text(&out.join("stuck_state.txt"), &text)?;
             print!("{text}");
+            Ok(true)
+        }
+        Command::Bode {
+            corner,
+            config,
+            views,
+            out,
+            png,
+        } => {
+            // Write the curves at the end of the bench's own control block
+            let deck_path = bench::deck_of(&config, "opamp_ac")?;
+            let deck =
+                std::fs::read_to_string(&deck_path).map_err(|e| format!("cannot read {}: {e}", deck_path.display()))?;
+            let end = deck
+                .rfind(".endc")
+                .ok_or_else(|| format!("{} has no .endc", deck_path.display()))?;
+            let dump = "set wr_singlescale\nset wr_vecnames\nwrdata bode.txt opamp_gain amplify_loop\n";
+            let with_dump = out.join("opamp_ac_bode.sp");
+            suitra::write_text(&with_dump, &format!("{}{dump}{}", &deck[..end], &deck[end..]))?;
+
+            let corner = bench::corner_of(&config, &corner)?;
+            let dir = out.join(format!("opamp_ac_bode_{}", corner.name));
+            let expected = bench::figures_of(&config, "opamp_ac")?;
+            bench::run(&with_dump, &corner, &bench::views(&views)?, &dir, &expected)?;
+            let data = dir.join("bode.txt");
+            let text = std::fs::read_to_string(&data).map_err(|e| format!("cannot read {}: {e}", data.display()))?;
+            let rows = plots::read_bode(&text, &data.display().to_string())?;
+            plots::bode(
+                &rows,
+                &format!("mx2_opamp in the amplify network at {}", corner.name),
+                &png,
+            )?;
+            println!("wrote {}", png.display());
             Ok(true)
         }
         Command::KitFacts => {

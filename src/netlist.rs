@@ -85,7 +85,11 @@ pub fn opamp(sizing: &Sizing) -> String {
         "INP", "INN", "OUTP", "OUTN", "VCM", "PHI1", "PHI2", "PD", "IBIAS", "VDD", "VSS", "TAIL", "PBIAS", "VC",
     ];
     out += &subckt_head("mx2_opamp_core", &core_ports);
-    for (name, input, output) in [("XMPD", "PD", "PDB"), ("XMI1", "PHI1", "PHI1B"), ("XMI2", "PHI2", "PHI2B")] {
+    for (name, input, output) in [
+        ("XMPD", "PD", "PDB"),
+        ("XMI1", "PHI1", "PHI1B"),
+        ("XMI2", "PHI2", "PHI2B"),
+    ] {
         out += &mos(&format!("{name}N"), output, input, "VSS", "VSS", &d.inverter_n);
         out += &mos(&format!("{name}P"), output, input, "VDD", "VDD", &d.inverter_p);
     }
@@ -144,7 +148,11 @@ pub fn opamp(sizing: &Sizing) -> String {
     // Give VC a continuous path to the output common mode, which also defines the operating point without clocks
     for (side, output) in [("P", "OUTP"), ("N", "OUTN")] {
         for k in 0..opamp::SENSE_PATH_SERIES {
-            let from = if k == 0 { output.to_string() } else { format!("R{side}{k}") };
+            let from = if k == 0 {
+                output.to_string()
+            } else {
+                format!("R{side}{k}")
+            };
             let to = if k + 1 == opamp::SENSE_PATH_SERIES {
                 "VC".to_string()
             } else {

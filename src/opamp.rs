@@ -24,7 +24,7 @@ pub const MAX_ITERATIONS: u32 = 8;
 const JUNCTION_F_PER_UM: f64 = 1.0e-15;
 
 /// Devices in series from each output to the CMFB sense node
-pub const SENSE_PATH_SERIES: usize = 4;
+pub const SENSE_PATH_SERIES: usize = 2;
 
 /// Widths of a finger that keep a device in the tables' width bin (W = 10 um)
 const FINGER_RANGE_UM: (f64, f64) = (7.0, 15.0);
@@ -321,7 +321,12 @@ fn clamp_vds(table: &Table, vds: f64) -> f64 {
 }
 
 /// Operating points and predicted figures of a sized op-amp at one corner
-pub fn predict(design: &Design, sizing_devices: &Devices, caps: &Capacitors, tables: &CornerTables) -> Result<Prediction, String> {
+pub fn predict(
+    design: &Design,
+    sizing_devices: &Devices,
+    caps: &Capacitors,
+    tables: &CornerTables,
+) -> Result<Prediction, String> {
     let o = &design.opamp;
     let d = sizing_devices;
     let corner = &tables.corner;
@@ -449,7 +454,10 @@ fn stored_charge(design: &Design, net: &Network) -> f64 {
 /// Devices of the sample phase's unity-gain switch, which belongs to the stage
 pub fn unity_switch(design: &Design) -> (Mos, Mos) {
     let m = design.opamp.unity_switch_fingers;
-    (Mos::new(Device::Nfet, 10.0, 0.5, m), Mos::new(Device::Pfet, 10.0, 0.5, m))
+    (
+        Mos::new(Device::Nfet, 10.0, 0.5, m),
+        Mos::new(Device::Pfet, 10.0, 0.5, m),
+    )
 }
 
 /// Size the op-amp at the slow corner and predict it at every corner
@@ -684,7 +692,10 @@ impl Sizing {
     /// Plain-text report of the requirement and every corner's predictions
     pub fn report(&self) -> String {
         let r = &self.requirement;
-        let mut out = format!("mx2_opamp sizing from {} in {} passes\n\n", self.source, self.iterations);
+        let mut out = format!(
+            "mx2_opamp sizing from {} in {} passes\n\n",
+            self.source, self.iterations
+        );
         out += &format!("Requirement at {}\n", r.corner);
         for (name, value, unit) in [
             ("feedback factor", r.beta, ""),
@@ -725,7 +736,11 @@ impl Sizing {
 
         out += "\nPredicted at each corner\n";
         let header: Vec<&str> = self.predictions.iter().map(|p| p.corner.as_str()).collect();
-        out += &format!("  {:<28}{}\n", "", header.iter().map(|h| format!("{h:>12}")).collect::<String>());
+        out += &format!(
+            "  {:<28}{}\n",
+            "",
+            header.iter().map(|h| format!("{h:>12}")).collect::<String>()
+        );
         let rows: [(&str, fn(&Prediction) -> f64); 21] = [
             ("supply current (uA)", |p| p.current_ua),
             ("tail (uA)", |p| p.tail_ua),
@@ -752,13 +767,19 @@ impl Sizing {
         for (name, get) in rows {
             out += &format!(
                 "  {name:<28}{}\n",
-                self.predictions.iter().map(|p| format!("{:>12.3}", get(p))).collect::<String>()
+                self.predictions
+                    .iter()
+                    .map(|p| format!("{:>12.3}", get(p)))
+                    .collect::<String>()
             );
         }
         out += &format!(
             "  {:<28}{}\n",
             "tail headroom (V)",
-            self.predictions.iter().map(|p| format!("{:>12.3}", p.tail_headroom_v)).collect::<String>()
+            self.predictions
+                .iter()
+                .map(|p| format!("{:>12.3}", p.tail_headroom_v))
+                .collect::<String>()
         );
 
         if self.misses.is_empty() {

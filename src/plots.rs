@@ -191,3 +191,130 @@ pub fn write(tables_dir: &Path, corners: &[String], out: &Path) -> Result<Vec<Pa
     }
     Ok(written)
 }
+
+/// Frequency, op-amp gain and loop gain from a wrdata file of the opamp_ac bench
+pub fn read_bode(text: &str, source: &str) -> Result<Vec<(f64, (f64, f64), (f64, f64))>, String> {
+    let mut lines = text.lines();
+    let header: Vec<&str> = lines
+        .next()
+        .ok_or_else(|| format!("{source}: empty"))?
+        .split_whitespace()
+        .collect();
+    if header != ["frequency", "opamp_gain", "opamp_gain", "amplify_loop", "amplify_loop"] {
+        return Err(format!("{source}: unexpected columns {header:?}"));
+    }
+    let mut rows = Vec::new();
+    for line in lines.filter(|l| !l.trim().is_empty()) {
+        let v: Vec<f64> = line
+            .split_whitespace()
+            .map(|f| f.parse::<f64>())
+            .collect::<Result<_, _>>()
+            .map_err(|_| format!("{source}: unreadable line '{line}'"))?;
+        if v.len() != 5 || v.iter().any(|x| !x.is_finite()) || v[0] <= 0.0 {
+            return Err(format!("{source}: bad line '{line}'"));
+        }
+        rows.push((v[0], (v[1], v[2]), (v[3], v[4])));
+    }
+    if rows.len() < 2 {
+        return Err(format!("{source}: fewer than two points"));
+    }
+    Ok(rows)
+}
+
+/// Bode plot of the op-amp's gain and the amplify loop gain: magnitude above, phase below
+pub fn bode(rows: &[(f64, (f64, f64), (f64, f64))], title: &str, path: &Path) -> Result<(), String> {
+    load_font()?;
+    let error = |e: &dyn std::fmt::Display| format!("{}: {e}", path.display());
+    let db = |(re, im): (f64, f64)| 20.0 * (re * re + im * im).sqrt().log10();
+
+    // Unwrap the phase of each curve from its start
+    let phase = |pick: fn(&(f64, (f64, f64), (f64, f64))) -> (f64, f64)| -> Vec<(f64, f64)> {
+        let mut out = Vec::with_capacity(rows.len());
+        let mut offset = 0.0;
+        let mut last: Option<f64> = None;
+        for row in rows {
+            let (re, im) = pick(row);
+            let raw = im.atan2(re).to_degrees();
+            if let Some(prev) = last {
+                let step = raw + offset - prev;
+                if step > 180.0 {
+                    offset -= 360.0;
+                } else if step < -180.0 {
+                    offset += 360.0;
+                }
+            }
+            let value = raw + offset;
+            last = Some(value);
+            out.push((row.0, value));
+        }
+        out
+    };
+    let curves = [
+        (
+            "op-amp gain",
+            RGBColor(200, 30, 30),
+            rows.iter().map(|r| (r.0, db(r.1))).collect::<Vec<_>>(),
+            phase(|r| r.1),
+        ),
+        (
+            "amplify loop gain",
+            RGBColor(30, 110, 200),
+            rows.iter().map(|r| (r.0, db(r.2))).collect::<Vec<_>>(),
+            phase(|r| r.2),
+        ),
+    ];
+    let (f0, f1) = (rows[0].0, rows[rows.len() - 1].0);
+
+    let root = BitMapBackend::new(path, (900, 800)).into_drawing_area();
+    root.fill(&WHITE).map_err(|e| error(&e))?;
+    let (upper, lower) = root.split_vertically(420);
+    for (area, is_magnitude) in [(upper, true), (lower, false)] {
+        let values: Vec<f64> = curves
+            .iter()
+            .flat_map(|c| if is_magnitude { c.2.iter() } else { c.3.iter() })
+            .map(|p| p.1)
+            .collect();
+        let (lo, hi) = values
+            .iter()
+            .fold((f64::INFINITY, f64::NEG_INFINITY), |(a, b), &v| (a.min(v), b.max(v)));
+        let mut builder = ChartBuilder::on(&area);
+        if is_magnitude {
+            builder.caption(title, ("sans-serif", 22));
+        }
+        let mut chart = builder
+            .margin(15)
+            .x_label_area_size(45)
+            .y_label_area_size(70)
+            .build_cartesian_2d((f0..f1).log_scale(), (lo - 5.0)..(hi + 5.0))
+            .map_err(|e| error(&e))?;
+        chart
+            .configure_mesh()
+            .x_desc("frequency (Hz)")
+            .y_desc(if is_magnitude {
+                "magnitude (dB)"
+            } else {
+                "phase (degrees)"
+            })
+            .label_style(("sans-serif", 15))
+            .x_label_formatter(&|v| label(*v, true))
+            .draw()
+            .map_err(|e| error(&e))?;
+        for (name, colour, magnitude, phase) in &curves {
+            let colour = *colour;
+            let points = if is_magnitude { magnitude } else { phase };
+            chart
+                .draw_series(LineSeries::new(points.iter().copied(), colour.stroke_width(2)))
+                .map_err(|e| error(&e))?
+                .label(*name)
+                .legend(move |(x, y)| PathElement::new(vec![(x, y), (x + 20, y)], colour.stroke_width(2)));
+        }
+        chart
+            .configure_series_labels()
+            .background_style(WHITE.mix(0.8))
+            .border_style(BLACK)
+            .label_font(("sans-serif", 14))
+            .draw()
+            .map_err(|e| error(&e))?;
+    }
+    root.present().map_err(|e| error(&e))
+}

@@ -35,6 +35,8 @@ pub fn on_resistance(corner: &Corner, nfet: &Mos, pfet: &Mos, node_v: f64, dir: 
     let figures = crate::bench::parse_figures(&log, &["r_ohm".to_string()], &run)?;
     match figures["r_ohm"].as_slice() {
         [r] if *r > 0.0 => Ok(*r),
-        values => Err(format!("{run}: the run printed r_ohm as {values:?}, not one positive value")),
+        values => Err(format!(
+            "{run}: the run printed r_ohm as {values:?}, not one positive value"
+        )),
     }
 }

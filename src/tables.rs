@@ -254,6 +254,7 @@ pub fn sweep_deck(job: &Job, grid: &Grid) -> Result<String, String> {
 pub fn run_ngspice(dir: &Path, deck: &str, run: &str) -> Result<(), String> {
     std::fs::create_dir_all(dir).map_err(|e| format!("{run}: cannot create {}: {e}", dir.display()))?;
     std::fs::write(dir.join("run.sp"), deck).map_err(|e| format!("{run}: cannot write run.sp: {e}"))?;
+    crate::corners::write_spiceinit(dir).map_err(|e| format!("{run}: {e}"))?;
 
     // Remove the last run's output, because the sweep deck appends to it
     for old in ["sweep.txt", "run.log"] {

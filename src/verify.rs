@@ -66,7 +66,10 @@ impl Row {
                 format!("{:>8.3} of {bar:.2}", self.factor()),
                 if self.missed() { "MISS" } else { "ok" },
             ),
-            Bar::Printed => (format!("{:>+8.2} {:<5}", self.simulated - self.predicted, self.unit), ""),
+            Bar::Printed => (
+                format!("{:>+8.2} {:<5}", self.simulated - self.predicted, self.unit),
+                "",
+            ),
         };
         format!(
             "{:<22} {:<8} {:>12.4} {:>12.4} {:<6} {judged:<16} {verdict}\n",
@@ -117,18 +120,78 @@ pub fn rows(prediction: &Prediction, ac: &[(String, f64)], gm: &[(String, f64)])
     };
     let p = prediction;
     let table: [(&str, &str, f64, f64, Bar); 12] = [
-        ("supply_current", "uA", p.current_ua, get(gm, "idd")? * 1e6, Bar::Printed),
-        ("gm_pair", "uS", p.gm_pair_us, get(gm, "gm_pair")? * 1e6, Bar::Factor(GM_BAR)),
-        ("gm_load", "uS", p.gm_load_us, get(gm, "gm_load")? * 1e6, Bar::Factor(GM_BAR)),
-        ("gm_second", "uS", p.gm_second_us, get(gm, "gm_second")? * 1e6, Bar::Factor(GM_BAR)),
-        ("gm_source", "uS", p.gm_source_us, get(gm, "gm_source")? * 1e6, Bar::Factor(GM_BAR)),
+        (
+            "supply_current",
+            "uA",
+            p.current_ua,
+            get(gm, "idd")? * 1e6,
+            Bar::Printed,
+        ),
+        (
+            "gm_pair",
+            "uS",
+            p.gm_pair_us,
+            get(gm, "gm_pair")? * 1e6,
+            Bar::Factor(GM_BAR),
+        ),
+        (
+            "gm_load",
+            "uS",
+            p.gm_load_us,
+            get(gm, "gm_load")? * 1e6,
+            Bar::Factor(GM_BAR),
+        ),
+        (
+            "gm_second",
+            "uS",
+            p.gm_second_us,
+            get(gm, "gm_second")? * 1e6,
+            Bar::Factor(GM_BAR),
+        ),
+        (
+            "gm_source",
+            "uS",
+            p.gm_source_us,
+            get(gm, "gm_source")? * 1e6,
+            Bar::Factor(GM_BAR),
+        ),
         ("dc_gain", "dB", p.dc_gain_db, get(ac, "dc_gain_db")?, Bar::Printed),
-        ("ugf", "MHz", p.ugf_hz / 1e6, get(ac, "ugf_hz")? / 1e6, Bar::Factor(GBW_BAR)),
+        (
+            "ugf",
+            "MHz",
+            p.ugf_hz / 1e6,
+            get(ac, "ugf_hz")? / 1e6,
+            Bar::Factor(GBW_BAR),
+        ),
         ("phase_margin", "deg", p.pm_deg, get(ac, "pm_deg")?, Bar::Printed),
-        ("loop_crossover", "MHz", p.loop_crossover_hz / 1e6, get(ac, "loop_crossover_hz")? / 1e6, Bar::Factor(GBW_BAR)),
-        ("loop_phase_margin", "deg", p.loop_pm_deg, get(ac, "loop_pm_deg")?, Bar::Printed),
-        ("unity_crossover", "MHz", p.unity_crossover_hz / 1e6, get(ac, "unity_crossover_hz")? / 1e6, Bar::Factor(GBW_BAR)),
-        ("unity_phase_margin", "deg", p.unity_pm_deg, get(ac, "unity_pm_deg")?, Bar::Printed),
+        (
+            "loop_crossover",
+            "MHz",
+            p.loop_crossover_hz / 1e6,
+            get(ac, "loop_crossover_hz")? / 1e6,
+            Bar::Factor(GBW_BAR),
+        ),
+        (
+            "loop_phase_margin",
+            "deg",
+            p.loop_pm_deg,
+            get(ac, "loop_pm_deg")?,
+            Bar::Printed,
+        ),
+        (
+            "unity_crossover",
+            "MHz",
+            p.unity_crossover_hz / 1e6,
+            get(ac, "unity_crossover_hz")? / 1e6,
+            Bar::Factor(GBW_BAR),
+        ),
+        (
+            "unity_phase_margin",
+            "deg",
+            p.unity_pm_deg,
+            get(ac, "unity_pm_deg")?,
+            Bar::Printed,
+        ),
     ];
     Ok(table
         .into_iter()
@@ -169,7 +232,11 @@ pub fn operating_point_deck(design: &Design) -> String {
 }
 
 /// Pairs of every figure that printed exactly one value
-fn single(figures: &std::collections::BTreeMap<String, Vec<f64>>, names: &[&str], run: &str) -> Result<Vec<(String, f64)>, String> {
+fn single(
+    figures: &std::collections::BTreeMap<String, Vec<f64>>,
+    names: &[&str],
+    run: &str,
+) -> Result<Vec<(String, f64)>, String> {
     names
         .iter()
         .map(|name| match figures.get(*name).map(Vec::as_slice) {
@@ -238,7 +305,9 @@ pub fn check_pending(report: &Report, pending: &str) -> Vec<String> {
     }
     for key in &listed {
         if !misses.contains(key) {
-            problems.push(format!("{key} is listed in signoff/pending but no longer misses; remove the row"));
+            problems.push(format!(
+                "{key} is listed in signoff/pending but no longer misses; remove the row"
+            ));
         }
     }
     problems

@@ -62,7 +62,7 @@ fn bench_follows_pdk_root_to_a_linked_kit() {
         .and_then(|l| l.strip_prefix("run folder "))
         .expect("the last line names the run folder");
     let init = std::fs::read_to_string(Path::new(folder).join(".spiceinit")).unwrap();
-    assert_eq!(init, "set num_threads=1\n");
+    assert_eq!(init, suitra::corners::SPICEINIT);
     let deck = std::fs::read_to_string(Path::new(folder).join("run.sp")).unwrap();
     assert!(deck.contains(&format!("{}/sky130A/", second.display())), "{deck}");
     assert!(!deck.contains(&format!("{first}/sky130A/")), "{deck}");

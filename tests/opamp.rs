@@ -95,7 +95,10 @@ fn judge_catches_each_target_just_past_its_limit() {
         };
         let mut p = good("tt");
         set(&mut p, inside);
-        assert!(opamp::judge(&design, &requirement(), &[p.clone()]).is_empty(), "{text} inside");
+        assert!(
+            opamp::judge(&design, &requirement(), &[p.clone()]).is_empty(),
+            "{text} inside"
+        );
         set(&mut p, outside);
         let misses = opamp::judge(&design, &requirement(), &[p]);
         println!("{text}: {misses:?}");
@@ -270,8 +273,18 @@ fn sizing_uses_only_table_lengths_and_meets_its_targets() {
     print!("{}", sizing.report());
     let grid = Grid::standard();
     for (name, mos) in opamp::device_list(&sizing.devices) {
-        let table_sized = !["switch_n", "switch_p", "inverter_n", "inverter_p", "pd_switch", "pd_pullup", "park", "sense_path", "hold"]
-            .contains(&name);
+        let table_sized = ![
+            "switch_n",
+            "switch_p",
+            "inverter_n",
+            "inverter_p",
+            "pd_switch",
+            "pd_pullup",
+            "park",
+            "sense_path",
+            "hold",
+        ]
+        .contains(&name);
         if table_sized {
             assert!(
                 grid.lengths_um.iter().any(|l| (l - mos.l_um).abs() < 1e-9),
