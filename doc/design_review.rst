@@ -39,7 +39,7 @@ Where a row says that its cover is not built yet, its key (suitra:review:R1 and 
      - At ss and 3.0 V the switched-capacitor CMFB refresh from ideal sources pulls the control node back by charge sharing in every PHI1. The clamp-less copy may then leave the rail in about 1 us and still meet the startup row. A continuous start-up path outside the clamp and an .ic with uic weakened the test further.
      - high
      - Before sizing, the clamp-less op-amp is simulated in the PHI1 connection with the outputs at VDD at the three corners to find the node that holds the stuck state. The clamp and any continuous start-up path act on that node. The stuck time without the clamp is recorded, and the startup bench uses .ic without uic. If the clamp-less copy is not stuck past the specification's 2 us, the design is not weakened and the fault stays a listed miss.
-     - Not built yet (suitra:review:R5). The planned cover is the recorded stuck-state study and the remove_startup_clamp fault.
+     - ``make stuck-study`` runs the clamp-less op-amp core in the sample phase's connection at the three corners. It stays stuck from VDD at every corner and recovers from VSS by itself, and the op-amp with its clamp recovers from both ("MX2 op-amp", section Stuck-state study). The clamp holds the CMFB's continuous sense path, and the remove_startup_clamp fault removes both and fails the op-amp's project row opamp_start. The stage's startup bench and the fault on the specification's startup row are not built yet (suitra:review:R5).
    * - R6. A one-unit C3 cannot be centred on an even core
      - In the 12 x 10 core the centre is a corner shared by four units. A one-unit C3P or C3N sits half a pitch off centre, and a check for exact centring fails on every build.
      - medium
@@ -74,4 +74,4 @@ Where a row says that its cover is not built yet, its key (suitra:review:R1 and 
      - The stuck state is searched for and tested only with the outputs at VDD. With an NMOS input pair folded into an NMOS second stage, both outputs sit at VSS after a long sleep. PHI1 ties them to the inputs and the pair is off. The fold current drives the first-stage outputs high, and the second-stage NMOS devices hold the outputs at VSS.
      - high
      - The search starts from VSS as well as from VDD, and the clamp must release every stuck state found. The startup bench reports the longer of the two start times.
-     - Not built yet (suitra:review:R12). The planned cover is the stuck-state search from both rails and the startup bench.
+     - The stuck-state study and the opamp_start bench start from both rails and report the longer recovery. The stage's two-start startup bench is not built yet (suitra:review:R12).

@@ -203,6 +203,8 @@ The test ``lookup_matches_a_direct_operating_point_off_grid`` makes the same com
 
 With L interpolated linearly, every case was off by more than 2%. In 1/L, only the pfet at 2.5 um met the bar at both corners. The nfet at 2.5 um kept ID and gm within 0.4% but its gds was 3% low. At 0.7 and 1.25 um, ID was still up to 7.4% high and gds up to 15% high. The ten cases that miss stay in the test as listed misses, which it prints as MISS without failing. Between grid lengths, take a lookup's gds as an estimate and check the gain by simulation where it matters.
 
+Interpolation in 1/L brings most off-grid cases closer, but 10 of the 12 still miss the 2% bar, mostly in gds. Inside the 2 to 4 um bin the nfet's gds/ID does not even change monotonically with L, so no single rule between two lengths fits it. The test keeps these cases as listed misses. The sizer therefore picks only lengths that the tables hold (``suitra size`` refuses any other length in the design input), so its lookups are the on-grid ones that agree within 0.5%.
+
 Kit facts
 =========
 

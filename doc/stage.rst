@@ -110,47 +110,9 @@ Whether a topology has a stuck state, and at which rail, is not known before sim
 
 Before the op-amp is sized, the clamp-less op-amp is simulated in the PHI1 connection at the three corners of the specification, once with both outputs forced to VDD and once with both forced to VSS. The outputs are set with .ic and without uic, because with uic only the named piece of an extracted RC net is set. The node that holds each stuck state is identified, and the clamp must release every stuck state found. A continuous start-up path counts as part of the clamp, and the remove_startup_clamp fault removes both.
 
-The opamp_start bench runs this study. It holds two copies of mx2_opamp in the PHI1 connection, each with its own unity-gain and input switches and 57 units on each summing node, and starts one copy with both outputs at VDD and the other with both at VSS. The CMFB clocks run as in the stage for 5 us. A copy has recovered when its output common mode stays within 10 mV, and its differential output within 5 mV, of their own waveforms over the last clock period, compared at the same phase of the clock. The bands follow the waveform because the switched CMFB leaves a ripple on the common mode in every period. The bench prints the recovery time of each copy (recover_vdd_ns, recover_vss_ns) and the longer of the two (recover_ns), which the opamp_start row judges. A copy whose final common mode lies more than 0.2 V from VCM, or that leaves a band within the last 1 us of the run, has not recovered. Its time is then the run length, and its flag (stuck_vdd or stuck_vss) is 1. To run the bench on a patched copy of the op-amp, such as the clamp-less one, you give its folder of views with ``suitra bench opamp_start --corner tt --views DIR``.
+The op-amp's own guide ("MX2 op-amp", section Stuck-state study) gives the study's results. The clamp-less core stays stuck with both outputs at VDD at every corner, and the clamp releases that state.
 
 The time that the clamp-less copy stays stuck is recorded. If it does not exceed the startup limit of the specification, the design is not weakened to make it so, and the fault stays a listed miss. The startup bench releases PD with the outputs at each rail in turn and reports the longer of the two start times.
-
-Op-amp AC bench
-===============
-
-The opamp_ac bench measures the gain of mx2_opamp and the loop gain of the stage in both phases. It holds two copies of the op-amp, each with its own clocks, capacitors and switches, and PD low. The amplify copy has PHI2 high, the bottom plates of C2 and C3 switched to the outputs and those of C1 to REFP and REFN. Each of its outputs also drives the next stage, 56 units behind that stage's input switch with the far plates at VCM, and 4 units of comparator input. The unity-gain copy has PHI1 high, each output switched to its own summing node, and the bottom plates of C1, C2 and C3 switched to VCM. Every switch is a transmission gate of g5v0d10v5 devices with W = 10 um and L = 0.5 um, m = 8 for the unity-gain switch and m = 4 for the others.
-
-The summing nodes of the amplify copy have no DC path, so a 1e15 H inductor ties each to its own output. It resonates with the summing node near 3 mHz and moves the feedback factor by less than 1e-5 at 1 Hz, the lowest frequency of the sweep.
-
-Each copy is broken at the op-amp outputs by a series voltage source and a shunt current source on each side, driven antisymmetrically (Tian's method). The run with the voltage source gives Tv = -v(OUTP,OUTN)/v(RESP,RESN), where RESP and RESN are the network side of the break. The run with the current source gives Ti = -i_op/i_net, where i_net is the differential current into the network and i_op = i_net - 2 A is the current that the op-amp delivers beside the injected 2 A. The loop gain is
-
-.. math::
-
-   T = \frac{T_v T_i - 1}{T_v + T_i + 2}
-
-A third run injects at the op-amp inputs instead. The outputs then drive the network as in operation, so v(OUTP,OUTN)/v(INP,INN) is the loaded gain of the op-amp. Every run sweeps 1 Hz to 10 GHz at 100 points a decade.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 70
-
-   * - Figure
-     - Meaning
-   * - out_cm_v
-     - DC output common mode of the amplify copy, in V
-   * - dc_gain_db
-     - loaded gain of the op-amp at 1 Hz
-   * - ugf_hz, pm_deg
-     - frequency at which the loaded gain falls to 1, and 180 degrees plus its phase there
-   * - loop_crossover_hz, loop_pm_deg
-     - the same for the loop gain of the amplify copy
-   * - unity_crossover_hz, unity_pm_deg
-     - the same for the loop gain of the unity-gain copy
-
-A curve gives no figures, and the run fails, when it is inverted at 1 Hz, is not above 1 at 1 Hz, does not fall to 1 below 10 GHz, or crosses 1 more than once. dc_gain_db is left out, and the run fails, when the gain falls by 3 dB or more from 1 Hz to 10 Hz, because 1 Hz then lies less than a decade below the dominant pole. The deck names each reason on a line that starts with "Error: opamp_ac:", and ``suitra bench`` quotes these lines when the run fails.
-
-Note that the switched-capacitor CMFB does not act in a DC operating point, because only capacitors hold its sense node. The AC figures are taken wherever the operating point sits, and out_cm_v shows where that is. An op-amp whose output common mode is set by the switched CMFB alone can sit at a rail there and fail every curve.
-
-The test loop_gains_match_the_hand_calculation (tests/opamp_ac.rs) runs the deck on a behavioural op-amp with known gain, poles and output resistance, and compares every figure with a hand calculation from the feedback factor (C2 + C3)/(C1 + C2 + C3) and the loads of the network. Its bounds are 0.05 dB, 2% in frequency and 1.5 degrees. In ``cargo test --release --locked --test opamp_ac`` of 2026-12-20 the largest misses were 0.64% (ugf_hz) and 0.60 degrees (pm_deg). They come from the capacitance of the kit switches, which the hand calculation leaves out. The voltage injection alone in place of T would miss the crossover by 5.4% and the margin by 5.6 degrees.
 
 Calibration
 ===========
@@ -164,4 +126,4 @@ The chain bench drives two extracted stages across the major carry of the first.
 Status
 ======
 
-None of this is built yet. Only the capacitor array mx2_cap_array exists, with its GDS, LEF and SPICE views, its layout check (``suitra check-layout``) and its capacitance bench, and the opamp_ac bench, which is tested on behavioural op-amps. The stage, the op-amp, the comparator and their other benches are listed in signoff/pending.
+The capacitor array mx2_cap_array exists with its GDS, LEF and SPICE views, its layout check (``suitra check-layout``) and its capacitance bench. The op-amp mx2_opamp exists as a sized schematic with its opamp_ac and opamp_start benches, and its guide is "MX2 op-amp". The op-amp's layout, the comparator, the switches, the stage and its other benches are listed in signoff/pending.

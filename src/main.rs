@@ -111,6 +111,8 @@ enum Command {
         limits: PathBuf,
         #[arg(long, default_value = "study/stuck_state.sp")]
         deck: PathBuf,
+        #[arg(long, default_value = "study/clamp_idle.sp")]
+        idle: PathBuf,
         #[arg(long, default_value = "build/views")]
         views: PathBuf,
         #[arg(long, default_value = "build/study")]
@@ -307,6 +309,7 @@ fn run(cli: Cli) -> Result<bool, String> {
             config,
             limits,
             deck,
+            idle,
             views,
             out,
         } => {
@@ -357,6 +360,21 @@ fn run(cli: Cli) -> Result<bool, String> {
                     corner.name,
                     one(&bare, "op_cm_mv")?,
                     one(&bare, "op_tail_v")?
+                );
+                let quiet = bench::run(
+                    &idle,
+                    &corner,
+                    &cells,
+                    &out.join(format!("idle_{}", corner.name)),
+                    &names(&["output_swing_v", "sense_na", "detector_na", "pull_na"]),
+                )?;
+                text += &format!(
+                    "{:<8} idle  outputs {:.3} V apart: sense path {:.1} nA, detector {:.3} nA, pull device {:.3} nA\n",
+                    corner.name,
+                    one(&quiet, "output_swing_v")?,
+                    one(&quiet, "sense_na")?,
+                    one(&quiet, "detector_na")?,
+                    one(&quiet, "pull_na")?
                 );
                 for rail in ["vdd", "vss"] {
                     let state = |figures: &std::collections::BTreeMap<String, Vec<f64>>| -> Result<String, String> {

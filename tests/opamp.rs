@@ -342,3 +342,61 @@ fn sizing_follows_the_settling_budget() {
     let beta = 29.0 * unit / (57.0 * unit + design.opamp.summing_parasitic_ff * 1e-15);
     assert!((beta - r.beta).abs() < 1e-9, "{beta} {}", r.beta);
 }
+
+#[test]
+fn switch_resistance_halves_with_twice_the_fingers_and_matches_an_ac_run() {
+    use suitra::opamp::Mos;
+    let corner = locked_corners().into_iter().find(|c| c.name == "tt").unwrap();
+    let gate = |m: u32| {
+        (
+            Mos::new(Device::Nfet, 10.0, 0.5, m),
+            Mos::new(Device::Pfet, 10.0, 0.5, m),
+        )
+    };
+    let (n4, p4) = gate(4);
+    let (n8, p8) = gate(8);
+    let r4 = suitra::switches::on_resistance(&corner, &n4, &p4, 1.5, &scratch("switch4")).unwrap();
+    let r8 = suitra::switches::on_resistance(&corner, &n8, &p8, 1.5, &scratch("switch8")).unwrap();
+    println!("transmission gate at 1.5 V, tt: {r4:.2} ohm with 4 fingers, {r8:.2} ohm with 8");
+    assert!((r4 / r8 - 2.0).abs() < 0.02, "{r4} {r8}");
+
+    // Measure the same gate by the corner of an RC low-pass with 10 pF, in a second simulation
+    let dir = scratch("switch_ac");
+    let deck = format!(
+        "* transmission gate by AC\n{}vdd vdd 0 {}\nva a 0 dc 1.5 ac 1\nxn a vdd b 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 mult=8 m=8\nxp a 0 b vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 mult=8 m=8\ncl b 0 10p\n.control\nset num_threads=1\nac dec 200 1e6 1e11\nmeas ac f3db when vdb(b)=-3.0103\nlet r_ac = 1/(2*pi*f3db*10e-12)\nprint r_ac\n.endc\n.end\n",
+        corners::model_header(&corner).unwrap(),
+        corner.vdd
+    );
+    tables::run_ngspice(&dir, &deck, "switch_ac").unwrap();
+    let log = std::fs::read_to_string(dir.join("run.log")).unwrap();
+    let figures = suitra::bench::parse_figures(&log, &["r_ac".to_string()], "switch_ac").unwrap();
+    let r_ac = figures["r_ac"][0];
+    println!("AC corner gives {r_ac:.2} ohm against {r8:.2} ohm from the operating point");
+    assert!((r_ac / r8 - 1.0).abs() < 0.10, "{r_ac} {r8}");
+
+    // Refuse a node outside the supply
+    let error = suitra::switches::on_resistance(&corner, &n4, &p4, 3.4, &scratch("switch_out")).unwrap_err();
+    assert!(error.contains("outside the supply"), "{error}");
+}
+
+#[test]
+fn bode_reader_refuses_what_it_cannot_plot() {
+    let good = " frequency      opamp_gain     opamp_gain     amplify_loop   amplify_loop\n 1.0e+00 3.0e+04 -1.0e+01 5.0e+03 -1.0e+00\n 1.0e+01 3.0e+04 -1.0e+02 5.0e+03 -1.0e+01\n";
+    assert_eq!(suitra::plots::read_bode(good, "good").unwrap().len(), 2);
+    let cases = [
+        ("", "empty"),
+        (" frequency a b c d\n 1 2 3 4 5\n 2 3 4 5 6\n", "unexpected columns"),
+        (&good[..good.rfind(" 1.0e+01").unwrap()], "fewer than two points"),
+        (&good.replace("5.0e+03 -1.0e+01", "5.0e+03x -1.0e+01"), "unreadable"),
+        (
+            &good.replace("-1.0e+02 5.0e+03 -1.0e+01", "-1.0e+02 5.0e+03"),
+            "bad line",
+        ),
+        (&good.replace("1.0e+01 3.0e+04", "-1.0e+01 3.0e+04"), "bad line"),
+    ];
+    for (text, expected) in cases {
+        let error = suitra::plots::read_bode(text, "case").unwrap_err();
+        println!("{expected}: {error}");
+        assert!(error.contains(expected), "{error}");
+    }
+}

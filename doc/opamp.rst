@@ -1,0 +1,274 @@
+===========
+MX2 op-amp
+===========
+
+The op-amp mx2_opamp drives the residue of the stage. It is a fully differential two-stage Miller op-amp built from g5v0d10v5 devices and MIM units at 3.3 V, and suitra sizes it from its own gm/ID tables each time you run ``make``. You change its targets in the ``[opamp]`` section of design/mx2_stage.toml, and ``suitra size`` derives the currents and widths from them.
+
+Design
+======
+
+The first stage is a PMOS pair in its own well (its bulk is its common source TAIL), fed by a PMOS tail source and loaded by two NMOS devices. The second stage is an NMOS common-source device on each side with a PMOS source above it. Each side is compensated by a MIM capacitor Cc in series with an NMOS nulling device, whose gate sits at VDD so that it works in triode. All PMOS sources are mirrored from a PMOS diode that carries the IBIAS current.
+
+The common mode of the outputs is held by a switched-capacitor CMFB. Sense capacitors tie both outputs to the node VC. While PHI1 is high, a refresh capacitor on each side is moved from VCM onto the output and VC, and while PHI2 is high it is charged from VCM again. A PMOS pair compares VC with VCM and steers its tail current into an NMOS diode, whose gate VLOAD biases the first-stage loads. The refresh happens in the sample phase, so its charge kick does not disturb the amplify phase.
+
+The start-up clamp is a cell of its own, mx2_opamp_clamp, inside mx2_opamp. Its detector is a PMOS device whose source is the pair's common source TAIL and whose gate is the bias node PBIAS. It conducts only when TAIL rises to within the tail source's own saturation voltage of VDD, which happens when the pair is cut off. It then takes the tail current into the node DET, two long NMOS devices hold DET low otherwise, and DET turns on an NMOS device on each output that pulls the output down. The clamp also holds the continuous sense path of the CMFB, two long NMOS devices in series from each output to VC. That path defines VC in an operating point, where no clock runs, and speeds up the recovery of the sense capacitors.
+
+When PD is high, the IBIAS diode is opened from its pin, PBIAS is pulled to VDD so that every PMOS source is off, and VLOAD is parked at VSS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Port
+     - Direction
+     - Description
+   * - INP, INN
+     - in
+     - inputs, OUTP - OUTN = A (INP - INN)
+   * - OUTP, OUTN
+     - out
+     - outputs
+   * - VCM
+     - in
+     - reference of the CMFB and of its refresh, 1.50 V
+   * - PHI1, PHI2
+     - in
+     - clocks of the CMFB refresh
+   * - PD
+     - in
+     - power-down, active high
+   * - IBIAS
+     - in
+     - 10 uA sunk from the pin
+   * - VDD, VSS
+     - supply
+     - 3.0 V to 3.6 V
+
+In the stage, the top plates of the positive side's capacitors (SUMP) go to INN and those of the negative side to INP, so C2 and C3 close a negative loop from OUTP and OUTN.
+
+Sizing
+======
+
+``make size`` runs ``suitra size``, which first measures the on-resistance of the sample phase's unity-gain switch at VCM at every corner with one ngspice run each. It then sizes the op-amp at the slow corner (ss_hot, with cap high) in these steps:
+
+1. It takes the MIM unit from the kit's model expression at the corner's cap setting, and forms the feedback factor β = (C2 + C3)/(C1 + C2 + C3 + Cp) and the load per side: the next stage's 56 units and its comparator, C2 + C3 in series with C1 + Cp, the CMFB sense capacitors and the wiring.
+2. It finds the least op-amp GBW that settles the largest residue step, C1/(C2 + C3) of the reference, to the settling error of the design input within the window (90 ns after PHI2 rises, less 5 ns for the decision and the reference switch). The step model has a tanh input pair, which ends slewing at V_L = 2/(β gm/ID), and a second pole placed for the amplify phase margin. Its single-pole form is T = τ[(V0/V_L - 1) + ln(V_L/ε)].
+3. It sets gm1 = 2π GBW Cc and the tail current, rounded up to an even number of bias units, and sizes the pair at its gm/ID.
+4. It gives each load finger one bias unit, as the CMFB diode carries at balance, and sizes the loads at their gm/ID.
+5. It sizes the second stage for the second pole, with the first-stage node's capacitance from the tables, and raises its current to deliver the next stage's stored charge in the time of the design input.
+6. It sizes the nulling device for a multiple of 1/gm6 from the table's triode current, and the CMFB pair and the clamp's pull devices.
+7. It predicts every corner from the tables at the fixed currents: gm, DC gain, GBW, the op-amp's own unity-gain frequency and margin with its load, the loop crossover and margin in the amplify and in the unity-gain connection (with the switch's pole), the settling time and the slew rate.
+
+If a DC gain falls short of the specification's 72 dB plus the design margin, the sizer lengthens the loads and then the second stage. If the amplify margin falls short, it raises gm6 by 15%. It stops after 8 passes at most, and every target that is still missed is printed as a line that starts with MISS. The sizer picks only lengths that the gm/ID tables hold, because a lookup between two table lengths can be several percent off (see the gm/ID tables). It writes build/sizing/mx2_opamp.json, which ``suitra netlist`` turns into views/mx2_opamp.spice, and a report build/sizing/mx2_opamp.txt.
+
+In the run of ``make`` of 2026-12-20 the sizer needed 4 passes. The slow corner asked for these figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - feedback factor β
+     - 0.481
+   * - load per side
+     - 4.90 pF
+   * - largest step V0
+     - 0.966 V
+   * - end of slewing V_L
+     - 0.297 V
+   * - least GBW
+     - 38.7 MHz
+   * - loop crossover
+     - 16.9 MHz
+   * - stored charge of the next stage per side
+     - 3.64 pC
+   * - gm1
+     - 344 uS
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 30 30
+
+   * - Device
+     - Type
+     - Fingers x W/L (um)
+     - Current
+   * - bias diode
+     - pfet
+     - 2 x 10/2
+     - 10 uA
+   * - tail
+     - pfet
+     - 10 x 10/2
+     - 50 uA
+   * - pair
+     - pfet
+     - 13 x 10.07/1
+     - 25 uA each
+   * - loads
+     - nfet
+     - 5 x 9.24/2
+     - 25 uA each
+   * - second stage
+     - nfet
+     - 19 x 9.75/1
+     - 255 uA each
+   * - sources
+     - pfet
+     - 51 x 10/2
+     - 255 uA each
+   * - nulling devices
+     - nfet
+     - 2 x 9.12/1
+     - none
+   * - CMFB tail and pair
+     - pfet
+     - 2 x 10/2 and 1 x 7.51/1
+     - 10 uA
+   * - Cc, sense, refresh
+     - MIM units
+     - 23, 4 and 8 units
+     -
+
+Predicted against simulated
+===========================
+
+``make verify`` runs ``suitra verify``. At every corner it runs the opamp_ac bench on the sized schematic and an operating point of the op-amp, and it prints each prediction of the sizer against the simulation with the factor between them. A transconductance must lie within a factor of 1.10, and a unity-gain or crossover frequency within 1.30. Margins, the DC gain and the supply current are printed with their difference. A miss is printed, and ``suitra verify`` fails unless the miss has its row in signoff/pending (``suitra:verify:mx2_opamp:FIGURE``), and also when such a row no longer misses.
+
+The table gives the run of ``make verify`` of 2026-12-20. Every figure with a bar met it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure (predicted / simulated)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - gm of the pair (uS)
+     - 403 / 395
+     - 350 / 338
+     - 485 / 478
+   * - gm of the second stage (uS)
+     - 3009 / 3048
+     - 2550 / 2578
+     - 3765 / 3860
+   * - DC gain (dB)
+     - 88.7 / 89.5
+     - 86.8 / 85.5
+     - 90.8 / 91.6
+   * - op-amp unity-gain frequency (MHz)
+     - 43.1 / 40.3
+     - 32.8 / 29.7
+     - 59.7 / 56.3
+   * - op-amp phase margin (degrees)
+     - 52.8 / 57.0
+     - 55.8 / 62.6
+     - 50.6 / 54.0
+   * - amplify loop crossover (MHz)
+     - 23.5 / 21.4
+     - 17.9 / 15.9
+     - 32.4 / 29.6
+   * - amplify loop phase margin (degrees)
+     - 68.0 / 71.0
+     - 69.8 / 73.3
+     - 66.6 / 69.5
+   * - unity-gain loop phase margin (degrees)
+     - 51.1 / 56.2
+     - 52.0 / 60.1
+     - 49.8 / 53.6
+   * - supply current with IBIAS (uA)
+     - 580 / 594
+     - 580 / 588
+     - 580 / 598
+
+The DC gain is met with 13 dB or more over the specification's 72 dB at every corner. The sizer predicts the margins 3 to 8 degrees low, because it treats the nulling device's zero and pole as ideal. The predicted settling time at the slow corner is 65.6 ns of the 85 ns window. It is checked against a simulation only when the settle bench exists.
+
+.. image:: images/mx2_opamp_bode.png
+
+The Bode plot is drawn by ``make doc-images`` from the opamp_ac bench at tt. Below about 10 kHz the loop gain lies 7.5 dB further below the op-amp's gain than β alone gives. The pair's gate-drain capacitance, multiplied by the full first-stage gain, loads the summing node there (about 5 pF per side). Above 10 kHz the loop gain is β times the op-amp's gain, so the crossover and the margins are not affected.
+
+Note that every operating point of the op-amp, in the benches and in ``suitra verify``, converges only through ngspice's transient fallback, because gmin stepping and source stepping fail. signoff notes this for the opamp_ac bench.
+
+Stuck-state study
+=================
+
+``make stuck-study`` runs the op-amp core without its clamp (mx2_opamp_core) and the whole op-amp in the sample phase's unity-gain connection at the three corners, once from both outputs at VDD and once from both at VSS, set with .ic and without uic. It uses the deck study/stuck_state.sp for the core and the opamp_start bench for the whole op-amp. The run of 2026-12-20 gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 38 38
+
+   * - Corner
+     - Start
+     - Without the clamp
+     - With the clamp
+   * - tt
+     - VDD
+     - stuck for the whole 5 us run
+     - recovers in 618 ns
+   * - tt
+     - VSS
+     - recovers in 1018 ns
+     - recovers in 415 ns
+   * - ss_hot
+     - VDD
+     - stuck for the whole 5 us run
+     - recovers in 816 ns
+   * - ss_hot
+     - VSS
+     - recovers in 1023 ns
+     - recovers in 424 ns
+   * - ff_cold
+     - VDD
+     - stuck for the whole 5 us run
+     - recovers in 724 ns
+   * - ff_cold
+     - VSS
+     - recovers in 1014 ns
+     - recovers in 329 ns
+
+Without the clamp, the start from VDD stays stuck at every corner. The state is held at the pair's common source: with the outputs at VDD, the unity-gain connection puts the inputs at VDD as well, the pair is cut off, TAIL sits at VDD (3.299 V at tt) and the loads pull the first-stage outputs to VSS (-4 mV at tt). The second stage is then off and the PMOS sources hold the outputs at VDD. This state is also the operating point that ngspice finds for the clamp-less core with no start given, at every corner. The start from VSS recovers by itself in about 1 us, because the pair conducts with its inputs low and the CMFB refresh moves the sense capacitors back in a few periods. The clamp acts on TAIL, the node that holds the stuck state, and releases it as soon as the tail source regains saturation, which is when the pair carries the tail current again.
+
+In normal operation the clamp's detector and pull devices carry only leakage, but its continuous sense path does carry current. The study also runs study/clamp_idle.sp, an operating point of the whole op-amp with its outputs held 0.5 V apart, the largest residue. In the run of 2026-12-20 the sense path carried 119 nA at tt, 30 nA at ss_hot and 315 nA at ff_cold, the detector 5.3 nA at ss_hot and less than 1 pA at the other corners, and each pull device less than 0.1 nA.
+
+The remove_startup_clamp fault removes the clamp cell, with its sense path, from the op-amp. signoff then finds the start from VDD stuck and the project row opamp_start (at most 1000 ns) failed.
+
+Benches
+=======
+
+The opamp_ac bench measures the gain of mx2_opamp and the loop gain of the stage in both phases. It holds two copies of the op-amp, each with its own clocks, capacitors and switches, and PD low. The amplify copy has PHI2 high, the bottom plates of C2 and C3 switched to the outputs and those of C1 to REFP and REFN. Each of its outputs also drives the next stage, 56 units behind that stage's input switch with the far plates at VCM, and 4 units of comparator input. The unity-gain copy has PHI1 high, each output switched to its own summing node, and the bottom plates of C1, C2 and C3 switched to VCM. Every switch is a transmission gate of g5v0d10v5 devices with W = 10 um and L = 0.5 um, m = 8 for the unity-gain switch and m = 4 for the others.
+
+The summing nodes of the amplify copy have no DC path, so a 1e15 H inductor ties each to its own output. It resonates with the summing node near 3 mHz and moves the feedback factor by less than 1e-5 at 1 Hz, the lowest frequency of the sweep.
+
+Each copy is broken at the op-amp outputs by a series voltage source and a shunt current source on each side, driven antisymmetrically (Tian's method). The run with the voltage source gives Tv = -v(OUTP,OUTN)/v(RESP,RESN), where RESP and RESN are the network side of the break. The run with the current source gives Ti = -i_op/i_net, where i_net is the differential current into the network and i_op = i_net - 2 A is the current that the op-amp delivers beside the injected 2 A. The loop gain is
+
+.. math::
+
+   T = \frac{T_v T_i - 1}{T_v + T_i + 2}
+
+A third run injects at the op-amp inputs instead. The outputs then drive the network as in operation, so v(OUTP,OUTN)/v(INP,INN) is the loaded gain of the op-amp. Every run sweeps 1 Hz to 10 GHz at 100 points a decade.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - out_cm_v
+     - DC output common mode of the amplify copy, in V
+   * - dc_gain_db
+     - loaded gain of the op-amp at 1 Hz
+   * - ugf_hz, pm_deg
+     - frequency at which the loaded gain falls to 1, and 180 degrees plus its phase there
+   * - loop_crossover_hz, loop_pm_deg
+     - the same for the loop gain of the amplify copy
+   * - unity_crossover_hz, unity_pm_deg
+     - the same for the loop gain of the unity-gain copy
+
+A curve gives no figures, and the run fails, when it is inverted at 1 Hz, is not above 1 at 1 Hz, does not fall to 1 below 10 GHz, or crosses 1 more than once. dc_gain_db is left out, and the run fails, when the gain falls by 3 dB or more from 1 Hz to 10 Hz, because 1 Hz then lies less than a decade below the dominant pole. The deck names each reason on a line that starts with "Error: opamp_ac:", and ``suitra bench`` quotes these lines when the run fails.
+
+The test loop_gains_match_the_hand_calculation (tests/opamp_ac.rs) runs the deck on a behavioural op-amp with known gain, poles and output resistance, and compares every figure with a hand calculation from the feedback factor (C2 + C3)/(C1 + C2 + C3) and the loads of the network. Its bounds are 0.05 dB, 2% in frequency and 1.5 degrees. In ``cargo test --release --locked --test opamp_ac`` of 2026-12-20 the largest misses were 0.64% (ugf_hz) and 0.60 degrees (pm_deg). They come from the capacitance of the kit switches, which the hand calculation leaves out. The voltage injection alone in place of T would miss the crossover by 5.4% and the margin by 5.6 degrees.
+
+The opamp_start bench holds two copies of mx2_opamp in the PHI1 connection, each with its own unity-gain and input switches and 57 units on each summing node, and starts one copy with both outputs at VDD and the other with both at VSS. The CMFB clocks run as in the stage for 5 us. A copy has recovered when its output common mode stays within 10 mV, and its differential output within 5 mV, of their own waveforms over the last clock period, compared at the same phase of the clock. The bands follow the waveform because the switched CMFB leaves a ripple on the common mode in every period. The bench prints the recovery time of each copy (recover_vdd_ns, recover_vss_ns) and the longer of the two (recover_ns), which the project row opamp_start judges. A copy whose final common mode lies more than 0.2 V from VCM, or that leaves a band within the last 1 us of the run, has not recovered. Its time is then the run length, and its flag (stuck_vdd or stuck_vss) is 1. To run the bench on another folder of views, such as a patched copy, you give it with ``suitra bench opamp_start --corner tt --views DIR``.
