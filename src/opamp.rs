@@ -48,9 +48,9 @@ impl Mos {
         }
     }
 
-    /// Split a total width into fingers inside the tables' width bin where it can
-    pub fn fingers(device: Device, total_um: f64, l_um: f64) -> Mos {
-        let m = (total_um / 10.0).round().max(1.0);
+    /// Split a total width into fingers near `finger_um`, which keeps them in the tables' width bin where it can
+    pub fn fingers(device: Device, total_um: f64, l_um: f64, finger_um: f64) -> Mos {
+        let m = (total_um / finger_um).round().max(1.0);
         Mos::new(device, total_um / m, l_um, m as u32)
     }
 
@@ -505,7 +505,7 @@ pub fn size(design: &Design, corners: &[CornerTables], source: &str) -> Result<S
     // Round the tail to an even count, so each load finger mirrors one unit
     let tail_units = 2 * (gm1_needed / o.pair_gm_id / unit_current).ceil().max(1.0) as u32;
     let tail = tail_units as f64 * unit_current;
-    let pair = Mos::fingers(Device::Pfet, tail / 2.0 / pair_point.id_w, pair_l);
+    let pair = Mos::fingers(Device::Pfet, tail / 2.0 / pair_point.id_w, pair_l, finger);
 
     let mut boost = 1.0;
     let mut iterations = 0;
@@ -536,17 +536,17 @@ pub fn size(design: &Design, corners: &[CornerTables], source: &str) -> Result<S
         }
         let source_units = (second_current / unit_current).ceil() as u32;
         let second_current = source_units as f64 * unit_current;
-        let second = Mos::fingers(Device::Nfet, second_current / second_point.id_w, second_l);
+        let second = Mos::fingers(Device::Nfet, second_current / second_point.id_w, second_l, finger);
         let gm6 = o.second_gm_id * second_current;
 
         // Aim the nulling device at a multiple of 1/gm6
         let first_output = second_point.vgs;
         let per_um = triode_siemens_per_um(&slow.nfet, nulling_l, slow.corner.vdd - first_output, first_output)?;
-        let nulling = Mos::fingers(Device::Nfet, gm6 / o.nulling_factor / per_um, nulling_l);
+        let nulling = Mos::fingers(Device::Nfet, gm6 / o.nulling_factor / per_um, nulling_l, finger);
 
         // Size the CMFB pair at its own gm/ID on one bias unit of its two-unit tail
         let cmfb_point = slow.pfet.at_gm_id(pair_l, 1.5, 0.0, o.cmfb_gm_id)?;
-        let cmfb_pair = Mos::fingers(Device::Pfet, unit_current / cmfb_point.id_w, pair_l);
+        let cmfb_pair = Mos::fingers(Device::Pfet, unit_current / cmfb_point.id_w, pair_l, finger);
 
         // Let the clamp's pull devices sink twice the source's current at 1.5 V of gate drive
         let pull_point = slow.nfet.at_vgs(1.0, 1.5, 0.0, 1.5)?;
