@@ -66,6 +66,15 @@ pub fn parse_figures(log: &str, expected: &[String], run: &str) -> Result<BTreeM
     Ok(figures)
 }
 
+/// The one value printed under `name`, refusing a missing or repeated figure
+pub fn one(figures: &BTreeMap<String, Vec<f64>>, name: &str, run: &str) -> Result<f64, String> {
+    match figures.get(name).map(Vec::as_slice) {
+        Some([value]) => Ok(*value),
+        Some(values) => Err(format!("{run}: {name} was printed {} times", values.len())),
+        None => Err(format!("{run}: the log prints no {name}")),
+    }
+}
+
 /// One ngspice run of a deck at a corner in its own folder
 pub fn run(
     deck_path: &Path,

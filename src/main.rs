@@ -330,12 +330,8 @@ fn run(cli: Cli) -> Result<bool, String> {
                 "end_first_vss_v",
             ]);
             let start_figures = names(&["recover_vdd_ns", "recover_vss_ns", "stuck_vdd", "stuck_vss"]);
-            let one = |figures: &std::collections::BTreeMap<String, Vec<f64>>, name: &str| -> Result<f64, String> {
-                match figures.get(name).map(Vec::as_slice) {
-                    Some([value]) => Ok(*value),
-                    _ => Err(format!("the study printed {name} other than once")),
-                }
-            };
+            let one =
+                |figures: &std::collections::BTreeMap<String, Vec<f64>>, name: &str| bench::one(figures, name, "study");
 
             // Run the clamp-less core and the whole op-amp at every corner
             let mut text = String::from("corner   rail  without clamp                          with clamp\n");

@@ -33,10 +33,10 @@ pub fn on_resistance(corner: &Corner, nfet: &Mos, pfet: &Mos, node_v: f64, dir: 
 
     let log = std::fs::read_to_string(dir.join("run.log")).map_err(|e| format!("{run}: cannot read run.log: {e}"))?;
     let figures = crate::bench::parse_figures(&log, &["r_ohm".to_string()], &run)?;
-    match figures["r_ohm"].as_slice() {
-        [r] if *r > 0.0 => Ok(*r),
-        values => Err(format!(
-            "{run}: the run printed r_ohm as {values:?}, not one positive value"
-        )),
+    let r = crate::bench::one(&figures, "r_ohm", &run)?;
+    if r > 0.0 {
+        Ok(r)
+    } else {
+        Err(format!("{run}: the run printed r_ohm = {r}, not a positive value"))
     }
 }

@@ -435,12 +435,7 @@ pub fn run_operating_point(deck: &str, dir: &Path) -> Result<(f64, f64, f64), St
     let log = std::fs::read_to_string(dir.join("run.log")).map_err(|e| format!("{run}: cannot read run.log: {e}"))?;
     let names: Vec<String> = ["id", "gm", "gds"].iter().map(|n| n.to_string()).collect();
     let figures = crate::bench::parse_figures(&log, &names, &run)?;
-    let read = |name: &str| -> Result<f64, String> {
-        match figures[name].as_slice() {
-            [value] => Ok(*value),
-            values => Err(format!("{run}: the .op run printed {name} {} times", values.len())),
-        }
-    };
+    let read = |name: &str| crate::bench::one(&figures, name, &run);
     Ok((read("id")?, read("gm")?, read("gds")?))
 }
 

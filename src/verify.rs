@@ -231,19 +231,15 @@ pub fn operating_point_deck(design: &Design) -> String {
     deck
 }
 
-/// Pairs of every figure that printed exactly one value
-fn single(
+/// Name and value of every figure that printed exactly one value
+fn pairs(
     figures: &std::collections::BTreeMap<String, Vec<f64>>,
     names: &[&str],
     run: &str,
 ) -> Result<Vec<(String, f64)>, String> {
     names
         .iter()
-        .map(|name| match figures.get(*name).map(Vec::as_slice) {
-            Some([value]) => Ok((name.to_string(), *value)),
-            Some(values) => Err(format!("{run}: {name} was printed {} times", values.len())),
-            None => Err(format!("{run}: the log prints no {name}")),
-        })
+        .map(|name| Ok((name.to_string(), bench::one(figures, name, run)?)))
         .collect()
 }
 
@@ -271,13 +267,15 @@ pub fn run(
         println!("verify: opamp_ac at {}", corner.name);
         let dir = out.join(format!("opamp_ac_{}", corner.name));
         let ac = bench::run(deck, corner, cells, &dir, &expected)?;
-        let ac = single(&ac, &AC_FIGURES, &dir.display().to_string())?;
+        let run = dir.display().to_string();
+        let ac = pairs(&ac, &AC_FIGURES, &run)?;
 
         println!("verify: operating point at {}", corner.name);
         let dir = out.join(format!("operating_point_{}", corner.name));
         let gm_expected: Vec<String> = gm_names.iter().map(|s| s.to_string()).collect();
         let gm = bench::run(&op_deck, corner, cells, &dir, &gm_expected)?;
-        let gm = single(&gm, &gm_names, &dir.display().to_string())?;
+        let run = dir.display().to_string();
+        let gm = pairs(&gm, &gm_names, &run)?;
         all.extend(rows(prediction, &ac, &gm)?);
     }
     Ok(Report { rows: all })

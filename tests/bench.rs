@@ -283,3 +283,14 @@ fn no_committed_file_names_the_kit_root() {
     assert!(count > 0, "git lists no files");
     assert!(naming.is_empty(), "these files name the kit root: {naming:?}");
 }
+
+#[test]
+fn one_value_refuses_a_missing_or_repeated_figure() {
+    let log = "a = 1.5\nb = 2\nb = 3\n";
+    let figures = suitra::bench::parse_figures(log, &[], "run").unwrap();
+    assert_eq!(suitra::bench::one(&figures, "a", "run").unwrap(), 1.5);
+    let repeated = suitra::bench::one(&figures, "b", "run").unwrap_err();
+    assert!(repeated.contains("printed 2 times"), "{repeated}");
+    let missing = suitra::bench::one(&figures, "c", "run").unwrap_err();
+    assert!(missing.contains("prints no c"), "{missing}");
+}
