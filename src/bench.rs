@@ -1,6 +1,6 @@
 //! Bench runs outside signoff
 
-use crate::corners::{self, model_header, Corner};
+use crate::corners::{self, sample_header, Corner};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -13,10 +13,15 @@ fn loads_a_file(line: &str) -> bool {
 
 /// Deck text with the corner's models, supply and the given cells in place of the deck's own
 pub fn compose(deck: &str, corner: &Corner, cells: &[PathBuf]) -> Result<String, String> {
+    compose_sample(deck, corner, None, cells)
+}
+
+/// As compose, with one mismatch sample drawn from `seed`
+pub fn compose_sample(deck: &str, corner: &Corner, seed: Option<u32>, cells: &[PathBuf]) -> Result<String, String> {
     let mut lines = deck.lines();
     let title = lines.next().ok_or("the deck is empty, so it has no title line")?;
     let mut out = format!("{title}\n");
-    out += &model_header(corner)?;
+    out += &sample_header(corner, seed)?;
     out += &format!(".param vdd={}\n", corner.vdd);
 
     // Include each cell by its absolute path, because ngspice runs in the run's own folder
@@ -83,10 +88,22 @@ pub fn run(
     dir: &Path,
     expected: &[String],
 ) -> Result<BTreeMap<String, Vec<f64>>, String> {
+    run_sample(deck_path, corner, None, cells, dir, expected)
+}
+
+/// One ngspice run of a deck at a corner and, with a seed, one mismatch sample
+pub fn run_sample(
+    deck_path: &Path,
+    corner: &Corner,
+    seed: Option<u32>,
+    cells: &[PathBuf],
+    dir: &Path,
+    expected: &[String],
+) -> Result<BTreeMap<String, Vec<f64>>, String> {
     let name = dir.display().to_string();
     let deck =
         std::fs::read_to_string(deck_path).map_err(|e| format!("{name}: cannot read {}: {e}", deck_path.display()))?;
-    let text = compose(&deck, corner, cells).map_err(|e| format!("{name}: {e}"))?;
+    let text = compose_sample(&deck, corner, seed, cells).map_err(|e| format!("{name}: {e}"))?;
     std::fs::create_dir_all(dir).map_err(|e| format!("{name}: cannot create the folder: {e}"))?;
     std::fs::write(dir.join("run.sp"), text).map_err(|e| format!("{name}: cannot write run.sp: {e}"))?;
 
@@ -111,6 +128,43 @@ pub fn run(
         ));
     }
     parse_figures(&log, expected, &name)
+}
+
+/// One run of many, each in its own folder
+#[derive(Debug, Clone)]
+pub struct Job {
+    pub deck: PathBuf,
+    pub corner: Corner,
+    pub seed: Option<u32>,
+    pub dir: PathBuf,
+}
+
+/// Run every job on up to `workers` parallel ngspice processes, results in the jobs' order
+pub fn run_all(
+    jobs: &[Job],
+    cells: &[PathBuf],
+    expected: &[String],
+    workers: usize,
+) -> Vec<Result<BTreeMap<String, Vec<f64>>, String>> {
+    let next = std::sync::atomic::AtomicUsize::new(0);
+    let results: std::sync::Mutex<Vec<Option<Result<BTreeMap<String, Vec<f64>>, String>>>> =
+        std::sync::Mutex::new(vec![None; jobs.len()]);
+    std::thread::scope(|scope| {
+        for _ in 0..workers.max(1).min(jobs.len().max(1)) {
+            scope.spawn(|| loop {
+                let k = next.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                let Some(job) = jobs.get(k) else { break };
+                let result = run_sample(&job.deck, &job.corner, job.seed, cells, &job.dir, expected);
+                results.lock().expect("no worker panics while holding the results")[k] = Some(result);
+            });
+        }
+    });
+    results
+        .into_inner()
+        .expect("every worker has finished")
+        .into_iter()
+        .map(|r| r.unwrap_or_else(|| Err("the run was never started".into())))
+        .collect()
 }
 
 /// Error lines of a log on one line, such as a deck's own reason for quitting

@@ -93,6 +93,11 @@ fn rescap_name(corner: &str) -> &str {
 
 /// Model lines of a corner, loaded as signoff loads them
 pub fn model_header(corner: &Corner) -> Result<String, String> {
+    sample_header(corner, None)
+}
+
+/// Model lines of a corner with the kit's mismatch switched on and drawn from `seed`, or off without one
+pub fn sample_header(corner: &Corner, seed: Option<u32>) -> Result<String, String> {
     let dir = model_dir()?;
     let fet = dir.join(format!("continuous/parameters_fet_{}.spice", corner.process));
     if !fet.is_file() {
@@ -114,7 +119,7 @@ pub fn model_header(corner: &Corner) -> Result<String, String> {
     let d = dir.display();
     let (res, cap) = (rescap_name(&corner.res), rescap_name(&corner.cap));
     let mut lines = vec![
-        ".param MC_MM_SWITCH=0".to_string(),
+        format!(".param MC_MM_SWITCH={}", u8::from(seed.is_some())),
         ".param MC_PR_SWITCH=0".into(),
         ".param corner_factor=1".into(),
         ".param process_mc_factor=1".into(),
@@ -138,5 +143,11 @@ pub fn model_header(corner: &Corner) -> Result<String, String> {
         lines.push(format!(".include {d}/{file}"));
     }
     lines.push(format!(".temp {}", corner.temp));
+    if let Some(seed) = seed {
+        if seed == 0 {
+            return Err("a mismatch sample needs a seed of 1 or more".into());
+        }
+        lines.push(format!(".option seed={seed}"));
+    }
     Ok(lines.join("\n") + "\n")
 }

@@ -10,6 +10,7 @@ pub struct Design {
     pub capacitors: Capacitors,
     pub cap_array: CapArray,
     pub opamp: Opamp,
+    pub comparator: Comparator,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -48,7 +49,6 @@ pub struct Opamp {
     pub unity_margin_deg: f64,
     pub gain_margin_db: f64,
     pub summing_parasitic_ff: f64,
-    pub comparator_input_ff: f64,
     pub wiring_ff: f64,
     pub stored_charge_ns: f64,
     pub ibias_ua: f64,
@@ -97,7 +97,6 @@ impl Opamp {
             ("decision_ns", self.decision_ns),
             ("gain_margin_db", self.gain_margin_db),
             ("summing_parasitic_ff", self.summing_parasitic_ff),
-            ("comparator_input_ff", self.comparator_input_ff),
             ("wiring_ff", self.wiring_ff),
         ] {
             if !(value.is_finite() && value >= 0.0) {
@@ -128,6 +127,79 @@ impl Opamp {
             if value == 0 {
                 return Err(format!("opamp.{name} needs at least one unit"));
             }
+        }
+        Ok(())
+    }
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Comparator {
+    pub sigma_budget_mv: f64,
+    pub sigma_target_mv: f64,
+    pub max_pair_area_um2: f64,
+    pub strobe_ns: f64,
+    pub phi2_rise_ns: f64,
+    pub decision_limit_ns: f64,
+    pub overdrive_mv: f64,
+    pub pair_length_um: f64,
+    pub load_length_um: f64,
+    pub load_drop_v: f64,
+    pub tail_units: u32,
+    pub nbias_units: u32,
+    pub latch_input_fingers: u32,
+    pub latch_cross_fingers: u32,
+    pub latch_limit_fingers: u32,
+    pub latch_switch_fingers: u32,
+}
+
+impl Comparator {
+    fn validate(&self) -> Result<(), String> {
+        for (name, value) in [
+            ("sigma_budget_mv", self.sigma_budget_mv),
+            ("sigma_target_mv", self.sigma_target_mv),
+            ("max_pair_area_um2", self.max_pair_area_um2),
+            ("strobe_ns", self.strobe_ns),
+            ("phi2_rise_ns", self.phi2_rise_ns),
+            ("decision_limit_ns", self.decision_limit_ns),
+            ("overdrive_mv", self.overdrive_mv),
+            ("pair_length_um", self.pair_length_um),
+            ("load_length_um", self.load_length_um),
+            ("load_drop_v", self.load_drop_v),
+        ] {
+            if !(value.is_finite() && value > 0.0) {
+                return Err(format!("comparator.{name} must be positive, not {value}"));
+            }
+        }
+        if self.sigma_target_mv > self.sigma_budget_mv {
+            return Err(format!(
+                "comparator.sigma_target_mv ({}) lies above the budget sigma_budget_mv ({})",
+                self.sigma_target_mv, self.sigma_budget_mv
+            ));
+        }
+        if self.strobe_ns + self.decision_limit_ns > self.phi2_rise_ns {
+            return Err(format!(
+                "comparator: a decision of {} ns after the strobe at {} ns ends after PHI2 rises at {} ns",
+                self.decision_limit_ns, self.strobe_ns, self.phi2_rise_ns
+            ));
+        }
+        for (name, value) in [
+            ("tail_units", self.tail_units),
+            ("nbias_units", self.nbias_units),
+            ("latch_input_fingers", self.latch_input_fingers),
+            ("latch_cross_fingers", self.latch_cross_fingers),
+            ("latch_limit_fingers", self.latch_limit_fingers),
+            ("latch_switch_fingers", self.latch_switch_fingers),
+        ] {
+            if value == 0 {
+                return Err(format!("comparator.{name} needs at least one unit"));
+            }
+        }
+        if self.tail_units % 2 != 0 {
+            return Err(format!(
+                "comparator.tail_units = {} must be even, so each side of the pair carries whole units",
+                self.tail_units
+            ));
         }
         Ok(())
     }
@@ -168,7 +240,8 @@ impl Design {
         if caps.c1_units == 0 || caps.c2_units == 0 || caps.c3_units == 0 {
             return Err("capacitors: C1, C2 and C3 need at least one unit each".into());
         }
-        self.opamp.validate()
+        self.opamp.validate()?;
+        self.comparator.validate()
     }
 
     /// Drawn unit size in nanometres

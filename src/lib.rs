@@ -2,6 +2,7 @@
 
 pub mod bench;
 pub mod cap_array;
+pub mod comparator;
 pub mod corners;
 pub mod design;
 pub mod gds;

@@ -7,7 +7,7 @@ use suitra::cap_array::{self, Placement, CELL_NAME, PORTS};
 use suitra::corners::{self, Corner};
 use suitra::design::Design;
 use suitra::tables::{self, Device, Grid, Job};
-use suitra::{bench, gds, kit_facts, layout_check, lef, netlist, opamp, plots, switches, verify};
+use suitra::{bench, comparator, gds, kit_facts, layout_check, lef, netlist, opamp, plots, switches, verify};
 
 #[derive(Parser)]
 #[command(
@@ -78,7 +78,7 @@ enum Command {
         #[arg(long, default_value = "views")]
         views: PathBuf,
     },
-    /// Size the op-amp from the gm/ID tables and predict it at every corner
+    /// Size the comparator and the op-amp from the gm/ID tables and predict them at every corner
     Size {
         #[arg(long, default_value = "signoff/mx2_stage.limits.toml")]
         limits: PathBuf,
@@ -155,6 +155,12 @@ fn run(cli: Cli) -> Result<bool, String> {
             let sized = opamp::Sizing::load(&sizing.join(format!("{}.json", opamp::CELL_NAME)))?;
             let path = out.join(format!("{}.spice", opamp::CELL_NAME));
             suitra::write_text(&path, &netlist::opamp(&sized))?;
+            println!("wrote {}", path.display());
+
+            // Write the comparator from its sizing
+            let compared = comparator::Sizing::load(&sizing.join(format!("{}.json", comparator::CELL_NAME)))?;
+            let path = out.join(format!("{}.spice", comparator::CELL_NAME));
+            suitra::write_text(&path, &netlist::comparator(&compared))?;
             println!("wrote {}", path.display());
             Ok(true)
         }
@@ -264,10 +270,26 @@ fn run(cli: Cli) -> Result<bool, String> {
                 let dir = out.join("runs").join(format!("unity_switch_{}", corner.name));
                 let ohm = switches::on_resistance(&corner, &nfet, &pfet, design.stage.vcm_v, &dir)?;
                 println!("unity-gain switch at {}: {ohm:.1} ohm", corner.name);
-                corner_tables.push(opamp::CornerTables::load(&tables, &corner, ohm)?);
+                corner_tables.push(opamp::CornerTables::load(&tables, &corner, ohm, 0.0)?);
             }
-            let corners = corner_tables;
-            let sizing = opamp::size(&design, &corners, &source)?;
+
+            // Size the comparator first, because its input joins the op-amp's load
+            let constants = comparator::Constants {
+                nfet_pair_mv_um: kit_facts::vth_mismatch("nfet_g5v0d10v5")?.pair_mv_um(),
+                pfet_pair_mv_um: kit_facts::vth_mismatch("pfet_g5v0d10v5")?.pair_mv_um(),
+            };
+            let compared = comparator::size(&design, &corner_tables, &constants, &source)?;
+            let json = out.join(format!("{}.json", comparator::CELL_NAME));
+            suitra::write_text(&json, &compared.to_json())?;
+            let report = compared.report();
+            suitra::write_text(&out.join(format!("{}.txt", comparator::CELL_NAME)), &report)?;
+            print!("{report}");
+            println!("wrote {}", json.display());
+            for t in corner_tables.iter_mut() {
+                t.comparator_input_ff = compared.input_ff(&t.corner.name)?;
+            }
+
+            let sizing = opamp::size(&design, &corner_tables, &source)?;
             let json = out.join(format!("{}.json", opamp::CELL_NAME));
             suitra::write_text(&json, &sizing.to_json())?;
             let report = sizing.report();
@@ -288,9 +310,23 @@ fn run(cli: Cli) -> Result<bool, String> {
             let deck = bench::deck_of(&config, "opamp_ac")?;
             let cells = bench::views(&views)?;
             let corners = corners::from_limits(&limits)?;
-            let report = verify::run(&design, &sized, &corners, &deck, &cells, &out)?;
+            let mut report = verify::run(&design, &sized, &corners, &deck, &cells, &out)?;
+
+            // Add the comparator over the corners and its mismatch samples
+            let compared = comparator::Sizing::load(&sizing.join(format!("{}.json", comparator::CELL_NAME)))?;
+            let comparator_deck = bench::deck_of(&config, "comparator")?;
+            let workers = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+            report.rows.extend(verify::run_comparator(
+                &design,
+                &compared,
+                &corners,
+                &comparator_deck,
+                &cells,
+                &out,
+                workers,
+            )?);
             let text = report.text();
-            suitra::write_text(&out.join(format!("{}.txt", opamp::CELL_NAME)), &text)?;
+            suitra::write_text(&out.join("verify.txt"), &text)?;
             print!("{text}");
 
             // Hold every miss to its pending row

@@ -1,6 +1,7 @@
 //! SPICE views in xschem's form
 
 use crate::cap_array::{Group, Placement, CELL_NAME, PORTS};
+use crate::comparator;
 use crate::design::Design;
 use crate::opamp::{self, Mos, Sizing};
 
@@ -167,6 +168,66 @@ pub fn opamp(sizing: &Sizing) -> String {
     out += &subckt_head(opamp::CELL_NAME, &opamp::PORTS);
     out += &format!("XCORE {} mx2_opamp_core\n", core_ports.join(" "));
     out += &format!("XCLAMP {} mx2_opamp_clamp\n", clamp_ports.join(" "));
+    out += ".ends\n";
+    out
+}
+
+/// Subcircuit of the comparator: bias, preamplifier, latch and SR latch
+pub fn comparator(sizing: &comparator::Sizing) -> String {
+    let d = &sizing.devices;
+    let mut out = format!(
+        "** suitra generated this netlist from the sizing of {}; rebuild it with `make views`\n",
+        sizing.source
+    );
+    out += &subckt_head(comparator::CELL_NAME, &comparator::PORTS);
+
+    // Invert PD, and PHI1E into the latch's clock
+    for (name, input, output) in [("XMPD", "PD", "PDB"), ("XMCK", "PHI1E", "CLK")] {
+        out += &mos(&format!("{name}N"), output, input, "VSS", "VSS", &d.inverter_n);
+        out += &mos(&format!("{name}P"), output, input, "VDD", "VDD", &d.inverter_p);
+    }
+
+    // Mirror IBIAS into the NMOS bias; PD opens the diode and pulls each gate to its off rail
+    out += &mos("XMB", "PBIAS", "PBIAS", "VDD", "VDD", &d.bias);
+    out += &mos("XMBS", "IBIAS", "PD", "PBIAS", "VDD", &d.pd_switch);
+    out += &mos("XMBU", "PBIAS", "PDB", "VDD", "VDD", &d.pd_pullup);
+    out += &mos("XMNS", "NBIAS", "PBIAS", "VDD", "VDD", &d.nbias_source);
+    out += &mos("XMND", "NBIAS", "NBIAS", "VSS", "VSS", &d.nbias_diode);
+    out += &mos("XMNP", "NBIAS", "PD", "VSS", "VSS", &d.park);
+
+    // Amplify the input into triode loads
+    out += &mos("XMT", "TAIL", "NBIAS", "VSS", "VSS", &d.tail);
+    out += &mos("XM1", "PREN", "INP", "TAIL", "VSS", &d.pair);
+    out += &mos("XM2", "PREP", "INN", "TAIL", "VSS", &d.pair);
+    out += &mos("XML1", "PREN", "VSS", "VDD", "VDD", &d.load);
+    out += &mos("XML2", "PREP", "VSS", "VDD", "VDD", &d.load);
+
+    // Regenerate while CLK is high, from a tail held to the limiter's current
+    out += &mos("XL0", "TS", "CLK", "TL", "VSS", &d.latch_switch);
+    out += &mos("XLB", "TL", "NBIAS", "VSS", "VSS", &d.latch_limit);
+    out += &mos("XL1", "DP", "PREP", "TS", "VSS", &d.latch_input);
+    out += &mos("XL2", "DN", "PREN", "TS", "VSS", &d.latch_input);
+    out += &mos("XL3", "LN", "LP", "DP", "VSS", &d.latch_cross_n);
+    out += &mos("XL4", "LP", "LN", "DN", "VSS", &d.latch_cross_n);
+    out += &mos("XL5", "LN", "LP", "VDD", "VDD", &d.latch_cross_p);
+    out += &mos("XL6", "LP", "LN", "VDD", "VDD", &d.latch_cross_p);
+    for (name, node) in [("XL7", "LN"), ("XL8", "LP"), ("XL9", "DP"), ("XL10", "DN")] {
+        out += &mos(name, node, "CLK", "VDD", "VDD", &d.latch_reset);
+    }
+
+    // Buffer the latch outputs, so the SR latch's state loads them equally
+    for (name, input, output) in [("XMS", "LN", "SET"), ("XMR", "LP", "RESET")] {
+        out += &mos(&format!("{name}N"), output, input, "VSS", "VSS", &d.inverter_n);
+        out += &mos(&format!("{name}P"), output, input, "VDD", "VDD", &d.inverter_p);
+    }
+
+    // Hold D in an SR latch of NOR gates: SET raises D, RESET lowers it
+    for (name, output, first, second, middle) in [("XG1", "DB", "SET", "D", "G1"), ("XG2", "D", "RESET", "DB", "G2")] {
+        out += &mos(&format!("{name}A"), output, first, "VSS", "VSS", &d.gate_n);
+        out += &mos(&format!("{name}B"), output, second, "VSS", "VSS", &d.gate_n);
+        out += &mos(&format!("{name}C"), middle, first, "VDD", "VDD", &d.gate_p);
+        out += &mos(&format!("{name}D"), output, second, middle, "VDD", &d.gate_p);
+    }
     out += ".ends\n";
     out
 }

@@ -105,6 +105,7 @@ pub struct Capacitors {
 pub struct Requirement {
     pub corner: String,
     pub beta: f64,
+    pub comparator_input_ff: f64,
     pub load_ff: f64,
     pub step_v: f64,
     pub error_mv: f64,
@@ -171,20 +172,28 @@ pub struct CornerTables {
     pub pfet: Table,
     /// On-resistance of the sample phase's unity-gain switch at VCM
     pub unity_switch_ohm: f64,
+    /// Input capacitance of the next stage's comparator per side, from its sizing
+    pub comparator_input_ff: f64,
 }
 
 impl CornerTables {
-    pub fn load(folder: &Path, corner: &Corner, unity_switch_ohm: f64) -> Result<CornerTables, String> {
+    pub fn load(
+        folder: &Path,
+        corner: &Corner,
+        unity_switch_ohm: f64,
+        comparator_input_ff: f64,
+    ) -> Result<CornerTables, String> {
         let read = |device| Table::load(&folder.join(Table::file_name(device, &corner.name)));
         Ok(CornerTables {
             corner: corner.clone(),
             nfet: read(Device::Nfet)?,
             pfet: read(Device::Pfet)?,
             unity_switch_ohm,
+            comparator_input_ff,
         })
     }
 
-    fn table(&self, device: Device) -> &Table {
+    pub fn table(&self, device: Device) -> &Table {
         match device {
             Device::Nfet => &self.nfet,
             Device::Pfet => &self.pfet,
@@ -203,7 +212,7 @@ struct Network {
     next_stage: f64,
 }
 
-fn network(design: &Design, corner: &Corner) -> Result<Network, String> {
+fn network(design: &Design, corner: &Corner, comparator_input_ff: f64) -> Result<Network, String> {
     let caps = &design.capacitors;
     let o = &design.opamp;
     let unit = kit_facts::mim_unit_ff(&corner.cap, caps.unit_width_um, caps.unit_length_um)? * 1e-15;
@@ -215,7 +224,7 @@ fn network(design: &Design, corner: &Corner) -> Result<Network, String> {
     let parasitic = o.summing_parasitic_ff * 1e-15;
     let total = c1 + c2 + c3 + parasitic;
     let series = (c2 + c3) * (c1 + parasitic) / total;
-    let next_stage = (c1 + c2) + o.comparator_input_ff * 1e-15;
+    let next_stage = (c1 + c2) + comparator_input_ff * 1e-15;
     let sense = o.sense_units as f64 * unit;
     let refresh = o.refresh_units as f64 * unit;
     let wiring = o.wiring_ff * 1e-15;
@@ -330,7 +339,7 @@ pub fn predict(
     let o = &design.opamp;
     let d = sizing_devices;
     let corner = &tables.corner;
-    let net = network(design, corner)?;
+    let net = network(design, corner, tables.comparator_input_ff)?;
     let vcm = design.stage.vcm_v;
     let unit_current = o.ibias_ua * 1e-6 / o.bias_units as f64;
     let tail = d.tail.m as f64 * unit_current;
@@ -482,7 +491,7 @@ pub fn size(design: &Design, corners: &[CornerTables], source: &str) -> Result<S
     }
 
     // Derive the loop that the settling budget needs at the slow corner
-    let net = network(design, &slow.corner)?;
+    let net = network(design, &slow.corner, slow.comparator_input_ff)?;
     let step_v = step_size(design);
     let error = o.settle_error_mv * 1e-3;
     let window = (o.settle_ns - o.decision_ns) * 1e-9;
@@ -586,6 +595,7 @@ pub fn size(design: &Design, corners: &[CornerTables], source: &str) -> Result<S
         let requirement = Requirement {
             corner: slow.corner.name.clone(),
             beta: net.beta,
+            comparator_input_ff: slow.comparator_input_ff,
             load_ff: net.amplify_load * 1e15,
             step_v,
             error_mv: o.settle_error_mv,
@@ -699,6 +709,7 @@ impl Sizing {
         out += &format!("Requirement at {}\n", r.corner);
         for (name, value, unit) in [
             ("feedback factor", r.beta, ""),
+            ("comparator input per side", r.comparator_input_ff, "fF"),
             ("load per side", r.load_ff, "fF"),
             ("step", r.step_v, "V"),
             ("settling error", r.error_mv, "mV"),

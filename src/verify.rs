@@ -1,9 +1,10 @@
 //! Predicted against simulated figures of the sized schematic
 
 use crate::bench;
+use crate::comparator;
 use crate::corners::Corner;
 use crate::design::Design;
-use crate::opamp::{Prediction, Sizing};
+use crate::opamp::{Prediction, Sizing, CELL_NAME};
 use std::path::{Path, PathBuf};
 
 /// Factor bar of a transconductance
@@ -11,6 +12,21 @@ pub const GM_BAR: f64 = 1.10;
 
 /// Factor bar of a unity-gain or crossover frequency
 pub const GBW_BAR: f64 = 1.30;
+
+/// Factor bar of the comparator's offset sigma over its mismatch samples
+pub const SIGMA_BAR: f64 = 1.30;
+
+/// Factor bar of the comparator's preamplifier gain
+pub const PREAMP_GAIN_BAR: f64 = 1.20;
+
+/// Mismatch samples of the comparator, as many as the specification's row draws
+pub const SAMPLES: u32 = 30;
+
+/// Figures of the comparator bench that verify reads
+pub const COMPARATOR_FIGURES: [&str; 4] = ["offset_mv", "decision_ns", "decision_rise_ns", "decision_fall_ns"];
+
+/// Figures of the preamplifier deck
+pub const GAIN_FIGURES: [&str; 2] = ["preamp_gain", "input_ff"];
 
 /// Figures of the opamp_ac bench that verify compares
 pub const AC_FIGURES: [&str; 7] = [
@@ -30,11 +46,14 @@ pub enum Bar {
     Factor(f64),
     /// Only printed, with the difference
     Printed,
+    /// Only printed, with the factor
+    FactorPrinted,
 }
 
 /// One compared figure at one corner
 #[derive(Debug, Clone, PartialEq)]
 pub struct Row {
+    pub cell: String,
     pub figure: String,
     pub unit: String,
     pub corner: String,
@@ -56,7 +75,7 @@ impl Row {
     pub fn missed(&self) -> bool {
         match self.bar {
             Bar::Factor(bar) => !(self.factor() <= bar),
-            Bar::Printed => false,
+            Bar::Printed | Bar::FactorPrinted => false,
         }
     }
 
@@ -70,10 +89,11 @@ impl Row {
                 format!("{:>+8.2} {:<5}", self.simulated - self.predicted, self.unit),
                 "",
             ),
+            Bar::FactorPrinted => (format!("{:>8.3}", self.factor()), ""),
         };
         format!(
-            "{:<22} {:<8} {:>12.4} {:>12.4} {:<6} {judged:<16} {verdict}\n",
-            self.figure, self.corner, self.predicted, self.simulated, self.unit
+            "{:<15} {:<22} {:<8} {:>12.4} {:>12.4} {:<6} {judged:<16} {verdict}\n",
+            self.cell, self.figure, self.corner, self.predicted, self.simulated, self.unit
         )
     }
 }
@@ -91,7 +111,7 @@ impl Report {
             .rows
             .iter()
             .filter(|r| r.missed())
-            .map(|r| format!("suitra:verify:mx2_opamp:{}", r.figure))
+            .map(|r| format!("suitra:verify:{}:{}", r.cell, r.figure))
             .collect();
         keys.sort();
         keys.dedup();
@@ -100,8 +120,8 @@ impl Report {
 
     pub fn text(&self) -> String {
         let mut out = format!(
-            "{:<22} {:<8} {:>12} {:>12} {:<6} {:<16}\n",
-            "figure", "corner", "predicted", "simulated", "unit", "factor or diff"
+            "{:<15} {:<22} {:<8} {:>12} {:>12} {:<6} {:<16}\n",
+            "cell", "figure", "corner", "predicted", "simulated", "unit", "factor or diff"
         );
         for row in &self.rows {
             out += &row.line();
@@ -196,6 +216,7 @@ pub fn rows(prediction: &Prediction, ac: &[(String, f64)], gm: &[(String, f64)])
     Ok(table
         .into_iter()
         .map(|(figure, unit, predicted, simulated, bar)| Row {
+            cell: CELL_NAME.into(),
             figure: figure.into(),
             unit: unit.into(),
             corner: p.corner.clone(),
@@ -279,6 +300,185 @@ pub fn run(
         all.extend(rows(prediction, &ac, &gm)?);
     }
     Ok(Report { rows: all })
+}
+
+/// Mean and sample standard deviation of the offsets of the mismatch samples
+pub fn mean_sigma(values: &[f64]) -> Result<(f64, f64), String> {
+    if values.len() < 2 {
+        return Err(format!("a sigma needs two samples or more, not {}", values.len()));
+    }
+    if let Some(bad) = values.iter().find(|v| !v.is_finite()) {
+        return Err(format!("a sample's offset is {bad}, not a finite number"));
+    }
+    let n = values.len() as f64;
+    let mean = values.iter().sum::<f64>() / n;
+    let variance = values.iter().map(|v| (v - mean).powi(2)).sum::<f64>() / (n - 1.0);
+    Ok((mean, variance.sqrt()))
+}
+
+/// Simulated figures of the comparator at one corner
+#[derive(Debug, Clone, PartialEq)]
+pub struct ComparatorCorner {
+    pub corner: String,
+    pub offset_mv: f64,
+    pub decision_ns: f64,
+    pub preamp_gain: f64,
+    pub input_ff: f64,
+}
+
+/// Rows of the comparator: offset sigma at the typical corner, then gain, input and decision time at each corner
+pub fn comparator_rows(
+    sizing: &comparator::Sizing,
+    typical: &str,
+    corners: &[ComparatorCorner],
+    samples: &[f64],
+) -> Result<Vec<Row>, String> {
+    let predicted = |name: &str| {
+        sizing
+            .predictions
+            .iter()
+            .find(|p| p.corner == name)
+            .ok_or_else(|| format!("the comparator sizing has no prediction at {name}"))
+    };
+    let row = |figure: &str, unit: &str, corner: &str, predicted: f64, simulated: f64, bar: Bar| Row {
+        cell: comparator::CELL_NAME.into(),
+        figure: figure.into(),
+        unit: unit.into(),
+        corner: corner.into(),
+        predicted,
+        simulated,
+        bar,
+    };
+    let (mean, sigma) = mean_sigma(samples)?;
+    let p = predicted(typical)?;
+    let mut rows = vec![
+        row("offset_sigma", "mV", typical, p.sigma_mv, sigma, Bar::Factor(SIGMA_BAR)),
+        row("offset_mean", "mV", typical, 0.0, mean, Bar::Printed),
+    ];
+    for c in corners {
+        let p = predicted(&c.corner)?;
+        rows.push(row(
+            "preamp_gain",
+            "",
+            &c.corner,
+            p.gain,
+            c.preamp_gain,
+            Bar::Factor(PREAMP_GAIN_BAR),
+        ));
+        rows.push(row(
+            "input_capacitance",
+            "fF",
+            &c.corner,
+            p.input_ff,
+            c.input_ff,
+            Bar::FactorPrinted,
+        ));
+        rows.push(row(
+            "decision_time",
+            "ns",
+            &c.corner,
+            p.decision_ns,
+            c.decision_ns,
+            Bar::FactorPrinted,
+        ));
+        rows.push(row("offset_nominal", "mV", &c.corner, 0.0, c.offset_mv, Bar::Printed));
+    }
+    Ok(rows)
+}
+
+/// Deck that prints the preamplifier's differential gain at 1 kHz and its input capacitance per side at 1 MHz
+pub fn gain_deck(design: &Design) -> String {
+    let mut deck = String::from("* mx2_comparator preamplifier for suitra verify\n");
+    deck += &format!(
+        "vvdd VDD 0 {{vdd}}\nvpd PD 0 0\niib IBIAS 0 {}u\nvphi PHI1E 0 {{vdd}}\n",
+        design.opamp.ibias_ua
+    );
+    deck += &format!(
+        "vip INP 0 dc {vcm} ac 0.5\nvin INN 0 dc {vcm} ac -0.5\n",
+        vcm = design.stage.vcm_v
+    );
+    deck += "xdut INP INN PHI1E D DB PD IBIAS VDD 0 mx2_comparator\n";
+
+    // Take the input capacitance from the current that each input source delivers
+    deck += ".control\nset num_threads=1\nac dec 10 1k 1Meg\n";
+    deck += "let gain = mag(v(xdut.prep) - v(xdut.pren))\nmeas ac preamp_gain find gain at=1k\n";
+    deck += "let cin = -imag(i(vip))/(2*pi*frequency*0.5)*1e15\nmeas ac input_ff find cin at=1Meg\n";
+    deck += ".endc\n.end\n";
+    deck
+}
+
+/// Run the comparator bench at every corner and over the mismatch samples, and its preamplifier deck
+pub fn run_comparator(
+    design: &Design,
+    sizing: &comparator::Sizing,
+    corners: &[Corner],
+    deck: &Path,
+    cells: &[PathBuf],
+    out: &Path,
+    workers: usize,
+) -> Result<Vec<Row>, String> {
+    let typical = corners
+        .iter()
+        .find(|c| c.process == "tt")
+        .ok_or("the limits file has no typical corner to draw the mismatch samples at")?;
+    let gain = out.join("preamplifier.sp");
+    crate::write_text(&gain, &gain_deck(design))?;
+
+    // Queue the corners first, then the samples, and the preamplifier deck on its own
+    let mut jobs: Vec<bench::Job> = corners
+        .iter()
+        .map(|c| bench::Job {
+            deck: deck.to_path_buf(),
+            corner: c.clone(),
+            seed: None,
+            dir: out.join(format!("comparator_{}", c.name)),
+        })
+        .collect();
+    jobs.extend((1..=SAMPLES).map(|seed| bench::Job {
+        deck: deck.to_path_buf(),
+        corner: typical.clone(),
+        seed: Some(seed),
+        dir: out.join(format!("comparator_{}_sample{seed}", typical.name)),
+    }));
+    let gain_jobs: Vec<bench::Job> = corners
+        .iter()
+        .map(|c| bench::Job {
+            deck: gain.clone(),
+            corner: c.clone(),
+            seed: None,
+            dir: out.join(format!("preamplifier_{}", c.name)),
+        })
+        .collect();
+    println!(
+        "verify: comparator at {} corners and {SAMPLES} samples at {} on {workers} workers",
+        corners.len(),
+        typical.name
+    );
+    let names = |list: &[&str]| list.iter().map(|s| s.to_string()).collect::<Vec<_>>();
+    let runs = bench::run_all(&jobs, cells, &names(&COMPARATOR_FIGURES), workers);
+    let gains = bench::run_all(&gain_jobs, cells, &names(&GAIN_FIGURES), workers);
+
+    // Read each run's one value of a figure
+    let mut found = Vec::new();
+    for (k, c) in corners.iter().enumerate() {
+        let run = jobs[k].dir.display().to_string();
+        let figures = runs[k].clone()?;
+        let gain_run = gain_jobs[k].dir.display().to_string();
+        let gain_figures = gains[k].clone()?;
+        found.push(ComparatorCorner {
+            corner: c.name.clone(),
+            offset_mv: bench::one(&figures, "offset_mv", &run)?,
+            decision_ns: bench::one(&figures, "decision_ns", &run)?,
+            preamp_gain: bench::one(&gain_figures, "preamp_gain", &gain_run)?,
+            input_ff: bench::one(&gain_figures, "input_ff", &gain_run)?,
+        });
+    }
+    let mut samples = Vec::new();
+    for k in corners.len()..jobs.len() {
+        let run = jobs[k].dir.display().to_string();
+        samples.push(bench::one(&runs[k].clone()?, "offset_mv", &run)?);
+    }
+    comparator_rows(sizing, &typical.name, &found, &samples)
 }
 
 /// Keys of signoff/pending that start with `suitra:verify:`

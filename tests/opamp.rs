@@ -57,6 +57,7 @@ fn requirement() -> Requirement {
     Requirement {
         corner: "ss_hot".into(),
         beta: 0.48,
+        comparator_input_ff: 500.0,
         load_ff: 4900.0,
         step_v: 0.9655,
         error_mv: 0.25,
@@ -123,6 +124,7 @@ fn judge_names_the_failing_corner_in_both_orders() {
 #[test]
 fn verify_factor_is_the_same_either_way_and_holds_its_bar() {
     let row = |predicted: f64, simulated: f64| Row {
+        cell: "mx2_opamp".into(),
         figure: "gm_pair".into(),
         unit: "uS".into(),
         corner: "tt".into(),
@@ -171,6 +173,7 @@ fn verify_rows_need_every_simulated_figure() {
 #[test]
 fn verify_holds_every_miss_to_a_pending_row() {
     let miss = Row {
+        cell: "mx2_opamp".into(),
         figure: "ugf".into(),
         unit: "MHz".into(),
         corner: "ff_cold".into(),
@@ -205,7 +208,7 @@ fn sizing_refuses_inputs_it_cannot_use() {
 
     // Read tables from a folder that holds none
     let corner = locked_corners().remove(0);
-    let error = CornerTables::load(&scratch("empty"), &corner, 60.0)
+    let error = CornerTables::load(&scratch("empty"), &corner, 60.0, 500.0)
         .err()
         .expect("no tables");
     assert!(error.contains("cannot read table"), "{error}");
@@ -267,7 +270,7 @@ fn sizing_uses_only_table_lengths_and_meets_its_targets() {
     let design = design();
     let corners: Vec<CornerTables> = built_tables()
         .iter()
-        .map(|(c, dir)| CornerTables::load(dir, c, 100.0).unwrap())
+        .map(|(c, dir)| CornerTables::load(dir, c, 100.0, 500.0).unwrap())
         .collect();
     let sizing = opamp::size(&design, &corners, "design/mx2_stage.toml").unwrap();
     print!("{}", sizing.report());
@@ -312,7 +315,7 @@ fn sizing_follows_the_settling_budget() {
     let design = design();
     let corners: Vec<CornerTables> = built_tables()
         .iter()
-        .map(|(c, dir)| CornerTables::load(dir, c, 100.0).unwrap())
+        .map(|(c, dir)| CornerTables::load(dir, c, 100.0, 500.0).unwrap())
         .collect();
     let base = opamp::size(&design, &corners, "base").unwrap();
 
