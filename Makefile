@@ -46,11 +46,12 @@ check-layout: layout
 update-views: views layout
 	cp build/views/*.spice build/views/*.lef views/
 
-# Render the layout picture, the gm/ID curves and the op-amp's Bode plot of the user guide
-doc-images: layout views
+# Render the layout picture, the gm/ID curves, the op-amp's Bode plot and the comparator's plots of the user guide
+doc-images: layout verify
 	klayout -zz -r doc/render_layout.py -rd gds=build/gds/mx2_cap_array.gds -rd png=doc/images/mx2_cap_array.png
 	$(SUITRA) --design $(DESIGN) tables --limits signoff/mx2_stage.limits.toml --out build/gmid --plot doc/images
 	$(SUITRA) --design $(DESIGN) bode --corner tt --config $(CONFIG) --views build/views --png doc/images/mx2_opamp_bode.png
+	$(SUITRA) --design $(DESIGN) comparator-plots --corner ss_hot --config $(CONFIG) --views build/views --verify build/verify
 
 # Run the Rust tests, build everything, verify the sizing and sign off
 test:

@@ -132,6 +132,26 @@ enum Command {
         #[arg(long, default_value = "doc/images/mx2_opamp_bode.png")]
         png: PathBuf,
     },
+    /// Draw the comparator's offset histogram from verify's samples and its regeneration at one corner
+    ComparatorPlots {
+        #[arg(long, default_value = "ss_hot")]
+        corner: String,
+        #[arg(long, default_value = "signoff/mx2_stage.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "signoff/mx2_stage.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "build/views")]
+        views: PathBuf,
+        /// Folder of the verify run whose mismatch samples the histogram counts
+        #[arg(long, default_value = "build/verify")]
+        verify: PathBuf,
+        #[arg(long, default_value = "build/bench")]
+        out: PathBuf,
+        #[arg(long, default_value = "doc/images/mx2_comparator_offset.png")]
+        histogram: PathBuf,
+        #[arg(long, default_value = "doc/images/mx2_comparator_regeneration.png")]
+        waveform: PathBuf,
+    },
     /// Print the kit facts that the sizing reads from the model files
     KitFacts,
     /// Check the capacitor array's placement in its GDS
@@ -462,6 +482,99 @@ fn run(cli: Cli) -> Result<bool, String> {
                 &png,
             )?;
             println!("wrote {}", png.display());
+            Ok(true)
+        }
+        Command::ComparatorPlots {
+            corner,
+            config,
+            limits,
+            views,
+            verify: verify_dir,
+            out,
+            histogram,
+            waveform,
+        } => {
+            // Count the offsets of verify's samples
+            let typical = corners::from_limits(&limits)?
+                .into_iter()
+                .find(|c| c.process == "tt")
+                .ok_or("the limits file has no typical corner")?;
+            let mut offsets = Vec::new();
+            for seed in 1..=verify::SAMPLES {
+                let dir = verify_dir.join(format!("comparator_{}_sample{seed}", typical.name));
+                let run = dir.display().to_string();
+                let log = std::fs::read_to_string(dir.join("run.log"))
+                    .map_err(|e| format!("{run}: cannot read run.log ({e}); run `make verify` first"))?;
+                let figures = bench::parse_figures(&log, &["offset_mv".to_string()], &run)?;
+                offsets.push(bench::one(&figures, "offset_mv", &run)?);
+            }
+            let (mean, sigma) = verify::mean_sigma(&offsets)?;
+            plots::histogram(
+                &offsets,
+                0.25,
+                &format!(
+                    "mx2_comparator offset, {} samples at {}: mean {mean:+.2} mV, sigma {sigma:.2} mV",
+                    offsets.len(),
+                    typical.name
+                ),
+                "trip point (mV)",
+                &histogram,
+            )?;
+            println!("wrote {}", histogram.display());
+
+            // Write the first timed decision's waveforms from the bench's own control block
+            let deck_path = bench::deck_of(&config, "comparator")?;
+            let deck =
+                std::fs::read_to_string(&deck_path).map_err(|e| format!("cannot read {}: {e}", deck_path.display()))?;
+            let anchor = "print decision_rise_ns\n";
+            let at = deck
+                .find(anchor)
+                .ok_or_else(|| format!("{} has no line '{}'", deck_path.display(), anchor.trim()))?
+                + anchor.len();
+            let names = [
+                "time",
+                "v(phi1e)",
+                "v(xdut.prep)",
+                "v(xdut.pren)",
+                "v(xdut.ln)",
+                "v(xdut.lp)",
+                "v(d)",
+            ];
+            let dump = format!(
+                "set wr_singlescale\nset wr_vecnames\nwrdata regeneration.txt {}\n",
+                names[1..].join(" ")
+            );
+            let with_dump = out.join("comparator_regeneration.sp");
+            suitra::write_text(&with_dump, &format!("{}{dump}{}", &deck[..at], &deck[at..]))?;
+            let corner = bench::corner_of(&config, &corner)?;
+            let dir = out.join(format!("comparator_regeneration_{}", corner.name));
+            let expected = vec!["decision_ns".to_string()];
+            bench::run(&with_dump, &corner, &bench::views(&views)?, &dir, &expected)?;
+            let data = dir.join("regeneration.txt");
+            let text = std::fs::read_to_string(&data).map_err(|e| format!("cannot read {}: {e}", data.display()))?;
+            let columns = plots::read_columns(&text, &names, &data.display().to_string())?;
+            let traces: Vec<(&str, &[f64])> = [
+                "PHI1E",
+                "preamplifier out +",
+                "preamplifier out -",
+                "latch LN",
+                "latch LP",
+                "D",
+            ]
+            .into_iter()
+            .zip(columns[1..].iter().map(|c| c.as_slice()))
+            .collect();
+            plots::waveform(
+                &columns[0],
+                &traces,
+                (292.0, 300.0),
+                &format!(
+                    "mx2_comparator at {}: 0.5 mV past the trip point after an opposite decision",
+                    corner.name
+                ),
+                &waveform,
+            )?;
+            println!("wrote {}", waveform.display());
             Ok(true)
         }
         Command::KitFacts => {

@@ -318,3 +318,146 @@ pub fn bode(rows: &[(f64, (f64, f64), (f64, f64))], title: &str, path: &Path) ->
     }
     root.present().map_err(|e| error(&e))
 }
+
+/// Columns of a wrdata file written with wr_singlescale and wr_vecnames, refusing other columns or bad numbers
+pub fn read_columns(text: &str, names: &[&str], source: &str) -> Result<Vec<Vec<f64>>, String> {
+    let mut lines = text.lines();
+    let header: Vec<&str> = lines
+        .next()
+        .ok_or_else(|| format!("{source}: empty"))?
+        .split_whitespace()
+        .collect();
+    if header != names {
+        return Err(format!("{source}: columns {header:?}, not {names:?}"));
+    }
+    let mut columns = vec![Vec::new(); names.len()];
+    for line in lines.filter(|l| !l.trim().is_empty()) {
+        let values: Vec<f64> = line
+            .split_whitespace()
+            .map(|f| f.parse::<f64>())
+            .collect::<Result<_, _>>()
+            .map_err(|_| format!("{source}: unreadable line '{line}'"))?;
+        if values.len() != names.len() || values.iter().any(|x| !x.is_finite()) {
+            return Err(format!("{source}: bad line '{line}'"));
+        }
+        for (column, value) in columns.iter_mut().zip(values) {
+            column.push(value);
+        }
+    }
+    if columns[0].len() < 2 {
+        return Err(format!("{source}: fewer than two points"));
+    }
+    Ok(columns)
+}
+
+/// Histogram of values in bins of `bin` from a whole multiple of it below the least value
+pub fn histogram(values: &[f64], bin: f64, title: &str, x_label: &str, path: &Path) -> Result<(), String> {
+    if values.is_empty() || values.iter().any(|v| !v.is_finite()) || !(bin > 0.0) {
+        return Err(format!("{}: nothing to count in bins of {bin}", path.display()));
+    }
+    load_font()?;
+    let error = |e: &dyn std::fmt::Display| format!("{}: {e}", path.display());
+    let low = (values.iter().cloned().fold(f64::INFINITY, f64::min) / bin).floor() * bin;
+    let high = (values.iter().cloned().fold(f64::NEG_INFINITY, f64::max) / bin).floor() * bin + bin;
+    let bins = ((high - low) / bin).round() as usize;
+    let mut counts = vec![0u32; bins];
+    for v in values {
+        let k = (((v - low) / bin).floor() as usize).min(bins - 1);
+        counts[k] += 1;
+    }
+    let most = *counts.iter().max().unwrap_or(&1);
+
+    let root = BitMapBackend::new(path, (800, 500)).into_drawing_area();
+    root.fill(&WHITE).map_err(|e| error(&e))?;
+    let mut chart = ChartBuilder::on(&root)
+        .caption(title, ("sans-serif", 22))
+        .margin(15)
+        .x_label_area_size(45)
+        .y_label_area_size(60)
+        .build_cartesian_2d(low..high, 0u32..most + 1)
+        .map_err(|e| error(&e))?;
+    chart
+        .configure_mesh()
+        .x_desc(x_label)
+        .y_desc("samples")
+        .label_style(("sans-serif", 15))
+        .draw()
+        .map_err(|e| error(&e))?;
+    let colour = RGBColor(30, 110, 200);
+    chart
+        .draw_series(counts.iter().enumerate().map(|(k, &n)| {
+            let x0 = low + k as f64 * bin;
+            Rectangle::new([(x0, 0), (x0 + bin, n)], colour.mix(0.7).filled())
+        }))
+        .map_err(|e| error(&e))?;
+    root.present().map_err(|e| error(&e))
+}
+
+/// Traces against time in ns, each with its name, between two times
+pub fn waveform(
+    time_s: &[f64],
+    traces: &[(&str, &[f64])],
+    window_ns: (f64, f64),
+    title: &str,
+    path: &Path,
+) -> Result<(), String> {
+    load_font()?;
+    let error = |e: &dyn std::fmt::Display| format!("{}: {e}", path.display());
+    let inside: Vec<usize> = (0..time_s.len())
+        .filter(|&k| (window_ns.0..=window_ns.1).contains(&(time_s[k] * 1e9)))
+        .collect();
+    if inside.len() < 2 {
+        return Err(format!(
+            "{}: fewer than two points between {window_ns:?} ns",
+            path.display()
+        ));
+    }
+    let values: Vec<f64> = traces.iter().flat_map(|(_, v)| inside.iter().map(|&k| v[k])).collect();
+    let (lo, hi) = values
+        .iter()
+        .fold((f64::INFINITY, f64::NEG_INFINITY), |(a, b), &v| (a.min(v), b.max(v)));
+
+    let root = BitMapBackend::new(path, (900, 550)).into_drawing_area();
+    root.fill(&WHITE).map_err(|e| error(&e))?;
+    let mut chart = ChartBuilder::on(&root)
+        .caption(title, ("sans-serif", 22))
+        .margin(15)
+        .x_label_area_size(45)
+        .y_label_area_size(60)
+        .build_cartesian_2d(window_ns.0..window_ns.1, (lo - 0.1)..(hi + 0.1))
+        .map_err(|e| error(&e))?;
+    chart
+        .configure_mesh()
+        .x_desc("time (ns)")
+        .y_desc("voltage (V)")
+        .label_style(("sans-serif", 15))
+        .draw()
+        .map_err(|e| error(&e))?;
+    let colours = [
+        RGBColor(0, 0, 0),
+        RGBColor(200, 30, 30),
+        RGBColor(30, 110, 200),
+        RGBColor(230, 140, 0),
+        RGBColor(30, 150, 60),
+        RGBColor(140, 60, 170),
+    ];
+    for (k, (name, trace)) in traces.iter().enumerate() {
+        let colour = colours[k % colours.len()];
+        chart
+            .draw_series(LineSeries::new(
+                inside.iter().map(|&i| (time_s[i] * 1e9, trace[i])),
+                colour.stroke_width(2),
+            ))
+            .map_err(|e| error(&e))?
+            .label(*name)
+            .legend(move |(x, y)| PathElement::new(vec![(x, y), (x + 20, y)], colour.stroke_width(2)));
+    }
+    chart
+        .configure_series_labels()
+        .background_style(WHITE.mix(0.8))
+        .border_style(BLACK)
+        .label_font(("sans-serif", 14))
+        .draw()
+        .map_err(|e| error(&e))?;
+    root.present().map_err(|e| error(&e))
+}
