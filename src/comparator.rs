@@ -124,7 +124,8 @@ fn quadratic(points: [(f64, f64); 3], x: f64) -> (f64, f64) {
 /// Current, gm and gds per um of a load with its gate at VSS, as a function of its drop
 ///
 /// The curve is one quadratic through the origin, 0.3 and 0.8 V, which is exact for a square-law
-/// device in triode, and a second one through 0.8, 1.5 and 2.5 V.
+/// device in triode, and straight lines through the table's points at 0.8, 1.5 and 2.5 V, where the
+/// device saturates. A quadratic there would peak and fall before 2.5 V.
 pub struct LoadCurve {
     current: [f64; 5],
     gm: [f64; 5],
@@ -150,10 +151,11 @@ impl LoadCurve {
     fn piece(values: &[f64; 5], v: f64) -> (f64, f64) {
         let at = |k: usize| (LOAD_VDS[k], values[k]);
         if v <= LOAD_VDS[2] {
-            quadratic([at(0), at(1), at(2)], v)
-        } else {
-            quadratic([at(2), at(3), at(4)], v)
+            return quadratic([at(0), at(1), at(2)], v);
         }
+        let k = if v <= LOAD_VDS[3] { 2 } else { 3 };
+        let slope = (values[k + 1] - values[k]) / (LOAD_VDS[k + 1] - LOAD_VDS[k]);
+        (values[k] + slope * (v - LOAD_VDS[k]), slope)
     }
 
     /// Current per um and gds per um at a drop of v
@@ -364,11 +366,15 @@ pub fn predict(
     })
 }
 
-/// The prediction with the largest value of a figure; the first of equals
+/// The prediction with the largest value of a figure, a NaN above every number; the first of equals
 pub fn worst<'a>(predictions: &'a [Prediction], figure: fn(&Prediction) -> f64) -> Option<&'a Prediction> {
     let mut found: Option<&Prediction> = None;
     for p in predictions {
-        if found.map_or(true, |f| figure(p) > figure(f)) {
+        let above = |f: &Prediction| {
+            let (new, old) = (figure(p), figure(f));
+            new > old || (new.is_nan() && !old.is_nan())
+        };
+        if found.map_or(true, above) {
             found = Some(p);
         }
     }
@@ -401,7 +407,8 @@ pub fn size(design: &Design, corners: &[CornerTables], constants: &Constants, so
             c.load_drop_v, LOAD_VDS[4]
         ));
     }
-    let load_w = half / curve.current(c.load_drop_v).0;
+    // Round up to the 5 nm grid, so the drop stays at or below the design's
+    let load_w = (half / curve.current(c.load_drop_v).0 * 200.0).ceil() / 200.0;
 
     // Start from the pair alone and add fingers until the pair's share, beside the loads and the latch, is met
     // The latch's share falls as fingers are added, because the gain rises, so the first count that
@@ -462,13 +469,13 @@ pub fn judge(design: &Design, predictions: &[Prediction]) -> Vec<String> {
     let c = &design.comparator;
     let mut misses = Vec::new();
     for p in predictions {
-        if p.sigma_mv > c.sigma_target_mv {
+        if !(p.sigma_mv <= c.sigma_target_mv) {
             misses.push(format!(
                 "{}: offset sigma {:.3} mV is above the target of {} mV",
                 p.corner, p.sigma_mv, c.sigma_target_mv
             ));
         }
-        if p.decision_ns > c.decision_limit_ns {
+        if !(p.decision_ns <= c.decision_limit_ns) {
             misses.push(format!(
                 "{}: decision time {:.2} ns is above {} ns",
                 p.corner, p.decision_ns, c.decision_limit_ns

@@ -232,20 +232,16 @@ fn sizer_refuses_a_drop_past_the_tables_and_an_off_grid_length() {
         assert!(error.contains("beyond the tables' last VDS"), "{error}");
     }
 
-    // List a drop just inside the bound as a miss: the load is sized for 2.49 V at ss_hot, where the
-    // falling upper piece of the load curve then finds no drop for the same current.
+    // Size a drop just inside the bound, whose whole tail current the load then cannot carry
     let mut inside = design.clone();
     inside.comparator.load_drop_v = 2.49;
-    match comparator::size(&inside, &corners, &CONSTANTS, "inside") {
-        Ok(sizing) => println!(
-            "PASS sizing with a load drop of 2.49 V, {} predicted misses (listed as a miss)",
-            sizing.misses.len()
-        ),
-        Err(error) if error.starts_with("ss_hot: the load cannot carry") => {
-            println!("MISS sizing with a load drop of 2.49 V: {error}")
-        }
-        Err(error) => panic!("sizing with a load drop of 2.49 V: {error}"),
-    }
+    let sizing = comparator::size(&inside, &corners, &CONSTANTS, "inside").unwrap();
+    println!("sizing with a load drop of 2.49 V: {:?}", sizing.misses);
+    assert!(
+        sizing.misses.iter().any(|m| m.contains("whole tail current")),
+        "{:?}",
+        sizing.misses
+    );
 
     // Refuse a length between the tables' lengths
     let off_grid: [(&str, fn(&mut Design)); 2] = [
@@ -317,14 +313,14 @@ fn square_law_table(k: f64, vt: f64) -> Table {
 
 #[test]
 fn load_curve_is_exact_for_a_square_law_device() {
-    // Hold the device in triode up to 2.5 V, so one quadratic describes both pieces
+    // Hold the device in triode up to 2.5 V
     let (k, vt, vgs) = (20e-6, 0.5, 3.0);
     let curve = LoadCurve::new(&square_law_table(k, vt), 1.0, vgs).unwrap();
 
-    // Compare against the full-scale values, because gds falls to zero at 2.5 V
+    // Compare the quadratic piece against the full-scale values up to 0.8 V
     let overdrive = vgs - vt;
     let (current_scale, slope_scale) = (k * overdrive * overdrive, k * overdrive);
-    for v in [0.1, 0.3, 0.55, 0.8, 1.2, 2.0, 2.5] {
+    for v in [0.1, 0.3, 0.55, 0.8] {
         let (current, gds) = curve.current(v);
         println!(
             "square law at {v} V: {current:.4e} A/um, gds {gds:.4e}, gm {:.4e}",
@@ -334,13 +330,17 @@ fn load_curve_is_exact_for_a_square_law_device() {
         assert!((gds - k * (overdrive - v)).abs() < 1e-9 * slope_scale);
         assert!((curve.gm(v) - k * v).abs() < 1e-9 * slope_scale);
     }
-}
 
-/// Drops of the ss_hot load whose current `drop_for` cannot find, printed as MISS without failing
-///
-/// The quadratic through 0.8, 1.5 and 2.5 V peaks below 2.5 V, so a current above the one at 2.5 V is
-/// refused although the curve carries it.
-const DROP_MISSES: [f64; 1] = [2.4];
+    // Hold the straight pieces above 0.8 V to the table's points and to a slope that never falls below zero
+    for v in [1.5, 2.5] {
+        let current = curve.current(v).0;
+        println!("square law at {v} V: {current:.4e} A/um on the table's point");
+        assert!((current - k * (overdrive * v - v * v / 2.0)).abs() < 1e-9 * current_scale);
+    }
+    for v in [0.9, 1.2, 2.0, 2.4] {
+        assert!(curve.current(v).1 >= 0.0, "gds below zero at {v} V");
+    }
+}
 
 #[test]
 fn load_curve_inverts_its_drop_on_a_real_table() {
@@ -372,30 +372,19 @@ fn load_curve_inverts_its_drop_on_a_real_table() {
     );
 
     // Invert the curve at three widths
-    let mut failures = Vec::new();
     for width in [1.0, 7.5, 40.0] {
         for v in [0.05, 0.3, 0.5, 0.8, 1.2, 2.4] {
             let amperes = width * curve.current(v).0;
-            let listed = DROP_MISSES.contains(&v);
-            let line = format!("W {width} um, {:.3} uA made at {v} V", amperes * 1e6);
-            match (curve.drop_for(width, amperes), listed) {
-                (Some(drop), _) => {
-                    let back = curve.current(drop).0 * width;
-                    assert!(relative(back, amperes) < 1e-9, "{line}: {back} A back");
-                    let note = if listed { " (listed as a miss)" } else { "" };
-                    println!("PASS {line}: drop {drop:.6} V{note}");
-                }
-                (None, true) => println!("MISS {line}: no drop found"),
-                (None, false) => {
-                    println!("FAIL {line}: no drop found");
-                    failures.push(line);
-                }
-            }
+            let drop = curve
+                .drop_for(width, amperes)
+                .unwrap_or_else(|| panic!("W {width} um: no drop for the current made at {v} V"));
+            let back = curve.current(drop).0 * width;
+            println!("W {width} um, {:.3} uA made at {v} V: drop {drop:.6} V", amperes * 1e6);
+            assert!(relative(back, amperes) < 1e-9, "{back} A back");
         }
         let beyond = width * curve.current(2.5).0 * 1.001;
         assert!(curve.drop_for(width, beyond).is_none());
     }
-    assert!(failures.is_empty(), "{failures:?}");
 }
 
 #[test]
@@ -422,17 +411,11 @@ fn worst_takes_the_larger_figure_in_either_order_and_the_first_of_equals() {
     );
     assert!(comparator::worst(&[], sigma).is_none());
 
-    // List a NaN figure as a miss: `worst` compares with `>`, so a NaN after the first corner is passed over
+    // Take a NaN as the worst in either order
     let mut garbled = good("ss_hot");
     garbled.sigma_mv = f64::NAN;
-    let picks: Vec<String> = [[garbled.clone(), low.clone()], [low, garbled]]
-        .iter()
-        .map(|order| comparator::worst(order, sigma).unwrap().corner.clone())
-        .collect();
-    if picks.iter().all(|c| c == "ss_hot") {
-        println!("PASS worst picks a NaN sigma in either order (listed as a miss)");
-    } else {
-        println!("MISS worst picks {picks:?} for a NaN sigma at ss_hot, so the NaN is hidden in one order");
+    for order in [[garbled.clone(), low.clone()], [low, garbled]] {
+        assert_eq!(comparator::worst(&order, sigma).unwrap().corner, "ss_hot");
     }
 }
 
@@ -473,7 +456,7 @@ fn judge_flags_each_figure_just_past_its_limit_in_both_orders() {
     let misses = comparator::judge(&design, &[lost]);
     assert!(misses.len() == 1 && misses[0].contains("cannot carry"), "{misses:?}");
 
-    // List NaN figures as misses: judge compares with `>`, so a NaN passes its target
+    // Flag a NaN figure
     let nan_cases: [(&str, fn(&mut Prediction)); 2] = [
         ("offset sigma", |p| p.sigma_mv = f64::NAN),
         ("decision time", |p| p.decision_ns = f64::NAN),
@@ -482,11 +465,8 @@ fn judge_flags_each_figure_just_past_its_limit_in_both_orders() {
         let mut p = good("tt");
         set(&mut p);
         let misses = comparator::judge(&design, &[p]);
-        if misses.len() == 1 {
-            println!("PASS judge flags a NaN {text} (listed as a miss)");
-        } else {
-            println!("MISS judge passes a NaN {text} ({misses:?})");
-        }
+        println!("judge of a NaN {text}: {misses:?}");
+        assert_eq!(misses.len(), 1, "{text}");
     }
 }
 
