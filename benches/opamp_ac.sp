@@ -57,8 +57,9 @@ xsnextnn aresn vdd anextn 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mul
 xsnextnp aresn 0 anextn vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
 xcnextp vcm anextp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=56 m=56
 xcnextn vcm anextn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=56 m=56
-xccompp vcm aresp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4
-xccompn vcm aresn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4
+* The comparator's input, about 0.5 to 0.6 pF per side in its sizing, is drawn as 10 MIM units.
+xccompp vcm aresp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=10 m=10
+xccompn vcm aresn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=10 m=10
 
 * Give each summing node a DC path to its own output
 * The inductors resonate with the summing nodes near 3 mHz, far below the

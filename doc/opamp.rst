@@ -72,7 +72,7 @@ In the run of ``make`` of 2026-12-20 the sizer needed 4 passes. The slow corner 
    * - feedback factor β
      - 0.481
    * - load per side
-     - 4.90 pF
+     - 5.30 pF
    * - largest step V0
      - 0.966 V
    * - end of slewing V_L
@@ -82,7 +82,7 @@ In the run of ``make`` of 2026-12-20 the sizer needed 4 passes. The slow corner 
    * - loop crossover
      - 16.9 MHz
    * - stored charge of the next stage per side
-     - 3.64 pC
+     - 4.03 pC
    * - gm1
      - 344 uS
 
@@ -112,15 +112,15 @@ In the run of ``make`` of 2026-12-20 the sizer needed 4 passes. The slow corner 
      - 25 uA each
    * - second stage
      - nfet
-     - 19 x 9.75/1
-     - 255 uA each
+     - 20 x 10.18/1
+     - 280 uA each
    * - sources
      - pfet
-     - 51 x 10/2
-     - 255 uA each
+     - 56 x 10/2
+     - 280 uA each
    * - nulling devices
      - nfet
-     - 2 x 9.12/1
+     - 2 x 10.02/1
      - none
    * - CMFB tail and pair
      - pfet
@@ -149,39 +149,39 @@ The table gives the run of ``make verify`` of 2026-12-20. Every figure with a ba
    * - gm of the pair (uS)
      - 403 / 395
      - 350 / 338
-     - 485 / 478
+     - 485 / 479
    * - gm of the second stage (uS)
-     - 3009 / 3048
-     - 2550 / 2578
-     - 3765 / 3860
+     - 3304 / 3353
+     - 2800 / 2836
+     - 4135 / 4210
    * - DC gain (dB)
-     - 88.7 / 89.5
-     - 86.8 / 85.5
-     - 90.8 / 91.6
+     - 88.7 / 89.7
+     - 86.8 / 83.7
+     - 90.8 / 91.7
    * - op-amp unity-gain frequency (MHz)
-     - 43.1 / 40.3
-     - 32.8 / 29.7
-     - 59.7 / 56.3
+     - 43.1 / 40.7
+     - 32.8 / 30.6
+     - 59.6 / 56.8
    * - op-amp phase margin (degrees)
-     - 52.8 / 57.0
-     - 55.8 / 62.6
-     - 50.6 / 54.0
+     - 52.8 / 58.2
+     - 55.6 / 62.7
+     - 50.7 / 55.3
    * - amplify loop crossover (MHz)
      - 23.5 / 21.4
-     - 17.9 / 15.9
+     - 17.9 / 16.3
      - 32.4 / 29.6
    * - amplify loop phase margin (degrees)
-     - 68.0 / 71.0
-     - 69.8 / 73.3
-     - 66.6 / 69.5
+     - 68.0 / 72.0
+     - 69.7 / 74.1
+     - 66.6 / 70.5
    * - unity-gain loop phase margin (degrees)
-     - 51.1 / 56.2
-     - 52.0 / 60.1
-     - 49.8 / 53.6
+     - 52.2 / 57.4
+     - 52.9 / 60.9
+     - 50.9 / 54.8
    * - supply current with IBIAS (uA)
-     - 580 / 594
-     - 580 / 588
-     - 580 / 598
+     - 630 / 646
+     - 630 / 639
+     - 630 / 650
 
 The DC gain is met with 13 dB or more over the specification's 72 dB at every corner. The sizer predicts the margins 3 to 8 degrees low, because it treats the nulling device's zero and pole as ideal. The predicted settling time at the slow corner is 65.6 ns of the 85 ns window. It is checked against a simulation only when the settle bench exists.
 
@@ -238,7 +238,7 @@ The remove_startup_clamp fault removes the clamp cell, with its sense path, from
 Benches
 =======
 
-The opamp_ac bench measures the gain of mx2_opamp and the loop gain of the stage in both phases. It holds two copies of the op-amp, each with its own clocks, capacitors and switches, and PD low. The amplify copy has PHI2 high, the bottom plates of C2 and C3 switched to the outputs and those of C1 to REFP and REFN. Each of its outputs also drives the next stage, 56 units behind that stage's input switch with the far plates at VCM, and 4 units of comparator input. The unity-gain copy has PHI1 high, each output switched to its own summing node, and the bottom plates of C1, C2 and C3 switched to VCM. Every switch is a transmission gate of g5v0d10v5 devices with W = 10 um and L = 0.5 um, m = 8 for the unity-gain switch and m = 4 for the others.
+The opamp_ac bench measures the gain of mx2_opamp and the loop gain of the stage in both phases. It holds two copies of the op-amp, each with its own clocks, capacitors and switches, and PD low. The amplify copy has PHI2 high, the bottom plates of C2 and C3 switched to the outputs and those of C1 to REFP and REFN. Each of its outputs also drives the next stage, 56 units behind that stage's input switch with the far plates at VCM, and 10 units for the comparator's input (0.53 pF at nominal, against 0.50 to 0.60 pF in the comparator's sizing). The unity-gain copy has PHI1 high, each output switched to its own summing node, and the bottom plates of C1, C2 and C3 switched to VCM. Every switch is a transmission gate of g5v0d10v5 devices with W = 10 um and L = 0.5 um, m = 8 for the unity-gain switch and m = 4 for the others.
 
 The summing nodes of the amplify copy have no DC path, so a 1e15 H inductor ties each to its own output. It resonates with the summing node near 3 mHz and moves the feedback factor by less than 1e-5 at 1 Hz, the lowest frequency of the sweep.
 

@@ -41,7 +41,7 @@ const C1: f64 = 28.0;
 const C2: f64 = 28.0;
 const C3: f64 = 1.0;
 const NEXT_STAGE: f64 = 56.0;
-const COMPARATOR: f64 = 4.0;
+const COMPARATOR: f64 = 10.0;
 
 /// Capacitance on the amplify summing node beyond C1, C2 and C3, in units
 /// The macro-model has no input capacitance and no switch touches that node.

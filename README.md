@@ -10,8 +10,8 @@ You need the machine's EDA tools (ngspice, Magic, Netgen, KLayout), the kit unde
 
 | Command | What it does |
 |---|---|
-| `make` | builds suitra, sweeps the gm/ID tables, sizes the op-amp, writes the SPICE views, the GDS and the LEF of every cell, and checks the capacitor array's placement |
-| `make test` | runs the Rust tests, builds everything from source, compares the op-amp's predictions with simulations (`make verify`), runs `signoff run signoff/mx2_stage.toml` and prints `signoff/pending` |
+| `make` | builds suitra, sweeps the gm/ID tables, sizes the comparator and the op-amp, writes the SPICE views, the GDS and the LEF of every cell, and checks the capacitor array's placement |
+| `make test` | runs the Rust tests, builds everything from source, compares the predictions of the op-amp and the comparator with simulations (`make verify`), runs `signoff run signoff/mx2_stage.toml` and prints `signoff/pending` |
 
 `make test` fails when signoff ends with SIGNOFF FAIL or SIGNOFF ERROR. It passes on SIGNOFF OPEN, which means that everything that failed is on the pending list. Only SIGNOFF PASS on the last line of `signoff run` is signed off. `.ci/run` installs what the flow needs and calls `make test`.
 
@@ -20,13 +20,13 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make tables` | sweeps both devices at every corner into build/gmid/ |
-| `make size` | sizes the op-amp from the tables into build/sizing/ (a JSON file and a report) |
+| `make size` | sizes the comparator and then the op-amp, whose load holds the comparator's input, from the tables into build/sizing/ (a JSON file and a report of each) |
 | `make views` | writes the netlists of every cell into build/views/ |
-| `make verify` | runs the opamp_ac bench and an operating point of the sized op-amp at every corner and prints predicted against simulated figures |
+| `make verify` | runs the opamp_ac bench and an operating point of the sized op-amp at every corner, and the comparator bench at every corner and over 30 mismatch samples at tt, and prints predicted against simulated figures |
 | `make stuck-study` | starts the op-amp core without its clamp, and the op-amp with it, from both rails at every corner |
 | `make check-layout` | checks the dummy ring and the centroids of the capacitor groups in the GDS |
 | `make update-views` | copies freshly built views over the committed ones in `views/`, which signoff compares with every build |
-| `make doc-images` | renders the layout picture, the gm/ID curves and the op-amp's Bode plot of the user guide |
+| `make doc-images` | renders the layout picture, the gm/ID curves, the op-amp's Bode plot and the comparator's offset histogram and regeneration waveform of the user guide |
 
 While you work on a bench, `suitra bench cap_array --corner tt` runs one bench of `signoff/mx2_stage.toml` on the committed views at one corner of the specification, with the models and cells loaded as signoff loads them. It takes the kit from `$PDK_ROOT`, prints every figure of the log as "name = value" and names its run folder under build/bench/. It fails when ngspice fails or when a figure that a specification row judges is missing or not a number. With `--views DIR` the bench loads the SPICE views of that folder instead of `views/`, for example those of a patched copy in a study.
 
@@ -41,7 +41,7 @@ While you work on a bench, `suitra bench cap_array --corner tt` runs one bench o
 | `signoff/` | the sign-off configuration, the locked copy of the specification's limits and the pending list |
 | `tests/` | Rust tests, own test inputs (`tests/cases`), planted faults (`tests/faults`) |
 | `study/` | decks of the design studies that `make stuck-study` runs outside signoff |
-| `doc/` | the user guide (the stage, the op-amp, the capacitor array, the gm/ID tables) and the design review table |
+| `doc/` | the user guide (the stage, the op-amp, the comparator, the capacitor array, the gm/ID tables) and the design review table |
 
 ## Packages
 
