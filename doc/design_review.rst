@@ -29,7 +29,7 @@ Where a row says that its cover is not built yet, its key (suitra:review:R1 and 
      - The kit's 8.2 mV um (nfet) and 12 mV um (pfet) are single-device σ(VT). A pair sized with 8.2 mV um for σ = 1.27 mV gave σ = 1.71 mV, and the worst of 30 samples pushed the residue to 0.983 Vref.
      - high
      - Pairs are sized with 11.6 and 17.0 mV um. The load pair and the latch are added to the offset budget, and the comparator input capacitance (about 0.2 pF per side) is carried into the load.
-     - The test pair_constants_match_the_kit_line (tests/tables.rs) reads the kit's constants and compares the nfet pair constant with the kit's own note. The comparator_offset and peak_residue rows over 30 mismatch samples are not built yet (suitra:review:R3).
+     - The test pair_constants_match_the_kit_line (tests/tables.rs) reads the kit's constants and compares the nfet pair constant with the kit's own note. The comparator is sized with the pair constants, its loads and its latch, and its input capacitance is carried into the op-amp's load ("MX2 comparator"). The comparator_offset row is met on the schematic over 30 mismatch samples. The peak_residue row over 30 samples is not built yet (suitra:review:R3).
    * - R4. CI time did not fit
      - The CI table was summed wrongly and counted each fault at 8 minutes. Because signoff re-extracts each fault's copy and re-runs its whole row with the samples, the estimated run exceeded 60 minutes on 2 cores.
      - high

@@ -157,23 +157,23 @@ The table gives the run of ``make verify`` of 2026-12-20. Every figure with a ba
    * - DC gain (dB)
      - 88.7 / 89.7
      - 86.8 / 83.7
-     - 90.8 / 91.7
+     - 90.8 / 91.6
    * - op-amp unity-gain frequency (MHz)
-     - 43.1 / 40.7
-     - 32.8 / 30.6
-     - 59.6 / 56.8
+     - 43.1 / 40.2
+     - 32.8 / 30.3
+     - 59.6 / 56.2
    * - op-amp phase margin (degrees)
-     - 52.8 / 58.2
-     - 55.6 / 62.7
-     - 50.7 / 55.3
+     - 52.8 / 56.9
+     - 55.6 / 61.4
+     - 50.7 / 54.2
    * - amplify loop crossover (MHz)
-     - 23.5 / 21.4
-     - 17.9 / 16.3
-     - 32.4 / 29.6
+     - 23.5 / 21.3
+     - 17.9 / 16.2
+     - 32.4 / 29.5
    * - amplify loop phase margin (degrees)
-     - 68.0 / 72.0
-     - 69.7 / 74.1
-     - 66.6 / 70.5
+     - 68.0 / 71.1
+     - 69.7 / 73.2
+     - 66.6 / 69.7
    * - unity-gain loop phase margin (degrees)
      - 52.2 / 57.4
      - 52.9 / 60.9
@@ -207,7 +207,7 @@ Stuck-state study
    * - tt
      - VDD
      - stuck for the whole 5 us run
-     - recovers in 618 ns
+     - recovers in 619 ns
    * - tt
      - VSS
      - recovers in 1018 ns
@@ -215,23 +215,23 @@ Stuck-state study
    * - ss_hot
      - VDD
      - stuck for the whole 5 us run
-     - recovers in 816 ns
+     - recovers in 817 ns
    * - ss_hot
      - VSS
      - recovers in 1023 ns
-     - recovers in 424 ns
+     - recovers in 426 ns
    * - ff_cold
      - VDD
      - stuck for the whole 5 us run
-     - recovers in 724 ns
+     - recovers in 813 ns
    * - ff_cold
      - VSS
      - recovers in 1014 ns
-     - recovers in 329 ns
+     - recovers in 332 ns
 
 Without the clamp, the start from VDD stays stuck at every corner. The state is held at the pair's common source: with the outputs at VDD, the unity-gain connection puts the inputs at VDD as well, the pair is cut off, TAIL sits at VDD (3.299 V at tt) and the loads pull the first-stage outputs to VSS (-4 mV at tt). The second stage is then off and the PMOS sources hold the outputs at VDD. This state is also the operating point that ngspice finds for the clamp-less core with no start given, at every corner. The start from VSS recovers by itself in about 1 us, because the pair conducts with its inputs low and the CMFB refresh moves the sense capacitors back in a few periods. The clamp acts on TAIL, the node that holds the stuck state, and releases it as soon as the tail source regains saturation, which is when the pair carries the tail current again.
 
-In normal operation the clamp's detector and pull devices carry only leakage, but its continuous sense path does carry current. The study also runs study/clamp_idle.sp, an operating point of the whole op-amp with its outputs held 0.5 V apart, the largest residue. In the run of 2026-12-20 the sense path carried 119 nA at tt, 30 nA at ss_hot and 315 nA at ff_cold, the detector 5.3 nA at ss_hot and less than 1 pA at the other corners, and each pull device less than 0.1 nA.
+In normal operation the clamp's detector and pull devices carry only leakage, but its continuous sense path does carry current. The study also runs study/clamp_idle.sp, an operating point of the whole op-amp with its outputs held 0.5 V apart, the largest residue. In the run of 2026-12-20 the sense path carried 119 nA at tt, 30 nA at ss_hot and 314 nA at ff_cold, the detector 5.3 nA at ss_hot and less than 1 pA at the other corners, and each pull device less than 0.1 nA.
 
 The remove_startup_clamp fault removes the clamp cell, with its sense path, from the op-amp. signoff then finds the start from VDD stuck and the project row opamp_start (at most 1000 ns) failed.
 
@@ -269,6 +269,6 @@ A third run injects at the op-amp inputs instead. The outputs then drive the net
 
 A curve gives no figures, and the run fails, when it is inverted at 1 Hz, is not above 1 at 1 Hz, does not fall to 1 below 10 GHz, or crosses 1 more than once. dc_gain_db is left out, and the run fails, when the gain falls by 3 dB or more from 1 Hz to 10 Hz, because 1 Hz then lies less than a decade below the dominant pole. The deck names each reason on a line that starts with "Error: opamp_ac:", and ``suitra bench`` quotes these lines when the run fails.
 
-The test loop_gains_match_the_hand_calculation (tests/opamp_ac.rs) runs the deck on a behavioural op-amp with known gain, poles and output resistance, and compares every figure with a hand calculation from the feedback factor (C2 + C3)/(C1 + C2 + C3) and the loads of the network. Its bounds are 0.05 dB, 2% in frequency and 1.5 degrees. In ``cargo test --release --locked --test opamp_ac`` of 2026-12-20 the largest misses were 0.64% (ugf_hz) and 0.60 degrees (pm_deg). They come from the capacitance of the kit switches, which the hand calculation leaves out. The voltage injection alone in place of T would miss the crossover by 5.4% and the margin by 5.6 degrees.
+The test loop_gains_match_the_hand_calculation (tests/opamp_ac.rs) runs the deck on a behavioural op-amp with known gain, poles and output resistance, and compares every figure with a hand calculation from the feedback factor (C2 + C3)/(C1 + C2 + C3) and the loads of the network. Its bounds are 0.05 dB, 2% in frequency and 1.5 degrees. In ``cargo test --release --locked --test opamp_ac`` of 2026-12-20 the largest misses were 0.64% (ugf_hz) and 0.59 degrees (pm_deg). They come from the capacitance of the kit switches, which the hand calculation leaves out. The voltage injection alone in place of T would miss the crossover by 5.7% and the margin by 6.0 degrees.
 
 The opamp_start bench holds two copies of mx2_opamp in the PHI1 connection, each with its own unity-gain and input switches and 57 units on each summing node, and starts one copy with both outputs at VDD and the other with both at VSS. The CMFB clocks run as in the stage for 5 us. A copy has recovered when its output common mode stays within 10 mV, and its differential output within 5 mV, of their own waveforms over the last clock period, compared at the same phase of the clock. The bands follow the waveform because the switched CMFB leaves a ripple on the common mode in every period. The bench prints the recovery time of each copy (recover_vdd_ns, recover_vss_ns) and the longer of the two (recover_ns), which the project row opamp_start judges. A copy whose final common mode lies more than 0.2 V from VCM, or that leaves a band within the last 1 us of the run, has not recovered. Its time is then the run length, and its flag (stuck_vdd or stuck_vss) is 1. To run the bench on another folder of views, such as a patched copy, you give it with ``suitra bench opamp_start --corner tt --views DIR``.

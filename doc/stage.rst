@@ -126,4 +126,4 @@ The chain bench drives two extracted stages across the major carry of the first.
 Status
 ======
 
-The capacitor array mx2_cap_array exists with its GDS, LEF and SPICE views, its layout check (``suitra check-layout``) and its capacitance bench. The op-amp mx2_opamp exists as a sized schematic with its opamp_ac and opamp_start benches, and its guide is "MX2 op-amp". The op-amp's layout, the comparator, the switches, the stage and its other benches are listed in signoff/pending.
+The capacitor array mx2_cap_array exists with its GDS, LEF and SPICE views, its layout check (``suitra check-layout``) and its capacitance bench. The op-amp mx2_opamp exists as a sized schematic with its opamp_ac and opamp_start benches, and its guide is "MX2 op-amp". The comparator mx2_comparator exists as a sized schematic with its comparator bench, and its guide is "MX2 comparator". The layouts of the op-amp and the comparator, the switches, the stage and its other benches are listed in signoff/pending.
