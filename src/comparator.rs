@@ -1,8 +1,8 @@
 //! Comparator sizing from the gm/ID tables
 
 use crate::design::Design;
-use crate::opamp::{CornerTables, Mos};
-use crate::tables::{Device, Grid, Table};
+use crate::opamp::{grid_length, CornerTables, Mos};
+use crate::tables::{Device, Table};
 use serde::{Deserialize, Serialize};
 use std::f64::consts::PI;
 use std::path::Path;
@@ -95,18 +95,6 @@ pub struct Sizing {
     pub devices: Devices,
     pub predictions: Vec<Prediction>,
     pub misses: Vec<String>,
-}
-
-/// Refuse a length that the tables do not hold
-fn grid_length(name: &str, length_um: f64, grid: &Grid) -> Result<f64, String> {
-    if grid.lengths_um.iter().any(|l| (l - length_um).abs() < 1e-9) {
-        Ok(length_um)
-    } else {
-        Err(format!(
-            "comparator.{name} = {length_um} um is not a length of the gm/ID tables ({:?} um)",
-            grid.lengths_um
-        ))
-    }
 }
 
 /// Quadratic through three points, evaluated with its slope at x
@@ -394,8 +382,8 @@ pub fn size(design: &Design, corners: &[CornerTables], constants: &Constants, so
             )
         })?;
     let grid = &slow.nfet.grid;
-    grid_length("pair_length_um", c.pair_length_um, grid)?;
-    grid_length("load_length_um", c.load_length_um, grid)?;
+    grid_length("comparator.pair_length_um", c.pair_length_um, grid)?;
+    grid_length("comparator.load_length_um", c.load_length_um, grid)?;
     let finger_area = design.opamp.finger_um * c.pair_length_um;
 
     // Size the load for its drop at half the tail current at the slow corner

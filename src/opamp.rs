@@ -238,13 +238,13 @@ fn network(design: &Design, corner: &Corner, comparator_input_ff: f64) -> Result
     })
 }
 
-/// Refuse a length that the tables do not hold, because lookups between lengths are less exact
-fn grid_length(name: &str, length_um: f64, grid: &Grid) -> Result<f64, String> {
+/// Refuse a length of a design input's key that the tables do not hold, because lookups between lengths are less exact
+pub fn grid_length(key: &str, length_um: f64, grid: &Grid) -> Result<f64, String> {
     if grid.lengths_um.iter().any(|l| (l - length_um).abs() < 1e-9) {
         Ok(length_um)
     } else {
         Err(format!(
-            "opamp.{name} = {length_um} um is not a length of the gm/ID tables ({:?} um)",
+            "{key} = {length_um} um is not a length of the gm/ID tables ({:?} um)",
             grid.lengths_um
         ))
     }
@@ -477,11 +477,11 @@ pub fn size(design: &Design, corners: &[CornerTables], source: &str) -> Result<S
         .find(|c| c.corner.name == o.slow_corner)
         .ok_or_else(|| format!("opamp.slow_corner {} is not a corner of the limits file", o.slow_corner))?;
     let grid = &slow.nfet.grid;
-    let pair_l = grid_length("pair_length_um", o.pair_length_um, grid)?;
-    let mut load_l = grid_length("load_length_um", o.load_length_um, grid)?;
-    let mut second_l = grid_length("second_length_um", o.second_length_um, grid)?;
-    let bias_l = grid_length("bias_length_um", o.bias_length_um, grid)?;
-    let nulling_l = grid_length("nulling_length_um", o.nulling_length_um, grid)?;
+    let pair_l = grid_length("opamp.pair_length_um", o.pair_length_um, grid)?;
+    let mut load_l = grid_length("opamp.load_length_um", o.load_length_um, grid)?;
+    let mut second_l = grid_length("opamp.second_length_um", o.second_length_um, grid)?;
+    let bias_l = grid_length("opamp.bias_length_um", o.bias_length_um, grid)?;
+    let nulling_l = grid_length("opamp.nulling_length_um", o.nulling_length_um, grid)?;
     let finger = o.finger_um;
     if !(FINGER_RANGE_UM.0..=FINGER_RANGE_UM.1).contains(&finger) {
         return Err(format!(
