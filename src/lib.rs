@@ -28,3 +28,15 @@ pub fn write_text(path: &Path, text: &str) -> Result<(), String> {
     }
     std::fs::write(path, text).map_err(|e| format!("cannot write {}: {e}", path.display()))
 }
+
+/// Read a sizing file that `suitra size` wrote
+pub fn read_json<T: serde::de::DeserializeOwned>(path: &Path) -> Result<T, String> {
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| format!("cannot read {} ({e}); run `suitra size` first", path.display()))?;
+    serde_json::from_str(&text).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+/// JSON text of a sizing, ending in a newline
+pub fn json_text<T: serde::Serialize>(value: &T) -> String {
+    serde_json::to_string_pretty(value).expect("a sizing always serialises") + "\n"
+}

@@ -690,13 +690,11 @@ pub fn judge(design: &Design, requirement: &Requirement, predictions: &[Predicti
 
 impl Sizing {
     pub fn load(path: &Path) -> Result<Sizing, String> {
-        let text = std::fs::read_to_string(path)
-            .map_err(|e| format!("cannot read {} ({e}); run `suitra size` first", path.display()))?;
-        serde_json::from_str(&text).map_err(|e| format!("{}: {e}", path.display()))
+        crate::read_json(path)
     }
 
     pub fn to_json(&self) -> String {
-        serde_json::to_string_pretty(self).expect("a sizing always serialises") + "\n"
+        crate::json_text(self)
     }
 
     /// Plain-text report of the requirement and every corner's predictions
