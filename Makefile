@@ -18,7 +18,7 @@ $(SUITRA): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 tables: $(SUITRA)
 	$(SUITRA) --design $(DESIGN) tables --limits signoff/mx2_stage.limits.toml --out build/gmid
 
-# Size the op-amp from the tables
+# Size the comparator, the op-amp and the stage's switches from the tables
 size: tables
 	$(SUITRA) --design $(DESIGN) size --limits signoff/mx2_stage.limits.toml --tables build/gmid --out build/sizing
 
@@ -26,7 +26,7 @@ size: tables
 views: size
 	$(SUITRA) --design $(DESIGN) netlist --out build/views --sizing build/sizing
 
-# Compare the op-amp's predictions with simulations of its schematic
+# Compare the predictions with simulations of the schematics
 verify: views
 	$(SUITRA) --design $(DESIGN) verify --config $(CONFIG) --sizing build/sizing --views build/views
 
@@ -46,12 +46,13 @@ check-layout: layout
 update-views: views layout
 	cp build/views/*.spice build/views/*.lef views/
 
-# Render the layout picture, the gm/ID curves, the op-amp's Bode plot and the comparator's plots of the user guide
+# Render the layout picture, the gm/ID curves, the op-amp's Bode plot, and the comparator's and the stage's plots of the user guide
 doc-images: layout verify
 	klayout -zz -r doc/render_layout.py -rd gds=build/gds/mx2_cap_array.gds -rd png=doc/images/mx2_cap_array.png
 	$(SUITRA) --design $(DESIGN) tables --limits signoff/mx2_stage.limits.toml --out build/gmid --plot doc/images
 	$(SUITRA) --design $(DESIGN) bode --corner tt --config $(CONFIG) --views build/views --png doc/images/mx2_opamp_bode.png
 	$(SUITRA) --design $(DESIGN) comparator-plots --corner ss_hot --config $(CONFIG) --views build/views --verify build/verify
+	$(SUITRA) --design $(DESIGN) stage-plots --corner ss_hot --config $(CONFIG) --views build/views
 
 # Run the Rust tests, build everything, verify the sizing and sign off
 test:

@@ -43,12 +43,12 @@ xsrefnp a1n 0 refn vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
 * Switch C2 and C3 to the outputs
 xsf2pn a2p vdd aresp 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
 xsf2pp a2p 0 aresp vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsf3pn a3p vdd aresp 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsf3pp a3p 0 aresp vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
+xsf3pn a3p vdd aresp 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
+xsf3pp a3p 0 aresp vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
 xsf2nn a2n vdd aresn 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
 xsf2np a2n 0 aresn vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsf3nn a3n vdd aresn 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsf3np a3n 0 aresn vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
+xsf3nn a3n vdd aresn 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
+xsf3np a3n 0 aresn vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
 
 * Load the outputs with the next stage's input network and comparator
 xsnextpn aresp vdd anextp 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
@@ -80,10 +80,10 @@ itianup 0 uoutp dc 0 ac 0
 itianun 0 uoutn dc 0 ac 0 180
 
 * Tie each output to its own summing node
-xsunitypn uresp vdd usump 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=8 mult=8
-xsunitypp uresp 0 usump vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=8 mult=8
-xsunitynn uresn vdd usumn 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=8 mult=8
-xsunitynp uresn 0 usumn vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=8 mult=8
+xsunitypn uresp vdd usump 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3 mult=3
+xsunitypp uresp 0 usump vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3 mult=3
+xsunitynn uresn vdd usumn 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3 mult=3
+xsunitynp uresn 0 usumn vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3 mult=3
 
 * Capacitor network of the sample phase
 xc1up usump u1p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
@@ -98,14 +98,14 @@ xsin1pn u1p vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
 xsin1pp u1p 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
 xsin2pn u2p vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
 xsin2pp u2p 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsin3pn u3p vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsin3pp u3p 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
+xsin3pn u3p vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
+xsin3pp u3p 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
 xsin1nn u1n vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
 xsin1np u1n 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
 xsin2nn u2n vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
 xsin2np u2n 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsin3nn u3n vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsin3np u3n 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
+xsin3nn u3n vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
+xsin3np u3n 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
 
 .control
 set num_threads=1

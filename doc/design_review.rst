@@ -19,12 +19,12 @@ Where a row says that its cover is not built yet, its key (suitra:review:R1 and 
      - The plan ended slewing at 0.1 V after 20 ns and counted linear settling from there. A Miller op-amp leaves slewing only when the error falls to 2/(β gm/ID), which is 0.36 V at ss and 85 C. With the plan's values a single-pole model ends 2.2 mV off at 190 ns.
      - high
      - The time constant comes from T = τ[(V0/V_L - 1) + ln(V_L/ε)] and a step model with both poles, sized at the slow corner with cap high. The op-amp needs at least 37 MHz there.
-     - The tests of tests/step.rs compare the step model with hand calculations of the settling formula at both edges of slewing and with an ngspice macro-model of the loop at β = 0.49, 40 MHz and 65 degrees. The settle bench at the three corners is not built yet (suitra:review:R1).
+     - The tests of tests/step.rs compare the step model with hand calculations of the settling formula at both edges of slewing and with an ngspice macro-model of the loop at β = 0.49, 40 MHz and 65 degrees. The settle bench ("MX2 stage", section Settling) runs the stage at the three corners, and ``suitra verify`` holds its settling time to the step model's within a factor of 1.50.
    * - R2. Settle load was too light
      - A fixed 3.0 pF per side assumed a 50 fF unit and a next stage starting from the common mode. The kit's MIM unit is 53.0 fF (61.3 fF at cap high). The real next stage keeps C1 at a reference and C2 and C3 at its old residue, and the output must move up to 3 pC per side instead of 1.5 pC.
      - high
      - Unit values come from the model expression at each corner. Every settling bench is loaded by a real next stage that carries the worst stored state.
-     - The test mim_unit_matches_an_ac_run (tests/tables.rs) compares the unit value that suitra reads from the model expression with an ngspice AC run of one cap_mim_m3_1 at the three cap corners. The settle bench with its next-stage load is not built yet (suitra:review:R2).
+     - The test mim_unit_matches_an_ac_run (tests/tables.rs) compares the unit value that suitra reads from the model expression with an ngspice AC run of one cap_mim_m3_1 at the three cap corners. The settle bench loads the stage with the next stage's input network of kit MIM units, its switches and its comparator, with C1 at the opposite reference and C2 at the opposite carry residue.
    * - R3. Mismatch constants were per device
      - The kit's 8.2 mV um (nfet) and 12 mV um (pfet) are single-device σ(VT). A pair sized with 8.2 mV um for σ = 1.27 mV gave σ = 1.71 mV, and the worst of 30 samples pushed the residue to 0.983 Vref.
      - high
@@ -59,12 +59,12 @@ Where a row says that its cover is not built yet, its key (suitra:review:R1 and 
      - With PD high and the ideal 10 uA sink of the bench still on, the opened IBIAS pin falls to -0.56 V or -28 V and forward-biases a junction. VDD then supplies 5 to 10 uA, the powerdown row fails, and the startup bench starts outside the device ratings.
      - medium
      - Every bench turns its IBIAS source off while PD is high, as the shared bias generator will. The powerdown bench checks that the pin stays between VSS and VDD.
-     - Not built yet (suitra:review:R9). The planned cover is the powerdown and startup benches.
+     - The powerdown bench turns its IBIAS source off with PD and refuses a figure when the pin leaves the supply. The test powerdown_refuses_an_ibias_source_left_on (tests/stage.rs) leaves the source on and sees the pin at -23 V and no figure. The startup bench is not built yet (suitra:review:R9).
    * - R10. S1 and S2 cannot be measured at transistor level
      - Calibrating a stage in a chain needs its codes at one zero input with D forced to 0 and then to 1. The stage can neither force D nor zero its input, and at any input the comparator picks one D, so only one of the two codes exists. Inputs 5 mV either side of the trip point put 1.931 x 10 mV = 19 mV of error into S1 - S2. The fault would appear only in the third release, after the layout, LEF and symbol are signed off.
      - high
      - The stage gets two more inputs. While CAL is high, the stage samples VCM instead of VINP and VINN, and DCAL replaces the comparator's bit in the reference gating. The chain bench measures S1 and S2 through them.
-     - Not built yet (suitra:review:R10). The planned cover is the chain bench.
+     - The stage has the CAL and DCAL inputs ("MX2 stage", section Switches and gating). The chain bench that measures S1 and S2 through them is not built yet (suitra:review:R10).
    * - R11. A late decision hides below the peak residue
      - At the slow corner, with the input just past the trip point and the previous D opposite, the SR latch holds the old D until the new decision, and PHI2 first connects the wrong reference. If D changes 10 ns after PHI2 rises, the output may have to cross up to 1.9 V in 80 ns. With τ = 9 ns about 3.6 mV of error is left at 190 ns. The residue magnitude is then about 0.962 Vref, below the specification's 0.98 Vref, and the peak_residue row passes.
      - high

@@ -101,6 +101,172 @@ The reference switches are gated by PHI2 AND D and by PHI2 AND NOT D, and the un
 
 Note that a late decision cannot be seen in the peak residue. Until the new decision arrives, the SR latch holds the previous D, and PHI2 first connects the wrong reference. The residue magnitude then ends below its correct value, and the peak_residue row still passes. The rule is therefore checked separately at every corner on the extracted stage, with the input set 0.5 mV past the trip point in a cycle that follows an opposite decision.
 
+Switches and gating
+===================
+
+Every switch is a transmission gate of an nfet_g5v0d10v5 and a pfet_g5v0d10v5, each a number of fingers of 10/0.5. ``suitra size`` measures one finger at every corner at VCM and half the full scale either side, and sizes each switch at its own worst corner by one of three rules:
+
+- The unity-gain switch takes the fewest fingers that keep the op-amp's predicted phase margin in the sample phase at 45 degrees or more and its resistance below 400 Ohm at every corner.
+- The input, reference and feedback switches keep the time constant with the plate that they drive at one tenth of the amplify loop's time constant at the same corner or less. An input switch then raises the driving stage's error at the sampling instant by about a tenth, and a reference or feedback switch delays the settling by about a tenth of a time constant.
+- The CAL switches and the C3 switch to VCM settle a full-scale step to the design's 0.25 mV within the 94 ns before the strobe.
+
+.. list-table:: Switches of each side (``suitra size`` of 2026-12-20; resistance at the node voltage where it is largest)
+   :header-rows: 1
+   :widths: 18 30 8 10 11 11 11 12
+
+   * - Switch
+     - Between
+     - Fingers
+     - At (V)
+     - tt (Ohm)
+     - ss_hot (Ohm)
+     - ff_cold (Ohm)
+     - ss_hot tau / limit (ns)
+   * - unity
+     - VOUTP and SUMP, on PHI1E
+     - 3
+     - 1.50
+     - 158
+     - 316
+     - 89
+     - 1.17 / margin
+   * - input
+     - VINP and B1P, B2P, on PHI1 and not CAL
+     - 4
+     - 2.00
+     - 258
+     - 464
+     - 96
+     - 0.80 / 0.89
+   * - reference
+     - B1P and REFP or REFN, on PHI2 and D or not D
+     - 4
+     - 2.00
+     - 258
+     - 464
+     - 96
+     - 0.80 / 0.89
+   * - feedback_c2
+     - B2P and VOUTP, on PHI2
+     - 4
+     - 2.00
+     - 258
+     - 464
+     - 96
+     - 0.80 / 0.89
+   * - feedback_c3
+     - B3P and VOUTP, on PHI2
+     - 1
+     - 2.00
+     - 1031
+     - 1858
+     - 383
+     - 0.11 / 0.89
+   * - cal
+     - VCM and B1P, B2P, on PHI1 and CAL
+     - 1
+     - 1.50
+     - 473
+     - 947
+     - 267
+     - 1.63 / 11.3
+   * - c3_sample
+     - VCM and B3P, on PHI1
+     - 1
+     - 1.50
+     - 473
+     - 947
+     - 267
+     - 0.06 / 11.3
+
+The sample phase's predicted margin with the 3-finger unity-gain switch is 45.1 degrees at ss_hot, and ``make verify`` of 2026-12-20 simulated 56.7 degrees. The opamp_ac, opamp_start and settle benches draw these switches with the same counts, and a test compares them with the stage view.
+
+The gating logic is drawn from the same devices. Each control is driven by two gates, the first giving the complement for the pfets and the second the true level for the nfets. The drivers have one nfet finger for every 8 fingers of switch gate that they drive, and twice as many pfet fingers.
+
+.. list-table:: Switch controls
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - Control
+     - Logic
+     - Switches
+   * - U
+     - PHI1E
+     - unity
+   * - S
+     - PHI1 AND NOT CAL
+     - input
+   * - C
+     - PHI1 AND CAL
+     - cal
+   * - Z
+     - PHI1
+     - c3_sample
+   * - F
+     - PHI2
+     - feedback_c2, feedback_c3
+   * - GP
+     - PHI2 AND D
+     - reference: B1P to REFP, B1N to REFN
+   * - GN
+     - PHI2 AND NOT D
+     - reference: B1P to REFN, B1N to REFP
+
+D is the decision that the reference gating uses: the comparator's bit while CAL is low, and DCAL while CAL is high. It is chosen by NAND gates, and its complement by a second set of NAND gates from the comparator's DB and from DCAL inverted, so both paths have two gate delays.
+
+Bias and power-down
+===================
+
+IBIAS flows through a PMOS diode of the stage (2 fingers of 10/2). A PMOS mirror feeds an NMOS diode, and two NMOS sinks of the same size draw 10 uA each from the op-amp's and the comparator's own IBIAS pins, whose diodes set their currents. While PD is high, the stage's diode is opened from its pin, its gate is pulled to VDD and the NMOS diode is parked at VSS, and the op-amp and the comparator turn their own mirrors off.
+
+With PD high, the clock stopped and the IBIAS source off, the opened IBIAS pin is left floating and rises toward VDD through the junction of its PD switch. The powerdown bench runs one period, then asserts PD, and averages the VDD current over 1.1 us to 1.2 us. It refuses a figure when the pin leaves the supply.
+
+Settling
+========
+
+The settle bench drives the stage 5 mV (differential) either side of the trip point in two periods, so the residues lie near both carry branches (-0.956 V and +0.956 V differential). The next stage's input network loads the outputs: C1 and C2 of 28 MIM units a side behind input switches as sized, its comparator, and its summing node held at VCM through a unity-gain switch. In the next stage's amplify phase its C1 is held at the opposite reference and its C2 at the opposite carry residue, so the output must move the largest stored charge.
+
+The error of each branch is the differential output at 90 ns after PHI2 rises, less its value 500 ns after PHI2 rises in a run that holds PHI2 high. The settling time is the last time before the next stage's strobe at which the output lies more than the specification's 0.5 mV from that held value.
+
+.. figure:: images/mx2_stage_settle.png
+
+   Residue at the upper carry branch at ss_hot (``suitra stage-plots`` of 2026-12-20). PHI2 first connects the next stage's stored charge, which pulls the output to -0.45 V before it slews.
+
+.. figure:: images/mx2_stage_settle_error.png
+
+   Residue less its held value at ss_hot (``suitra stage-plots`` of 2026-12-20).
+
+.. list-table:: Settling and supply at each corner (``make verify`` of 2026-12-20; predicted / simulated)
+   :header-rows: 1
+   :widths: 30 23 23 24
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - settling error at 190 ns (mV), limit 0.5
+     - 0.256
+     - 0.138
+     - 0.042
+   * - settling time (ns), bar 1.50
+     - 51.5 / 48.5
+     - 64.9 / 73.5
+     - 39.9 / 38.8
+   * - supply current (mA), bar 1.10
+     - 0.789 / 0.805
+     - 0.770 / 0.813
+     - 0.807 / 0.834
+   * - power-down current (uA), limit 1.0
+     - 0.082
+     - 0.111
+     - 0.069
+
+The predicted settling time is the step model's time to 0.5 mV with the amplify loop of each corner, plus the time constants of the reference and C2 feedback switches. The predicted supply current adds the op-amp, the comparator and the stage's two bias branches, scaled by the mirrors' errors read from the gm/ID tables, and the charge of the switch gates and drivers once a period.
+
+Note that the held value is not only the settled residue. While PHI2 is held, the CMFB is not refreshed, and the output common mode creeps up by about 0.17 V in 500 ns at tt through the clamp's continuous sense path. The differential gain changes with the common mode by about 1.5 mV per volt, so the tt error of 0.26 mV is mostly this creep and reads on the safe side. The common mode also rings for about 100 ns after PHI2 rises, and the differential output follows it by a few tenths of a millivolt.
+
+The supply bench averages the VDD current over the third period, with the input alternating between +0.3 V and -0.3 V. The figure includes the 10 uA that the IBIAS sink draws through the stage's diode.
+
 Op-amp start-up
 ===============
 
@@ -126,4 +292,4 @@ The chain bench drives two extracted stages across the major carry of the first.
 Status
 ======
 
-The capacitor array mx2_cap_array exists with its GDS, LEF and SPICE views, its layout check (``suitra check-layout``) and its capacitance bench. The op-amp mx2_opamp exists as a sized schematic with its opamp_ac and opamp_start benches, and its guide is "MX2 op-amp". The comparator mx2_comparator exists as a sized schematic with its comparator bench, and its guide is "MX2 comparator". The layouts of the op-amp and the comparator, the switches, the stage and its other benches are listed in signoff/pending.
+The capacitor array mx2_cap_array exists with its GDS, LEF and SPICE views, its layout check (``suitra check-layout``) and its capacitance bench. The op-amp mx2_opamp exists as a sized schematic with its opamp_ac and opamp_start benches, and its guide is "MX2 op-amp". The comparator mx2_comparator exists as a sized schematic with its comparator bench, and its guide is "MX2 comparator". The stage mx2_stage exists as a schematic over the three cells with its switches, gating logic and bias, and its settle, supply and powerdown benches. The layouts of the op-amp, the comparator and the stage, and the stage's other benches, are listed in signoff/pending.

@@ -151,3 +151,23 @@ pub fn sample_header(corner: &Corner, seed: Option<u32>) -> Result<String, Strin
     }
     Ok(lines.join("\n") + "\n")
 }
+
+/// One bound ("min" or "max") of a [[spec]] row of a limits file
+pub fn spec_bound(path: &Path, row: &str, bound: &str) -> Result<f64, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
+    let table: toml::Table = text
+        .parse()
+        .map_err(|e: toml::de::Error| format!("{}: {}", path.display(), e.message()))?;
+    let rows = table
+        .get("spec")
+        .and_then(|s| s.as_array())
+        .ok_or_else(|| format!("{}: no [[spec]] rows", path.display()))?;
+    let entry = rows
+        .iter()
+        .find(|r| r.get("name").and_then(|n| n.as_str()) == Some(row))
+        .ok_or_else(|| format!("{}: no [[spec]] row {row}", path.display()))?;
+    entry
+        .get(bound)
+        .and_then(|v| v.as_float().or_else(|| v.as_integer().map(|i| i as f64)))
+        .ok_or_else(|| format!("{}: row {row} has no numeric {bound}", path.display()))
+}

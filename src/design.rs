@@ -11,6 +11,7 @@ pub struct Design {
     pub cap_array: CapArray,
     pub opamp: Opamp,
     pub comparator: Comparator,
+    pub switches: Switches,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -67,7 +68,6 @@ pub struct Opamp {
     pub bias_units: u32,
     pub cmfb_gm_id: f64,
     pub nulling_length_um: f64,
-    pub unity_switch_fingers: u32,
 }
 
 impl Opamp {
@@ -122,7 +122,6 @@ impl Opamp {
             ("sense_units", self.sense_units),
             ("refresh_units", self.refresh_units),
             ("bias_units", self.bias_units),
-            ("unity_switch_fingers", self.unity_switch_fingers),
         ] {
             if value == 0 {
                 return Err(format!("opamp.{name} needs at least one unit"));
@@ -205,6 +204,41 @@ impl Comparator {
     }
 }
 
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Switches {
+    pub finger_um: f64,
+    pub length_um: f64,
+    pub unity_max_ohm: f64,
+    pub tau_fraction: f64,
+    pub max_fingers: u32,
+}
+
+impl Switches {
+    fn validate(&self) -> Result<(), String> {
+        for (name, value) in [
+            ("finger_um", self.finger_um),
+            ("length_um", self.length_um),
+            ("unity_max_ohm", self.unity_max_ohm),
+            ("tau_fraction", self.tau_fraction),
+        ] {
+            if !(value.is_finite() && value > 0.0) {
+                return Err(format!("switches.{name} must be positive, not {value}"));
+            }
+        }
+        if self.tau_fraction >= 1.0 {
+            return Err(format!(
+                "switches.tau_fraction = {} must lie below 1, or a switch would be as slow as the loop",
+                self.tau_fraction
+            ));
+        }
+        if self.max_fingers == 0 {
+            return Err("switches.max_fingers needs at least one finger".into());
+        }
+        Ok(())
+    }
+}
+
 impl Design {
     pub fn load(path: &Path) -> Result<Design, String> {
         let text =
@@ -241,7 +275,8 @@ impl Design {
             return Err("capacitors: C1, C2 and C3 need at least one unit each".into());
         }
         self.opamp.validate()?;
-        self.comparator.validate()
+        self.comparator.validate()?;
+        self.switches.validate()
     }
 
     /// Drawn unit size in nanometres

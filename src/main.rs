@@ -7,7 +7,7 @@ use suitra::cap_array::{self, Placement, CELL_NAME, PORTS};
 use suitra::corners::{self, Corner};
 use suitra::design::Design;
 use suitra::tables::{self, Device, Grid, Job};
-use suitra::{bench, comparator, gds, kit_facts, layout_check, lef, netlist, opamp, plots, switches, verify};
+use suitra::{bench, comparator, gds, kit_facts, layout_check, lef, netlist, opamp, plots, stage, switches, verify};
 
 #[derive(Parser)]
 #[command(
@@ -152,6 +152,21 @@ enum Command {
         #[arg(long, default_value = "doc/images/mx2_comparator_regeneration.png")]
         waveform: PathBuf,
     },
+    /// Draw the settle bench's residue and its error against the held value at one corner
+    StagePlots {
+        #[arg(long, default_value = "ss_hot")]
+        corner: String,
+        #[arg(long, default_value = "signoff/mx2_stage.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "build/views")]
+        views: PathBuf,
+        #[arg(long, default_value = "build/bench")]
+        out: PathBuf,
+        #[arg(long, default_value = "doc/images/mx2_stage_settle.png")]
+        residue: PathBuf,
+        #[arg(long, default_value = "doc/images/mx2_stage_settle_error.png")]
+        error: PathBuf,
+    },
     /// Print the kit facts that the sizing reads from the model files
     KitFacts,
     /// Check the capacitor array's placement in its GDS
@@ -181,6 +196,12 @@ fn run(cli: Cli) -> Result<bool, String> {
             let compared = comparator::Sizing::load(&sizing.join(format!("{}.json", comparator::CELL_NAME)))?;
             let path = out.join(format!("{}.spice", comparator::CELL_NAME));
             suitra::write_text(&path, &netlist::comparator(&compared))?;
+            println!("wrote {}", path.display());
+
+            // Write the stage over the three cells
+            let staged = stage::Sizing::load(&sizing.join(format!("{}.json", stage::CELL_NAME)))?;
+            let path = out.join(format!("{}.spice", stage::CELL_NAME));
+            suitra::write_text(&path, &netlist::stage(&staged)?)?;
             println!("wrote {}", path.display());
             Ok(true)
         }
@@ -283,14 +304,24 @@ fn run(cli: Cli) -> Result<bool, String> {
             Ok(true)
         }
         Command::Size { limits, tables, out } => {
-            // Measure the unity-gain switch at VCM at every corner
-            let (nfet, pfet) = opamp::unity_switch(&design);
+            // Measure one finger of a transmission gate over the signal span at every corner
+            let corners = corners::from_limits(&limits)?;
+            let (nfet, pfet) = switches::gate(&design, 1);
+            let mut measured = Vec::new();
             let mut corner_tables = Vec::new();
-            for corner in corners::from_limits(&limits)? {
-                let dir = out.join("runs").join(format!("unity_switch_{}", corner.name));
-                let ohm = switches::on_resistance(&corner, &nfet, &pfet, design.stage.vcm_v, &dir)?;
-                println!("unity-gain switch at {}: {ohm:.1} ohm", corner.name);
-                corner_tables.push(opamp::CornerTables::load(&tables, &corner, ohm, 0.0)?);
+            for corner in &corners {
+                let mut ohms = Vec::new();
+                for v in stage::measure_volts(&design) {
+                    let dir = out.join("runs").join(format!("switch_{}_{v:.2}", corner.name));
+                    let ohm = switches::on_resistance(corner, &nfet, &pfet, v, &dir)?;
+                    println!("one switch finger at {} and {v:.2} V: {ohm:.1} ohm", corner.name);
+                    ohms.push((v, ohm));
+                }
+                measured.push(stage::OneFinger {
+                    corner: corner.clone(),
+                    ohms,
+                });
+                corner_tables.push(opamp::CornerTables::load(&tables, corner, f64::NAN, 0.0)?);
             }
 
             // Size the comparator first, because its input joins the op-amp's load
@@ -309,11 +340,32 @@ fn run(cli: Cli) -> Result<bool, String> {
                 t.comparator_input_ff = compared.input_ff(&t.corner.name)?;
             }
 
-            let sizing = opamp::size(&design, &corner_tables, &source)?;
+            // Size the op-amp with the fewest unity-gain switch fingers that keep its sample-phase margin
+            let (unity_fingers, sizing) = stage::size_unity(&design, &mut corner_tables, &measured, &source)?;
             let json = out.join(format!("{}.json", opamp::CELL_NAME));
             suitra::write_text(&json, &sizing.to_json())?;
             let report = sizing.report();
             suitra::write_text(&out.join(format!("{}.txt", opamp::CELL_NAME)), &report)?;
+            print!("{report}");
+            println!("wrote {}", json.display());
+
+            // Size the other switches, the drivers and the bias of the stage
+            let limit = corners::spec_bound(&limits, "settling_error", "max")?;
+            let staged = stage::size(
+                &design,
+                &corners,
+                &measured,
+                unity_fingers,
+                &sizing,
+                &compared,
+                &corner_tables,
+                limit,
+                &source,
+            )?;
+            let json = out.join(format!("{}.json", stage::CELL_NAME));
+            suitra::write_text(&json, &staged.to_json())?;
+            let report = staged.report();
+            suitra::write_text(&out.join(format!("{}.txt", stage::CELL_NAME)), &report)?;
             print!("{report}");
             println!("wrote {}", json.display());
             Ok(true)
@@ -341,6 +393,18 @@ fn run(cli: Cli) -> Result<bool, String> {
                 &compared,
                 &corners,
                 &comparator_deck,
+                &cells,
+                &out,
+                workers,
+            )?);
+
+            // Add the stage's settling time and supply current at every corner
+            let staged = stage::Sizing::load(&sizing.join(format!("{}.json", stage::CELL_NAME)))?;
+            report.rows.extend(verify::run_stage(
+                &staged,
+                &corners,
+                &bench::deck_of(&config, "settle")?,
+                &bench::deck_of(&config, "supply")?,
                 &cells,
                 &out,
                 workers,
@@ -568,6 +632,10 @@ fn run(cli: Cli) -> Result<bool, String> {
                 &columns[0],
                 &traces,
                 (292.0, 300.0),
+                &plots::Axis {
+                    label: "voltage (V)",
+                    range: None,
+                },
                 &format!(
                     "mx2_comparator at {}: 0.5 mV past the trip point after an opposite decision",
                     corner.name
@@ -575,6 +643,77 @@ fn run(cli: Cli) -> Result<bool, String> {
                 &waveform,
             )?;
             println!("wrote {}", waveform.display());
+            Ok(true)
+        }
+        Command::StagePlots {
+            corner,
+            config,
+            views,
+            out,
+            residue,
+            error,
+        } => {
+            // Write cycle 1 of the run that holds its PHI2, from the bench's own control block
+            let deck_path = bench::deck_of(&config, "settle")?;
+            let deck =
+                std::fs::read_to_string(&deck_path).map_err(|e| format!("cannot read {}: {e}", deck_path.display()))?;
+            let anchor = "print error_mv settle_ns\n";
+            let at = deck
+                .find(anchor)
+                .ok_or_else(|| format!("{} has no line '{}'", deck_path.display(), anchor.trim()))?
+                + anchor.len();
+            let names = ["time", "v(phi2)", "vd", "difference_mv"];
+            let dump = "let difference_mv = (vd - final1)*1000\nset wr_singlescale\nset wr_vecnames\nwrdata settle.txt v(phi2) vd difference_mv\n";
+            let with_dump = out.join("settle_waveform.sp");
+            suitra::write_text(&with_dump, &format!("{}{dump}{}", &deck[..at], &deck[at..]))?;
+            let corner = bench::corner_of(&config, &corner)?;
+            let dir = out.join(format!("settle_waveform_{}", corner.name));
+            let expected = vec!["error_mv".to_string(), "settle_ns".to_string()];
+            let figures = bench::run(&with_dump, &corner, &bench::views(&views)?, &dir, &expected)?;
+            let run = dir.display().to_string();
+            let (error_mv, settle_ns) = (
+                bench::one(&figures, "error_mv", &run)?,
+                bench::one(&figures, "settle_ns", &run)?,
+            );
+            let data = dir.join("settle.txt");
+            let text = std::fs::read_to_string(&data).map_err(|e| format!("cannot read {}: {e}", data.display()))?;
+            let columns = plots::read_columns(&text, &names, &data.display().to_string())?;
+
+            // Draw the residue with PHI2, then its difference from the held value against the limit
+            plots::waveform(
+                &columns[0],
+                &[("PHI2", &columns[1]), ("VOUTP - VOUTN", &columns[2])],
+                (296.0, 400.0),
+                &plots::Axis {
+                    label: "voltage (V)",
+                    range: None,
+                },
+                &format!("mx2_stage at {}: residue at the upper carry branch", corner.name),
+                &residue,
+            )?;
+            println!("wrote {}", residue.display());
+            let limit = 0.5;
+            let above = vec![limit; columns[0].len()];
+            let below = vec![-limit; columns[0].len()];
+            plots::waveform(
+                &columns[0],
+                &[
+                    ("residue less its held value", &columns[3]),
+                    ("+0.5 mV", &above),
+                    ("-0.5 mV", &below),
+                ],
+                (300.0, 394.0),
+                &plots::Axis {
+                    label: "difference (mV)",
+                    range: Some((-2.0, 2.0)),
+                },
+                &format!(
+                    "mx2_stage at {}: {error_mv:.3} mV at 190 ns, within 0.5 mV from {settle_ns:.1} ns",
+                    corner.name
+                ),
+                &error,
+            )?;
+            println!("wrote {}", error.display());
             Ok(true)
         }
         Command::KitFacts => {

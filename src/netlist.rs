@@ -4,6 +4,7 @@ use crate::cap_array::{Group, Placement, CELL_NAME, PORTS};
 use crate::comparator;
 use crate::design::Design;
 use crate::opamp::{self, Mos, Sizing};
+use crate::stage;
 
 /// Format a length in micrometres without trailing zeros
 fn um(value: f64) -> String {
@@ -230,4 +231,121 @@ pub fn comparator(sizing: &comparator::Sizing) -> String {
     }
     out += ".ends\n";
     out
+}
+
+/// Inverter between two nets
+fn inverter(name: &str, input: &str, output: &str, n: &Mos, p: &Mos) -> String {
+    mos(&format!("{name}N"), output, input, "VSS", "VSS", n) + &mos(&format!("{name}P"), output, input, "VDD", "VDD", p)
+}
+
+/// Two-input NAND gate; its series nfets are twice as wide as an inverter's
+fn nand(name: &str, a: &str, b: &str, output: &str, n: &Mos, p: &Mos) -> String {
+    let series = Mos {
+        m: 2 * n.m,
+        ..n.clone()
+    };
+    let middle = format!("{}_M", name.trim_start_matches('X'));
+    mos(&format!("{name}NA"), output, a, &middle, "VSS", &series)
+        + &mos(&format!("{name}NB"), &middle, b, "VSS", "VSS", &series)
+        + &mos(&format!("{name}PA"), output, a, "VDD", "VDD", p)
+        + &mos(&format!("{name}PB"), output, b, "VDD", "VDD", p)
+}
+
+/// Transmission gate: the nfet takes the true control, the pfet its complement
+fn transmission_gate(name: &str, a: &str, b: &str, control: &str, switch: &stage::Switch) -> String {
+    mos(&format!("{name}N"), a, control, b, "VSS", &switch.nfet)
+        + &mos(&format!("{name}P"), a, &format!("{control}B"), b, "VDD", &switch.pfet)
+}
+
+/// Subcircuit of the stage over the op-amp, the comparator and the capacitor array
+pub fn stage(sizing: &stage::Sizing) -> Result<String, String> {
+    let d = &sizing.devices;
+    let mut out = format!(
+        "** suitra generated this netlist from the sizing of {}; rebuild it with `make views`\n",
+        sizing.source
+    );
+    out += &subckt_head(stage::CELL_NAME, &stage::PORTS);
+
+    // Place the capacitor network, the op-amp and the comparator
+    out += "XCAP SUMP SUMN B1P B2P B3P B1N B2N B3N VSS mx2_cap_array\n";
+    out += &format!(
+        "XOPAMP SUMN SUMP VOUTP VOUTN VCM PHI1 PHI2 PD IBO VDD VSS {}\n",
+        opamp::CELL_NAME
+    );
+    out += &format!("XCMP VINP VINN PHI1E DC DCB PD IBC VDD VSS {}\n", comparator::CELL_NAME);
+
+    // Mirror IBIAS into sinks for the op-amp's and the comparator's bias pins; PD opens the diode and turns every mirror off
+    out += &inverter("XIPD", "PD", "PDB", &d.logic_n, &d.logic_p);
+    out += &mos("XMB", "PB", "PB", "VDD", "VDD", &d.bias);
+    out += &mos("XMBS", "IBIAS", "PD", "PB", "VDD", &d.pd_switch);
+    out += &mos("XMBU", "PB", "PDB", "VDD", "VDD", &d.pd_pullup);
+    out += &mos("XMNS", "NB", "PB", "VDD", "VDD", &d.nbias_source);
+    out += &mos("XMND", "NB", "NB", "VSS", "VSS", &d.nbias_diode);
+    out += &mos("XMNP", "NB", "PD", "VSS", "VSS", &d.park);
+    out += &mos("XMSO", "IBO", "NB", "VSS", "VSS", &d.sink);
+    out += &mos("XMSC", "IBC", "NB", "VSS", "VSS", &d.sink);
+
+    // Choose the decision: DCAL while CAL is high, else the comparator's
+    out += &inverter("XICAL", "CAL", "CALB", &d.logic_n, &d.logic_p);
+    out += &inverter("XIDCAL", "DCAL", "DCALB", &d.logic_n, &d.logic_p);
+    out += &nand("XGD1", "CALB", "DC", "DM1", &d.logic_n, &d.logic_p);
+    out += &nand("XGD2", "CAL", "DCAL", "DM2", &d.logic_n, &d.logic_p);
+    out += &nand("XGD3", "DM1", "DM2", "D", &d.logic_n, &d.logic_p);
+    out += &nand("XGE1", "CALB", "DCB", "EM1", &d.logic_n, &d.logic_p);
+    out += &nand("XGE2", "CAL", "DCALB", "EM2", &d.logic_n, &d.logic_p);
+    out += &nand("XGE3", "EM1", "EM2", "DB", &d.logic_n, &d.logic_p);
+
+    // Drive each switch control; the first gate gives the complement, the second the true net
+    for (net, first) in [
+        ("U", ("PHI1E", None)),
+        ("S", ("PHI1", Some("CALB"))),
+        ("C", ("PHI1", Some("CAL"))),
+        ("Z", ("PHI1", None)),
+        ("F", ("PHI2", None)),
+        ("GP", ("PHI2", Some("D"))),
+        ("GN", ("PHI2", Some("DB"))),
+    ] {
+        let driver = sizing.driver(net)?;
+        let complement = format!("{net}B");
+        out += &match first {
+            (a, Some(b)) => nand(&format!("XG{net}"), a, b, &complement, &driver.n, &driver.p),
+            (a, None) => inverter(&format!("XB{net}"), a, &complement, &driver.n, &driver.p),
+        };
+        out += &inverter(&format!("XI{net}"), &complement, net, &driver.n, &driver.p);
+    }
+
+    // Tie each output to its summing node in the sample phase, opened first by PHI1E
+    let unity = sizing.switch("unity")?;
+    out += &transmission_gate("XSUP", "VOUTP", "SUMP", "U", unity);
+    out += &transmission_gate("XSUN", "VOUTN", "SUMN", "U", unity);
+
+    // Sample the input, or VCM while CAL is high, on C1 and C2, and VCM on C3
+    let input = sizing.switch("input")?;
+    let cal = sizing.switch("cal")?;
+    let c3_sample = sizing.switch("c3_sample")?;
+    for (side, vin) in [("P", "VINP"), ("N", "VINN")] {
+        for plate in ["1", "2"] {
+            let bottom = format!("B{plate}{side}");
+            out += &transmission_gate(&format!("XSI{plate}{side}"), vin, &bottom, "S", input);
+            out += &transmission_gate(&format!("XSC{plate}{side}"), "VCM", &bottom, "C", cal);
+        }
+        out += &transmission_gate(&format!("XSZ{side}"), "VCM", &format!("B3{side}"), "Z", c3_sample);
+    }
+
+    // Close C2 and C3 around the op-amp in the amplify phase
+    let feedback_c2 = sizing.switch("feedback_c2")?;
+    let feedback_c3 = sizing.switch("feedback_c3")?;
+    for (side, output) in [("P", "VOUTP"), ("N", "VOUTN")] {
+        out += &transmission_gate(&format!("XSF2{side}"), &format!("B2{side}"), output, "F", feedback_c2);
+        out += &transmission_gate(&format!("XSF3{side}"), &format!("B3{side}"), output, "F", feedback_c3);
+    }
+
+    // Connect C1 to the reference that D selects: D = 1 subtracts Vref
+    let reference = sizing.switch("reference")?;
+    out += &transmission_gate("XSRPP", "B1P", "REFP", "GP", reference);
+    out += &transmission_gate("XSRPN", "B1N", "REFN", "GP", reference);
+    out += &transmission_gate("XSRNP", "B1P", "REFN", "GN", reference);
+    out += &transmission_gate("XSRNN", "B1N", "REFP", "GN", reference);
+    out += ".ends\n";
+    Ok(out)
 }

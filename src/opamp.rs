@@ -324,7 +324,8 @@ fn triode_siemens_per_um(table: &Table, length_um: f64, vgs: f64, vsb: f64) -> R
     Ok(point.id_w / vds * overdrive / (overdrive - vds / 2.0))
 }
 
-fn clamp_vds(table: &Table, vds: f64) -> f64 {
+/// VDS held within the tables' axis
+pub fn clamp_vds(table: &Table, vds: f64) -> f64 {
     let axis = &table.grid.vds;
     vds.clamp(axis[0], axis[axis.len() - 1])
 }
@@ -450,7 +451,7 @@ pub fn predict(
 }
 
 /// Largest residue step at the output, the carry residue C1/(C2 + C3) of the reference
-fn step_size(design: &Design) -> f64 {
+pub fn step_size(design: &Design) -> f64 {
     let caps = &design.capacitors;
     caps.c1_units as f64 / (caps.c2_units + caps.c3_units) as f64 * design.stage.full_scale_v
 }
@@ -460,13 +461,9 @@ fn stored_charge(design: &Design, net: &Network) -> f64 {
     net.next_stage * design.stage.full_scale_v
 }
 
-/// Devices of the sample phase's unity-gain switch, which belongs to the stage
-pub fn unity_switch(design: &Design) -> (Mos, Mos) {
-    let m = design.opamp.unity_switch_fingers;
-    (
-        Mos::new(Device::Nfet, 10.0, 0.5, m),
-        Mos::new(Device::Pfet, 10.0, 0.5, m),
-    )
+/// Feedback factor of the amplify phase at one corner
+pub fn feedback_factor(design: &Design, corner: &Corner, comparator_input_ff: f64) -> Result<f64, String> {
+    Ok(network(design, corner, comparator_input_ff)?.beta)
 }
 
 /// Size the op-amp at the slow corner and predict it at every corner

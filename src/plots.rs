@@ -393,11 +393,20 @@ pub fn histogram(values: &[f64], bin: f64, title: &str, x_label: &str, path: &Pa
     root.present().map_err(|e| error(&e))
 }
 
+/// Vertical axis of a waveform plot: its label, and its range or None to fit the traces
+pub struct Axis<'a> {
+    pub label: &'a str,
+    pub range: Option<(f64, f64)>,
+}
+
 /// Traces against time in ns, each with its name, between two times
+///
+/// A trace beyond a fixed range is drawn at its edge.
 pub fn waveform(
     time_s: &[f64],
     traces: &[(&str, &[f64])],
     window_ns: (f64, f64),
+    axis: &Axis,
     title: &str,
     path: &Path,
 ) -> Result<(), String> {
@@ -413,9 +422,15 @@ pub fn waveform(
         ));
     }
     let values: Vec<f64> = traces.iter().flat_map(|(_, v)| inside.iter().map(|&k| v[k])).collect();
-    let (lo, hi) = values
-        .iter()
-        .fold((f64::INFINITY, f64::NEG_INFINITY), |(a, b), &v| (a.min(v), b.max(v)));
+    let (lo, hi) = match axis.range {
+        Some((lo, hi)) => (lo, hi),
+        None => {
+            let (lo, hi) = values
+                .iter()
+                .fold((f64::INFINITY, f64::NEG_INFINITY), |(a, b), &v| (a.min(v), b.max(v)));
+            (lo - 0.1, hi + 0.1)
+        }
+    };
 
     let root = BitMapBackend::new(path, (900, 550)).into_drawing_area();
     root.fill(&WHITE).map_err(|e| error(&e))?;
@@ -424,12 +439,12 @@ pub fn waveform(
         .margin(15)
         .x_label_area_size(45)
         .y_label_area_size(60)
-        .build_cartesian_2d(window_ns.0..window_ns.1, (lo - 0.1)..(hi + 0.1))
+        .build_cartesian_2d(window_ns.0..window_ns.1, lo..hi)
         .map_err(|e| error(&e))?;
     chart
         .configure_mesh()
         .x_desc("time (ns)")
-        .y_desc("voltage (V)")
+        .y_desc(axis.label)
         .label_style(("sans-serif", 15))
         .draw()
         .map_err(|e| error(&e))?;
@@ -445,7 +460,7 @@ pub fn waveform(
         let colour = colours[k % colours.len()];
         chart
             .draw_series(LineSeries::new(
-                inside.iter().map(|&i| (time_s[i] * 1e9, trace[i])),
+                inside.iter().map(|&i| (time_s[i] * 1e9, trace[i].clamp(lo, hi))),
                 colour.stroke_width(2),
             ))
             .map_err(|e| error(&e))?

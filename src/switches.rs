@@ -40,3 +40,100 @@ pub fn on_resistance(corner: &Corner, nfet: &Mos, pfet: &Mos, node_v: f64, dir: 
         Err(format!("{run}: the run printed r_ohm = {r}, not a positive value"))
     }
 }
+
+/// One corner of a switch whose time constant with its plate is held to a limit
+#[derive(Debug, Clone, PartialEq)]
+pub struct TimePoint {
+    pub corner: String,
+    /// Largest one-finger resistance over the voltages where the switch works
+    pub one_finger_ohm: f64,
+    /// Capacitance that the switch charges
+    pub farad: f64,
+    /// Longest time constant allowed
+    pub limit_s: f64,
+}
+
+/// Fewest fingers that bring the time constant within its limit at every corner
+pub fn fingers_for_time(points: &[TimePoint], max_fingers: u32, switch: &str) -> Result<u32, String> {
+    if points.is_empty() {
+        return Err(format!("{switch}: no corner to size the switch at"));
+    }
+    let mut fingers = 1;
+    for p in points {
+        for (name, value) in [
+            ("one-finger resistance", p.one_finger_ohm),
+            ("capacitance", p.farad),
+            ("time limit", p.limit_s),
+        ] {
+            if !(value.is_finite() && value > 0.0) {
+                return Err(format!(
+                    "{switch} at {}: the {name} is {value}, not a positive number",
+                    p.corner
+                ));
+            }
+        }
+
+        // Parallel fingers divide the resistance exactly, as the devices' multiplier does
+        let needed = (p.one_finger_ohm * p.farad / p.limit_s).ceil().max(1.0);
+        if needed > max_fingers as f64 {
+            return Err(format!(
+                "{switch} at {}: {needed} fingers are needed for {:.2} ns, more than switches.max_fingers = {max_fingers}",
+                p.corner,
+                p.limit_s * 1e9
+            ));
+        }
+        fingers = fingers.max(needed as u32);
+    }
+    Ok(fingers)
+}
+
+/// Fewest fingers from 1 up to `max_fingers` that `accept` takes
+pub fn fewest_fingers(
+    max_fingers: u32,
+    switch: &str,
+    mut accept: impl FnMut(u32) -> Result<bool, String>,
+) -> Result<u32, String> {
+    for fingers in 1..=max_fingers {
+        if accept(fingers)? {
+            return Ok(fingers);
+        }
+    }
+    Err(format!(
+        "{switch}: no count up to switches.max_fingers = {max_fingers} meets its rule"
+    ))
+}
+
+/// Whether the unity-gain switch keeps the sample phase's margin and its resistance cap at every corner
+pub fn unity_accepts(
+    margins: &[(String, f64)],
+    margin_deg: f64,
+    ohms: &[(String, f64)],
+    max_ohm: f64,
+) -> Result<bool, String> {
+    if margins.is_empty() || ohms.is_empty() {
+        return Err("unity-gain switch: no corner to judge".into());
+    }
+    let mut fit = true;
+    for (corner, pm) in margins {
+        if !pm.is_finite() {
+            return Err(format!("unity-gain switch at {corner}: the phase margin is {pm}"));
+        }
+        fit &= *pm >= margin_deg;
+    }
+    for (corner, ohm) in ohms {
+        if !(ohm.is_finite() && *ohm > 0.0) {
+            return Err(format!("unity-gain switch at {corner}: the resistance is {ohm}"));
+        }
+        fit &= *ohm <= max_ohm;
+    }
+    Ok(fit)
+}
+
+/// Devices of a transmission gate of `fingers` fingers in each device
+pub fn gate(design: &crate::design::Design, fingers: u32) -> (Mos, Mos) {
+    let s = &design.switches;
+    (
+        Mos::new(crate::tables::Device::Nfet, s.finger_um, s.length_um, fingers),
+        Mos::new(crate::tables::Device::Pfet, s.finger_um, s.length_um, fingers),
+    )
+}

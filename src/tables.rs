@@ -68,7 +68,7 @@ impl Grid {
         k as f64 * self.vgs_step
     }
 
-    fn vgs_max(&self) -> f64 {
+    pub fn vgs_max(&self) -> f64 {
         self.vgs((self.vgs_count - 1).max(0))
     }
 

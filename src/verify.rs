@@ -5,6 +5,7 @@ use crate::comparator;
 use crate::corners::Corner;
 use crate::design::Design;
 use crate::opamp::{Prediction, Sizing, CELL_NAME};
+use crate::stage;
 use std::path::{Path, PathBuf};
 
 /// Factor bar of a transconductance
@@ -18,6 +19,12 @@ pub const SIGMA_BAR: f64 = 1.30;
 
 /// Factor bar of the comparator's preamplifier gain
 pub const PREAMP_GAIN_BAR: f64 = 1.20;
+
+/// Factor bar of the stage's settling time
+pub const SETTLE_BAR: f64 = 1.50;
+
+/// Factor bar of the stage's supply current
+pub const SUPPLY_BAR: f64 = 1.10;
 
 /// Mismatch samples of the comparator, as many as the specification's row draws
 pub const SAMPLES: u32 = 30;
@@ -479,6 +486,87 @@ pub fn run_comparator(
         samples.push(bench::one(&runs[k].clone()?, "offset_mv", &run)?);
     }
     comparator_rows(sizing, &typical.name, &found, &samples)
+}
+
+/// Figures of the settle and supply benches at one corner
+#[derive(Debug, Clone, PartialEq)]
+pub struct StageCorner {
+    pub corner: String,
+    pub settle_ns: f64,
+    pub idd_ma: f64,
+}
+
+/// Rows of the stage at every corner: settling time and supply current against their bars
+pub fn stage_rows(sizing: &stage::Sizing, corners: &[StageCorner]) -> Result<Vec<Row>, String> {
+    let mut rows = Vec::new();
+    for c in corners {
+        let p = sizing.prediction(&c.corner)?;
+        let row = |figure: &str, unit: &str, predicted: f64, simulated: f64, bar: Bar| Row {
+            cell: stage::CELL_NAME.into(),
+            figure: figure.into(),
+            unit: unit.into(),
+            corner: c.corner.clone(),
+            predicted,
+            simulated,
+            bar,
+        };
+        rows.push(row(
+            "settling_time",
+            "ns",
+            p.settle_ns,
+            c.settle_ns,
+            Bar::Factor(SETTLE_BAR),
+        ));
+        rows.push(row(
+            "supply_current",
+            "mA",
+            p.supply_ua / 1000.0,
+            c.idd_ma,
+            Bar::Factor(SUPPLY_BAR),
+        ));
+    }
+    Ok(rows)
+}
+
+/// Run the settle and supply benches at every corner
+pub fn run_stage(
+    sizing: &stage::Sizing,
+    corners: &[Corner],
+    settle: &Path,
+    supply: &Path,
+    cells: &[PathBuf],
+    out: &Path,
+    workers: usize,
+) -> Result<Vec<Row>, String> {
+    let job = |deck: &Path, name: &str, c: &Corner| bench::Job {
+        deck: deck.to_path_buf(),
+        corner: c.clone(),
+        seed: None,
+        dir: out.join(format!("{name}_{}", c.name)),
+    };
+    let settle_jobs: Vec<bench::Job> = corners.iter().map(|c| job(settle, "settle", c)).collect();
+    let supply_jobs: Vec<bench::Job> = corners.iter().map(|c| job(supply, "supply", c)).collect();
+    println!(
+        "verify: settle and supply at {} corners on {workers} workers",
+        corners.len()
+    );
+    let names = |list: &[&str]| list.iter().map(|s| s.to_string()).collect::<Vec<_>>();
+    let settled = bench::run_all(&settle_jobs, cells, &names(&["error_mv", "settle_ns"]), workers);
+    let supplied = bench::run_all(&supply_jobs, cells, &names(&["idd_ma"]), workers);
+
+    let mut found = Vec::new();
+    for (k, c) in corners.iter().enumerate() {
+        let run = settle_jobs[k].dir.display().to_string();
+        let figures = settled[k].clone()?;
+        let supply_run = supply_jobs[k].dir.display().to_string();
+        let supply_figures = supplied[k].clone()?;
+        found.push(StageCorner {
+            corner: c.name.clone(),
+            settle_ns: bench::one(&figures, "settle_ns", &run)?,
+            idd_ma: bench::one(&supply_figures, "idd_ma", &supply_run)?,
+        });
+    }
+    stage_rows(sizing, &found)
 }
 
 /// Keys of signoff/pending that start with `suitra:verify:`

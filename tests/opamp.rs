@@ -403,39 +403,3 @@ fn bode_reader_refuses_what_it_cannot_plot() {
         assert!(error.contains(expected), "{error}");
     }
 }
-
-#[test]
-fn benches_draw_the_unity_gain_switch_of_the_design_input() {
-    // Find every unity-gain switch device of the benches, which the sizer measures from the design input
-    let design = design();
-    let (nfet, pfet) = opamp::unity_switch(&design);
-    for (deck, prefixes) in [
-        ("benches/opamp_ac.sp", ["xsunity"].as_slice()),
-        ("benches/opamp_start.sp", ["xufp", "xufn"].as_slice()),
-    ] {
-        let text = std::fs::read_to_string(deck).unwrap();
-        let lines: Vec<&str> = text
-            .lines()
-            .filter(|l| prefixes.iter().any(|p| l.starts_with(p)))
-            .collect();
-        println!("{deck}: {} unity-gain switch devices", lines.len());
-        assert_eq!(
-            lines.len(),
-            4 * if deck.ends_with("start.sp") { 2 } else { 1 },
-            "{deck}"
-        );
-        for line in lines {
-            let mos = if line.contains("nfet") { &nfet } else { &pfet };
-            for field in [
-                format!("W={}", mos.w_um),
-                format!("L={}", mos.l_um),
-                format!("m={}", mos.m),
-            ] {
-                assert!(
-                    line.split_whitespace().any(|w| w == field),
-                    "{deck}: {line} lacks {field}"
-                );
-            }
-        }
-    }
-}

@@ -643,13 +643,16 @@ fn deck_draws_every_switch_as_kit_devices() {
         *sizes.entry(format!("{kind} m={}", value("m"))).or_default() += 1;
     }
 
-    // Count the reference, feedback, next-stage and input switches (m=4) and the unity-gain switches (m=8)
+    // Count the reference, C2 feedback, next-stage and input switches (m=4), the C3 switches (m=1)
+    // and the unity-gain switches (m=3), as the stage sizes them
     println!("switch devices: {sizes:?}");
     let expected = BTreeMap::from([
-        ("nfet m=4".to_string(), 14),
-        ("pfet m=4".to_string(), 14),
-        ("nfet m=8".to_string(), 2),
-        ("pfet m=8".to_string(), 2),
+        ("nfet m=4".to_string(), 12),
+        ("pfet m=4".to_string(), 12),
+        ("nfet m=1".to_string(), 4),
+        ("pfet m=1".to_string(), 4),
+        ("nfet m=3".to_string(), 2),
+        ("pfet m=3".to_string(), 2),
     ]);
     assert_eq!(sizes, expected);
 }

@@ -1,0 +1,177 @@
+* mx2_stage settle bench near both carry branches, loaded by a next stage holding the worst stored state
+
+* Feed the supply, references, calibration inputs and bias
+.param vcm = 1.5
+.param delta = 5m
+.param carry = {28/29*0.5}
+vvdd vdd 0 {vdd}
+vvcm vcm 0 {vcm}
+vrefp refp 0 {vcm+0.5}
+vrefn refn 0 {vcm-0.5}
+vpd pd 0 0
+vcal cal 0 0
+vdcal dcal 0 0
+iib ibias 0 dc 10u
+
+* Run two periods of the clock: cycle 0 ends below the carry, cycle 1 above it
+* Raising hold0 or hold1 keeps PHI2 of that cycle high past the end of the run, so the
+* run ends on the value that the residue reaches with PHI2 held.
+.param hold0 = 0
+.param hold1 = 0
+vphi1 phi1 0 pwl(0 {vdd} 96n {vdd} 96.5n 0 {200n+hold0} 0 {200.5n+hold0} {vdd} {296n+hold0} {vdd} {296.5n+hold0} 0)
+vphi1e phi1e 0 pwl(0 {vdd} 94n {vdd} 94.5n 0 {200n+hold0} 0 {200.5n+hold0} {vdd} {294n+hold0} {vdd} {294.5n+hold0} 0)
+vphi2 phi2 0 pwl(0 0 100n 0 100.5n {vdd} {196n+hold0} {vdd} {196.5n+hold0} 0 {300n+hold0} 0 {300.5n+hold0} {vdd}
++ {396n+hold0+hold1} {vdd} {396.5n+hold0+hold1} 0)
+
+* Drive the stage from just above the trip point, then from just below it
+vinp vinp 0 pwl(0 {vcm+delta/2} {198n+hold0} {vcm+delta/2} {199n+hold0} {vcm-delta/2})
+vinn vinn 0 pwl(0 {vcm-delta/2} {198n+hold0} {vcm-delta/2} {199n+hold0} {vcm+delta/2})
+
+* Place the stage
+xstage vinp vinn voutp voutn d refp refn vcm phi1 phi1e phi2 cal dcal pd ibias vdd 0 mx2_stage
+
+* Clock the next stage's sampling on PHI2 and its amplify phase on PHI1
+* Its own PHI1E falls at 194 ns, after the settling instant.
+vnphi1 nphi1 0 pwl(0 0 100n 0 100.5n {vdd} {196n+hold0} {vdd} {196.5n+hold0} 0 {300n+hold0} 0 {300.5n+hold0} {vdd}
++ {396n+hold0+hold1} {vdd} {396.5n+hold0+hold1} 0)
+vnphi1b nphi1b 0 pwl(0 {vdd} 100n {vdd} 100.5n 0 {196n+hold0} 0 {196.5n+hold0} {vdd} {300n+hold0} {vdd} {300.5n+hold0} 0
++ {396n+hold0+hold1} 0 {396.5n+hold0+hold1} {vdd})
+vnphi1e nphi1e 0 pwl(0 0 100n 0 100.5n {vdd} {194n+hold0} {vdd} {194.5n+hold0} 0 {300n+hold0} 0 {300.5n+hold0} {vdd}
++ {394n+hold0+hold1} {vdd} {394.5n+hold0+hold1} 0)
+vnphi2b nphi2b 0 pwl(0 0 96n 0 96.5n {vdd} {200n+hold0} {vdd} {200.5n+hold0} 0 {296n+hold0} 0 {296.5n+hold0} {vdd})
+vnphi2 nphi2 0 pwl(0 {vdd} 96n {vdd} 96.5n 0 {200n+hold0} 0 {200.5n+hold0} {vdd} {296n+hold0} {vdd} {296.5n+hold0} 0)
+
+* Hold the worst stored state in the next stage's amplify phase: C1 at the reference of the
+* opposite sign and C2 at the opposite carry residue, both against the residue that follows
+vstore1p s1p 0 pwl(0 {vcm+0.5} {198n+hold0} {vcm+0.5} {199n+hold0} {vcm-0.5})
+vstore1n s1n 0 pwl(0 {vcm-0.5} {198n+hold0} {vcm-0.5} {199n+hold0} {vcm+0.5})
+vstore2p s2p 0 pwl(0 {vcm+carry} {198n+hold0} {vcm+carry} {199n+hold0} {vcm-carry})
+vstore2n s2n 0 pwl(0 {vcm-carry} {198n+hold0} {vcm-carry} {199n+hold0} {vcm+carry})
+
+* Draw the next stage's input network: C1 and C2 of 28 units a side, its input, stored-state
+* and unity-gain switches as sized, and its summing node held at VCM through the unity-gain switch
+xn1p nsump nb1p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
+xn2p nsump nb2p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
+xn1n nsumn nb1n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
+xn2n nsumn nb2n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
+xni1pn voutp nphi1 nb1p 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
+xni1pp voutp nphi1b nb1p vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
+xni2pn voutp nphi1 nb2p 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
+xni2pp voutp nphi1b nb2p vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
+xni1nn voutn nphi1 nb1n 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
+xni1np voutn nphi1b nb1n vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
+xni2nn voutn nphi1 nb2n 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
+xni2np voutn nphi1b nb2n vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
+xns1pn s1p nphi2 nb1p 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
+xns1pp s1p nphi2b nb1p vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
+xns2pn s2p nphi2 nb2p 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
+xns2pp s2p nphi2b nb2p vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
+xns1nn s1n nphi2 nb1n 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
+xns1np s1n nphi2b nb1n vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
+xns2nn s2n nphi2 nb2n 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
+xns2np s2n nphi2b nb2n vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
+xnupn nsump vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=3 m=3
+xnupp nsump 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=3 m=3
+xnunn nsumn vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=3 m=3
+xnunp nsumn 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=3 m=3
+
+* Load the output with the next stage's comparator
+inib nibias 0 dc 10u
+xncmp voutp voutn nphi1e nd ndb pd nibias vdd 0 mx2_comparator
+
+* Each branch's error is |Vout(190 ns) - Vout(held)|, differential, where the held value is
+* read 500 ns after PHI2 rises in a run that holds PHI2 of that cycle. A held run follows the
+* same waveform as the clocked run until PHI2 would fall, so the run that holds cycle 1 also
+* gives both values at 190 ns. The settling time is the last time, from PHI2 rising to the next
+* stage's strobe 94 ns later, at which
+* the error lies above the specification's 0.5 mV. A branch that does not reach its carry
+* side, or a run that stops early, prints no figure.
+.option reltol=1e-4 method=gear
+.control
+set num_threads=1
+set numdgt=7
+
+* Hold PHI2 of cycle 0 and read its final value
+alterparam hold0=10u
+reset
+tran 0.1n 600n 0 0.2n
+let vd = v(voutp) - v(voutn)
+let tstop0 = time[length(time)-1]
+meas tran final0 find vd at=599n
+set final0 = "$&final0"
+set tstop0 = "$&tstop0"
+
+* Hold PHI2 of cycle 1 and read both cycles
+alterparam hold0=0
+alterparam hold1=10u
+reset
+tran 0.1n 800n 0 0.2n
+let vd = v(voutp) - v(voutn)
+let tstop1 = time[length(time)-1]
+meas tran final1 find vd at=799n
+meas tran residue0 find vd at=190n
+meas tran residue1 find vd at=390n
+
+let measured = 0
+if $tstop0 lt 599.9e-9
+  echo "Error: settle: the run that holds cycle 0 stopped at $tstop0 s"
+else
+  if tstop1 lt 799.9e-9
+    echo "Error: settle: the run that holds cycle 1 stopped at $&tstop1 s"
+  else
+    let measured = 1
+  end
+end
+
+* Refuse a branch on the wrong side of the carry
+let carry_v = 2*28/29*0.5
+if residue0 gt -0.9*carry_v
+  echo "Error: settle: cycle 0 ended at $&residue0 V, not near the lower carry branch"
+  let measured = 0
+end
+if residue1 lt 0.9*carry_v
+  echo "Error: settle: cycle 1 ended at $&residue1 V, not near the upper carry branch"
+  let measured = 0
+end
+
+if measured eq 1
+  let error0 = abs(residue0 - $final0)
+  let error1 = abs(residue1 - final1)
+  let error_mv = 1000*((error0 gt error1)*error0 + (error0 le error1)*error1)
+  let low_error_mv = 1000*error0
+  let high_error_mv = 1000*error1
+  print low_error_mv high_error_mv
+  let residue_low_v = residue0
+  let residue_high_v = residue1
+  print residue_low_v residue_high_v
+
+  * Find the last time each branch lies outside 0.5 mV of its held value
+  let miss0 = abs(vd - $final0) gt 0.5e-3
+  let miss1 = abs(vd - final1) gt 0.5e-3
+  let settle0 = 0
+  let settle1 = 0
+  let k = 0
+  while k lt length(time)
+    if time[k] gt 100e-9
+      if time[k] lt 194e-9
+        if miss0[k] eq 1
+          let settle0 = time[k] - 100e-9
+        end
+      end
+    end
+    if time[k] gt 300e-9
+      if time[k] lt 394e-9
+        if miss1[k] eq 1
+          let settle1 = time[k] - 300e-9
+        end
+      end
+    end
+    let k = k + 1
+  end
+  let settle_ns = 1e9*((settle0 gt settle1)*settle0 + (settle0 le settle1)*settle1)
+  print error_mv settle_ns
+else
+  echo "Error: settle: no figure is printed"
+end
+.endc
+.end

@@ -2,7 +2,7 @@
 
 suitra sizes and compiles one stage of a 1-bit-per-stage pipeline ADC on SKY130: the MX2 stage of radix 56/29 with digital self-calibration ("A 15-b 1-Msample/s Digitally Self-Calibrated Pipeline ADC", sections II to V), built from g5v0d10v5 devices and MIM capacitors at 3.3 V for a duty-cycled sensor node. You change the design input in `design/mx2_stage.toml` and run suitra again instead of sizing and drawing by hand.
 
-suitra builds its own gm/ID tables of both devices at every corner. The first compiled cell is the capacitor array `mx2_cap_array`, and the op-amp `mx2_opamp` is sized from the tables and written as a schematic, with its benches and a comparison of predicted against simulated figures. The op-amp's layout, the comparator, the switches, the whole stage and the calibration model follow in later releases. `signoff/pending` lists every part and figure that is not there yet.
+suitra builds its own gm/ID tables of both devices at every corner. The first compiled cell is the capacitor array `mx2_cap_array`. The comparator `mx2_comparator`, the op-amp `mx2_opamp` and the stage's switches, gating logic and bias are sized from the tables and written as schematics, and the stage `mx2_stage` joins them over the capacitor array, with benches and a comparison of predicted against simulated figures. The layouts of the op-amp, the comparator and the stage, and the calibration model, follow in later releases. `signoff/pending` lists every part and figure that is not there yet.
 
 ## Set-up and use
 
@@ -10,8 +10,8 @@ You need the machine's EDA tools (ngspice, Magic, Netgen, KLayout), the kit unde
 
 | Command | What it does |
 |---|---|
-| `make` | builds suitra, sweeps the gm/ID tables, sizes the comparator and the op-amp, writes the SPICE views, the GDS and the LEF of every cell, and checks the capacitor array's placement |
-| `make test` | runs the Rust tests, builds everything from source, compares the predictions of the op-amp and the comparator with simulations (`make verify`), runs `signoff run signoff/mx2_stage.toml` and prints `signoff/pending` |
+| `make` | builds suitra, sweeps the gm/ID tables, sizes the comparator, the op-amp and the stage's switches, writes the SPICE views, the GDS and the LEF of every cell, and checks the capacitor array's placement |
+| `make test` | runs the Rust tests, builds everything from source, compares the predictions of the op-amp, the comparator and the stage with simulations (`make verify`), runs `signoff run signoff/mx2_stage.toml` and prints `signoff/pending` |
 
 `make test` fails when signoff ends with SIGNOFF FAIL or SIGNOFF ERROR. It passes on SIGNOFF OPEN, which means that everything that failed is on the pending list. Only SIGNOFF PASS on the last line of `signoff run` is signed off. `.ci/run` installs what the flow needs and calls `make test`.
 
@@ -20,13 +20,13 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make tables` | sweeps both devices at every corner into build/gmid/ |
-| `make size` | sizes the comparator and then the op-amp, whose load holds the comparator's input, from the tables into build/sizing/ (a JSON file and a report of each) |
+| `make size` | measures one switch finger at every corner, sizes the comparator, then the op-amp (whose load holds the comparator's input) with the fewest unity-gain switch fingers that keep its sample-phase margin, then the stage's other switches, drivers and bias, from the tables into build/sizing/ (a JSON file and a report of each) |
 | `make views` | writes the netlists of every cell into build/views/ |
-| `make verify` | runs the opamp_ac bench and an operating point of the sized op-amp at every corner, and the comparator bench at every corner and over 30 mismatch samples at tt, and prints predicted against simulated figures |
+| `make verify` | runs the opamp_ac bench and an operating point of the sized op-amp at every corner, the comparator bench at every corner and over 30 mismatch samples at tt, and the stage's settle and supply benches at every corner, and prints predicted against simulated figures |
 | `make stuck-study` | starts the op-amp core without its clamp, and the op-amp with it, from both rails at every corner |
 | `make check-layout` | checks the dummy ring and the centroids of the capacitor groups in the GDS |
 | `make update-views` | copies freshly built views over the committed ones in `views/`, which signoff compares with every build |
-| `make doc-images` | renders the layout picture, the gm/ID curves, the op-amp's Bode plot and the comparator's offset histogram and regeneration waveform of the user guide |
+| `make doc-images` | renders the layout picture, the gm/ID curves, the op-amp's Bode plot, the comparator's offset histogram and regeneration waveform, and the stage's settling waveforms of the user guide |
 
 While you work on a bench, `suitra bench cap_array --corner tt` runs one bench of `signoff/mx2_stage.toml` on the committed views at one corner of the specification, with the models and cells loaded as signoff loads them. It takes the kit from `$PDK_ROOT`, prints every figure of the log as "name = value" and names its run folder under build/bench/. It fails when ngspice fails or when a figure that a specification row judges is missing or not a number. With `--views DIR` the bench loads the SPICE views of that folder instead of `views/`, for example those of a patched copy in a study.
 
