@@ -49,7 +49,7 @@ In the stage, the top plates of the positive side's capacitors (SUMP) go to INN 
 Sizing
 ======
 
-``make size`` runs ``suitra size``, which first measures the on-resistance of the sample phase's unity-gain switch at VCM at every corner with one ngspice run each. It then sizes the op-amp at the slow corner (ss_hot, with cap high) in these steps:
+``make size`` runs ``suitra size``, which first measures one finger of a transmission gate at every corner and sizes the comparator. It then sizes the op-amp at the slow corner (ss_hot, with cap high) in these steps:
 
 1. It takes the MIM unit from the kit's model expression at the corner's cap setting, and forms the feedback factor β = (C2 + C3)/(C1 + C2 + C3 + Cp) and the load per side: the next stage's 56 units and its comparator, C2 + C3 in series with C1 + Cp, the CMFB sense capacitors and the wiring.
 2. It finds the least op-amp GBW that settles the largest residue step, C1/(C2 + C3) of the reference, to the settling error of the design input within the window (90 ns after PHI2 rises, less 5 ns for the decision and the reference switch). The step model has a tanh input pair, which ends slewing at V_L = 2/(β gm/ID), and a second pole placed for the amplify phase margin. Its single-pole form is T = τ[(V0/V_L - 1) + ln(V_L/ε)].
@@ -58,6 +58,8 @@ Sizing
 5. It sizes the second stage for the second pole, with the first-stage node's capacitance from the tables, and raises its current to deliver the next stage's stored charge in the time of the design input.
 6. It sizes the nulling device for a multiple of 1/gm6 from the table's triode current, and the CMFB pair and the clamp's pull devices.
 7. It predicts every corner from the tables at the fixed currents: gm, DC gain, GBW, the op-amp's own unity-gain frequency and margin with its load, the loop crossover and margin in the amplify and in the unity-gain connection (with the switch's pole), the settling time and the slew rate.
+
+The op-amp's devices do not depend on the unity-gain switch, so the sizer repeats these steps with 1, 2, 3 and more switch fingers and keeps the fewest that hold the unity-gain margin of the design input at every corner ("MX2 stage", section Switches and gating).
 
 If a DC gain falls short of the specification's 72 dB plus the design margin, the sizer lengthens the loads and then the second stage. If the amplify margin falls short, it raises gm6 by 15%. It stops after 8 passes at most, and every target that is still missed is printed as a line that starts with MISS. The sizer picks only lengths that the gm/ID tables hold, because a lookup between two table lengths can be several percent off (see the gm/ID tables). It writes build/sizing/mx2_opamp.json, which ``suitra netlist`` turns into views/mx2_opamp.spice, and a report build/sizing/mx2_opamp.txt.
 
@@ -136,7 +138,7 @@ Predicted against simulated
 
 ``make verify`` runs ``suitra verify``. At every corner it runs the opamp_ac bench on the sized schematic and an operating point of the op-amp, and it prints each prediction of the sizer against the simulation with the factor between them. A transconductance must lie within a factor of 1.10, and a unity-gain or crossover frequency within 1.30. Margins, the DC gain and the supply current are printed with their difference. A miss is printed, and ``suitra verify`` fails unless the miss has its row in signoff/pending (``suitra:verify:mx2_opamp:FIGURE``), and also when such a row no longer misses.
 
-The table gives the run of ``make verify`` of 2026-12-20. Every figure with a bar met it.
+The table gives the run of ``make verify`` of 2026-12-20, with the stage's 3-finger unity-gain switch. Every figure with a bar met it.
 
 .. list-table::
    :header-rows: 1
@@ -155,35 +157,35 @@ The table gives the run of ``make verify`` of 2026-12-20. Every figure with a ba
      - 2800 / 2836
      - 4135 / 4210
    * - DC gain (dB)
-     - 88.7 / 89.7
-     - 86.8 / 83.7
-     - 90.8 / 91.6
+     - 88.7 / 89.6
+     - 86.8 / 85.0
+     - 90.8 / 91.7
    * - op-amp unity-gain frequency (MHz)
-     - 43.1 / 40.2
-     - 32.8 / 30.3
-     - 59.6 / 56.2
+     - 43.1 / 40.4
+     - 32.8 / 30.2
+     - 59.6 / 56.4
    * - op-amp phase margin (degrees)
-     - 52.8 / 56.9
-     - 55.6 / 61.4
-     - 50.7 / 54.2
+     - 52.8 / 57.4
+     - 55.6 / 62.4
+     - 50.7 / 54.5
    * - amplify loop crossover (MHz)
-     - 23.5 / 21.3
-     - 17.9 / 16.2
+     - 23.5 / 21.4
+     - 17.9 / 16.1
      - 32.4 / 29.5
    * - amplify loop phase margin (degrees)
-     - 68.0 / 71.1
-     - 69.7 / 73.2
-     - 66.6 / 69.7
+     - 68.0 / 71.4
+     - 69.7 / 73.3
+     - 66.6 / 70.0
    * - unity-gain loop phase margin (degrees)
-     - 52.2 / 57.4
-     - 52.9 / 60.9
-     - 50.9 / 54.8
+     - 47.4 / 55.0
+     - 45.1 / 56.7
+     - 47.6 / 53.4
    * - supply current with IBIAS (uA)
      - 630 / 646
      - 630 / 639
      - 630 / 650
 
-The DC gain is met with 13 dB or more over the specification's 72 dB at every corner. The sizer predicts the margins 3 to 8 degrees low, because it treats the nulling device's zero and pole as ideal. The predicted settling time at the slow corner is 65.6 ns of the 85 ns window. It is checked against a simulation only when the settle bench exists.
+The DC gain is met with 13 dB or more over the specification's 72 dB at every corner. The sizer predicts the margins 3 to 12 degrees low, because it treats the nulling device's zero and pole as ideal. The unity-gain margin is predicted lowest, and the unity-gain switch is sized on that prediction. The predicted settling time at the slow corner is 65.6 ns of the 85 ns window, and the stage's settle bench checks it ("MX2 stage", section Settling).
 
 .. image:: images/mx2_opamp_bode.png
 
@@ -194,7 +196,7 @@ Note that every operating point of the op-amp, in the benches and in ``suitra ve
 Stuck-state study
 =================
 
-``make stuck-study`` runs the op-amp core without its clamp (mx2_opamp_core) and the whole op-amp in the sample phase's unity-gain connection at the three corners, once from both outputs at VDD and once from both at VSS, set with .ic and without uic. It uses the deck study/stuck_state.sp for the core and the opamp_start bench for the whole op-amp. The run of 2026-12-20 gave:
+``make stuck-study`` runs the op-amp core without its clamp (mx2_opamp_core) and the whole op-amp in the sample phase's unity-gain connection at the three corners, once from both outputs at VDD and once from both at VSS, set with .ic and without uic. It uses the deck study/stuck_state.sp for the core and the opamp_start bench for the whole op-amp, both with the stage's 3-finger unity-gain switch. The run of 2026-12-20 gave:
 
 .. list-table::
    :header-rows: 1
@@ -219,7 +221,7 @@ Stuck-state study
    * - ss_hot
      - VSS
      - recovers in 1023 ns
-     - recovers in 426 ns
+     - recovers in 425 ns
    * - ff_cold
      - VDD
      - stuck for the whole 5 us run
@@ -227,7 +229,7 @@ Stuck-state study
    * - ff_cold
      - VSS
      - recovers in 1014 ns
-     - recovers in 332 ns
+     - recovers in 328 ns
 
 Without the clamp, the start from VDD stays stuck at every corner. The state is held at the pair's common source: with the outputs at VDD, the unity-gain connection puts the inputs at VDD as well, the pair is cut off, TAIL sits at VDD (3.299 V at tt) and the loads pull the first-stage outputs to VSS (-4 mV at tt). The second stage is then off and the PMOS sources hold the outputs at VDD. This state is also the operating point that ngspice finds for the clamp-less core with no start given, at every corner. The start from VSS recovers by itself in about 1 us, because the pair conducts with its inputs low and the CMFB refresh moves the sense capacitors back in a few periods. The clamp acts on TAIL, the node that holds the stuck state, and releases it as soon as the tail source regains saturation, which is when the pair carries the tail current again.
 
@@ -238,7 +240,7 @@ The remove_startup_clamp fault removes the clamp cell, with its sense path, from
 Benches
 =======
 
-The opamp_ac bench measures the gain of mx2_opamp and the loop gain of the stage in both phases. It holds two copies of the op-amp, each with its own clocks, capacitors and switches, and PD low. The amplify copy has PHI2 high, the bottom plates of C2 and C3 switched to the outputs and those of C1 to REFP and REFN. Each of its outputs also drives the next stage, 56 units behind that stage's input switch with the far plates at VCM, and 10 units for the comparator's input (0.53 pF at nominal, against 0.50 to 0.60 pF in the comparator's sizing). The unity-gain copy has PHI1 high, each output switched to its own summing node, and the bottom plates of C1, C2 and C3 switched to VCM. Every switch is a transmission gate of g5v0d10v5 devices with W = 10 um and L = 0.5 um, m = 8 for the unity-gain switch and m = 4 for the others.
+The opamp_ac bench measures the gain of mx2_opamp and the loop gain of the stage in both phases. It holds two copies of the op-amp, each with its own clocks, capacitors and switches, and PD low. The amplify copy has PHI2 high, the bottom plates of C2 and C3 switched to the outputs and those of C1 to REFP and REFN. Each of its outputs also drives the next stage, 56 units behind that stage's input switch with the far plates at VCM, and 10 units for the comparator's input (0.53 pF at nominal, against 0.50 to 0.60 pF in the comparator's sizing). The unity-gain copy has PHI1 high, each output switched to its own summing node, and the bottom plates of C1, C2 and C3 switched to VCM. Every switch is a transmission gate of g5v0d10v5 devices with W = 10 um and L = 0.5 um, with the stage's counts: m = 3 for the unity-gain switch, m = 1 for the C3 switches and m = 4 for the others.
 
 The summing nodes of the amplify copy have no DC path, so a 1e15 H inductor ties each to its own output. It resonates with the summing node near 3 mHz and moves the feedback factor by less than 1e-5 at 1 Hz, the lowest frequency of the sweep.
 

@@ -139,6 +139,27 @@ pub struct Job {
     pub dir: PathBuf,
 }
 
+/// Run a bench with extra control lines after one of its own lines, from a copy of the deck
+#[allow(clippy::too_many_arguments)]
+pub fn run_inserted(
+    deck: &Path,
+    anchor: &str,
+    lines: &str,
+    copy: &Path,
+    corner: &Corner,
+    cells: &[PathBuf],
+    dir: &Path,
+    expected: &[String],
+) -> Result<BTreeMap<String, Vec<f64>>, String> {
+    let text = std::fs::read_to_string(deck).map_err(|e| format!("cannot read {}: {e}", deck.display()))?;
+    let at = text
+        .find(anchor)
+        .ok_or_else(|| format!("{} has no line '{}'", deck.display(), anchor.trim()))?
+        + anchor.len();
+    crate::write_text(copy, &format!("{}{lines}{}", &text[..at], &text[at..]))?;
+    run(copy, corner, cells, dir, expected)
+}
+
 /// Run every job on up to `workers` parallel ngspice processes, results in the jobs' order
 pub fn run_all(
     jobs: &[Job],

@@ -587,14 +587,6 @@ fn run(cli: Cli) -> Result<bool, String> {
             println!("wrote {}", histogram.display());
 
             // Write the first timed decision's waveforms from the bench's own control block
-            let deck_path = bench::deck_of(&config, "comparator")?;
-            let deck =
-                std::fs::read_to_string(&deck_path).map_err(|e| format!("cannot read {}: {e}", deck_path.display()))?;
-            let anchor = "print decision_rise_ns\n";
-            let at = deck
-                .find(anchor)
-                .ok_or_else(|| format!("{} has no line '{}'", deck_path.display(), anchor.trim()))?
-                + anchor.len();
             let names = [
                 "time",
                 "v(phi1e)",
@@ -608,12 +600,18 @@ fn run(cli: Cli) -> Result<bool, String> {
                 "set wr_singlescale\nset wr_vecnames\nwrdata regeneration.txt {}\n",
                 names[1..].join(" ")
             );
-            let with_dump = out.join("comparator_regeneration.sp");
-            suitra::write_text(&with_dump, &format!("{}{dump}{}", &deck[..at], &deck[at..]))?;
             let corner = bench::corner_of(&config, &corner)?;
             let dir = out.join(format!("comparator_regeneration_{}", corner.name));
-            let expected = vec!["decision_ns".to_string()];
-            bench::run(&with_dump, &corner, &bench::views(&views)?, &dir, &expected)?;
+            bench::run_inserted(
+                &bench::deck_of(&config, "comparator")?,
+                "print decision_rise_ns\n",
+                &dump,
+                &out.join("comparator_regeneration.sp"),
+                &corner,
+                &bench::views(&views)?,
+                &dir,
+                &["decision_ns".to_string()],
+            )?;
             let data = dir.join("regeneration.txt");
             let text = std::fs::read_to_string(&data).map_err(|e| format!("cannot read {}: {e}", data.display()))?;
             let columns = plots::read_columns(&text, &names, &data.display().to_string())?;
@@ -654,22 +652,20 @@ fn run(cli: Cli) -> Result<bool, String> {
             error,
         } => {
             // Write cycle 1 of the run that holds its PHI2, from the bench's own control block
-            let deck_path = bench::deck_of(&config, "settle")?;
-            let deck =
-                std::fs::read_to_string(&deck_path).map_err(|e| format!("cannot read {}: {e}", deck_path.display()))?;
-            let anchor = "print error_mv settle_ns\n";
-            let at = deck
-                .find(anchor)
-                .ok_or_else(|| format!("{} has no line '{}'", deck_path.display(), anchor.trim()))?
-                + anchor.len();
             let names = ["time", "v(phi2)", "vd", "difference_mv"];
             let dump = "let difference_mv = (vd - final1)*1000\nset wr_singlescale\nset wr_vecnames\nwrdata settle.txt v(phi2) vd difference_mv\n";
-            let with_dump = out.join("settle_waveform.sp");
-            suitra::write_text(&with_dump, &format!("{}{dump}{}", &deck[..at], &deck[at..]))?;
             let corner = bench::corner_of(&config, &corner)?;
             let dir = out.join(format!("settle_waveform_{}", corner.name));
-            let expected = vec!["error_mv".to_string(), "settle_ns".to_string()];
-            let figures = bench::run(&with_dump, &corner, &bench::views(&views)?, &dir, &expected)?;
+            let figures = bench::run_inserted(
+                &bench::deck_of(&config, "settle")?,
+                "print error_mv settle_ns\n",
+                dump,
+                &out.join("settle_waveform.sp"),
+                &corner,
+                &bench::views(&views)?,
+                &dir,
+                &["error_mv".to_string(), "settle_ns".to_string()],
+            )?;
             let run = dir.display().to_string();
             let (error_mv, settle_ns) = (
                 bench::one(&figures, "error_mv", &run)?,
