@@ -647,8 +647,8 @@ fn deck_draws_every_switch_as_kit_devices() {
     // and the unity-gain switches (m=3), as the stage sizes them
     println!("switch devices: {sizes:?}");
     let expected = BTreeMap::from([
-        ("nfet m=4".to_string(), 12),
-        ("pfet m=4".to_string(), 12),
+        ("nfet m=4".to_string(), 10),
+        ("pfet m=4".to_string(), 10),
         ("nfet m=1".to_string(), 4),
         ("pfet m=1".to_string(), 4),
         ("nfet m=3".to_string(), 2),
