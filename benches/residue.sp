@@ -63,11 +63,11 @@ bx x 0 v = -{first}*(v(held0)*ramp(150n) + v(held1)*ramp(350n)/2 + v(held2)*ramp
 bvinp vinp 0 v = {vcm} + v(x)/2
 bvinn vinn 0 v = {vcm} - v(x)/2
 
-* Each period's input is read at 99 ns, and its decision and residue at 190 ns. The trip point lies between
-* the least input decided high (above) and the greatest decided low (below). Each branch's residue
-* is extrapolated from its input to the far edge of that bracket with a slope of 2, more than the
-* gain of 56/29, so the peak is on the safe side. A search that never brackets the trip point, or
-* a run that stops early, prints no figure.
+* Each period's input is read at 99 ns, and its decision and residue at 190 ns. The trip point
+* lies between the least input decided high (above) and the greatest decided low (below). Each
+* branch's residue is extrapolated from its input to the far edge of that bracket with a slope of
+* 2, more than the gain of 56/29, so the peak is on the safe side. A search that never brackets
+* the trip point, or a run that stops early, prints no figure.
 .control
 set num_threads=1
 set numdgt=7

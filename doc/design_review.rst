@@ -29,7 +29,7 @@ Where a row says that its cover is not built yet, its key (suitra:review:R1 and 
      - The kit's 8.2 mV um (nfet) and 12 mV um (pfet) are single-device σ(VT). A pair sized with 8.2 mV um for σ = 1.27 mV gave σ = 1.71 mV, and the worst of 30 samples pushed the residue to 0.983 Vref.
      - high
      - Pairs are sized with 11.6 and 17.0 mV um. The load pair and the latch are added to the offset budget, and the comparator input capacitance (about 0.2 pF per side) is carried into the load.
-     - The test pair_constants_match_the_kit_line (tests/tables.rs) reads the kit's constants and compares the nfet pair constant with the kit's own note. The comparator is sized with the pair constants, its loads and its latch, and its input capacitance is carried into the op-amp's load ("MX2 comparator"). The comparator_offset row is met on the schematic over 30 mismatch samples. The peak_residue row over 30 samples is not built yet (suitra:review:R3).
+     - The test pair_constants_match_the_kit_line (tests/tables.rs) reads the kit's constants and compares the nfet pair constant with the kit's own note. The comparator is sized with the pair constants, its loads and its latch, and its input capacitance is carried into the op-amp's load ("MX2 comparator"). The comparator_offset row is met on the schematic over 30 mismatch samples. The residue bench runs the peak_residue row over the same 30 samples ("MX2 stage", section Residue at the carry).
    * - R4. CI time did not fit
      - The CI table was summed wrongly and counted each fault at 8 minutes. Because signoff re-extracts each fault's copy and re-runs its whole row with the samples, the estimated run exceeded 60 minutes on 2 cores.
      - high
@@ -69,7 +69,7 @@ Where a row says that its cover is not built yet, its key (suitra:review:R1 and 
      - At the slow corner, with the input just past the trip point and the previous D opposite, the SR latch holds the old D until the new decision, and PHI2 first connects the wrong reference. If D changes 10 ns after PHI2 rises, the output may have to cross up to 1.9 V in 80 ns. With τ = 9 ns about 3.6 mV of error is left at 190 ns. The residue magnitude is then about 0.962 Vref, below the specification's 0.98 Vref, and the peak_residue row passes.
      - high
      - A check on the extracted stage at every corner shows that, with 0.5 mV of overdrive after an opposite decision, D and the reference gating are valid before PHI2 rises.
-     - Not built yet (suitra:review:R11). The planned cover is the decision timing check.
+     - The decision_timing bench ("MX2 stage", section Decision timing) searches the trip point after each opposite decision and times D and its complement 0.375 mV to 0.5 mV past it at every corner. The project row decision_timing holds the margin to PHI2 at 0 ns or more. Its tests in tests/residue.rs run it on a behavioural stage with known delays, either of the two signals later, and delays just before and just after PHI2.
    * - R12. The stuck state can be at VSS
      - The stuck state is searched for and tested only with the outputs at VDD. With an NMOS input pair folded into an NMOS second stage, both outputs sit at VSS after a long sleep. PHI1 ties them to the inputs and the pair is off. The fold current drives the first-stage outputs high, and the second-stage NMOS devices hold the outputs at VSS.
      - high

@@ -400,7 +400,7 @@ fn run(cli: Cli) -> Result<bool, String> {
 
             // Add the stage's settling time and supply current at every corner
             let staged = stage::Sizing::load(&sizing.join(format!("{}.json", stage::CELL_NAME)))?;
-            report.rows.extend(verify::run_stage(
+            let (rows, stage_corners) = verify::run_stage(
                 &staged,
                 &corners,
                 &bench::deck_of(&config, "settle")?,
@@ -408,8 +408,94 @@ fn run(cli: Cli) -> Result<bool, String> {
                 &cells,
                 &out,
                 workers,
-            )?);
-            let text = report.text();
+            )?;
+            report.rows.extend(rows);
+
+            // Run the residue over the corners and samples, and the decision timing at every corner
+            let run_figure = |bench_name: &str, figure: &str, samples: bool| {
+                verify::run_figure(
+                    &bench::deck_of(&config, bench_name)?,
+                    figure,
+                    &corners,
+                    samples,
+                    &cells,
+                    &out,
+                    workers,
+                )
+            };
+            let residue = run_figure("residue", "peak_vref", true)?;
+            let timing = run_figure("decision_timing", "margin_ns", false)?;
+
+            // Find each binding row's margin at its worst run, and the decision timing's
+            let simulated = |cell: &str, figure: &str| -> Vec<(String, f64)> {
+                report
+                    .rows
+                    .iter()
+                    .filter(|r| r.cell == cell && r.figure == figure)
+                    .map(|r| (r.corner.clone(), r.simulated))
+                    .collect()
+            };
+            let one_value = |figure: &str| -> Result<f64, String> {
+                match simulated(comparator::CELL_NAME, figure).as_slice() {
+                    [(_, value)] => Ok(*value),
+                    other => Err(format!("verify: {} values of the comparator's {figure}", other.len())),
+                }
+            };
+            let offset = verify::three_sigma(one_value("offset_mean")?, one_value("offset_sigma")?);
+            let per_corner = |pick: fn(&verify::StageCorner) -> f64| -> Vec<(String, f64)> {
+                stage_corners.iter().map(|c| (c.corner.clone(), pick(c))).collect()
+            };
+            let limit = |file: &std::path::Path, row: &str, bound: &str| corners::spec_bound(file, row, bound);
+            use verify::Bound::{Max, Min};
+            let margins = vec![
+                verify::margin(
+                    "opamp_dc_gain",
+                    "dB",
+                    Min,
+                    limit(&limits, "opamp_dc_gain", "min")?,
+                    &simulated(opamp::CELL_NAME, "dc_gain"),
+                )?,
+                verify::margin(
+                    "settling_error",
+                    "mV",
+                    Max,
+                    limit(&limits, "settling_error", "max")?,
+                    &per_corner(|c| c.error_mv),
+                )?,
+                verify::margin(
+                    "peak_residue",
+                    "Vref",
+                    Max,
+                    limit(&limits, "peak_residue", "max")?,
+                    &residue,
+                )?,
+                verify::margin(
+                    "comparator_offset",
+                    "mV",
+                    Max,
+                    limit(&limits, "comparator_offset", "max")?,
+                    &[(format!("{} samples", verify::SAMPLES), offset)],
+                )?,
+                verify::margin(
+                    "supply_current",
+                    "mA",
+                    Max,
+                    limit(&limits, "supply_current", "max")?,
+                    &per_corner(|c| c.idd_ma),
+                )?,
+                verify::margin(
+                    "decision_timing",
+                    "ns",
+                    Min,
+                    limit(&config, "decision_timing", "min")?,
+                    &timing,
+                )?,
+            ];
+            let text = format!(
+                "{}\nMargins to the limits at the worst run\n{}",
+                report.text(),
+                verify::margin_text(&margins)
+            );
             suitra::write_text(&out.join("verify.txt"), &text)?;
             print!("{text}");
 

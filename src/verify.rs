@@ -493,6 +493,7 @@ pub fn run_comparator(
 pub struct StageCorner {
     pub corner: String,
     pub settle_ns: f64,
+    pub error_mv: f64,
     pub idd_ma: f64,
 }
 
@@ -528,7 +529,7 @@ pub fn stage_rows(sizing: &stage::Sizing, corners: &[StageCorner]) -> Result<Vec
     Ok(rows)
 }
 
-/// Run the settle and supply benches at every corner
+/// Run the settle and supply benches at every corner, and give their rows and figures
 pub fn run_stage(
     sizing: &stage::Sizing,
     corners: &[Corner],
@@ -537,7 +538,7 @@ pub fn run_stage(
     cells: &[PathBuf],
     out: &Path,
     workers: usize,
-) -> Result<Vec<Row>, String> {
+) -> Result<(Vec<Row>, Vec<StageCorner>), String> {
     let job = |deck: &Path, name: &str, c: &Corner| bench::Job {
         deck: deck.to_path_buf(),
         corner: c.clone(),
@@ -563,10 +564,148 @@ pub fn run_stage(
         found.push(StageCorner {
             corner: c.name.clone(),
             settle_ns: bench::one(&figures, "settle_ns", &run)?,
+            error_mv: bench::one(&figures, "error_mv", &run)?,
             idd_ma: bench::one(&supply_figures, "idd_ma", &supply_run)?,
         });
     }
-    stage_rows(sizing, &found)
+    Ok((stage_rows(sizing, &found)?, found))
+}
+
+/// One figure of a bench at every corner, and over the mismatch samples at the typical corner if asked
+pub fn run_figure(
+    deck: &Path,
+    figure: &str,
+    corners: &[Corner],
+    samples: bool,
+    cells: &[PathBuf],
+    out: &Path,
+    workers: usize,
+) -> Result<Vec<(String, f64)>, String> {
+    let name = deck
+        .file_stem()
+        .map(|s| s.to_string_lossy().to_string())
+        .ok_or_else(|| format!("{} has no file name", deck.display()))?;
+    let mut jobs: Vec<bench::Job> = corners
+        .iter()
+        .map(|c| bench::Job {
+            deck: deck.to_path_buf(),
+            corner: c.clone(),
+            seed: None,
+            dir: out.join(format!("{name}_{}", c.name)),
+        })
+        .collect();
+    let mut labels: Vec<String> = corners.iter().map(|c| c.name.clone()).collect();
+    if samples {
+        let typical = corners
+            .iter()
+            .find(|c| c.process == "tt")
+            .ok_or("the limits file has no typical corner to draw the mismatch samples at")?;
+        for seed in 1..=SAMPLES {
+            jobs.push(bench::Job {
+                deck: deck.to_path_buf(),
+                corner: typical.clone(),
+                seed: Some(seed),
+                dir: out.join(format!("{name}_{}_sample{seed}", typical.name)),
+            });
+            labels.push(format!("{} sample {seed}", typical.name));
+        }
+    }
+    println!("verify: {name} in {} runs on {workers} workers", jobs.len());
+    let runs = bench::run_all(&jobs, cells, &[figure.to_string()], workers);
+    let mut values = Vec::new();
+    for ((job, label), result) in jobs.iter().zip(labels).zip(runs) {
+        let run = job.dir.display().to_string();
+        values.push((label, bench::one(&result?, figure, &run)?));
+    }
+    Ok(values)
+}
+
+/// Side of a row's limit
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Bound {
+    Min,
+    Max,
+}
+
+/// Margin of one row to its limit at its worst run
+#[derive(Debug, Clone, PartialEq)]
+pub struct Margin {
+    pub row: String,
+    pub unit: String,
+    pub bound: Bound,
+    pub limit: f64,
+    pub worst: f64,
+    pub at: String,
+}
+
+impl Margin {
+    /// Distance to the limit, negative when the row is missed
+    pub fn margin(&self) -> f64 {
+        match self.bound {
+            Bound::Min => self.worst - self.limit,
+            Bound::Max => self.limit - self.worst,
+        }
+    }
+}
+
+/// Worst of a row's values against its limit: the least for a minimum, the greatest for a maximum
+pub fn margin(row: &str, unit: &str, bound: Bound, limit: f64, values: &[(String, f64)]) -> Result<Margin, String> {
+    if !limit.is_finite() {
+        return Err(format!("{row}: the limit is {limit}"));
+    }
+    let mut worst: Option<(f64, &str)> = None;
+    for (at, value) in values {
+        if !value.is_finite() {
+            return Err(format!("{row}: the value at {at} is {value}, not a number"));
+        }
+        let worse = match (bound, worst) {
+            (_, None) => true,
+            (Bound::Min, Some((w, _))) => *value < w,
+            (Bound::Max, Some((w, _))) => *value > w,
+        };
+        if worse {
+            worst = Some((*value, at));
+        }
+    }
+    let (worst, at) = worst.ok_or_else(|| format!("{row}: no value to judge"))?;
+    Ok(Margin {
+        row: row.to_string(),
+        unit: unit.to_string(),
+        bound,
+        limit,
+        worst,
+        at: at.to_string(),
+    })
+}
+
+/// Table of the margins
+pub fn margin_text(margins: &[Margin]) -> String {
+    let mut out = format!(
+        "{:<22} {:>10} {:>12} {:<16} {:>10} {:<6}\n",
+        "row", "limit", "worst", "at", "margin", "unit"
+    );
+    for m in margins {
+        let limit = match m.bound {
+            Bound::Min => format!(">= {}", m.limit),
+            Bound::Max => format!("<= {}", m.limit),
+        };
+        out += &format!(
+            "{:<22} {:>10} {:>12.4} {:<16} {:>+10.4} {:<6}{}\n",
+            m.row,
+            limit,
+            m.worst,
+            m.at,
+            m.margin(),
+            m.unit,
+            if m.margin() < 0.0 { " MISSED" } else { "" }
+        );
+    }
+    out
+}
+
+/// 3-sigma figure of the comparator's offset about its mean: the farther of mean - 3 sigma and mean + 3 sigma from zero
+pub fn three_sigma(mean: f64, sigma: f64) -> f64 {
+    mean.abs() + 3.0 * sigma
 }
 
 /// Keys of signoff/pending that start with `suitra:verify:`

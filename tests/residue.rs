@@ -22,9 +22,18 @@ fn typical() -> Corner {
 }
 
 /// Run a bench on the behavioural stage with its parameters set
-fn run(bench_name: &str, case: &str, params: &[(&str, &str)], figure: &str) -> Result<BTreeMap<String, Vec<f64>>, String> {
+fn run(
+    bench_name: &str,
+    case: &str,
+    params: &[(&str, &str)],
+    figure: &str,
+) -> Result<BTreeMap<String, Vec<f64>>, String> {
     let text = std::fs::read_to_string(STAND_IN).unwrap();
-    let line = text.lines().find(|l| l.starts_with(".param offset")).unwrap().to_string();
+    let line = text
+        .lines()
+        .find(|l| l.starts_with(".param offset"))
+        .unwrap()
+        .to_string();
     let mut values = vec![
         ("offset", "0"),
         ("gain", "{56/29}"),
@@ -43,7 +52,13 @@ fn run(bench_name: &str, case: &str, params: &[(&str, &str)], figure: &str) -> R
     std::fs::write(views.join("mx2_stage.spice"), text).unwrap();
     let deck = PathBuf::from(format!("benches/{bench_name}.sp"));
     let cells = bench::views(&views).unwrap();
-    bench::run(&deck, &typical(), &cells, &scratch(case).join("run"), &[figure.to_string()])
+    bench::run(
+        &deck,
+        &typical(),
+        &cells,
+        &scratch(case).join("run"),
+        &[figure.to_string()],
+    )
 }
 
 /// The tracking search and the safe-side peak, by hand, for a stage with this trip point
@@ -93,7 +108,10 @@ fn residue_peak_follows_the_gain_past_the_limit() {
     let figures = run("residue", "gain_two", &[("gain", "2"), ("carry", "1")], "peak_vref").unwrap();
     let (peak_above, peak_below, _) = hand_peak(0.0, 2.0, 1.0);
     let printed = figures["peak_vref"][0];
-    println!("gain 2: printed {printed:.6}, by hand {:.6}", peak_above.max(peak_below));
+    println!(
+        "gain 2: printed {printed:.6}, by hand {:.6}",
+        peak_above.max(peak_below)
+    );
     assert!(printed > 0.98);
     assert!((printed - peak_above.max(peak_below)).abs() < 2e-5);
 }
@@ -102,7 +120,13 @@ fn residue_peak_follows_the_gain_past_the_limit() {
 fn residue_search_refuses_a_trip_point_out_of_its_reach() {
     // Reach 15.75 mV either way: just inside prints, just outside prints no figure
     for offset in ["15.6m", "-15.6m"] {
-        let figures = run("residue", &format!("inside{offset}"), &[("offset", offset)], "peak_vref").unwrap();
+        let figures = run(
+            "residue",
+            &format!("inside{offset}"),
+            &[("offset", offset)],
+            "peak_vref",
+        )
+        .unwrap();
         println!("offset {offset}: trip {} mV", figures["trip_mv"][0]);
     }
     for offset in ["15.9m", "-15.9m"] {
@@ -128,7 +152,10 @@ fn decision_margin_takes_the_later_of_d_and_its_complement() {
         let figures = run(
             "decision_timing",
             case,
-            &[("delay", &format!("{delay}n")), ("complement_delay", &format!("{complement}n"))],
+            &[
+                ("delay", &format!("{delay}n")),
+                ("complement_delay", &format!("{complement}n")),
+            ],
             "margin_ns",
         )
         .unwrap();
@@ -147,12 +174,18 @@ fn decision_margin_turns_negative_just_past_phi2() {
         let figures = run(
             "decision_timing",
             &case,
-            &[("delay", &format!("{delay}n")), ("complement_delay", &format!("{delay}n"))],
+            &[
+                ("delay", &format!("{delay}n")),
+                ("complement_delay", &format!("{delay}n")),
+            ],
             "margin_ns",
         )
         .unwrap();
         let printed = figures["margin_ns"][0];
-        println!("delay {delay} ns: margin {printed:.3} ns, by hand {:.3} ns", hand_margin(delay, delay));
+        println!(
+            "delay {delay} ns: margin {printed:.3} ns, by hand {:.3} ns",
+            hand_margin(delay, delay)
+        );
         assert!(printed * sign > 0.0, "delay {delay} ns gave {printed}");
     }
 }
@@ -161,7 +194,13 @@ fn decision_margin_turns_negative_just_past_phi2() {
 fn decision_timing_refuses_a_trip_point_out_of_its_reach() {
     // Reach 1.875 mV either way: just inside prints, just outside prints no figure
     for offset in ["1.8m", "-1.8m"] {
-        let figures = run("decision_timing", &format!("inside{offset}"), &[("offset", offset)], "margin_ns").unwrap();
+        let figures = run(
+            "decision_timing",
+            &format!("inside{offset}"),
+            &[("offset", offset)],
+            "margin_ns",
+        )
+        .unwrap();
         let (rise, fall) = (figures["trip_rise_mv"][0], figures["trip_fall_mv"][0]);
         println!("offset {offset}: trip points {rise} mV rising, {fall} mV falling");
         let set: f64 = offset.trim_end_matches('m').parse().unwrap();

@@ -194,6 +194,7 @@ fn verify_holds_settling_and_supply_to_their_bars_just_past_each() {
             &[StageCorner {
                 corner: "ss_hot".into(),
                 settle_ns,
+                error_mv: 0.2,
                 idd_ma,
             }],
         )
@@ -218,6 +219,7 @@ fn verify_holds_settling_and_supply_to_their_bars_just_past_each() {
         &[StageCorner {
             corner: "nokit".into(),
             settle_ns: 60.0,
+            error_mv: 0.2,
             idd_ma: 0.8,
         }],
     )
@@ -353,4 +355,50 @@ fn powerdown_refuses_an_ibias_source_left_on() {
         .find(|l| l.contains("leaves the supply"))
         .expect("the bench's reason");
     println!("{reason}");
+}
+
+#[test]
+fn margin_takes_the_worst_run_in_either_order() {
+    use verify::Bound::{Max, Min};
+    let named = |list: &[(&str, f64)]| list.iter().map(|(c, v)| (c.to_string(), *v)).collect::<Vec<_>>();
+
+    // Pick the greatest for a maximum and the least for a minimum, whichever comes first
+    for list in [[("tt", 0.96), ("ss_hot", 0.97)], [("ss_hot", 0.97), ("tt", 0.96)]] {
+        let m = verify::margin("peak_residue", "Vref", Max, 0.98, &named(&list)).unwrap();
+        println!("maximum: worst {} at {}, margin {:+.4}", m.worst, m.at, m.margin());
+        assert_eq!((m.worst, m.at.as_str()), (0.97, "ss_hot"));
+        assert!((m.margin() - 0.01).abs() < 1e-12);
+    }
+    for list in [[("tt", 89.6), ("ss_hot", 85.0)], [("ss_hot", 85.0), ("tt", 89.6)]] {
+        let m = verify::margin("opamp_dc_gain", "dB", Min, 72.0, &named(&list)).unwrap();
+        assert_eq!((m.worst, m.at.as_str()), (85.0, "ss_hot"));
+        assert!((m.margin() - 13.0).abs() < 1e-12);
+    }
+
+    // Turn the margin negative just past each kind of limit
+    let m = verify::margin("peak_residue", "Vref", Max, 0.98, &named(&[("tt", 0.9801)])).unwrap();
+    assert!(m.margin() < 0.0);
+    assert!(verify::margin_text(&[m]).contains("MISSED"));
+    let m = verify::margin("decision_timing", "ns", Min, 0.0, &named(&[("tt", -0.001)])).unwrap();
+    assert!(m.margin() < 0.0);
+    let m = verify::margin("decision_timing", "ns", Min, 0.0, &named(&[("tt", 0.001)])).unwrap();
+    assert!(m.margin() > 0.0);
+    assert!(!verify::margin_text(&[m]).contains("MISSED"));
+
+    // Refuse a garbled value, a garbled limit and nothing to judge
+    for (values, limit) in [
+        (named(&[("tt", 0.9), ("ss_hot", f64::NAN)]), 0.98),
+        (named(&[("tt", 0.9)]), f64::NAN),
+        (Vec::new(), 0.98),
+    ] {
+        let error = verify::margin("peak_residue", "Vref", Max, limit, &values).unwrap_err();
+        println!("{error}");
+    }
+}
+
+#[test]
+fn three_sigma_is_taken_about_the_mean_on_either_side() {
+    assert!((verify::three_sigma(0.1, 1.0) - 3.1).abs() < 1e-12);
+    assert!((verify::three_sigma(-0.1, 1.0) - 3.1).abs() < 1e-12);
+    assert!((verify::three_sigma(0.0, 0.78) - 2.34).abs() < 1e-12);
 }
