@@ -267,6 +267,66 @@ Note that the held value is not only the settled residue. While PHI2 is held, th
 
 The supply bench averages the VDD current over the third period, with the input alternating between +0.3 V and -0.3 V. The figure includes the 10 uA that the IBIAS sink draws through the stage's diode.
 
+Residue at the carry
+====================
+
+The peak_residue row holds the residue on both sides of the comparator's trip point at the major carry. The residue bench finds the trip point in one transient of seven periods by a tracking input. The first period takes zero input, and each later one steps the differential input against the last decision, by 8 mV and then by half the step before. Each period's residue is read at 190 ns in the same period as its decision, so a slow decision reaches the figure. After seven decisions the trip point lies in a bracket of 0.25 mV between the least input decided high and the greatest decided low. The residue of each branch is extrapolated from its input to the far edge of the bracket with a slope of 2, more than the stage gain, so the figure lies on the safe side. The bench prints ``peak_vref``, the larger of the two in units of the 1.0 V differential reference, and it prints no figure when the trip point lies beyond the search's reach of 15.75 mV.
+
+The next stage's 56 units and 10 units for its comparator load each output behind switches that close in PHI2.
+
+.. list-table:: Residue at the carry (``signoff sim`` of 2026-12-20 over the 30 samples, ``make verify`` of 2026-12-20 at the corners)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - peak residue without mismatch (Vref)
+     - 0.9661
+     - 0.9659
+     - 0.9659
+   * - peak residue over the 30 samples at tt (Vref)
+     - 0.9648 to 0.9704
+     -
+     -
+   * - trip point over the 30 samples (mV)
+     - -1.63 to +1.38
+     -
+     -
+
+The worst sample leaves 0.0096 Vref (9.6 mV) to the specification's 0.98 Vref. The stage's trip point scatters with a sigma of 0.76 mV over the samples, near the comparator's own 0.78 mV.
+
+Decision timing
+===============
+
+D and its complement DB gate the references, so both must be valid before PHI2 rises, 6 ns after the strobe. The slowest decision comes just past the trip point in a period that follows an opposite decision. The comparator's trip point can depend on the decision before, so the decision_timing bench searches it separately after each kind of decision. Every fourth period takes -0.3 V and the next one searches the rising decision, and every fourth from the third takes +0.3 V and the next one searches the falling decision. Each search starts at zero and halves its step from 1 mV, and after five decisions the trip point lies within 0.0625 mV of its searched input. Two more pairs of periods then put the input 0.4375 mV past each searched input, so each timed decision is 0.375 mV to 0.5 mV past its trip point.
+
+The bench prints ``margin_ns``, the least time from the later of D and DB crossing half the supply to PHI2 rising. A late decision gives a negative margin. A decision that is still wrong 90 ns after PHI2 rises, or a search that stays on one side of its trip point beyond 1.875 mV, prints no figure. The project row decision_timing holds the margin at 0 ns or more.
+
+.. list-table:: Decision timing (``make verify`` of 2026-12-20)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - margin to PHI2 (ns)
+     - 3.97
+     - 3.30
+     - 4.44
+   * - trip point after a low decision (mV)
+     - +0.06
+     - +0.06
+     - -0.06
+   * - trip point after a high decision (mV)
+     - -0.06
+     - +0.06
+     - -0.19
+
+Note that the trip point after a high decision lies up to 0.125 mV lower at ff_cold, so the comparator keeps a small memory of its last decision. A single search through alternating decisions therefore does not give the trip point of a decision that follows an opposite one.
+
 Op-amp start-up
 ===============
 

@@ -403,3 +403,113 @@ fn bode_reader_refuses_what_it_cannot_plot() {
         assert!(error.contains(expected), "{error}");
     }
 }
+
+/// One-finger resistances of a transmission gate at each corner, over the signal span
+fn one_finger(corners: &[Corner], scale: f64) -> Vec<suitra::stage::OneFinger> {
+    corners
+        .iter()
+        .map(|c| {
+            let base = match c.name.as_str() {
+                "ss_hot" => 950.0,
+                "ff_cold" => 270.0,
+                _ => 470.0,
+            } * scale;
+            suitra::stage::OneFinger {
+                corner: c.clone(),
+                ohms: vec![(1.0, 0.55 * base), (1.5, base), (2.0, 2.0 * base)],
+            }
+        })
+        .collect()
+}
+
+#[test]
+fn unity_switch_takes_the_fewest_fingers_that_keep_the_margin() {
+    let design = design();
+    let built = built_tables();
+    let mut corners: Vec<CornerTables> = built
+        .iter()
+        .map(|(c, dir)| CornerTables::load(dir, c, f64::NAN, 500.0).unwrap())
+        .collect();
+    let locked: Vec<Corner> = built.iter().map(|(c, _)| c.clone()).collect();
+    for scale in [1.0, 1.6] {
+        let measured = one_finger(&locked, scale);
+        let (fingers, sizing) = suitra::stage::size_unity(&design, &mut corners, &measured, "case").unwrap();
+        let worst = sizing
+            .predictions
+            .iter()
+            .map(|p| p.unity_pm_deg)
+            .fold(f64::INFINITY, f64::min);
+        println!("one finger x{scale}: {fingers} fingers, least unity-gain margin {worst:.2} degrees");
+        assert!(worst >= design.opamp.unity_margin_deg);
+
+        // One finger fewer must miss the margin or the resistance cap at some corner
+        let fewer = fingers - 1;
+        assert!(fewer >= 1, "the rule never binds at one finger");
+        for (t, m) in corners.iter_mut().zip(&measured) {
+            t.unity_switch_ohm = m.worst(&[1.5]).unwrap().1 / fewer as f64;
+        }
+        let lesser = opamp::size(&design, &corners, "case").unwrap();
+        let margin_missed = lesser
+            .predictions
+            .iter()
+            .any(|p| p.unity_pm_deg < design.opamp.unity_margin_deg);
+        let ohm_missed = lesser
+            .predictions
+            .iter()
+            .any(|p| p.unity_switch_ohm > design.switches.unity_max_ohm);
+        println!("  with {fewer}: margin missed {margin_missed}, resistance cap missed {ohm_missed}");
+        assert!(margin_missed || ohm_missed);
+    }
+}
+
+#[test]
+fn stage_switches_take_the_fewest_fingers_within_their_time_limits() {
+    let design = design();
+    let built = built_tables();
+    let mut corners: Vec<CornerTables> = built
+        .iter()
+        .map(|(c, dir)| CornerTables::load(dir, c, f64::NAN, 0.0).unwrap())
+        .collect();
+    let locked: Vec<Corner> = built.iter().map(|(c, _)| c.clone()).collect();
+    let measured = one_finger(&locked, 1.0);
+    let constants = suitra::comparator::Constants {
+        nfet_pair_mv_um: 11.6,
+        pfet_pair_mv_um: 17.0,
+    };
+    let compared = suitra::comparator::size(&design, &corners, &constants, "case").unwrap();
+    for t in corners.iter_mut() {
+        t.comparator_input_ff = compared.input_ff(&t.corner.name).unwrap();
+    }
+    let (unity, sized) = suitra::stage::size_unity(&design, &mut corners, &measured, "case").unwrap();
+    let staged = suitra::stage::size(
+        &design, &locked, &measured, unity, &sized, &compared, &corners, 0.5, "case",
+    )
+    .unwrap();
+    print!("{}", staged.report());
+
+    // Each timed switch meets its limit at every corner, and one finger fewer misses it at one
+    for switch in staged.switches.iter().filter(|s| s.rule != suitra::stage::Rule::Margin) {
+        let m = switch.nfet.m as f64;
+        let worst = switch
+            .corners
+            .iter()
+            .map(|c| c.tau_ns / c.limit_ns.unwrap())
+            .fold(0.0, f64::max);
+        println!("{}: {m} fingers, worst tau over limit {worst:.3}", switch.name);
+        assert!(worst <= 1.0, "{}", switch.name);
+        if m > 1.0 {
+            assert!(
+                worst * m / (m - 1.0) > 1.0,
+                "{} could use one finger fewer",
+                switch.name
+            );
+        }
+    }
+    assert_eq!(staged.switch("unity").unwrap().nfet.m, unity);
+
+    // Predict a supply below the specification's 1 mA and a settling time within the window
+    for p in &staged.predictions {
+        assert!(p.supply_ua > p.opamp_ua && p.supply_ua < 1000.0, "{}", p.corner);
+        assert!(p.settle_ns > p.step_ns && p.settle_ns < 90.0, "{}", p.corner);
+    }
+}
