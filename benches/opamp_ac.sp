@@ -62,10 +62,11 @@ xccompp vcm aresp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=10 m=10
 xccompn vcm aresn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=10 m=10
 
 * Give each summing node a DC path to its own output
-* The inductors resonate with the summing nodes near 3 mHz, far below the
-* sweep, and move the feedback factor by less than 1e-5 at 1 Hz.
-ldcp aresp asump 1e15
-ldcn aresn asumn 1e15
+* The operating point converges only by ngspice's transient fallback, in which an inductor's
+* current cannot build, so the ties are resistors that settle within its 1000 s run. At 1 Hz they
+* move the feedback factor by about 0.5%, and above 10 Hz by less than 0.1%.
+rdcp aresp asump 1e13
+rdcn aresn asumn 1e13
 
 * Unity-gain copy with PHI1 high
 vphi1u uphi1 0 {vdd}
@@ -112,9 +113,14 @@ set num_threads=1
 set numdgt=7
 
 * Read the output common mode of the amplify copy
+optran 0 0 0 1 1000 0
 op
 let out_cm_v = (v(aoutp) + v(aoutn))/2
-print out_cm_v
+let tie_v = abs(v(asump) - v(aresp))
+if abs(v(asumn) - v(aresn)) gt tie_v
+  let tie_v = abs(v(asumn) - v(aresn))
+end
+print out_cm_v tie_v
 
 * Run the op-amp gain (plot ac1)
 alter vgainp acmag=1
@@ -221,6 +227,13 @@ if fit_unity_loop eq 1
   meas ac unity_crossover_hz when mag_unity_loop=1 fall=1
   meas ac unity_pm_deg find margin_unity_loop when mag_unity_loop=1 fall=1
   let measured = measured + length(unity_crossover_hz) + length(unity_pm_deg)
+end
+
+* Fail when a summing node has not settled onto its output
+let tie_left = op1.tie_v
+if tie_left gt 2e-3
+  echo "Error: opamp_ac: a summing node sits $&tie_left V from its output, so the operating point has not settled"
+  quit 1
 end
 
 * Fail unless all 8 figures were measured

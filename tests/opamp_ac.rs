@@ -396,22 +396,22 @@ fn loop_gains_match_the_hand_calculation() {
 }
 
 #[test]
-fn inductors_are_negligible_where_the_deck_measures() {
+fn ties_are_negligible_where_the_deck_measures() {
     let corner = tt();
     let network = Network::new(&corner);
 
-    // Read the inductors from the deck
+    // Read the DC ties from the deck
     let deck = std::fs::read_to_string(DECK).unwrap();
     let netlist = &deck[..deck.find("\n.control").expect("the deck has a .control block")];
-    let henries: Vec<f64> = netlist
+    let ohms: Vec<f64> = netlist
         .lines()
-        .filter(|l| l.to_ascii_lowercase().starts_with('l'))
+        .filter(|l| l.to_ascii_lowercase().starts_with("rdc"))
         .map(|l| l.split_whitespace().last().unwrap().parse().unwrap())
         .collect();
-    println!("inductors of the deck: {henries:?} H");
-    assert_eq!(henries.len(), 2, "the deck must hold one inductor a side");
+    println!("ties of the deck: {ohms:?} ohm");
+    assert_eq!(ohms.len(), 2, "the deck must hold one tie a side");
 
-    // Take every frequency at which the passing macro-models are read
+    // Take every crossing at which the passing macro-models are read
     let mut edge = Macro::nominal("just_above_one");
     edge.dominant_hz = 10e3;
     edge.gain = 1.0;
@@ -425,28 +425,28 @@ fn inductors_are_negligible_where_the_deck_measures() {
     let unit = network.unit_pf * 1e-12;
     let (feedback, c1) = ((C2 + C3) * unit, C1 * unit);
     let output_admittance = 1.0 / Macro::nominal("nominal").output_ohm;
-    for &henry in &henries {
+    for &ohm in &ohms {
         for &hz in &frequencies {
             let w = 2.0 * PI * hz;
 
-            // Compare the feedback factor with and without the inductor beside C2 and C3
-            let inductor = 1.0 / (w * henry);
-            let with = (w * feedback - inductor) / (w * (feedback + c1) - inductor);
-            let beta_shift = (with / network.beta() - 1.0).abs();
+            // Compare the feedback factor with and without the tie beside C2 and C3
+            let bridge = (1.0 / ohm, w * feedback);
+            let with = div(bridge, add(bridge, (0.0, w * c1)));
+            let beta_shift = abs(add(with, (-network.beta(), 0.0))) / network.beta();
 
-            // Compare the load that the inductor adds with the output conductance
+            // Compare the load that the tie adds with the output conductance
             let bare = w * feedback * c1 / (feedback + c1);
             let bridged = div(
-                (0.0, w * c1),
-                add((1.0, 0.0), div((0.0, w * c1), (0.0, w * feedback - inductor))),
+                (-w * c1 * bridge.1, w * c1 * bridge.0),
+                add(bridge, (0.0, w * c1)),
             );
             let load_shift = abs(add(bridged, (0.0, -bare))) / output_admittance;
             println!(
-                "{henry:e} H at {hz:.4e} Hz: beta moves by {beta_shift:.2e}, the load by {load_shift:.2e} of 1/rout"
+                "{ohm:e} ohm at {hz:.4e} Hz: beta moves by {beta_shift:.2e}, the load by {load_shift:.2e} of 1/rout"
             );
-
-            assert!(beta_shift < 1e-4, "{hz} Hz");
-            assert!(load_shift < 1e-5, "{hz} Hz");
+            // Allow 1% at 1 Hz, where the edge macro-models stand 2% from a loop gain of 1
+            assert!(beta_shift < if hz < 2.0 { 1e-2 } else { 1e-4 }, "{hz} Hz");
+            assert!(load_shift < 1e-4, "{hz} Hz");
         }
     }
 }
