@@ -39,7 +39,7 @@ Where a row says that its cover is not built yet, its key (suitra:review:R1 and 
      - At ss and 3.0 V the switched-capacitor CMFB refresh from ideal sources pulls the control node back by charge sharing in every PHI1. The clamp-less copy may then leave the rail in about 1 us and still meet the startup row. A continuous start-up path outside the clamp and an .ic with uic weakened the test further.
      - high
      - Before sizing, the clamp-less op-amp is simulated in the PHI1 connection with the outputs at VDD at the three corners to find the node that holds the stuck state. The clamp and any continuous start-up path act on that node. The stuck time without the clamp is recorded, and the startup bench uses .ic without uic. If the clamp-less copy is not stuck past the specification's 2 us, the design is not weakened and the fault stays a listed miss.
-     - ``make stuck-study`` runs the clamp-less op-amp core in the sample phase's connection at the three corners. It stays stuck from VDD at every corner and recovers from VSS by itself, and the op-amp with its clamp recovers from both ("MX2 op-amp", section Stuck-state study). The clamp holds the CMFB's continuous sense path, and the remove_startup_clamp fault removes both and fails the op-amp's project row opamp_start. The stage's startup bench and the fault on the specification's startup row are not built yet (suitra:review:R5).
+     - ``make stuck-study`` runs the clamp-less op-amp core in the sample phase's connection at the three corners. It stays stuck from VDD at every corner and recovers from VSS by itself, and the op-amp with its clamp recovers from both ("MX2 op-amp", section Stuck-state study). The clamp holds the CMFB's continuous sense path, and the remove_startup_clamp fault removes both and fails the op-amp's project row opamp_start. The stage's startup bench ("MX2 stage", section Start-up) releases PD with the outputs at both rails, and the remove_startup_clamp fault fails the specification's startup row, because the clamp-less stage stays stuck from VDD at every corner.
    * - R6. A one-unit C3 cannot be centred on an even core
      - In the 12 x 10 core the centre is a corner shared by four units. A one-unit C3P or C3N sits half a pitch off centre, and a check for exact centring fails on every build.
      - medium
@@ -54,12 +54,12 @@ Where a row says that its cover is not built yet, its key (suitra:review:R1 and 
      - ``.noise`` through a fully-on nfet_g5v0d10v5 switch read 46.9 uV rms against a kT/C of 64.3 uV, because the kit gives such a device negative thermal noise. The op-amp noise frozen on the top plates in PHI1 (about 72 uV for Cc = 1.06 pF) was left out.
      - medium
      - The op-amp noise comes from ``.noise`` without switches, and the sampled, PHI1 and switch terms are added by calculation. Cc and the tail current are sized with the PHI1 term in view, and the best figure is printed if the stretch row stays unmet.
-     - Not built yet (suitra:review:R8). The planned cover is the noise bench and one hand calculation of its figure.
+     - The noise bench ("MX2 stage", section Noise) takes the op-amp's noise from ``.noise`` with the switches drawn as resistors of their measured values, and adds the sampled term by calculation. The test of tests/noise.rs compares its amplify term with a hand calculation, and a stand-in op-amp of known noise checks every term. The figure misses the stretch row (167 uV at tt), and the PHI1 term is about twice the plan's estimate.
    * - R9. Power-down with an ideal IBIAS sink
      - With PD high and the ideal 10 uA sink of the bench still on, the opened IBIAS pin falls to -0.56 V or -28 V and forward-biases a junction. VDD then supplies 5 to 10 uA, the powerdown row fails, and the startup bench starts outside the device ratings.
      - medium
      - Every bench turns its IBIAS source off while PD is high, as the shared bias generator will. The powerdown bench checks that the pin stays between VSS and VDD.
-     - The powerdown bench turns its IBIAS source off with PD and refuses a figure when the pin leaves the supply. The test powerdown_refuses_an_ibias_source_left_on (tests/stage.rs) leaves the source on and sees the pin at -23 V and no figure. The startup bench is not built yet (suitra:review:R9).
+     - The powerdown bench turns its IBIAS source off with PD and refuses a figure when the pin leaves the supply. The test powerdown_refuses_an_ibias_source_left_on (tests/stage.rs) leaves the source on and sees the pin at -23 V and no figure. The startup bench turns each copy's source on only at the PD release, and its tests leave a source on and see the pin at -6.7 V and no figure.
    * - R10. S1 and S2 cannot be measured at transistor level
      - Calibrating a stage in a chain needs its codes at one zero input with D forced to 0 and then to 1. The stage can neither force D nor zero its input, and at any input the comparator picks one D, so only one of the two codes exists. Inputs 5 mV either side of the trip point put 1.931 x 10 mV = 19 mV of error into S1 - S2. The fault would appear only in the third release, after the layout, LEF and symbol are signed off.
      - high
@@ -74,4 +74,4 @@ Where a row says that its cover is not built yet, its key (suitra:review:R1 and 
      - The stuck state is searched for and tested only with the outputs at VDD. With an NMOS input pair folded into an NMOS second stage, both outputs sit at VSS after a long sleep. PHI1 ties them to the inputs and the pair is off. The fold current drives the first-stage outputs high, and the second-stage NMOS devices hold the outputs at VSS.
      - high
      - The search starts from VSS as well as from VDD, and the clamp must release every stuck state found. The startup bench reports the longer of the two start times.
-     - The stuck-state study and the opamp_start bench start from both rails and report the longer recovery. The stage's two-start startup bench is not built yet (suitra:review:R12).
+     - The stuck-state study and the opamp_start bench start from both rails and report the longer recovery. The stage's startup bench starts one copy from each rail, with .ic and without uic, and reports the longer time.

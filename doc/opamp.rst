@@ -157,35 +157,35 @@ The table gives the run of ``make verify`` of 2026-12-20, with the stage's 3-fin
      - 2800 / 2836
      - 4135 / 4210
    * - DC gain (dB)
-     - 88.7 / 89.6
-     - 86.8 / 85.0
-     - 90.8 / 91.7
+     - 88.7 / 88.8
+     - 86.8 / 83.7
+     - 90.8 / 90.8
    * - op-amp unity-gain frequency (MHz)
-     - 43.1 / 40.4
-     - 32.8 / 30.2
-     - 59.6 / 56.4
+     - 43.1 / 40.8
+     - 32.8 / 30.4
+     - 59.6 / 57.0
    * - op-amp phase margin (degrees)
-     - 52.8 / 57.4
-     - 55.6 / 62.4
-     - 50.7 / 54.5
+     - 52.8 / 57.0
+     - 55.6 / 61.8
+     - 50.7 / 54.4
    * - amplify loop crossover (MHz)
-     - 23.5 / 21.4
-     - 17.9 / 16.1
-     - 32.4 / 29.5
+     - 23.5 / 21.6
+     - 17.9 / 16.2
+     - 32.4 / 29.8
    * - amplify loop phase margin (degrees)
-     - 68.0 / 71.4
-     - 69.7 / 73.3
-     - 66.6 / 70.0
+     - 68.0 / 71.2
+     - 69.7 / 73.5
+     - 66.6 / 69.9
    * - unity-gain loop phase margin (degrees)
      - 47.4 / 55.0
-     - 45.1 / 56.7
-     - 47.6 / 53.4
+     - 45.1 / 56.8
+     - 47.6 / 53.5
    * - supply current with IBIAS (uA)
      - 630 / 646
      - 630 / 639
      - 630 / 650
 
-The DC gain is met with 13 dB or more over the specification's 72 dB at every corner. The sizer predicts the margins 3 to 12 degrees low, because it treats the nulling device's zero and pole as ideal. The unity-gain margin is predicted lowest, and the unity-gain switch is sized on that prediction. The predicted settling time at the slow corner is 65.6 ns of the 85 ns window, and the stage's settle bench checks it ("MX2 stage", section Settling).
+The DC gain is met with 11.7 dB or more over the specification's 72 dB at every corner. The sizer predicts the margins 3 to 12 degrees low, because it treats the nulling device's zero and pole as ideal. The unity-gain margin is predicted lowest, and the unity-gain switch is sized on that prediction. The predicted settling time at the slow corner is 65.6 ns of the 85 ns window, and the stage's settle bench checks it ("MX2 stage", section Settling).
 
 .. image:: images/mx2_opamp_bode.png
 
@@ -242,7 +242,7 @@ Benches
 
 The opamp_ac bench measures the gain of mx2_opamp and the loop gain of the stage in both phases. It holds two copies of the op-amp, each with its own clocks, capacitors and switches, and PD low. The amplify copy has PHI2 high, the bottom plates of C2 and C3 switched to the outputs and those of C1 to REFP and REFN. Each of its outputs also drives the next stage, 56 units behind that stage's input switch with the far plates at VCM, and 10 units for the comparator's input (0.53 pF at nominal, against 0.50 to 0.60 pF in the comparator's sizing). The unity-gain copy has PHI1 high, each output switched to its own summing node, and the bottom plates of C1, C2 and C3 switched to VCM. Every switch is a transmission gate of g5v0d10v5 devices with W = 10 um and L = 0.5 um, with the stage's counts: m = 3 for the unity-gain switch, m = 1 for the C3 switches and m = 4 for the others.
 
-The summing nodes of the amplify copy have no DC path, so a 1e15 H inductor ties each to its own output. It resonates with the summing node near 3 mHz and moves the feedback factor by less than 1e-5 at 1 Hz, the lowest frequency of the sweep.
+The summing nodes of the amplify copy have no DC path, so a 1e13 Ohm resistor ties each to its own output. The operating point converges only by ngspice's transient fallback, in which an inductor's current cannot build, so the bench runs that transient for 1000 s and then checks that each summing node lies within 2 mV of its output. The tie moves the feedback factor by about 0.5% at 1 Hz, the lowest frequency of the sweep, and by less than 1e-8 at the crossovers. An earlier form of the bench tied the summing nodes with 1e15 H inductors, which never carried current in the transient fallback, so the amplify copy's outputs sat 0.35 V apart and its DC gain read 1.3 dB high at ss_hot.
 
 Each copy is broken at the op-amp outputs by a series voltage source and a shunt current source on each side, driven antisymmetrically (Tian's method). The run with the voltage source gives Tv = -v(OUTP,OUTN)/v(RESP,RESN), where RESP and RESN are the network side of the break. The run with the current source gives Ti = -i_op/i_net, where i_net is the differential current into the network and i_op = i_net - 2 A is the current that the op-amp delivers beside the injected 2 A. The loop gain is
 

@@ -338,7 +338,147 @@ Before the op-amp is sized, the clamp-less op-amp is simulated in the PHI1 conne
 
 The op-amp's own guide ("MX2 op-amp", section Stuck-state study) gives the study's results. The clamp-less core stays stuck with both outputs at VDD at every corner, and the clamp releases that state.
 
-The time that the clamp-less copy stays stuck is recorded. If it does not exceed the startup limit of the specification, the design is not weakened to make it so, and the fault stays a listed miss. The startup bench releases PD with the outputs at each rail in turn and reports the longer of the two start times.
+The time that the clamp-less copy stays stuck is recorded. If it does not exceed the startup limit of the specification, the design is not weakened to make it so, and the fault stays a listed miss. The startup bench releases PD in two copies of the stage, one with both outputs at VDD and one with both at VSS, and reports the longer of the two start times (section Start-up).
+
+Start-up
+========
+
+The startup bench releases PD at the start of PHI1 in two copies of the stage. One copy starts with both outputs at VDD and the other with both at VSS, held with .ic in the operating point and without uic. Each copy has its own 10 uA IBIAS sink, which is off while PD is high. Each output carries 66 units to VCM, and the input is +0.3 V, so the residue is -0.386 V.
+
+A start is valid from the first amplify phase whose residue at 190 ns, and that of every later period, lies within 0.5 mV of the residue of the last period of the 3 us run. A stuck start holds a constant residue, so a start whose output common mode ends more than 0.2 V from VCM, or whose residue ends more than 20 mV from the ideal, is flagged stuck and given the run length. The bench prints ``time_us``, the longer of the two starts, measured from the start of the PD release.
+
+.. list-table:: Start-up (``make verify`` of 2026-12-20 with the clamp; the copy without it from the same bench on the views of the remove_startup_clamp patch)
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Corner
+     - From VDD (us)
+     - From VSS (us)
+     - Without the clamp, from VDD
+   * - tt
+     - 1.19
+     - 0.79
+     - stuck for the whole run
+   * - ss_hot
+     - 1.39
+     - 0.79
+     - stuck for the whole run
+   * - ff_cold
+     - 0.99
+     - 0.79
+     - stuck for the whole run
+
+Without the clamp the start from VSS is still valid at 0.79 us at every corner. The remove_startup_clamp fault therefore fails the startup row through the start from VDD.
+
+Noise
+=====
+
+The noise bench gives the input-referred noise of the stage as four terms, each differential and added as powers. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so the bench draws every switch as a resistor of its value measured at the corner, and it runs ``.noise`` on two copies of the op-amp with their networks.
+
+.. list-table:: Noise terms
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Figure
+     - Term
+     - Referred to the input by
+   * - sampled_uv
+     - kT(C1 + C2 + C3) of charge on each summing node from the sample-phase switches, by calculation
+     - C1 + C2
+   * - phi1_opamp_uv
+     - the op-amp's noise frozen as summing-node charge when PHI1E falls
+     - C1 + C2
+   * - amplify_opamp_uv
+     - the op-amp's noise at the next stage's capacitors in the amplify phase
+     - the stage gain 56/29
+   * - switch_uv
+     - the reference and feedback switches in the amplify phase
+     - the stage gain 56/29
+
+The integrals run from 1 MHz to 100 GHz. Below about 1 MHz the offset storage cancels the op-amp noise that both phases share, because the two sampling instants lie 100 ns apart.
+
+.. list-table:: Input-referred noise in uV rms (``suitra bench noise`` of 2026-12-20)
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - sampled
+     - PHI1 op-amp
+     - amplify op-amp
+     - switches
+     - total
+   * - tt
+     - 53.3
+     - 134.9
+     - 82.0
+     - 11.0
+     - 167.0
+   * - ss_hot
+     - 54.1
+     - 129.0
+     - 80.4
+     - 12.8
+     - 161.8
+   * - ff_cold
+     - 50.7
+     - 131.4
+     - 79.2
+     - 8.9
+     - 161.9
+
+The stretch row of 80 uV is missed by about a factor of 2. The PHI1 term dominates, and within it the first-stage load devices, because the kit gives the load nfet a noise factor γ of 1.37 against 0.54 for the pair pfet. A larger Cc or a smaller gm_load/gm_pair would help most.
+
+You can check the amplify term by hand. The first stage of a Miller op-amp in a single-pole loop puts a noise power of 2kT(γp + γn gm_load/gm_pair)/(β Cc) on the output. At tt the kit gives γp = 0.540 for the input pair and γn = 1.367 for the load at 25 uA, with gm_pair = 401 uS and gm_load = 293 uS. Cc is 23 units of 53.05 fF (1.220 pF). The pair's gate capacitance of 179 fF joins the summing node, so β = 29 Cu/(57 Cu + Cgg) = 0.480. With kT = 4.144e-21 J the output noise is 147.5 uV rms, which is 76.4 uV at the input after the stage gain of 1.931. The bench gives 82.0 uV, because the second stage and the nulling device add noise that the hand calculation leaves out. The sampled term sqrt(2kT 57 Cu)/(56 Cu) is 53.3 uV at tt, the plan's sqrt(2kT/(57 Cu)) = 52.4 uV times 57/56, because a charge on the summing node reaches the input through C1 + C2 only.
+
+Margins
+=======
+
+``suitra verify`` prints each binding row's margin to the specification's limit at the worst run of its bench, and that of the project row decision_timing. The residue row counts the 30 mismatch samples at tt and the three corners.
+
+.. list-table:: Margins at the worst run (``make verify`` of 2026-12-20, schematic)
+   :header-rows: 1
+   :widths: 24 16 18 22 20
+
+   * - Row
+     - Limit
+     - Worst
+     - At
+     - Margin
+   * - opamp_dc_gain
+     - at least 72 dB
+     - 83.68 dB
+     - ss_hot
+     - 11.68 dB
+   * - settling_error
+     - at most 0.5 mV
+     - 0.256 mV
+     - tt
+     - 0.244 mV
+   * - peak_residue
+     - at most 0.98 Vref
+     - 0.9704 Vref
+     - tt, sample 21
+     - 0.0096 Vref
+   * - comparator_offset
+     - 3 sigma at most 17.5 mV
+     - 2.42 mV
+     - 30 samples
+     - 15.08 mV
+   * - supply_current
+     - at most 1.0 mA
+     - 0.834 mA
+     - ff_cold
+     - 0.166 mA
+   * - startup
+     - at most 2.0 us
+     - 1.39 us
+     - ss_hot
+     - 0.61 us
+   * - decision_timing (project row)
+     - at least 0 ns
+     - 3.30 ns
+     - ss_hot
+     - 3.30 ns
 
 Calibration
 ===========
@@ -352,4 +492,4 @@ The chain bench drives two extracted stages across the major carry of the first.
 Status
 ======
 
-The capacitor array mx2_cap_array exists with its GDS, LEF and SPICE views, its layout check (``suitra check-layout``) and its capacitance bench. The op-amp mx2_opamp exists as a sized schematic with its opamp_ac and opamp_start benches, and its guide is "MX2 op-amp". The comparator mx2_comparator exists as a sized schematic with its comparator bench, and its guide is "MX2 comparator". The stage mx2_stage exists as a schematic over the three cells with its switches, gating logic and bias, and its settle, supply and powerdown benches. The layouts of the op-amp, the comparator and the stage, and the stage's other benches, are listed in signoff/pending.
+The capacitor array mx2_cap_array exists with its GDS, LEF and SPICE views, its layout check (``suitra check-layout``) and its capacitance bench. The op-amp mx2_opamp exists as a sized schematic with its opamp_ac and opamp_start benches, and its guide is "MX2 op-amp". The comparator mx2_comparator exists as a sized schematic with its comparator bench, and its guide is "MX2 comparator". The stage mx2_stage exists as a schematic over the three cells with its switches, gating logic and bias, and with its settle, supply, powerdown, residue, decision_timing, startup and noise benches. Every binding row is met on the schematic at the three corners, and peak_residue and comparator_offset over the 30 samples. The faults delete_c3_tile, halve_tail_width and remove_startup_clamp fail the peak_residue, settling_error and startup rows. The layouts of the op-amp, the comparator and the stage, and the later blocks, are listed in signoff/pending.

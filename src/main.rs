@@ -411,7 +411,7 @@ fn run(cli: Cli) -> Result<bool, String> {
             )?;
             report.rows.extend(rows);
 
-            // Run the residue over the corners and samples, and the decision timing at every corner
+            // Run the residue over the corners and samples, and the decision timing and start-up at every corner
             let run_figure = |bench_name: &str, figure: &str, samples: bool| {
                 verify::run_figure(
                     &bench::deck_of(&config, bench_name)?,
@@ -425,6 +425,7 @@ fn run(cli: Cli) -> Result<bool, String> {
             };
             let residue = run_figure("residue", "peak_vref", true)?;
             let timing = run_figure("decision_timing", "margin_ns", false)?;
+            let startup = run_figure("startup", "time_us", false)?;
 
             // Find each binding row's margin at its worst run, and the decision timing's
             let simulated = |cell: &str, figure: &str| -> Vec<(String, f64)> {
@@ -483,6 +484,7 @@ fn run(cli: Cli) -> Result<bool, String> {
                     limit(&limits, "supply_current", "max")?,
                     &per_corner(|c| c.idd_ma),
                 )?,
+                verify::margin("startup", "us", Max, limit(&limits, "startup", "max")?, &startup)?,
                 verify::margin(
                     "decision_timing",
                     "ns",

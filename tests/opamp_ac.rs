@@ -436,10 +436,7 @@ fn ties_are_negligible_where_the_deck_measures() {
 
             // Compare the load that the tie adds with the output conductance
             let bare = w * feedback * c1 / (feedback + c1);
-            let bridged = div(
-                (-w * c1 * bridge.1, w * c1 * bridge.0),
-                add(bridge, (0.0, w * c1)),
-            );
+            let bridged = div((-w * c1 * bridge.1, w * c1 * bridge.0), add(bridge, (0.0, w * c1)));
             let load_shift = abs(add(bridged, (0.0, -bare))) / output_admittance;
             println!(
                 "{ohm:e} ohm at {hz:.4e} Hz: beta moves by {beta_shift:.2e}, the load by {load_shift:.2e} of 1/rout"
