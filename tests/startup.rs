@@ -304,16 +304,9 @@ fn assert_refused(name: &str, result: Result<BTreeMap<String, Vec<f64>>, String>
 
 #[test]
 fn the_bench_prints_the_figure_of_the_specification_row() {
-    // Add the bench to a copy of the configuration, as the lead will
-    let dir = scratch("config");
-    let config = dir.join("mx2_stage.toml");
-    let text = std::fs::read_to_string("signoff/mx2_stage.toml").unwrap();
-    std::fs::write(
-        &config,
-        format!("{text}\n[[bench]]\nname = \"startup\"\ndeck = \"{DECK}\"\n"),
-    )
-    .unwrap();
-    let figures = bench::figures_of(&config, "startup").unwrap();
+    let config = std::path::Path::new("signoff/mx2_stage.toml");
+    assert_eq!(bench::deck_of(config, "startup").unwrap(), std::path::Path::new(DECK));
+    let figures = bench::figures_of(config, "startup").unwrap();
     println!("startup figures judged by the specification: {figures:?}");
     assert_eq!(figures, vec!["time_us".to_string()]);
     assert!(FIGURES.contains(&"time_us"));
