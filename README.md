@@ -22,7 +22,7 @@ Other targets:
 | `make tables` | sweeps both devices at every corner into build/gmid/ |
 | `make size` | measures one switch finger at every corner, sizes the comparator, then the op-amp (whose load holds the comparator's input) with the fewest unity-gain switch fingers that keep its sample-phase margin, then the stage's other switches, drivers and bias, from the tables into build/sizing/ (a JSON file and a report of each) |
 | `make views` | writes the netlists of every cell into build/views/ |
-| `make verify` | runs the opamp_ac bench and an operating point of the sized op-amp at every corner, the comparator bench at every corner and over 30 mismatch samples at tt, the stage's settle, supply and decision_timing benches at every corner and its residue bench at every corner and over the 30 samples, and prints predicted against simulated figures and each binding row's margin to its limit at its worst run |
+| `make verify` | runs the opamp_ac bench and an operating point of the sized op-amp at every corner, the comparator bench at every corner and over 30 mismatch samples at tt, the stage's settle, supply, decision_timing and startup benches at every corner and its residue bench at every corner and over the 30 samples, and prints predicted against simulated figures and each binding row's margin to its limit at its worst run |
 | `make stuck-study` | starts the op-amp core without its clamp, and the op-amp with it, from both rails at every corner |
 | `make check-layout` | checks the dummy ring and the centroids of the capacitor groups in the GDS |
 | `make update-views` | copies freshly built views over the committed ones in `views/`, which signoff compares with every build |
