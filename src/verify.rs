@@ -6,6 +6,7 @@ use crate::corners::Corner;
 use crate::design::Design;
 use crate::opamp::{Prediction, Sizing, CELL_NAME};
 use crate::stage;
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 /// Factor bar of a transconductance
@@ -424,67 +425,25 @@ pub fn run_comparator(
     out: &Path,
     workers: usize,
 ) -> Result<Vec<Row>, String> {
-    let typical = corners
-        .iter()
-        .find(|c| c.process == "tt")
-        .ok_or("the limits file has no typical corner to draw the mismatch samples at")?;
+    let typical = typical_corner(corners)?;
     let gain = out.join("preamplifier.sp");
     crate::write_text(&gain, &gain_deck(design))?;
 
-    // Queue the corners first, then the samples, and the preamplifier deck on its own
-    let mut jobs: Vec<bench::Job> = corners
+    // Run the corners and the samples, then the preamplifier deck at every corner
+    let runs = run_figures(deck, &COMPARATOR_FIGURES, corners, true, cells, out, workers)?;
+    let gains = run_figures(&gain, &GAIN_FIGURES, corners, false, cells, out, workers)?;
+    let found: Vec<ComparatorCorner> = runs
         .iter()
-        .map(|c| bench::Job {
-            deck: deck.to_path_buf(),
-            corner: c.clone(),
-            seed: None,
-            dir: out.join(format!("comparator_{}", c.name)),
+        .zip(&gains)
+        .map(|((corner, figures), (_, gain))| ComparatorCorner {
+            corner: corner.clone(),
+            offset_mv: figures["offset_mv"],
+            decision_ns: figures["decision_ns"],
+            preamp_gain: gain["preamp_gain"],
+            input_ff: gain["input_ff"],
         })
         .collect();
-    jobs.extend((1..=SAMPLES).map(|seed| bench::Job {
-        deck: deck.to_path_buf(),
-        corner: typical.clone(),
-        seed: Some(seed),
-        dir: out.join(format!("comparator_{}_sample{seed}", typical.name)),
-    }));
-    let gain_jobs: Vec<bench::Job> = corners
-        .iter()
-        .map(|c| bench::Job {
-            deck: gain.clone(),
-            corner: c.clone(),
-            seed: None,
-            dir: out.join(format!("preamplifier_{}", c.name)),
-        })
-        .collect();
-    println!(
-        "verify: comparator at {} corners and {SAMPLES} samples at {} on {workers} workers",
-        corners.len(),
-        typical.name
-    );
-    let names = |list: &[&str]| list.iter().map(|s| s.to_string()).collect::<Vec<_>>();
-    let runs = bench::run_all(&jobs, cells, &names(&COMPARATOR_FIGURES), workers);
-    let gains = bench::run_all(&gain_jobs, cells, &names(&GAIN_FIGURES), workers);
-
-    // Read each run's one value of a figure
-    let mut found = Vec::new();
-    for (k, c) in corners.iter().enumerate() {
-        let run = jobs[k].dir.display().to_string();
-        let figures = runs[k].clone()?;
-        let gain_run = gain_jobs[k].dir.display().to_string();
-        let gain_figures = gains[k].clone()?;
-        found.push(ComparatorCorner {
-            corner: c.name.clone(),
-            offset_mv: bench::one(&figures, "offset_mv", &run)?,
-            decision_ns: bench::one(&figures, "decision_ns", &run)?,
-            preamp_gain: bench::one(&gain_figures, "preamp_gain", &gain_run)?,
-            input_ff: bench::one(&gain_figures, "input_ff", &gain_run)?,
-        });
-    }
-    let mut samples = Vec::new();
-    for k in corners.len()..jobs.len() {
-        let run = jobs[k].dir.display().to_string();
-        samples.push(bench::one(&runs[k].clone()?, "offset_mv", &run)?);
-    }
+    let samples: Vec<f64> = runs[corners.len()..].iter().map(|(_, f)| f["offset_mv"]).collect();
     comparator_rows(sizing, &typical.name, &found, &samples)
 }
 
@@ -539,48 +498,32 @@ pub fn run_stage(
     out: &Path,
     workers: usize,
 ) -> Result<(Vec<Row>, Vec<StageCorner>), String> {
-    let job = |deck: &Path, name: &str, c: &Corner| bench::Job {
-        deck: deck.to_path_buf(),
-        corner: c.clone(),
-        seed: None,
-        dir: out.join(format!("{name}_{}", c.name)),
-    };
-    let settle_jobs: Vec<bench::Job> = corners.iter().map(|c| job(settle, "settle", c)).collect();
-    let supply_jobs: Vec<bench::Job> = corners.iter().map(|c| job(supply, "supply", c)).collect();
-    println!(
-        "verify: settle and supply at {} corners on {workers} workers",
-        corners.len()
-    );
-    let names = |list: &[&str]| list.iter().map(|s| s.to_string()).collect::<Vec<_>>();
-    let settled = bench::run_all(&settle_jobs, cells, &names(&["error_mv", "settle_ns"]), workers);
-    let supplied = bench::run_all(&supply_jobs, cells, &names(&["idd_ma"]), workers);
-
-    let mut found = Vec::new();
-    for (k, c) in corners.iter().enumerate() {
-        let run = settle_jobs[k].dir.display().to_string();
-        let figures = settled[k].clone()?;
-        let supply_run = supply_jobs[k].dir.display().to_string();
-        let supply_figures = supplied[k].clone()?;
-        found.push(StageCorner {
-            corner: c.name.clone(),
-            settle_ns: bench::one(&figures, "settle_ns", &run)?,
-            error_mv: bench::one(&figures, "error_mv", &run)?,
-            idd_ma: bench::one(&supply_figures, "idd_ma", &supply_run)?,
-        });
-    }
+    let settled = run_figures(settle, &["error_mv", "settle_ns"], corners, false, cells, out, workers)?;
+    let supplied = run_figures(supply, &["idd_ma"], corners, false, cells, out, workers)?;
+    let found: Vec<StageCorner> = settled
+        .into_iter()
+        .zip(supplied)
+        .map(|((corner, settle), (_, supply))| StageCorner {
+            corner,
+            settle_ns: settle["settle_ns"],
+            error_mv: settle["error_mv"],
+            idd_ma: supply["idd_ma"],
+        })
+        .collect();
     Ok((stage_rows(sizing, &found)?, found))
 }
 
-/// One figure of a bench at every corner, and over the mismatch samples at the typical corner if asked
-pub fn run_figure(
+/// One value of each figure of a bench at every corner, and over the mismatch samples at the typical
+/// corner if asked, labelled by corner or sample in that order
+pub fn run_figures(
     deck: &Path,
-    figure: &str,
+    figures: &[&str],
     corners: &[Corner],
     samples: bool,
     cells: &[PathBuf],
     out: &Path,
     workers: usize,
-) -> Result<Vec<(String, f64)>, String> {
+) -> Result<Vec<(String, BTreeMap<String, f64>)>, String> {
     let name = deck
         .file_stem()
         .map(|s| s.to_string_lossy().to_string())
@@ -596,10 +539,7 @@ pub fn run_figure(
         .collect();
     let mut labels: Vec<String> = corners.iter().map(|c| c.name.clone()).collect();
     if samples {
-        let typical = corners
-            .iter()
-            .find(|c| c.process == "tt")
-            .ok_or("the limits file has no typical corner to draw the mismatch samples at")?;
+        let typical = typical_corner(corners)?;
         for seed in 1..=SAMPLES {
             jobs.push(bench::Job {
                 deck: deck.to_path_buf(),
@@ -611,13 +551,43 @@ pub fn run_figure(
         }
     }
     println!("verify: {name} in {} runs on {workers} workers", jobs.len());
-    let runs = bench::run_all(&jobs, cells, &[figure.to_string()], workers);
+    let expected: Vec<String> = figures.iter().map(|f| f.to_string()).collect();
+    let runs = bench::run_all(&jobs, cells, &expected, workers);
     let mut values = Vec::new();
     for ((job, label), result) in jobs.iter().zip(labels).zip(runs) {
         let run = job.dir.display().to_string();
-        values.push((label, bench::one(&result?, figure, &run)?));
+        let found = result?;
+        let mut one = BTreeMap::new();
+        for figure in figures {
+            one.insert(figure.to_string(), bench::one(&found, figure, &run)?);
+        }
+        values.push((label, one));
     }
     Ok(values)
+}
+
+/// One figure of a bench at every corner, and over the mismatch samples at the typical corner if asked
+pub fn run_figure(
+    deck: &Path,
+    figure: &str,
+    corners: &[Corner],
+    samples: bool,
+    cells: &[PathBuf],
+    out: &Path,
+    workers: usize,
+) -> Result<Vec<(String, f64)>, String> {
+    Ok(run_figures(deck, &[figure], corners, samples, cells, out, workers)?
+        .into_iter()
+        .map(|(label, values)| (label, values[figure]))
+        .collect())
+}
+
+/// Typical corner of the limits file, where the mismatch samples are drawn
+fn typical_corner(corners: &[Corner]) -> Result<&Corner, String> {
+    corners
+        .iter()
+        .find(|c| c.process == "tt")
+        .ok_or_else(|| "the limits file has no typical corner to draw the mismatch samples at".to_string())
 }
 
 /// Side of a row's limit

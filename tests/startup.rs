@@ -410,36 +410,21 @@ fn a_residue_still_moving_in_the_last_periods_is_stuck() {
 
 #[test]
 fn a_final_state_just_past_its_bands_is_stuck() {
-    // End both starts 19 mV and then 21 mV from the ideal residue
-    for (name, end_mv, stuck) in [
-        ("end_19mv", 19.0, false),
-        ("end_21mv", 21.0, true),
-        ("end_m21mv", -21.0, true),
+    // End both starts 19 mV and then 21 mV from the ideal residue, and their common modes
+    // 190 mV and then 210 mV from VCM
+    let away = |end_mv: f64, cm_mv: f64| Start {
+        end_mv,
+        cm_mv,
+        ..Start::settling(3)
+    };
+    for (name, start, stuck) in [
+        ("end_19mv", away(19.0, 0.0), false),
+        ("end_21mv", away(21.0, 0.0), true),
+        ("end_m21mv", away(-21.0, 0.0), true),
+        ("cm_190mv", away(0.0, 190.0), false),
+        ("cm_210mv", away(0.0, 210.0), true),
+        ("cm_m210mv", away(0.0, -210.0), true),
     ] {
-        let start = Start {
-            end_mv,
-            ..Start::settling(3)
-        };
-        let figures = run(name, &StandIn::new(start.clone(), start)).unwrap();
-        for rail in ["vdd", "vss"] {
-            if stuck {
-                assert_stuck(&figures, rail);
-            } else {
-                assert_started(&figures, rail, 3);
-            }
-        }
-    }
-
-    // Set both output common modes 190 mV and then 210 mV from VCM
-    for (name, cm_mv, stuck) in [
-        ("cm_190mv", 190.0, false),
-        ("cm_210mv", 210.0, true),
-        ("cm_m210mv", -210.0, true),
-    ] {
-        let start = Start {
-            cm_mv,
-            ..Start::settling(3)
-        };
         let figures = run(name, &StandIn::new(start.clone(), start)).unwrap();
         for rail in ["vdd", "vss"] {
             if stuck {
