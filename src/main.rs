@@ -32,6 +32,9 @@ enum Command {
         /// Folder of the sizing that `suitra size` wrote
         #[arg(long, default_value = "build/sizing")]
         sizing: PathBuf,
+        /// Limits file whose corner the comparator's stand-in is rounded at
+        #[arg(long, default_value = "signoff/mx2_stage.limits.toml")]
+        limits: PathBuf,
     },
     /// Write the GDS and LEF views
     Layout {
@@ -180,7 +183,7 @@ fn run(cli: Cli) -> Result<bool, String> {
     let design = Design::load(&cli.design)?;
     let source = cli.design.display().to_string();
     match cli.command {
-        Command::Netlist { out, sizing } => {
+        Command::Netlist { out, sizing, limits } => {
             let placement = Placement::new(&design)?;
             let path = out.join(format!("{CELL_NAME}.spice"));
             suitra::write_text(&path, &netlist::cap_array(&design, &placement, &source))?;
@@ -202,6 +205,12 @@ fn run(cli: Cli) -> Result<bool, String> {
             let staged = stage::Sizing::load(&sizing.join(format!("{}.json", stage::CELL_NAME)))?;
             let path = out.join(format!("{}.spice", stage::CELL_NAME));
             suitra::write_text(&path, &netlist::stage(&staged)?)?;
+            println!("wrote {}", path.display());
+
+            // Write the testbench networks and loads from the same sizing
+            let units = netlist::comparator_units(&sized, &corners::from_limits(&limits)?)?;
+            let path = out.join(format!("{}.spice", netlist::LOADS_VIEW));
+            suitra::write_text(&path, &netlist::loads(&design, &sized, &staged, units)?)?;
             println!("wrote {}", path.display());
             Ok(true)
         }

@@ -2,7 +2,9 @@
 
 use crate::cap_array::{Group, Placement, CELL_NAME, PORTS};
 use crate::comparator;
+use crate::corners::Corner;
 use crate::design::Design;
+use crate::kit_facts;
 use crate::opamp::{self, Mos, Sizing};
 use crate::stage;
 
@@ -346,6 +348,216 @@ pub fn stage(sizing: &stage::Sizing) -> Result<String, String> {
     out += &transmission_gate("XSRPN", "B1N", "REFN", "GP", reference);
     out += &transmission_gate("XSRNP", "B1P", "REFN", "GN", reference);
     out += &transmission_gate("XSRNN", "B1N", "REFP", "GN", reference);
+    out += ".ends\n";
+    Ok(out)
+}
+
+/// Switches of the testbench networks, by their names in the stage sizing
+pub const LOAD_SWITCHES: [&str; 6] = ["unity", "input", "reference", "feedback_c2", "feedback_c3", "c3_sample"];
+
+/// File stem of the loads view
+pub const LOADS_VIEW: &str = "mx2_loads";
+
+/// Subcircuit of one sized switch in the loads view
+pub fn switch_cell(kind: &str) -> String {
+    format!("mx2_{kind}_switch")
+}
+
+/// One switch of the loads view between two nets, closed while `on` is high and `off` low
+fn switch_instance(name: &str, a: &str, b: &str, on: &str, off: &str, kind: &str) -> String {
+    format!("{name} {a} {b} {on} {off} VDD VSS {}\n", switch_cell(kind))
+}
+
+/// Refuse a device that no simulator could draw
+fn drawable(what: &str, device: &Mos) -> Result<(), String> {
+    let positive = |v: f64| v.is_finite() && v > 0.0;
+    if device.m == 0 || !positive(device.w_um) || !positive(device.l_um) {
+        return Err(format!(
+            "the stage sizing gives the {what} {} fingers of W = {} um and L = {} um, which cannot be drawn",
+            device.m, device.w_um, device.l_um
+        ));
+    }
+    Ok(())
+}
+
+/// MIM units that stand in for the comparator's input, rounded at the corner where the op-amp was sized
+///
+/// The op-amp's load holds the comparator's input at that corner, so the stand-in loads the benches as the
+/// sizing assumed.
+pub fn comparator_units(op: &Sizing, corners: &[Corner]) -> Result<u32, String> {
+    let requirement = &op.requirement;
+    let corner = corners.iter().find(|c| c.name == requirement.corner).ok_or_else(|| {
+        format!(
+            "the op-amp sizing names the corner {}, which the limits lack",
+            requirement.corner
+        )
+    })?;
+    let input_ff = requirement.comparator_input_ff;
+    if !(input_ff.is_finite() && input_ff > 0.0) {
+        return Err(format!(
+            "the op-amp sizing gives the comparator's input as {input_ff} fF, not a positive number"
+        ));
+    }
+    let unit_ff = kit_facts::mim_unit_ff(&corner.cap, op.capacitors.unit_w_um, op.capacitors.unit_l_um)?;
+    Ok(((input_ff / unit_ff).round() as u32).max(1))
+}
+
+/// Subcircuits of the testbench networks and loads, every count and size from the design and the sizings
+pub fn loads(design: &Design, op: &Sizing, sizing: &stage::Sizing, comparator_units: u32) -> Result<String, String> {
+    let caps = &design.capacitors;
+    let mut out = format!(
+        "** suitra generated this netlist from the sizing of {}; rebuild it with `make views`\n\
+         ** Testbench networks and loads of mx2_stage, drawn from kit devices as sized\n",
+        sizing.source
+    );
+
+    // Write one transmission gate of each sized switch
+    for kind in LOAD_SWITCHES {
+        let switch = sizing.switch(kind)?;
+        drawable(&format!("{kind} switch's nfet"), &switch.nfet)?;
+        drawable(&format!("{kind} switch's pfet"), &switch.pfet)?;
+        out += &subckt_head(&switch_cell(kind), &["A", "B", "EN", "ENB", "VDD", "VSS"]);
+        out += &format!("** The stage's {kind} switch as sized, closed while EN is high and ENB low\n");
+        out += &transmission_gate("X", "A", "B", "EN", switch);
+        out += ".ends\n";
+    }
+
+    // Write C1, C2 and C3 of each side, top plates on the summing nodes
+    out += &subckt_head(
+        "mx2_capacitors",
+        &["SUMP", "SUMN", "B1P", "B2P", "B3P", "B1N", "B2N", "B3N"],
+    );
+    out += "** C1, C2 and C3 of each side, top plates on the summing nodes\n";
+    for side in ["P", "N"] {
+        for (plate, units) in [("1", caps.c1_units), ("2", caps.c2_units), ("3", caps.c3_units)] {
+            out += &mim(
+                &format!("XC{plate}{side}"),
+                &format!("SUM{side}"),
+                &format!("B{plate}{side}"),
+                op,
+                units,
+            );
+        }
+    }
+    out += ".ends\n";
+    let capacitors = "XCAP SUMP SUMN B1P B2P B3P B1N B2N B3N mx2_capacitors\n";
+
+    // Close the op-amp's sample-phase connection
+    out += &subckt_head(
+        "mx2_sample_network",
+        &["SUMP", "SUMN", "OUTP", "OUTN", "VCM", "VDD", "VSS"],
+    );
+    out += "** Sample-phase network of the op-amp with every switch closed and the bottom plates at VCM\n";
+    out += capacitors;
+    for side in ["P", "N"] {
+        let (sum, output) = (format!("SUM{side}"), format!("OUT{side}"));
+        out += &switch_instance(&format!("XSU{side}"), &output, &sum, "VDD", "VSS", "unity");
+        out += &switch_instance(
+            &format!("XSI1{side}"),
+            &format!("B1{side}"),
+            "VCM",
+            "VDD",
+            "VSS",
+            "input",
+        );
+        out += &switch_instance(
+            &format!("XSI2{side}"),
+            &format!("B2{side}"),
+            "VCM",
+            "VDD",
+            "VSS",
+            "input",
+        );
+        out += &switch_instance(
+            &format!("XSZ{side}"),
+            &format!("B3{side}"),
+            "VCM",
+            "VDD",
+            "VSS",
+            "c3_sample",
+        );
+    }
+    out += ".ends\n";
+
+    // Close the op-amp's amplify connection with D = 1
+    out += &subckt_head(
+        "mx2_amplify_network",
+        &["SUMP", "SUMN", "OUTP", "OUTN", "REFP", "REFN", "VDD", "VSS"],
+    );
+    out += "** Amplify-phase network of the op-amp with every switch closed, C1P on REFP and C1N on REFN\n";
+    out += capacitors;
+    for side in ["P", "N"] {
+        let output = format!("OUT{side}");
+        out += &switch_instance(
+            &format!("XSR{side}"),
+            &format!("B1{side}"),
+            &format!("REF{side}"),
+            "VDD",
+            "VSS",
+            "reference",
+        );
+        out += &switch_instance(
+            &format!("XSF2{side}"),
+            &format!("B2{side}"),
+            &output,
+            "VDD",
+            "VSS",
+            "feedback_c2",
+        );
+        out += &switch_instance(
+            &format!("XSF3{side}"),
+            &format!("B3{side}"),
+            &output,
+            "VDD",
+            "VSS",
+            "feedback_c3",
+        );
+    }
+    out += ".ends\n";
+
+    // Draw the next stage's input network with the state that its amplify phase leaves
+    out += &subckt_head(
+        "mx2_next_stage",
+        &[
+            "VINP", "VINN", "STATE1P", "STATE1N", "STATE2P", "STATE2N", "VCM", "PHI1", "PHI1B", "PHI2", "PHI2B",
+            "PHI1E", "PHI1EB", "VDD", "VSS",
+        ],
+    );
+    out += "** Input network of the next stage. PHI1 samples VINP and VINN on C1 and C2 and VCM on C3.\n\
+            ** PHI2 holds C1 at STATE1 (a reference) and C2 and C3 at STATE2 (its last residue).\n\
+            ** PHI1E holds the summing nodes at VCM.\n";
+    out += capacitors;
+    for side in ["P", "N"] {
+        let (input, sum) = (format!("VIN{side}"), format!("SUM{side}"));
+        let (state1, state2) = (format!("STATE1{side}"), format!("STATE2{side}"));
+        let (b1, b2, b3) = (format!("B1{side}"), format!("B2{side}"), format!("B3{side}"));
+        out += &switch_instance(&format!("XSI1{side}"), &input, &b1, "PHI1", "PHI1B", "input");
+        out += &switch_instance(&format!("XSI2{side}"), &input, &b2, "PHI1", "PHI1B", "input");
+        out += &switch_instance(&format!("XSZ{side}"), "VCM", &b3, "PHI1", "PHI1B", "c3_sample");
+        out += &switch_instance(&format!("XSR{side}"), &state1, &b1, "PHI2", "PHI2B", "reference");
+        out += &switch_instance(&format!("XSF2{side}"), &state2, &b2, "PHI2", "PHI2B", "feedback_c2");
+        out += &switch_instance(&format!("XSF3{side}"), &state2, &b3, "PHI2", "PHI2B", "feedback_c3");
+        out += &switch_instance(&format!("XSU{side}"), &sum, "VCM", "PHI1E", "PHI1EB", "unity");
+    }
+    out += ".ends\n";
+
+    // Stand in for the next stage's comparator and for its C1 and C2 as one group
+    out += &subckt_head("mx2_comparator_load", &["INP", "INN", "VCM"]);
+    out += "** Input of the next stage's comparator as MIM units, top plates at VCM\n";
+    out += &mim("XCP", "VCM", "INP", op, comparator_units);
+    out += &mim("XCN", "VCM", "INN", op, comparator_units);
+    out += ".ends\n";
+    out += &subckt_head("mx2_next_input", &["INP", "INN", "VCM"]);
+    out += "** C1 and C2 of the next stage as one group a side, top plates at VCM\n";
+    out += &mim("XCP", "VCM", "INP", op, caps.c1_units + caps.c2_units);
+    out += &mim("XCN", "VCM", "INN", op, caps.c1_units + caps.c2_units);
+    out += ".ends\n";
+
+    // Join both into the output load of the stage benches
+    out += &subckt_head("mx2_output_load", &["OUTP", "OUTN", "VCM"]);
+    out += "** Next stage's C1 and C2 and its comparator on each output\n";
+    out += "XNEXT OUTP OUTN VCM mx2_next_input\n";
+    out += "XCMP OUTP OUTN VCM mx2_comparator_load\n";
     out += ".ends\n";
     Ok(out)
 }
