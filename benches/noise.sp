@@ -15,29 +15,37 @@ btemp celsius 0 v=temper
 vunit unit 0 dc 0 ac 1
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
 
+* Measure C1, C2 and C3 of one side, each from its own bottom plate
+vmsum msum 0 dc 0 ac 1
+xmcap msum 0 mc1 mc2 mc3 0 0 0 mx2_capacitors
+vmc1 mc1 0 dc 0
+vmc2 mc2 0 dc 0
+vmc3 mc3 0 dc 0
+
 * Measure each switch of the kit at its node voltage, both ends at the same level
 * The copies draw each switch as a resistor of the measured value, because the kit gives a
 * fully-on nfet_g5v0d10v5 negative thermal noise.
 vmunity munity 0 dc {vcm} ac 1
-xmunityn munity vdd munityb 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3 mult=3
-xmunityp munity 0 munityb vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3 mult=3
+xmunity munity munityb vdd 0 vdd 0 mx2_unity_switch
 vmunityb munityb 0 dc {vcm}
-vmfour mfour 0 dc {vcm} ac 1
-xmfourn mfour vdd mfourb 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xmfourp mfour 0 mfourb vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-vmfourb mfourb 0 dc {vcm}
+vminput minput 0 dc {vcm} ac 1
+xminput minput minputb vdd 0 vdd 0 mx2_input_switch
+vminputb minputb 0 dc {vcm}
 vmrefp mrefp 0 dc {vcm+0.5} ac 1
-xmrefpn mrefp vdd mrefpb 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xmrefpp mrefp 0 mrefpb vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
+xmrefp mrefp mrefpb vdd 0 vdd 0 mx2_reference_switch
 vmrefpb mrefpb 0 dc {vcm+0.5}
 vmrefn mrefn 0 dc {vcm-0.5} ac 1
-xmrefnn mrefn vdd mrefnb 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xmrefnp mrefn 0 mrefnb vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
+xmrefn mrefn mrefnb vdd 0 vdd 0 mx2_reference_switch
 vmrefnb mrefnb 0 dc {vcm-0.5}
-vmone mone 0 dc {vcm} ac 1
-xmonen mone vdd moneb 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
-xmonep mone 0 moneb vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
-vmoneb moneb 0 dc {vcm}
+vmfeedback2 mfeedback2 0 dc {vcm} ac 1
+xmfeedback2 mfeedback2 mfeedback2b vdd 0 vdd 0 mx2_feedback_c2_switch
+vmfeedback2b mfeedback2b 0 dc {vcm}
+vmfeedback3 mfeedback3 0 dc {vcm} ac 1
+xmfeedback3 mfeedback3 mfeedback3b vdd 0 vdd 0 mx2_feedback_c3_switch
+vmfeedback3b mfeedback3b 0 dc {vcm}
+vmsample3 msample3 0 dc {vcm} ac 1
+xmsample3 msample3 msample3b vdd 0 vdd 0 mx2_c3_sample_switch
+vmsample3b msample3b 0 dc {vcm}
 
 * Sample-phase copy with PHI1 high
 vphi1s sphi1 0 {vdd}
@@ -61,12 +69,7 @@ csqn sqin 0 1p
 rsqn sqin 0 1e9 noisy=0
 
 * Capacitor network of the sample phase
-xc1sp ssump s1p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xc2sp ssump s2p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xc3sp ssump s3p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xc1sn ssumn s1n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xc2sn ssumn s2n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xc3sn ssumn s3n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcaps ssump ssumn s1p s2p s3p s1n s2n s3n mx2_capacitors
 
 * Tie C1 and C2 to the input and C3 to VCM through their switches
 vsinp sinp vcm dc 0 ac 1
@@ -79,9 +82,7 @@ rsi2n s2n sinn 100 noisy=0
 rsz3n s3n vcm 100 noisy=0
 
 * Load the outputs with the next stage's comparator
-* The comparator's input, about 0.53 pF per side, is drawn as 10 MIM units.
-xcsp vcm soutp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=10 m=10
-xcsn vcm soutn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=10 m=10
+xcomparators soutp soutn vcm mx2_comparator_load
 
 * Amplify-phase copy with PHI2 high
 vphi1a aphi1 0 0
@@ -90,12 +91,7 @@ iiba aibias 0 dc 10u
 xamplify asumn asump aoutp aoutn vcm aphi1 aphi2 pd aibias vdd 0 mx2_opamp
 
 * Capacitor network of the amplify phase
-xc1ap asump a1p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xc2ap asump a2p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xc3ap asump a3p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xc1an asumn a1n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xc2an asumn a2n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xc3an asumn a3n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+xcapa asump asumn a1p a2p a3p a1n a2n a3n mx2_capacitors
 
 * Switch C1 to the references (D = 1) and C2 and C3 to the outputs
 rarp a1p refp 100
@@ -109,10 +105,8 @@ raf3n a3n aoutn 100
 * The next stage's input switches belong to its own sampled noise, so they are noiseless here.
 ranp aoutp anextp 100 noisy=0
 rann aoutn anextn 100 noisy=0
-xcnp vcm anextp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=56 m=56
-xcnn vcm anextn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=56 m=56
-xcap vcm aoutp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=10 m=10
-xcan vcm aoutn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=10 m=10
+xnexta anextp anextn vcm mx2_next_input
+xcomparatora aoutp aoutn vcm mx2_comparator_load
 
 * Give each summing node a DC path to its own output
 * The resistors are noiseless and move the feedback factor by less than 1e-3 at 1 MHz,
@@ -134,7 +128,7 @@ optran 0 0 0 100u 100m 0
 op
 set opplot = $curplot
 
-* Measure the MIM unit and the switches at 1 MHz
+* Measure the MIM unit, the capacitors and the switches at 1 MHz
 ac lin 1 1meg 1meg
 set acplot = $curplot
 
@@ -142,11 +136,16 @@ set acplot = $curplot
 setplot const
 let kelvin = -1
 let unit_f = -1
+let c1_f = -1
+let c2_f = -1
+let c3_f = -1
 let unity_ohm = -1
-let four_ohm = -1
+let input_ohm = -1
 let refp_ohm = -1
 let refn_ohm = -1
-let one_ohm = -1
+let feedback_c2_ohm = -1
+let feedback_c3_ohm = -1
+let c3_sample_ohm = -1
 let sample_cm_v = -1
 let amplify_cm_v = -1
 let sample_offset_v = -1
@@ -157,16 +156,25 @@ let amplify_power = -1
 let switch_power = -1
 let fit = 1
 
-* Read the temperature, the unit and the switches
+* Read the temperature, the unit, the capacitors and the switches
 let kelvin = {$opplot}.v(celsius) + 273.15
 let unit_f = abs(imag({$acplot}.i(vunit)))/(2*pi*1meg)
+let c1_f = abs(imag({$acplot}.i(vmc1)))/(2*pi*1meg)
+let c2_f = abs(imag({$acplot}.i(vmc2)))/(2*pi*1meg)
+let c3_f = abs(imag({$acplot}.i(vmc3)))/(2*pi*1meg)
 let unity_ohm = 1/abs(real({$acplot}.i(vmunityb)))
-let four_ohm = 1/abs(real({$acplot}.i(vmfourb)))
+let input_ohm = 1/abs(real({$acplot}.i(vminputb)))
 let refp_ohm = 1/abs(real({$acplot}.i(vmrefpb)))
 let refn_ohm = 1/abs(real({$acplot}.i(vmrefnb)))
-let one_ohm = 1/abs(real({$acplot}.i(vmoneb)))
+let feedback_c2_ohm = 1/abs(real({$acplot}.i(vmfeedback2b)))
+let feedback_c3_ohm = 1/abs(real({$acplot}.i(vmfeedback3b)))
+let c3_sample_ohm = 1/abs(real({$acplot}.i(vmsample3b)))
 let unit_ff = unit_f*1e15
-print kelvin unit_ff unity_ohm four_ohm refp_ohm refn_ohm one_ohm
+let c1_ff = c1_f*1e15
+let c2_ff = c2_f*1e15
+let c3_ff = c3_f*1e15
+print kelvin unit_ff c1_ff c2_ff c3_ff
+print unity_ohm input_ohm refp_ohm refn_ohm feedback_c2_ohm feedback_c3_ohm c3_sample_ohm
 
 * Check that each copy sits at its operating point
 let sample_cm_v = ({$opplot}.v(soutp) + {$opplot}.v(soutn))/2
@@ -196,7 +204,7 @@ else
   echo "Error: noise: the amplify copy's summing nodes sit $&amplify_tie_v V from their outputs, so its operating point has not settled"
   let fit = 0
 end
-foreach quantity kelvin unit_f unity_ohm four_ohm refp_ohm refn_ohm one_ohm
+foreach quantity kelvin unit_f c1_f c2_f c3_f unity_ohm input_ohm refp_ohm refn_ohm feedback_c2_ohm feedback_c3_ohm c3_sample_ohm
   if $quantity gt 0
   else
     echo "Error: noise: $quantity could not be measured"
@@ -213,20 +221,20 @@ end
 * Place the measured switches in both copies
 alter rsup = unity_ohm
 alter rsun = unity_ohm
-alter rsi1p = four_ohm
-alter rsi2p = four_ohm
-alter rsi1n = four_ohm
-alter rsi2n = four_ohm
-alter rsz3p = one_ohm
-alter rsz3n = one_ohm
+alter rsi1p = input_ohm
+alter rsi2p = input_ohm
+alter rsi1n = input_ohm
+alter rsi2n = input_ohm
+alter rsz3p = c3_sample_ohm
+alter rsz3n = c3_sample_ohm
 alter rarp = refp_ohm
 alter rarn = refn_ohm
-alter raf2p = four_ohm
-alter raf2n = four_ohm
-alter raf3p = one_ohm
-alter raf3n = one_ohm
-alter ranp = four_ohm
-alter rann = four_ohm
+alter raf2p = feedback_c2_ohm
+alter raf2n = feedback_c2_ohm
+alter raf3p = feedback_c3_ohm
+alter raf3n = feedback_c3_ohm
+alter ranp = input_ohm
+alter rann = input_ohm
 
 * Run the sample copy for the charge on its summing nodes
 * Start the integrals at 1 MHz. The offset storage cancels the op-amp noise that both phases
@@ -259,9 +267,9 @@ end
 * the stage gain (C1 + C2)/(C2 + C3) turns the next stage's voltage back into the input. The
 * switches of the sample phase leave kT (C1 + C2 + C3) of charge power on each summing node.
 let boltzmann = 1.380649e-23
-let sum_f = 56*unit_f
-let gain = 56/29
-let sampled_power = 2*boltzmann*kelvin*57*unit_f/sum_f^2
+let sum_f = c1_f + c2_f
+let gain = (c1_f + c2_f)/(c2_f + c3_f)
+let sampled_power = 2*boltzmann*kelvin*(c1_f + c2_f + c3_f)/sum_f^2
 let phi1_power = charge_power/sum_f^2
 let amplify_opamp_power = amplify_power/gain^2
 let switch_term_power = switch_power/gain^2

@@ -26,40 +26,12 @@ vtianan aresn aoutn dc 0 ac 0 180
 itianap 0 aoutp dc 0 ac 0
 itianan 0 aoutn dc 0 ac 0 180
 
-* Capacitor network of the amplify phase
-xc1ap asump a1p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xc2ap asump a2p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xc3ap asump a3p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xc1an asumn a1n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xc2an asumn a2n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xc3an asumn a3n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
+* Capacitor network of the amplify phase, C1 on the references and C2 and C3 on the outputs
+xnetworka asump asumn aresp aresn refp refn vdd 0 mx2_amplify_network
 
-* Switch C1 to the references
-xsrefpn a1p vdd refp 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsrefpp a1p 0 refp vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsrefnn a1n vdd refn 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsrefnp a1n 0 refn vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-
-* Switch C2 and C3 to the outputs
-xsf2pn a2p vdd aresp 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsf2pp a2p 0 aresp vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsf3pn a3p vdd aresp 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
-xsf3pp a3p 0 aresp vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
-xsf2nn a2n vdd aresn 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsf2np a2n 0 aresn vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsf3nn a3n vdd aresn 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
-xsf3np a3n 0 aresn vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
-
-* Load the outputs with the next stage's input network and comparator
-xsnextpn aresp vdd anextp 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsnextpp aresp 0 anextp vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsnextnn aresn vdd anextn 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsnextnp aresn 0 anextn vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xcnextp vcm anextp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=56 m=56
-xcnextn vcm anextn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=56 m=56
-* The comparator's input, about 0.5 to 0.6 pF per side in its sizing, is drawn as 10 MIM units.
-xccompp vcm aresp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=10 m=10
-xccompn vcm aresn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=10 m=10
+* Load the outputs with the next stage's input network, sampling, and its comparator
+xnexta aresp aresn vcm vcm vcm vcm vcm vdd 0 0 vdd vdd 0 vdd 0 mx2_next_stage
+xcomparatora aresp aresn vcm mx2_comparator_load
 
 * Give each summing node a DC path to its own output
 * The operating point converges only by ngspice's transient fallback, in which an inductor's
@@ -80,33 +52,8 @@ vtianun uresn uoutn dc 0 ac 0 180
 itianup 0 uoutp dc 0 ac 0
 itianun 0 uoutn dc 0 ac 0 180
 
-* Tie each output to its own summing node
-xsunitypn uresp vdd usump 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3 mult=3
-xsunitypp uresp 0 usump vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3 mult=3
-xsunitynn uresn vdd usumn 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3 mult=3
-xsunitynp uresn 0 usumn vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3 mult=3
-
-* Capacitor network of the sample phase
-xc1up usump u1p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xc2up usump u2p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xc3up usump u3p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-xc1un usumn u1n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xc2un usumn u2n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xc3un usumn u3n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1 m=1
-
-* Tie every bottom plate to VCM through its input switch
-xsin1pn u1p vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsin1pp u1p 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsin2pn u2p vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsin2pp u2p 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsin3pn u3p vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
-xsin3pp u3p 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
-xsin1nn u1n vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsin1np u1n 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsin2nn u2n vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsin2np u2n 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4 mult=4
-xsin3nn u3n vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
-xsin3np u3n 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=1 mult=1
+* Capacitor network of the sample phase, each output on its own summing node and every bottom plate on VCM
+xnetworku usump usumn uresp uresn vcm vdd 0 mx2_sample_network
 
 .control
 set num_threads=1

@@ -14,30 +14,12 @@ vphi2 phi2 0 pulse(0 {vdd} 99n 1n 1n 96n 200n)
 * Place copy A, which starts from VDD
 xopa inpa inna outpa outna vcm phi1 phi2 pd ibiasa vdd 0 mx2_opamp
 iba ibiasa 0 10u
-xufpa outpa vdd inna 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3
-xufpb outpa 0 inna vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3
-xufna outna vdd inpa 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3
-xufnb outna 0 inpa vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3
-xcpa inpa bpa sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=57 m=57
-xcna inna bna sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=57 m=57
-xinpa bpa vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4
-xinpb bpa 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4
-xinna bna vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4
-xinnb bna 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4
+xnetworka inna inpa outpa outna vcm vdd 0 mx2_sample_network
 
 * Place copy B, which starts from VSS
 xopb inpb innb outpb outnb vcm phi1 phi2 pd ibiasb vdd 0 mx2_opamp
 ibb ibiasb 0 10u
-xufpc outpb vdd innb 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3
-xufpd outpb 0 innb vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3
-xufnc outnb vdd inpb 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3
-xufnd outnb 0 inpb vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=3
-xcpb inpb bpb sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=57 m=57
-xcnb innb bnb sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=57 m=57
-xinpc bpb vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4
-xinpd bpb 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4
-xinnc bnb vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4
-xinnd bnb 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 W=10 L=0.5 nf=1 m=4
+xnetworkb innb inpb outpb outnb vcm vdd 0 mx2_sample_network
 
 * Hold the outputs at the rails in the operating point only
 * Without uic the start is a DC solution, and every piece of an extracted output net follows the held node.

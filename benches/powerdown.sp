@@ -22,8 +22,7 @@ vinn vinn 0 {vcm-0.15}
 
 * Place the stage and load each output as in operation
 xstage vinp vinn voutp voutn d refp refn vcm phi1 phi1e phi2 cal dcal pd ibias vdd 0 mx2_stage
-xloadp vcm voutp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=66 m=66
-xloadn vcm voutn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=66 m=66
+xload voutp voutn vcm mx2_output_load
 
 * The current is averaged over the last 100 ns of 1.2 us. The opened IBIAS pin must lie between
 * VSS and VDD over that time, or a junction conducts and the figure is not printed.

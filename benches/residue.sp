@@ -20,16 +20,9 @@ vphi2b phi2b 0 pulse({vdd} 0 100n 0.5n 0.5n 95.5n 200n)
 * Place the stage
 xstage vinp vinn voutp voutn d refp refn vcm phi1 phi1e phi2 cal dcal pd ibias vdd 0 mx2_stage
 
-* Load each output with the next stage's 56 units behind its input switches and 10 units for its comparator
-xn1p nsum vnp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=56 m=56
-xn1n nsum vnn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=56 m=56
-xnipn voutp phi2 vnp 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=8 m=8
-xnipp voutp phi2b vnp vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=8 m=8
-xninn voutn phi2 vnn 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=8 m=8
-xninp voutn phi2b vnn vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=8 m=8
-xnsum nsum vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=3 m=3
-xcmpp vcm voutp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=10 m=10
-xcmpn vcm voutn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=10 m=10
+* Load each output with the next stage's input network, sampling while PHI2 is high, and its comparator
+xnext voutp voutn vcm vcm vcm vcm vcm phi2 phi2b 0 vdd vdd 0 vdd 0 mx2_next_stage
+xcomparator voutp voutn vcm mx2_comparator_load
 
 * Hold each decision from 110 ns to 120 ns of its period, after D is valid and before the input moves
 .model hold_switch sw vt=1.5 vh=0.1 ron=100 roff=1e15

@@ -48,32 +48,8 @@ vstore1n s1n 0 pwl(0 {vcm-0.5} {198n+hold0} {vcm-0.5} {199n+hold0} {vcm+0.5})
 vstore2p s2p 0 pwl(0 {vcm+carry} {198n+hold0} {vcm+carry} {199n+hold0} {vcm-carry})
 vstore2n s2n 0 pwl(0 {vcm-carry} {198n+hold0} {vcm-carry} {199n+hold0} {vcm+carry})
 
-* Draw the next stage's input network: C1 and C2 of 28 units a side, its input, stored-state
-* and unity-gain switches as sized, and its summing node held at VCM through the unity-gain switch
-xn1p nsump nb1p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xn2p nsump nb2p sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xn1n nsumn nb1n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xn2n nsumn nb2n sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=28 m=28
-xni1pn voutp nphi1 nb1p 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
-xni1pp voutp nphi1b nb1p vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
-xni2pn voutp nphi1 nb2p 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
-xni2pp voutp nphi1b nb2p vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
-xni1nn voutn nphi1 nb1n 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
-xni1np voutn nphi1b nb1n vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
-xni2nn voutn nphi1 nb2n 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
-xni2np voutn nphi1b nb2n vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
-xns1pn s1p nphi2 nb1p 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
-xns1pp s1p nphi2b nb1p vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
-xns2pn s2p nphi2 nb2p 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
-xns2pp s2p nphi2b nb2p vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
-xns1nn s1n nphi2 nb1n 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
-xns1np s1n nphi2b nb1n vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
-xns2nn s2n nphi2 nb2n 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
-xns2np s2n nphi2b nb2n vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=4 m=4
-xnupn nsump vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=3 m=3
-xnupp nsump 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=3 m=3
-xnunn nsumn vdd vcm 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=3 m=3
-xnunp nsumn 0 vcm vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 mult=3 m=3
+* Draw the next stage's input network as sized, its summing nodes held at VCM through the unity-gain switches
+xnext voutp voutn s1p s1n s2p s2n vcm nphi1 nphi1b nphi2 nphi2b vdd 0 vdd 0 mx2_next_stage
 
 * Load the output with the next stage's comparator
 inib nibias 0 dc 10u

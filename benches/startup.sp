@@ -27,15 +27,13 @@ vphi2 phi2 0 pulse(0 {vdd} 100n 0.5n 0.5n 95.5n 200n)
 vread read 0 pulse(0 1 190n 0.5n 0.5n 4n 200n)
 
 * Place copy A, which starts with both outputs at VDD
-* Each output is loaded with the next stage's 56 units and its comparator's 10.
+* Each output is loaded with the next stage's C1 and C2 and its comparator.
 xstagea vinp vinn voutp_a voutn_a d_a refp refn vcm phi1 phi1e phi2 cal dcal pd ibias_a vdd 0 mx2_stage
-xloadpa vcm voutp_a sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=66 m=66
-xloadna vcm voutn_a sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=66 m=66
+xloada voutp_a voutn_a vcm mx2_output_load
 
 * Place copy B, which starts with both outputs at VSS
 xstageb vinp vinn voutp_b voutn_b d_b refp refn vcm phi1 phi1e phi2 cal dcal pd ibias_b vdd 0 mx2_stage
-xloadpb vcm voutp_b sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=66 m=66
-xloadnb vcm voutn_b sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=66 m=66
+xloadb voutp_b voutn_b vcm mx2_output_load
 
 * Hold the outputs at the rails in the operating point only
 * Without uic the start is a DC solution, and every piece of an extracted output net follows the held node.

@@ -20,10 +20,9 @@ vphi2 phi2 0 pulse(0 {vdd} 100n 0.5n 0.5n 95.5n 200n)
 vinp vinp 0 pulse({vcm+0.15} {vcm-0.15} 198n 1n 1n 199n 400n)
 vinn vinn 0 pulse({vcm-0.15} {vcm+0.15} 198n 1n 1n 199n 400n)
 
-* Place the stage and load each output with the next stage's 56 units and its comparator's 10
+* Place the stage and load each output with the next stage's C1 and C2 and its comparator
 xstage vinp vinn voutp voutn d refp refn vcm phi1 phi1e phi2 cal dcal pd ibias vdd 0 mx2_stage
-xloadp vcm voutp sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=66 m=66
-xloadn vcm voutn sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=66 m=66
+xload voutp voutn vcm mx2_output_load
 
 * The VDD current includes the 10 uA that the IBIAS sink draws through the stage's bias diode.
 * The average is taken over the third period, after two periods from the operating point.

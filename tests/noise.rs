@@ -11,6 +11,7 @@ use suitra::kit_facts;
 
 const DECK: &str = "benches/noise.sp";
 const DEVICES_DECK: &str = "tests/cases/noise_devices.sp";
+const LOADS_VIEW: &str = "views/mx2_loads.spice";
 const TERMS: [&str; 4] = ["sampled_uv", "phi1_opamp_uv", "amplify_opamp_uv", "switch_uv"];
 const BOLTZMANN: f64 = 1.380649e-23;
 
@@ -145,10 +146,12 @@ struct Kit {
     kelvin: f64,
     unit_f: f64,
     unity_ohm: f64,
-    four_ohm: f64,
+    input_ohm: f64,
     refp_ohm: f64,
     refn_ohm: f64,
-    one_ohm: f64,
+    feedback_c2_ohm: f64,
+    feedback_c3_ohm: f64,
+    c3_sample_ohm: f64,
 }
 
 impl Kit {
@@ -158,10 +161,12 @@ impl Kit {
             kelvin: value("kelvin"),
             unit_f: value("unit_ff") * 1e-15,
             unity_ohm: value("unity_ohm"),
-            four_ohm: value("four_ohm"),
+            input_ohm: value("input_ohm"),
             refp_ohm: value("refp_ohm"),
             refn_ohm: value("refn_ohm"),
-            one_ohm: value("one_ohm"),
+            feedback_c2_ohm: value("feedback_c2_ohm"),
+            feedback_c3_ohm: value("feedback_c3_ohm"),
+            c3_sample_ohm: value("c3_sample_ohm"),
         }
     }
 
@@ -189,8 +194,8 @@ impl Kit {
     fn amplify_branches(&self, reference_ohm: f64, w: f64) -> [(Complex, f64); 3] {
         [
             (self.branch(C1, reference_ohm, w), reference_ohm),
-            (self.branch(C2, self.four_ohm, w), self.four_ohm),
-            (self.branch(C3, self.one_ohm, w), self.one_ohm),
+            (self.branch(C2, self.feedback_c2_ohm, w), self.feedback_c2_ohm),
+            (self.branch(C3, self.feedback_c3_ohm, w), self.feedback_c3_ohm),
         ]
     }
 
@@ -205,7 +210,7 @@ impl Kit {
     /// Next stage's capacitors seen from the output through its input switch
     fn next_stage(&self, w: f64) -> Complex {
         let c = NEXT_STAGE * self.unit_f;
-        Complex::real(1.0) / (Complex::real(1.0) + Complex::imaginary(w * self.four_ohm * c))
+        Complex::real(1.0) / (Complex::real(1.0) + Complex::imaginary(w * self.input_ohm * c))
     }
 }
 
@@ -262,9 +267,9 @@ impl StandIn {
     /// Charge of the summing nodes per volt of input noise in the sample phase
     fn sample_charge(&self, kit: &Kit, w: f64) -> Complex {
         let branches = [
-            kit.branch(C1, kit.four_ohm, w),
-            kit.branch(C2, kit.four_ohm, w),
-            kit.branch(C3, kit.one_ohm, w),
+            kit.branch(C1, kit.input_ohm, w),
+            kit.branch(C2, kit.input_ohm, w),
+            kit.branch(C3, kit.c3_sample_ohm, w),
         ];
         let total = branches.iter().fold(Complex::real(0.0), |s, &y| s + y);
         let a = Complex::real(self.gain);
@@ -337,9 +342,10 @@ fn run_stand_in(model: &StandIn, corner: &Corner) -> (Result<BTreeMap<String, Ve
     let dir = scratch(&format!("{}_{}", model.name, corner.name));
     let cell = dir.join("mx2_opamp_stand_in.spice");
     std::fs::write(&cell, model.netlist()).unwrap();
+    let cells = [cell, PathBuf::from(LOADS_VIEW)];
     let expected = vec!["input_uv".to_string()];
     println!("running {DECK} at {} on the stand-in {model:?}", corner.name);
-    run_deck(DECK, corner, &[cell], &dir.join("run"), &expected)
+    run_deck(DECK, corner, &cells, &dir.join("run"), &expected)
 }
 
 /// Figures that the deck printed, read without requiring any
@@ -482,19 +488,6 @@ fn configuration_with_the_bench_judges_input_uv() {
     assert_eq!(row, 80.0);
 }
 
-/// Multiplier field (m=) of every device line whose name starts with `prefix`, in any case
-fn fingers_of(text: &str, prefix: &str) -> Vec<String> {
-    let prefix = prefix.to_ascii_lowercase();
-    text.lines()
-        .filter(|l| {
-            l.split_whitespace()
-                .next()
-                .is_some_and(|w| w.to_ascii_lowercase().starts_with(&prefix))
-        })
-        .filter_map(|l| l.split_whitespace().find(|w| w.starts_with("m=")).map(str::to_string))
-        .collect()
-}
-
 /// Field `key=` of the line whose first word is `device`
 fn field(text: &str, device: &str, key: &str) -> String {
     let line = text
@@ -527,30 +520,22 @@ fn decks_measure_the_switches_and_devices_of_the_views() {
     assert_eq!(deck.matches("dec 100 1meg 100g 1").count(), 2);
     assert_eq!(deck.matches(" 1e8 noisy=0").count(), 2);
 
-    // Compare each measured switch with the stage view's count
-    let view = std::fs::read_to_string("views/mx2_stage.spice").unwrap();
-    let count = |device: &str| {
-        let found = fingers_of(&view, device);
-        assert_eq!(found.len(), 1, "{device} in the stage view");
-        found[0].clone()
-    };
-    for (prefix, switches) in [
-        ("xmunity", vec!["XSUPN"]),
-        ("xmfour", vec!["XSI1PN", "XSF2PN"]),
-        ("xmrefp", vec!["XSRPPN"]),
-        ("xmrefn", vec!["XSRPPN"]),
-        ("xmone", vec!["XSF3PN", "XSZPN"]),
+    // Measure every switch kind of the loads view, which the netlister sizes as the stage
+    for (prefix, cell) in [
+        ("xmunity", "mx2_unity_switch"),
+        ("xminput", "mx2_input_switch"),
+        ("xmrefp", "mx2_reference_switch"),
+        ("xmrefn", "mx2_reference_switch"),
+        ("xmfeedback2", "mx2_feedback_c2_switch"),
+        ("xmfeedback3", "mx2_feedback_c3_switch"),
+        ("xmsample3", "mx2_c3_sample_switch"),
     ] {
-        let found = fingers_of(&deck, prefix);
-        println!("{prefix}: {found:?}");
-        assert_eq!(found.len(), 2, "{prefix}");
-        for switch in switches {
-            let expected = count(switch);
-            assert!(
-                found.iter().all(|m| *m == expected),
-                "{prefix} has {found:?}, {switch} {expected}"
-            );
-        }
+        let line = deck
+            .lines()
+            .find(|l| l.split_whitespace().next() == Some(prefix))
+            .unwrap_or_else(|| panic!("no {prefix} in the deck"));
+        println!("{line}");
+        assert_eq!(line.split_whitespace().last(), Some(cell), "{line}");
     }
 
     // Compare the devices of the noise factor deck with the op-amp view's pair and load

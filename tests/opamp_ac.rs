@@ -9,6 +9,7 @@ use suitra::corners::{self, Corner};
 use suitra::kit_facts;
 
 const DECK: &str = "benches/opamp_ac.sp";
+const LOADS_VIEW: &str = "views/mx2_loads.spice";
 const FIGURES: [&str; 8] = [
     "out_cm_v",
     "dc_gain_db",
@@ -295,11 +296,12 @@ fn run_macro(model: &Macro) -> (Result<BTreeMap<String, Vec<f64>>, String>, Stri
     let dir = scratch(model.name);
     let cell = dir.join("mx2_opamp_macro.spice");
     std::fs::write(&cell, model.netlist()).unwrap();
+    let cells = [cell, PathBuf::from(LOADS_VIEW)];
     let expected: Vec<String> = FIGURES.iter().map(|f| f.to_string()).collect();
     println!("running {DECK} on the macro-model {} ({model:?})", model.name);
     let result = {
         let _turn = ngspice_turn();
-        bench::run(Path::new(DECK), &tt(), &[cell], &dir.join("run"), &expected)
+        bench::run(Path::new(DECK), &tt(), &cells, &dir.join("run"), &expected)
     };
     let log = std::fs::read_to_string(dir.join("run/run.log")).unwrap_or_default();
     (result, log)
@@ -610,46 +612,37 @@ fn configuration_names_the_bench_and_its_judged_figure() {
 }
 
 #[test]
-fn deck_draws_every_switch_as_kit_devices() {
+fn deck_draws_its_networks_from_the_loads_view() {
     let deck = std::fs::read_to_string(DECK).unwrap();
     assert!(deck.starts_with("* "), "the deck needs a title line");
     assert!(deck.contains("\nset num_threads=1\n"));
     assert!(deck.contains("vvdd vdd 0 {vdd}"));
-    let mut sizes: BTreeMap<String, usize> = BTreeMap::new();
     for line in deck.lines() {
         let lower = line.to_ascii_lowercase();
         assert!(!lower.starts_with(".lib") && !lower.starts_with(".inc"), "{line}");
-        if !lower.contains("fet_g5v0d10v5") {
-            continue;
-        }
-
-        // Read W, L, nf, m and mult of each device
-        let value = |key: &str| {
-            line.split_whitespace()
-                .find_map(|t| t.strip_prefix(&format!("{key}=")))
-                .unwrap_or_else(|| panic!("{line} has no {key}"))
-                .to_string()
-        };
-        assert_eq!(
-            (value("W"), value("L"), value("nf")),
-            ("10".into(), "0.5".into(), "1".into()),
-            "{line}"
+        assert!(
+            !lower.contains("sky130_fd_pr__"),
+            "the deck draws a kit device itself: {line}"
         );
-        assert_eq!(value("m"), value("mult"), "{line}");
-        let kind = if lower.contains("nfet") { "nfet" } else { "pfet" };
-        *sizes.entry(format!("{kind} m={}", value("m"))).or_default() += 1;
     }
 
-    // Count the reference, C2 feedback, next-stage and input switches (m=4), the C3 switches (m=1)
-    // and the unity-gain switches (m=3), as the stage sizes them
-    println!("switch devices: {sizes:?}");
-    let expected = BTreeMap::from([
-        ("nfet m=4".to_string(), 10),
-        ("pfet m=4".to_string(), 10),
-        ("nfet m=1".to_string(), 4),
-        ("pfet m=1".to_string(), 4),
-        ("nfet m=3".to_string(), 2),
-        ("pfet m=3".to_string(), 2),
-    ]);
-    assert_eq!(sizes, expected);
+    // Find each network of both copies in the loads view
+    let view = std::fs::read_to_string(LOADS_VIEW).unwrap();
+    for (instance, cell) in [
+        ("xnetworka", "mx2_amplify_network"),
+        ("xnexta", "mx2_next_stage"),
+        ("xcomparatora", "mx2_comparator_load"),
+        ("xnetworku", "mx2_sample_network"),
+    ] {
+        let line = deck
+            .lines()
+            .find(|l| l.split_whitespace().next() == Some(instance))
+            .unwrap_or_else(|| panic!("no {instance} in the deck"));
+        println!("{line}");
+        assert_eq!(line.split_whitespace().last(), Some(cell), "{line}");
+        assert!(
+            view.contains(&format!("\n.subckt {cell} ")),
+            "the loads view has no {cell}"
+        );
+    }
 }

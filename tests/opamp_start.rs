@@ -151,7 +151,8 @@ fn run(name: &str, model: &Model) -> Result<BTreeMap<String, Vec<f64>>, String> 
     std::fs::write(&cell, model.netlist()).unwrap();
     let _turn = Turn::take();
     println!("{name}: running {DECK} at tt");
-    let result = bench::run(Path::new(DECK), &tt(), &[cell], &dir.join("run"), &expected());
+    let cells = [cell, PathBuf::from("views/mx2_loads.spice")];
+    let result = bench::run(Path::new(DECK), &tt(), &cells, &dir.join("run"), &expected());
     match &result {
         Ok(figures) => {
             let line: Vec<String> = FIGURES.iter().map(|f| format!("{f} = {}", figures[*f][0])).collect();

@@ -50,6 +50,7 @@ fn run(
     let views = scratch(case).join("views");
     std::fs::create_dir_all(&views).unwrap();
     std::fs::write(views.join("mx2_stage.spice"), text).unwrap();
+    std::fs::copy("views/mx2_loads.spice", views.join("mx2_loads.spice")).unwrap();
     let deck = PathBuf::from(format!("benches/{bench_name}.sp"));
     let cells = bench::views(&views).unwrap();
     bench::run(

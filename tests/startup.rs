@@ -231,7 +231,7 @@ fn run_edited(
     let dir = scratch(name);
     let cell = dir.join("mx2_stage_stand_in.spice");
     std::fs::write(&cell, stand_in.netlist()).unwrap();
-    run_deck(name, edit, &[cell], &dir)
+    run_deck(name, edit, &[cell, PathBuf::from("views/mx2_loads.spice")], &dir)
 }
 
 /// Run the deck unchanged with a stand-in in place of the stage
