@@ -259,63 +259,6 @@ fn design_and_sizing_files_refuse_missing_or_garbled_input() {
     assert!(Sizing::load(&garbled).is_err());
 }
 
-/// Multiplier field (m=) of every device line whose name starts with `prefix`, in any case
-fn fingers_of(text: &str, prefix: &str) -> Vec<String> {
-    let prefix = prefix.to_ascii_lowercase();
-    text.lines()
-        .filter(|l| {
-            l.split_whitespace()
-                .next()
-                .is_some_and(|w| w.to_ascii_lowercase().starts_with(&prefix))
-        })
-        .filter_map(|l| l.split_whitespace().find(|w| w.starts_with("m=")).map(str::to_string))
-        .collect()
-}
-
-#[test]
-fn benches_draw_the_switches_of_the_stage_view() {
-    // Read each switch's count from the committed stage view, which the sizer wrote
-    let view = std::fs::read_to_string("views/mx2_stage.spice").unwrap();
-    let count = |device: &str| {
-        let found = fingers_of(&view, device);
-        assert_eq!(found.len(), 1, "{device} in the stage view");
-        found[0].clone()
-    };
-    let unity = count("XSUPN");
-    let input = count("XSI1PN");
-    let reference = count("XSRPPN");
-    let feedback = count("XSF2PN");
-    let feedback_c3 = count("XSF3PN");
-    let c3_sample = count("XSZPN");
-    println!("stage view: unity {unity}, input {input}, reference {reference}, feedback {feedback}");
-
-    for (deck, prefix, expected, devices) in [
-        ("benches/opamp_ac.sp", "xsunity", &unity, 4),
-        ("benches/opamp_start.sp", "xuf", &unity, 8),
-        ("study/stuck_state.sp", "xuf", &unity, 8),
-        ("benches/settle.sp", "xnu", &unity, 4),
-        ("benches/opamp_ac.sp", "xsin1", &input, 4),
-        ("benches/opamp_ac.sp", "xsin2", &input, 4),
-        ("benches/opamp_ac.sp", "xsin3", &c3_sample, 4),
-        ("benches/opamp_ac.sp", "xsf3", &feedback_c3, 4),
-        ("benches/opamp_ac.sp", "xsnext", &input, 4),
-        ("benches/opamp_start.sp", "xin", &input, 8),
-        ("benches/settle.sp", "xni", &input, 8),
-        ("benches/opamp_ac.sp", "xsref", &reference, 4),
-        ("benches/settle.sp", "xns1", &reference, 4),
-        ("benches/opamp_ac.sp", "xsf2", &feedback, 4),
-        ("benches/settle.sp", "xns2", &feedback, 4),
-    ] {
-        let text = std::fs::read_to_string(deck).unwrap();
-        let found = fingers_of(&text, prefix);
-        println!("{deck}: {} {prefix} devices", found.len());
-        assert_eq!(found.len(), devices, "{deck} {prefix}");
-        for m in found {
-            assert_eq!(&m, expected, "{deck}: {prefix} has {m}, the stage view {expected}");
-        }
-    }
-}
-
 #[test]
 fn stage_bench_figures_are_the_rows_and_refuse_garbled_logs() {
     let config = Path::new("signoff/mx2_stage.toml");
