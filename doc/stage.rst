@@ -179,7 +179,7 @@ Every switch is a transmission gate of an nfet_g5v0d10v5 and a pfet_g5v0d10v5, e
      - 267
      - 0.06 / 11.3
 
-The sample phase's predicted margin with the 3-finger unity-gain switch is 45.1 degrees at ss_hot, and ``make verify`` of 2026-12-20 simulated 56.7 degrees. The opamp_ac, opamp_start and settle benches draw these switches with the same counts, and a test compares them with the stage view.
+The sample phase's predicted margin with the 3-finger unity-gain switch is 45.1 degrees at ss_hot, and ``make verify`` of 2026-12-20 simulated 56.7 degrees. Every bench draws these switches, the capacitor network and its loads from the view mx2_loads.spice, which ``suitra netlist`` writes from the same sizing, so a re-sized stage is simulated as sized.
 
 The gating logic is drawn from the same devices. Each control is driven by two gates, the first giving the complement for the pfets and the second the true level for the nfets. The drivers have one nfet finger for every 8 fingers of switch gate that they drive, and twice as many pfet fingers.
 
