@@ -136,7 +136,7 @@ fn resized() -> &'static Resized {
     })
 }
 
-/// One subcircuit of a view: its name and its element lines split into words
+/// Element lines of one subcircuit, split into words
 struct Subckt {
     lines: Vec<Vec<String>>,
 }
@@ -203,7 +203,7 @@ struct Leaf {
     l: String,
 }
 
-/// Kit devices of a deck: those it draws itself, and those it reaches through the loads view
+/// Kit devices that a deck draws itself, and those that it reaches through the loads view
 fn devices(deck: &str, loads: &BTreeMap<String, Subckt>) -> (Vec<Vec<String>>, Vec<Leaf>) {
     fn expand(cell: &str, loads: &BTreeMap<String, Subckt>, leaves: &mut Vec<Leaf>) {
         for words in &loads[cell].lines {
@@ -244,7 +244,7 @@ fn devices(deck: &str, loads: &BTreeMap<String, Subckt>) -> (Vec<Vec<String>>, V
     (own, leaves)
 }
 
-/// Role of a device of the loads view, such as "input switch" or "C1"
+/// Role of a device of the loads view, such as "input switch nfet" or "C1"
 fn role(leaf: &Leaf) -> String {
     if let Some(kind) = leaf.cell.strip_prefix("mx2_").and_then(|c| c.strip_suffix("_switch")) {
         return format!(
@@ -296,13 +296,14 @@ fn required(deck: &str) -> Vec<&'static str> {
     let name = Path::new(deck).file_stem().unwrap().to_str().unwrap();
     match name {
         "settle" => [&switches[..], &plates[..]].concat(),
-        "opamp_ac" => [&switches[..], &plates[..], &["comparator stand-in"][..]].concat(),
-        "residue" | "decision_timing" => [&switches[..], &plates[..], &["comparator stand-in"][..]].concat(),
+        "opamp_ac" | "residue" | "decision_timing" => {
+            [&switches[..], &plates[..], &["comparator stand-in"][..]].concat()
+        }
         "noise" => [&switches[..], &plates[..], &output[..]].concat(),
         "opamp_start" | "stuck_state" => sample.to_vec(),
         "supply" | "powerdown" | "startup" => output.to_vec(),
         "cap_array" | "comparator" | "clamp_idle" => Vec::new(),
-        _ => panic!("{deck} is a new deck: list the loads it must draw"),
+        _ => panic!("{deck} is a new deck, so list the loads that it must draw"),
     }
 }
 
@@ -432,7 +433,7 @@ fn resized_stage_reaches_every_deck_through_its_views() {
 }
 
 #[test]
-fn committed_loads_view_matches_its_own_sizing_roles() {
+fn committed_loads_view_matches_the_stage_view_and_the_design() {
     // Hold the committed view to the committed stage view's switches and the design input
     let loads = roles(&subckts(&std::fs::read_to_string("views/mx2_loads.spice").unwrap()));
     let stage_view = std::fs::read_to_string("views/mx2_stage.spice").unwrap();
