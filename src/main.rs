@@ -350,7 +350,6 @@ fn run(cli: Cli) -> Result<bool, String> {
             println!("wrote {}", json.display());
 
             // Size the other switches, the drivers and the bias of the stage
-            let limit = corners::spec_bound(&limits, "settling_error", "max")?;
             let staged = stage::size(
                 &design,
                 &corners,
@@ -359,7 +358,7 @@ fn run(cli: Cli) -> Result<bool, String> {
                 &sizing,
                 &compared,
                 &corner_tables,
-                limit,
+                &stage::RowLimits::from_limits(&limits)?,
                 &source,
             )?;
             let json = out.join(format!("{}.json", stage::CELL_NAME));
@@ -368,7 +367,23 @@ fn run(cli: Cli) -> Result<bool, String> {
             suitra::write_text(&out.join(format!("{}.txt", stage::CELL_NAME)), &report)?;
             print!("{report}");
             println!("wrote {}", json.display());
-            Ok(true)
+
+            // Fail on any prediction that misses, after the reports are written for a look
+            let misses: Vec<String> = [
+                (comparator::CELL_NAME, &compared.misses),
+                (opamp::CELL_NAME, &sizing.misses),
+                (stage::CELL_NAME, &staged.misses),
+            ]
+            .iter()
+            .flat_map(|(cell, list)| list.iter().map(move |m| format!("{cell} {m}")))
+            .collect();
+            for miss in &misses {
+                println!("MISS {miss}");
+            }
+            if misses.is_empty() {
+                println!("every prediction of the comparator, the op-amp and the stage meets its target");
+            }
+            Ok(misses.is_empty())
         }
         Command::Verify {
             config,
@@ -504,7 +519,8 @@ fn run(cli: Cli) -> Result<bool, String> {
             // Hold every miss to its pending row
             let listed =
                 std::fs::read_to_string(&pending).map_err(|e| format!("cannot read {}: {e}", pending.display()))?;
-            let problems = verify::check_pending(&report, &listed);
+            let mut problems = verify::check_pending(&report, &listed);
+            problems.extend(verify::check_margins(&verify::config_name(&config)?, &margins, &listed));
             for key in report.miss_keys() {
                 println!("MISS {key}");
             }

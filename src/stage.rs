@@ -179,15 +179,38 @@ pub struct Prediction {
     pub settle_ns: f64,
 }
 
+/// Limits of the specification's rows that the stage's sizing predicts
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct RowLimits {
+    /// settling_error: the error allowed at the settling instant
+    pub settling_error_mv: f64,
+    /// supply_current: the average supply current
+    pub supply_current_ma: f64,
+}
+
+impl RowLimits {
+    /// Limits of the two rows from the specification's limits file
+    pub fn from_limits(path: &Path) -> Result<RowLimits, String> {
+        Ok(RowLimits {
+            settling_error_mv: crate::corners::spec_bound(path, "settling_error", "max")?,
+            supply_current_ma: crate::corners::spec_bound(path, "supply_current", "max")?,
+        })
+    }
+}
+
 /// The sized stage
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Sizing {
     pub source: String,
-    pub settling_limit_mv: f64,
+    pub limits: RowLimits,
+    /// Time from PHI2 rising to the settling instant
+    pub window_ns: f64,
     pub switches: Vec<Switch>,
     pub drivers: Vec<Driver>,
     pub devices: Devices,
     pub predictions: Vec<Prediction>,
+    /// Predictions that miss a row of the specification
+    pub misses: Vec<String>,
 }
 
 impl Sizing {
@@ -253,7 +276,7 @@ impl Sizing {
         }
         out += &format!(
             "\nPredicted at each corner (settling to the specification's {} mV from PHI2 rising)\n",
-            self.settling_limit_mv
+            self.limits.settling_error_mv
         );
         out += &format!("  {:<28}", "");
         for p in &self.predictions {
@@ -278,8 +301,42 @@ impl Sizing {
             }
             out.push('\n');
         }
+
+        // Name every prediction that misses its row
+        if self.misses.is_empty() {
+            out += "\nEvery row of the specification that the stage's sizing predicts is met in the prediction.\n";
+        } else {
+            out.push('\n');
+            for miss in &self.misses {
+                out += &format!("MISS {miss}\n");
+            }
+        }
         out
     }
+}
+
+/// Predictions that miss the supply_current or settling_error row of the specification
+///
+/// The settling row is met when the predicted time to the specification's error lies within the
+/// window from PHI2 rising to the settling instant. A figure that is not a number is a miss.
+pub fn judge(limits: &RowLimits, window_ns: f64, predictions: &[Prediction]) -> Vec<String> {
+    let mut misses = Vec::new();
+    for p in predictions {
+        let supply_ma = p.supply_ua / 1000.0;
+        if !(supply_ma <= limits.supply_current_ma) {
+            misses.push(format!(
+                "{}: supply_current is predicted at {supply_ma:.3} mA, above the specification's {} mA",
+                p.corner, limits.supply_current_ma
+            ));
+        }
+        if !(p.settle_ns <= window_ns) {
+            misses.push(format!(
+                "{}: settling_error is predicted above the specification's {} mV, because settling takes {:.1} ns of the {window_ns} ns window",
+                p.corner, limits.settling_error_mv, p.settle_ns
+            ));
+        }
+    }
+    misses
 }
 
 /// Capacitance in farads of a plate at one corner
@@ -351,7 +408,7 @@ pub fn size(
     op: &opamp::Sizing,
     cmp: &comparator::Sizing,
     tables: &[CornerTables],
-    settling_limit_mv: f64,
+    limits: &RowLimits,
     source: &str,
 ) -> Result<Sizing, String> {
     let s = &design.switches;
@@ -498,7 +555,7 @@ pub fn size(
             p2_hz: p.p2_hz,
             v_pair: p.tail_ua / p.gm_pair_us,
         };
-        let step_time = step::settle_time(&lp, opamp::step_size(design), settling_limit_mv * 1e-3)?;
+        let step_time = step::settle_time(&lp, opamp::step_size(design), limits.settling_error_mv * 1e-3)?;
         let tau_of = |name: &str| -> Result<f64, String> {
             switches
                 .iter()
@@ -522,13 +579,17 @@ pub fn size(
         });
     }
 
+    let window_ns = design.opamp.settle_ns;
+    let misses = judge(limits, window_ns, &predictions);
     Ok(Sizing {
         source: source.to_string(),
-        settling_limit_mv,
+        limits: *limits,
+        window_ns,
         switches,
         drivers,
         devices,
         predictions,
+        misses,
     })
 }
 

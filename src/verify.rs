@@ -678,32 +678,126 @@ pub fn three_sigma(mean: f64, sigma: f64) -> f64 {
     mean.abs() + 3.0 * sigma
 }
 
-/// Keys of signoff/pending that start with `suitra:verify:`
-pub fn pending_keys(pending: &str) -> Vec<String> {
+/// Key and reason of every row of signoff/pending
+pub fn pending_rows(pending: &str) -> Vec<(String, String)> {
     pending
         .lines()
-        .filter_map(|l| l.split_whitespace().next())
-        .filter(|k| k.starts_with("suitra:verify:"))
-        .map(str::to_string)
+        .filter_map(|line| {
+            let line = line.trim();
+            let key = line.split_whitespace().next()?;
+            Some((key.to_string(), line[key.len()..].trim().to_string()))
+        })
         .collect()
 }
 
-/// Misses without a pending row, and pending rows without a miss
+/// Keys of signoff/pending that start with `suitra:verify:`
+pub fn pending_keys(pending: &str) -> Vec<String> {
+    pending_rows(pending)
+        .into_iter()
+        .map(|(key, _)| key)
+        .filter(|k| k.starts_with("suitra:verify:"))
+        .collect()
+}
+
+/// Figure that a pending row lists for its miss
+///
+/// The reason starts with "worst", then "factor" for a factor bar, then the number, as in
+/// "worst factor 1.311 at tt" or "worst 0.52 mV at ss_hot".
+pub fn listed_figure(reason: &str) -> Result<f64, String> {
+    let mut words = reason.split_whitespace();
+    if words.next() != Some("worst") {
+        return Err(format!("the reason '{reason}' does not start with 'worst' and its figure"));
+    }
+    let mut token = words.next().unwrap_or("");
+    if token == "factor" {
+        token = words.next().unwrap_or("");
+    }
+    let number = token.trim_end_matches([',', ';', ':']);
+    match number.parse::<f64>() {
+        Ok(value) if value.is_finite() => Ok(value),
+        _ => Err(format!("the reason '{reason}' gives '{token}' for its worst figure, not a number")),
+    }
+}
+
+/// Misses without a pending row, listed misses worse than their figure, and pending rows without a miss
 pub fn check_pending(report: &Report, pending: &str) -> Vec<String> {
-    let listed = pending_keys(pending);
+    let rows = pending_rows(pending);
     let misses = report.miss_keys();
     let mut problems = Vec::new();
     for key in &misses {
-        if !listed.contains(key) {
+        let Some((_, reason)) = rows.iter().find(|(k, _)| k == key) else {
             problems.push(format!("{key} misses its bar but is not listed in signoff/pending"));
+            continue;
+        };
+
+        // Hold the miss to the factor that its row lists
+        let worst = report
+            .rows
+            .iter()
+            .filter(|r| format!("suitra:verify:{}:{}", r.cell, r.figure) == *key)
+            .map(Row::factor)
+            .fold(f64::NEG_INFINITY, f64::max);
+        match listed_figure(reason) {
+            Err(error) => problems.push(format!("{key} is listed without its figure: {error}")),
+            Ok(listed) if !(worst <= listed) => problems.push(format!(
+                "{key} misses by factor {worst:.4}, worse than the factor {listed} that signoff/pending lists"
+            )),
+            Ok(_) => {}
         }
     }
-    for key in &listed {
-        if !misses.contains(key) {
+    for key in pending_keys(pending) {
+        if !misses.contains(&key) {
             problems.push(format!(
                 "{key} is listed in signoff/pending but no longer misses; remove the row"
             ));
         }
     }
     problems
+}
+
+/// Binding rows that miss their limit without a pending row that lists a figure at least as bad
+///
+/// A row of configuration `name` is listed as NAME:spec:ROW, as signoff keys it.
+pub fn check_margins(name: &str, margins: &[Margin], pending: &str) -> Vec<String> {
+    let rows = pending_rows(pending);
+    let mut problems = Vec::new();
+    for m in margins.iter().filter(|m| !(m.margin() >= 0.0)) {
+        let key = format!("{name}:spec:{}", m.row);
+        let Some((_, reason)) = rows.iter().find(|(k, _)| *k == key) else {
+            problems.push(format!(
+                "{} misses its limit ({} {} at {}) and is not listed in signoff/pending as {key}",
+                m.row, m.worst, m.unit, m.at
+            ));
+            continue;
+        };
+        let worse = |listed: f64| match m.bound {
+            Bound::Max => !(m.worst <= listed),
+            Bound::Min => !(m.worst >= listed),
+        };
+        match listed_figure(reason) {
+            Err(error) => problems.push(format!("{key} misses its limit and is listed without its figure: {error}")),
+            Ok(listed) if worse(listed) => problems.push(format!(
+                "{key} reaches {} {} at {}, worse than the {listed} {} that signoff/pending lists",
+                m.worst, m.unit, m.at, m.unit
+            )),
+            Ok(_) => {}
+        }
+    }
+    problems
+}
+
+/// Name of a configuration, as signoff keys its rows: its `name`, or else its file's stem
+pub fn config_name(config: &Path) -> Result<String, String> {
+    let text = std::fs::read_to_string(config).map_err(|e| format!("cannot read {}: {e}", config.display()))?;
+    let table: toml::Table = text
+        .parse()
+        .map_err(|e: toml::de::Error| format!("{}: {}", config.display(), e.message().trim()))?;
+    match table.get("name") {
+        Some(toml::Value::String(name)) => Ok(name.clone()),
+        Some(_) => Err(format!("{}: name must be a string", config.display())),
+        None => config
+            .file_stem()
+            .map(|s| s.to_string_lossy().to_string())
+            .ok_or_else(|| format!("{} has no file name", config.display())),
+    }
 }

@@ -194,7 +194,7 @@ fn verify_holds_every_miss_to_a_pending_row() {
     assert_eq!(report.miss_keys(), vec!["suitra:verify:mx2_opamp:ugf".to_string()]);
 
     // List the miss, forget it, and list a row that no longer misses
-    let listed = "suitra:verify:mx2_opamp:ugf   ff_cold is 1.5 times off\n";
+    let listed = "suitra:verify:mx2_opamp:ugf   worst factor 1.5 at ff_cold\n";
     assert!(verify::check_pending(&report, listed).is_empty());
     let forgotten = verify::check_pending(&report, "suitra:size  other\n");
     assert!(forgotten[0].contains("not listed"), "{forgotten:?}");
@@ -481,8 +481,12 @@ fn stage_switches_take_the_fewest_fingers_within_their_time_limits() {
         t.comparator_input_ff = compared.input_ff(&t.corner.name).unwrap();
     }
     let (unity, sized) = suitra::stage::size_unity(&design, &mut corners, &measured, "case").unwrap();
+    let limits = suitra::stage::RowLimits {
+        settling_error_mv: 0.5,
+        supply_current_ma: 1.0,
+    };
     let staged = suitra::stage::size(
-        &design, &locked, &measured, unity, &sized, &compared, &corners, 0.5, "case",
+        &design, &locked, &measured, unity, &sized, &compared, &corners, &limits, "case",
     )
     .unwrap();
     print!("{}", staged.report());
@@ -512,4 +516,5 @@ fn stage_switches_take_the_fewest_fingers_within_their_time_limits() {
         assert!(p.supply_ua > p.opamp_ua && p.supply_ua < 1000.0, "{}", p.corner);
         assert!(p.settle_ns > p.step_ns && p.settle_ns < 90.0, "{}", p.corner);
     }
+    assert!(staged.misses.is_empty(), "{:?}", staged.misses);
 }

@@ -152,7 +152,11 @@ fn one_finger_takes_its_largest_resistance_in_either_order() {
 fn sizing_with(prediction: Prediction) -> Sizing {
     Sizing {
         source: "case".into(),
-        settling_limit_mv: 0.5,
+        limits: stage::RowLimits {
+            settling_error_mv: 0.5,
+            supply_current_ma: 1.0,
+        },
+        window_ns: 90.0,
         switches: Vec::new(),
         drivers: Vec::new(),
         devices: stage::Devices {
@@ -167,6 +171,7 @@ fn sizing_with(prediction: Prediction) -> Sizing {
             logic_p: suitra::opamp::Mos::new(suitra::tables::Device::Pfet, 10.0, 0.5, 2),
         },
         predictions: vec![prediction],
+        misses: Vec::new(),
     }
 }
 
