@@ -6,24 +6,39 @@ SUITRA := target/release/suitra
 DESIGN := design/mx2_stage.toml
 CONFIG := signoff/mx2_stage.toml
 
-.PHONY: all tables size views verify stuck-study layout check-layout update-views doc-images test clean
+LIMITS := signoff/mx2_stage.limits.toml
 
-all: tables size views layout check-layout
+# Code that the sweep runs, and code that the sizer runs besides it
+TABLE_SOURCES := src/lib.rs src/tables.rs src/bench.rs src/corners.rs
+SIZE_SOURCES := $(TABLE_SOURCES) src/main.rs src/design.rs src/kit_facts.rs src/step.rs src/switches.rs \
+	src/opamp.rs src/comparator.rs src/stage.rs
+
+# Files that the sweep and the sizer write last
+TABLES := build/gmid/swept
+SIZING := build/sizing/mx2_stage.json
+
+.PHONY: all tables size views verify stuck-study layout check-layout update-views doc-images test clean
+.DELETE_ON_ERROR:
+
+all: size views layout check-layout
 
 # Build the tool
 $(SUITRA): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 	$(CARGO) build --release --locked
 
-# Sweep the devices into gm/ID tables
-tables: $(SUITRA)
-	$(SUITRA) --design $(DESIGN) tables --limits signoff/mx2_stage.limits.toml --out build/gmid
+# Sweep the devices into gm/ID tables, again only when the sweep's code or the corners change
+tables: $(TABLES)
+$(TABLES): $(TABLE_SOURCES) $(LIMITS) | $(SUITRA)
+	$(SUITRA) --design $(DESIGN) tables --limits $(LIMITS) --out build/gmid
+	touch $@
 
 # Size the comparator, the op-amp and the stage's switches from the tables
-size: tables
-	$(SUITRA) --design $(DESIGN) size --limits signoff/mx2_stage.limits.toml --tables build/gmid --out build/sizing
+size: $(SIZING)
+$(SIZING): $(TABLES) $(SIZE_SOURCES) $(DESIGN) $(LIMITS) | $(SUITRA)
+	$(SUITRA) --design $(DESIGN) size --limits $(LIMITS) --tables build/gmid --out build/sizing
 
 # Write the SPICE views
-views: size
+views: $(SIZING)
 	$(SUITRA) --design $(DESIGN) netlist --out build/views --sizing build/sizing
 
 # Compare the predictions with simulations of the schematics
@@ -49,7 +64,7 @@ update-views: views layout
 # Render the layout picture, the gm/ID curves, the op-amp's Bode plot, and the comparator's and the stage's plots of the user guide
 doc-images: layout verify
 	klayout -zz -r doc/render_layout.py -rd gds=build/gds/mx2_cap_array.gds -rd png=doc/images/mx2_cap_array.png
-	$(SUITRA) --design $(DESIGN) tables --limits signoff/mx2_stage.limits.toml --out build/gmid --plot doc/images
+	$(SUITRA) --design $(DESIGN) tables --limits $(LIMITS) --out build/gmid --plot doc/images
 	$(SUITRA) --design $(DESIGN) bode --corner tt --config $(CONFIG) --views build/views --png doc/images/mx2_opamp_bode.png
 	$(SUITRA) --design $(DESIGN) comparator-plots --corner ss_hot --config $(CONFIG) --views build/views --verify build/verify
 	$(SUITRA) --design $(DESIGN) stage-plots --corner ss_hot --config $(CONFIG) --views build/views

@@ -4,9 +4,9 @@ use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 use std::process::ExitCode;
 use suitra::cap_array::{self, Placement, CELL_NAME, PORTS};
-use suitra::corners::{self, Corner};
+use suitra::corners;
 use suitra::design::Design;
-use suitra::tables::{self, Device, Grid, Job};
+use suitra::tables::{self, Device, Grid};
 use suitra::{bench, comparator, gds, kit_facts, layout_check, lef, netlist, opamp, plots, stage, switches, verify};
 
 #[derive(Parser)]
@@ -228,16 +228,6 @@ fn run(cli: Cli) -> Result<bool, String> {
             length,
             plot,
         } => {
-            let locked = corners::from_limits(&limits)?;
-            let mut corners = locked.clone();
-            corners.push(Corner::nominal("sf", "sf", 3.3, 27.0));
-            corners.push(Corner::nominal("fs", "fs", 3.3, 27.0));
-            if let Some(name) = &corner {
-                corners.retain(|c| &c.name == name);
-                if corners.is_empty() {
-                    return Err(format!("no corner {name} in {} or sf and fs", limits.display()));
-                }
-            }
             let devices = match &device {
                 Some(name) => vec![Device::from_name(name)?],
                 None => Device::ALL.to_vec(),
@@ -246,36 +236,14 @@ fn run(cli: Cli) -> Result<bool, String> {
             if !length.is_empty() {
                 grid.lengths_um = length;
             }
-
-            // Refuse a corner the kit lacks before any run starts
-            for c in &corners {
-                corners::model_header(c)?;
-            }
-            let mut work = Vec::new();
-            for &d in &devices {
-                for c in &corners {
-                    for &l in &grid.lengths_um {
-                        work.push(Job {
-                            device: d,
-                            corner: c.clone(),
-                            length_um: l,
-                        });
-                    }
-                }
-            }
             let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
-            println!(
-                "sweeping {} devices at {} corners on {workers} workers",
-                devices.len(),
-                corners.len()
-            );
-            for path in tables::build(work, &grid, &out, workers)? {
+            for path in tables::sweep(&limits, &devices, corner.as_deref(), &grid, &out, workers)? {
                 println!("wrote {}", path.display());
             }
 
             // Plot the curves at the locked corners
             if let Some(folder) = plot {
-                let names: Vec<String> = locked.iter().map(|c| c.name.clone()).collect();
+                let names: Vec<String> = corners::from_limits(&limits)?.iter().map(|c| c.name.clone()).collect();
                 for path in plots::write(&out, &names, &folder)? {
                     println!("wrote {}", path.display());
                 }

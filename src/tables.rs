@@ -877,3 +877,46 @@ pub fn build(jobs: Vec<Job>, grid: &Grid, out: &Path, workers: usize) -> Result<
     }
     Ok(written)
 }
+
+/// Sweep the devices at the corners of a limits file and at sf and fs, or at the one corner named
+pub fn sweep(
+    limits: &Path,
+    devices: &[Device],
+    only: Option<&str>,
+    grid: &Grid,
+    out: &Path,
+    workers: usize,
+) -> Result<Vec<PathBuf>, String> {
+    let mut corners = crate::corners::from_limits(limits)?;
+    corners.push(Corner::nominal("sf", "sf", 3.3, 27.0));
+    corners.push(Corner::nominal("fs", "fs", 3.3, 27.0));
+    if let Some(name) = only {
+        corners.retain(|c| c.name == name);
+        if corners.is_empty() {
+            return Err(format!("no corner {name} in {} or sf and fs", limits.display()));
+        }
+    }
+
+    // Refuse a corner the kit lacks before any run starts
+    for c in &corners {
+        model_header(c)?;
+    }
+    let mut work = Vec::new();
+    for &device in devices {
+        for c in &corners {
+            for &length_um in &grid.lengths_um {
+                work.push(Job {
+                    device,
+                    corner: c.clone(),
+                    length_um,
+                });
+            }
+        }
+    }
+    println!(
+        "sweeping {} devices at {} corners on {workers} workers",
+        devices.len(),
+        corners.len()
+    );
+    build(work, grid, out, workers)
+}
