@@ -5,8 +5,8 @@ CARGO ?= cargo
 SUITRA := target/release/suitra
 DESIGN := design/mx2_stage.toml
 CONFIG := signoff/mx2_stage.toml
-
 LIMITS := signoff/mx2_stage.limits.toml
+SIGNOFF_RUN := build/signoff/mx2_stage
 
 # Code that the sweep runs, and code that the sizer runs besides it
 TABLE_SOURCES := src/lib.rs src/tables.rs src/bench.rs src/corners.rs
@@ -69,11 +69,13 @@ doc-images: layout verify
 	$(SUITRA) --design $(DESIGN) comparator-plots --corner ss_hot --config $(CONFIG) --views build/views --verify build/verify
 	$(SUITRA) --design $(DESIGN) stage-plots --corner ss_hot --config $(CONFIG) --views build/views
 
-# Run the Rust tests, build everything, verify the sizing and sign off
+# Run the Rust tests, build everything, sign off, and compare the predictions with the sign-off's runs
 test:
 	$(CARGO) test --release --locked
-	$(MAKE) all verify
+	$(MAKE) all
 	@status=0; signoff run $(CONFIG) || status=$$?; \
+	$(SUITRA) --design $(DESIGN) verify --config $(CONFIG) --sizing build/sizing --views views \
+		--signoff $(SIGNOFF_RUN) || [ $$status -ne 0 ] || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 

@@ -102,6 +102,9 @@ enum Command {
         pending: PathBuf,
         #[arg(long, default_value = "build/verify")]
         out: PathBuf,
+        /// Folder of a finished signoff run (build/signoff/NAME) to read the benches' figures from, instead of simulating them
+        #[arg(long)]
+        signoff: Option<PathBuf>,
     },
     /// Run the stuck-state study: the core without its clamp, and the op-amp with it, from both rails
     StudyStuck {
@@ -360,142 +363,17 @@ fn run(cli: Cli) -> Result<bool, String> {
             views,
             pending,
             out,
+            signoff,
         } => {
-            let sized = opamp::Sizing::load(&sizing.join(format!("{}.json", opamp::CELL_NAME)))?;
-            let deck = bench::deck_of(&config, "opamp_ac")?;
-            let cells = bench::views(&views)?;
-            let corners = corners::from_limits(&limits)?;
-            let mut report = verify::run(&design, &sized, &corners, &deck, &cells, &out)?;
-
-            // Add the comparator over the corners and its mismatch samples
-            let compared = comparator::Sizing::load(&sizing.join(format!("{}.json", comparator::CELL_NAME)))?;
-            let comparator_deck = bench::deck_of(&config, "comparator")?;
-            let workers = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
-            report.rows.extend(verify::run_comparator(
-                &design,
-                &compared,
-                &corners,
-                &comparator_deck,
-                &cells,
-                &out,
-                workers,
-            )?);
-
-            // Add the stage's settling time and supply current at every corner
-            let staged = stage::Sizing::load(&sizing.join(format!("{}.json", stage::CELL_NAME)))?;
-            let (rows, stage_corners) = verify::run_stage(
-                &staged,
-                &corners,
-                &bench::deck_of(&config, "settle")?,
-                &bench::deck_of(&config, "supply")?,
-                &cells,
-                &out,
-                workers,
-            )?;
-            report.rows.extend(rows);
-
-            // Run the residue over the corners and samples, and the decision timing and start-up at every corner
-            let run_figure = |bench_name: &str, figure: &str, samples: bool| {
-                verify::run_figure(
-                    &bench::deck_of(&config, bench_name)?,
-                    figure,
-                    &corners,
-                    samples,
-                    &cells,
-                    &out,
-                    workers,
-                )
+            let runner = verify::Runner {
+                config,
+                corners: corners::from_limits(&limits)?,
+                cells: bench::views(&views)?,
+                out,
+                workers: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
+                signoff,
             };
-            let residue = run_figure("residue", "peak_vref", true)?;
-            let timing = run_figure("decision_timing", "margin_ns", false)?;
-            let startup = run_figure("startup", "time_us", false)?;
-
-            // Find each binding row's margin at its worst run, and the decision timing's
-            let simulated = |cell: &str, figure: &str| -> Vec<(String, f64)> {
-                report
-                    .rows
-                    .iter()
-                    .filter(|r| r.cell == cell && r.figure == figure)
-                    .map(|r| (r.corner.clone(), r.simulated))
-                    .collect()
-            };
-            let one_value = |figure: &str| -> Result<f64, String> {
-                match simulated(comparator::CELL_NAME, figure).as_slice() {
-                    [(_, value)] => Ok(*value),
-                    other => Err(format!("verify: {} values of the comparator's {figure}", other.len())),
-                }
-            };
-            let offset = verify::three_sigma(one_value("offset_mean")?, one_value("offset_sigma")?);
-            let per_corner = |pick: fn(&verify::StageCorner) -> f64| -> Vec<(String, f64)> {
-                stage_corners.iter().map(|c| (c.corner.clone(), pick(c))).collect()
-            };
-            let limit = |file: &std::path::Path, row: &str, bound: &str| corners::spec_bound(file, row, bound);
-            use verify::Bound::{Max, Min};
-            let margins = vec![
-                verify::margin(
-                    "opamp_dc_gain",
-                    "dB",
-                    Min,
-                    limit(&limits, "opamp_dc_gain", "min")?,
-                    &simulated(opamp::CELL_NAME, "dc_gain"),
-                )?,
-                verify::margin(
-                    "settling_error",
-                    "mV",
-                    Max,
-                    limit(&limits, "settling_error", "max")?,
-                    &per_corner(|c| c.error_mv),
-                )?,
-                verify::margin(
-                    "peak_residue",
-                    "Vref",
-                    Max,
-                    limit(&limits, "peak_residue", "max")?,
-                    &residue,
-                )?,
-                verify::margin(
-                    "comparator_offset",
-                    "mV",
-                    Max,
-                    limit(&limits, "comparator_offset", "max")?,
-                    &[(format!("{} samples", verify::SAMPLES), offset)],
-                )?,
-                verify::margin(
-                    "supply_current",
-                    "mA",
-                    Max,
-                    limit(&limits, "supply_current", "max")?,
-                    &per_corner(|c| c.idd_ma),
-                )?,
-                verify::margin("startup", "us", Max, limit(&limits, "startup", "max")?, &startup)?,
-                verify::margin(
-                    "decision_timing",
-                    "ns",
-                    Min,
-                    limit(&config, "decision_timing", "min")?,
-                    &timing,
-                )?,
-            ];
-            let text = format!(
-                "{}\nMargins to the limits at the worst run\n{}",
-                report.text(),
-                verify::margin_text(&margins)
-            );
-            suitra::write_text(&out.join("verify.txt"), &text)?;
-            print!("{text}");
-
-            // Hold every miss to its pending row
-            let listed =
-                std::fs::read_to_string(&pending).map_err(|e| format!("cannot read {}: {e}", pending.display()))?;
-            let mut problems = verify::check_pending(&report, &listed);
-            problems.extend(verify::check_margins(&verify::config_name(&config)?, &margins, &listed));
-            for key in report.miss_keys() {
-                println!("MISS {key}");
-            }
-            for problem in &problems {
-                println!("FAIL {problem}");
-            }
-            Ok(problems.is_empty())
+            verify::verify(&design, &sizing, &limits, &pending, &runner)
         }
         Command::StudyStuck {
             config,
@@ -637,7 +515,7 @@ fn run(cli: Cli) -> Result<bool, String> {
                 .ok_or("the limits file has no typical corner")?;
             let mut offsets = Vec::new();
             for seed in 1..=verify::SAMPLES {
-                let dir = verify_dir.join(format!("comparator_{}_sample{seed}", typical.name));
+                let dir = verify_dir.join(format!("comparator_{}_sample_{seed}", typical.name));
                 let run = dir.display().to_string();
                 let log = std::fs::read_to_string(dir.join("run.log"))
                     .map_err(|e| format!("{run}: cannot read run.log ({e}); run `make verify` first"))?;

@@ -260,54 +260,25 @@ pub fn operating_point_deck(design: &Design) -> String {
     deck
 }
 
-/// Name and value of every figure that printed exactly one value
-fn pairs(
-    figures: &std::collections::BTreeMap<String, Vec<f64>>,
-    names: &[&str],
-    run: &str,
-) -> Result<Vec<(String, f64)>, String> {
-    names
-        .iter()
-        .map(|name| Ok((name.to_string(), bench::one(figures, name, run)?)))
-        .collect()
-}
-
-/// Run the opamp_ac bench and the operating point at every corner of the sizing
-pub fn run(
-    design: &Design,
-    sizing: &Sizing,
-    corners: &[Corner],
-    deck: &Path,
-    cells: &[PathBuf],
-    out: &Path,
-) -> Result<Report, String> {
-    let expected: Vec<String> = AC_FIGURES.iter().map(|s| s.to_string()).collect();
+/// Rows of the op-amp at every corner: opamp_ac from the runner and the operating point of its own
+pub fn opamp(design: &Design, sizing: &Sizing, runner: &Runner) -> Result<Vec<Row>, String> {
     let gm_names = ["gm_pair", "gm_load", "gm_second", "gm_source", "idd"];
-    let op_deck = out.join("operating_point.sp");
+    let op_deck = runner.out.join("operating_point.sp");
     crate::write_text(&op_deck, &operating_point_deck(design))?;
+    let ac = runner.bench("opamp_ac", &AC_FIGURES, false)?;
+    let gm = runner.own(&op_deck, &gm_names, false)?;
 
     let mut all = Vec::new();
-    for corner in corners {
+    for ((corner, ac), (_, gm)) in ac.iter().zip(&gm) {
         let prediction = sizing
             .predictions
             .iter()
-            .find(|p| p.corner == corner.name)
-            .ok_or_else(|| format!("the sizing has no prediction at {}", corner.name))?;
-        println!("verify: opamp_ac at {}", corner.name);
-        let dir = out.join(format!("opamp_ac_{}", corner.name));
-        let ac = bench::run(deck, corner, cells, &dir, &expected)?;
-        let run = dir.display().to_string();
-        let ac = pairs(&ac, &AC_FIGURES, &run)?;
-
-        println!("verify: operating point at {}", corner.name);
-        let dir = out.join(format!("operating_point_{}", corner.name));
-        let gm_expected: Vec<String> = gm_names.iter().map(|s| s.to_string()).collect();
-        let gm = bench::run(&op_deck, corner, cells, &dir, &gm_expected)?;
-        let run = dir.display().to_string();
-        let gm = pairs(&gm, &gm_names, &run)?;
-        all.extend(rows(prediction, &ac, &gm)?);
+            .find(|p| p.corner == *corner)
+            .ok_or_else(|| format!("the sizing has no prediction at {corner}"))?;
+        let pairs = |values: &BTreeMap<String, f64>| values.iter().map(|(k, v)| (k.clone(), *v)).collect::<Vec<_>>();
+        all.extend(rows(prediction, &pairs(ac), &pairs(gm))?);
     }
-    Ok(Report { rows: all })
+    Ok(all)
 }
 
 /// Mean and sample standard deviation of the offsets of the mismatch samples
@@ -415,23 +386,15 @@ pub fn gain_deck(design: &Design) -> String {
     deck
 }
 
-/// Run the comparator bench at every corner and over the mismatch samples, and its preamplifier deck
-pub fn run_comparator(
-    design: &Design,
-    sizing: &comparator::Sizing,
-    corners: &[Corner],
-    deck: &Path,
-    cells: &[PathBuf],
-    out: &Path,
-    workers: usize,
-) -> Result<Vec<Row>, String> {
-    let typical = typical_corner(corners)?;
-    let gain = out.join("preamplifier.sp");
+/// Rows of the comparator: its bench at every corner and over the samples, and its preamplifier deck
+pub fn comparator(design: &Design, sizing: &comparator::Sizing, runner: &Runner) -> Result<Vec<Row>, String> {
+    let typical = typical_corner(&runner.corners)?.name.clone();
+    let gain = runner.out.join("preamplifier.sp");
     crate::write_text(&gain, &gain_deck(design))?;
 
-    // Run the corners and the samples, then the preamplifier deck at every corner
-    let runs = run_figures(deck, &COMPARATOR_FIGURES, corners, true, cells, out, workers)?;
-    let gains = run_figures(&gain, &GAIN_FIGURES, corners, false, cells, out, workers)?;
+    // Take the corners and the samples, then run the preamplifier deck at every corner
+    let runs = runner.bench("comparator", &COMPARATOR_FIGURES, true)?;
+    let gains = runner.own(&gain, &GAIN_FIGURES, false)?;
     let found: Vec<ComparatorCorner> = runs
         .iter()
         .zip(&gains)
@@ -443,8 +406,8 @@ pub fn run_comparator(
             input_ff: gain["input_ff"],
         })
         .collect();
-    let samples: Vec<f64> = runs[corners.len()..].iter().map(|(_, f)| f["offset_mv"]).collect();
-    comparator_rows(sizing, &typical.name, &found, &samples)
+    let samples: Vec<f64> = runs[runner.corners.len()..].iter().map(|(_, f)| f["offset_mv"]).collect();
+    comparator_rows(sizing, &typical, &found, &samples)
 }
 
 /// Figures of the settle and supply benches at one corner
@@ -488,18 +451,10 @@ pub fn stage_rows(sizing: &stage::Sizing, corners: &[StageCorner]) -> Result<Vec
     Ok(rows)
 }
 
-/// Run the settle and supply benches at every corner, and give their rows and figures
-pub fn run_stage(
-    sizing: &stage::Sizing,
-    corners: &[Corner],
-    settle: &Path,
-    supply: &Path,
-    cells: &[PathBuf],
-    out: &Path,
-    workers: usize,
-) -> Result<(Vec<Row>, Vec<StageCorner>), String> {
-    let settled = run_figures(settle, &["error_mv", "settle_ns"], corners, false, cells, out, workers)?;
-    let supplied = run_figures(supply, &["idd_ma"], corners, false, cells, out, workers)?;
+/// Rows of the settle and supply benches at every corner, and their figures
+pub fn stage(sizing: &stage::Sizing, runner: &Runner) -> Result<(Vec<Row>, Vec<StageCorner>), String> {
+    let settled = runner.bench("settle", &["error_mv", "settle_ns"], false)?;
+    let supplied = runner.bench("supply", &["idd_ma"], false)?;
     let found: Vec<StageCorner> = settled
         .into_iter()
         .zip(supplied)
@@ -513,73 +468,144 @@ pub fn run_stage(
     Ok((stage_rows(sizing, &found)?, found))
 }
 
-/// One value of each figure of a bench at every corner, and over the mismatch samples at the typical
-/// corner if asked, labelled by corner or sample in that order
-pub fn run_figures(
-    deck: &Path,
-    figures: &[&str],
-    corners: &[Corner],
-    samples: bool,
-    cells: &[PathBuf],
-    out: &Path,
-    workers: usize,
-) -> Result<Vec<(String, BTreeMap<String, f64>)>, String> {
-    let name = deck
-        .file_stem()
-        .map(|s| s.to_string_lossy().to_string())
-        .ok_or_else(|| format!("{} has no file name", deck.display()))?;
-    let mut jobs: Vec<bench::Job> = corners
-        .iter()
-        .map(|c| bench::Job {
-            deck: deck.to_path_buf(),
-            corner: c.clone(),
-            seed: None,
-            dir: out.join(format!("{name}_{}", c.name)),
-        })
-        .collect();
-    let mut labels: Vec<String> = corners.iter().map(|c| c.name.clone()).collect();
-    if samples {
-        let typical = typical_corner(corners)?;
-        for seed in 1..=SAMPLES {
-            jobs.push(bench::Job {
-                deck: deck.to_path_buf(),
-                corner: typical.clone(),
-                seed: Some(seed),
-                dir: out.join(format!("{name}_{}_sample{seed}", typical.name)),
-            });
-            labels.push(format!("{} sample {seed}", typical.name));
-        }
-    }
-    println!("verify: {name} in {} runs on {workers} workers", jobs.len());
-    let expected: Vec<String> = figures.iter().map(|f| f.to_string()).collect();
-    let runs = bench::run_all(&jobs, cells, &expected, workers);
-    let mut values = Vec::new();
-    for ((job, label), result) in jobs.iter().zip(labels).zip(runs) {
-        let run = job.dir.display().to_string();
-        let found = result?;
-        let mut one = BTreeMap::new();
-        for figure in figures {
-            one.insert(figure.to_string(), bench::one(&found, figure, &run)?);
-        }
-        values.push((label, one));
-    }
-    Ok(values)
+/// One value of each figure of each run, labelled by corner or sample
+pub type Figures = Vec<(String, BTreeMap<String, f64>)>;
+
+/// Runs of verify at the corners of the specification, and over its mismatch samples at the typical corner
+#[derive(Debug, Clone)]
+pub struct Runner {
+    /// Sign-off configuration whose [[bench]] entries name the decks
+    pub config: PathBuf,
+    pub corners: Vec<Corner>,
+    /// SPICE views that verify's own runs load
+    pub cells: Vec<PathBuf>,
+    /// Folder of verify's own runs, each in a folder of its own
+    pub out: PathBuf,
+    pub workers: usize,
+    /// Folder of a finished signoff run whose logs give the figures of the configuration's benches
+    pub signoff: Option<PathBuf>,
 }
 
-/// One figure of a bench at every corner, and over the mismatch samples at the typical corner if asked
-pub fn run_figure(
-    deck: &Path,
-    figure: &str,
-    corners: &[Corner],
-    samples: bool,
-    cells: &[PathBuf],
-    out: &Path,
-    workers: usize,
-) -> Result<Vec<(String, f64)>, String> {
-    Ok(run_figures(deck, &[figure], corners, samples, cells, out, workers)?
-        .into_iter()
-        .map(|(label, values)| (label, values[figure]))
-        .collect())
+/// One run of a bench: its label, corner, seed and folder name
+struct Planned {
+    label: String,
+    corner: Corner,
+    seed: Option<u32>,
+    folder: String,
+}
+
+impl Runner {
+    /// The corners, then the samples at the typical corner if asked, named as signoff names their folders
+    fn planned(&self, samples: bool) -> Result<Vec<Planned>, String> {
+        let mut runs: Vec<Planned> = self
+            .corners
+            .iter()
+            .map(|c| Planned {
+                label: c.name.clone(),
+                corner: c.clone(),
+                seed: None,
+                folder: c.name.clone(),
+            })
+            .collect();
+        if samples {
+            let typical = typical_corner(&self.corners)?;
+            for seed in 1..=SAMPLES {
+                runs.push(Planned {
+                    label: format!("{} sample {seed}", typical.name),
+                    corner: typical.clone(),
+                    seed: Some(seed),
+                    folder: format!("{}_sample_{seed}", typical.name),
+                });
+            }
+        }
+        Ok(runs)
+    }
+
+    /// Figures of a bench of the configuration, read from the signoff run if there is one, else simulated here
+    pub fn bench(&self, name: &str, figures: &[&str], samples: bool) -> Result<Figures, String> {
+        let deck = bench::deck_of(&self.config, name)?;
+        let Some(run) = &self.signoff else {
+            return self.simulate(&deck, name, figures, samples);
+        };
+        println!("verify: {name} from the signoff run in {}", run.display());
+        let expected: Vec<String> = figures.iter().map(|f| f.to_string()).collect();
+        let mut values = Vec::new();
+        for planned in self.planned(samples)? {
+            let dir = run.join("spec").join(name).join(&planned.folder);
+            let place = dir.display().to_string();
+            let log = std::fs::read_to_string(dir.join("run.log"))
+                .map_err(|e| format!("{place}: the signoff run has no log of this run ({e})"))?;
+            let found = bench::parse_figures(&log, &expected, &place)?;
+            values.push((planned.label, one_each(&found, figures, &place)?));
+        }
+        Ok(values)
+    }
+
+    /// Figures of one of verify's own decks, always simulated here
+    pub fn own(&self, deck: &Path, figures: &[&str], samples: bool) -> Result<Figures, String> {
+        let name = deck
+            .file_stem()
+            .map(|s| s.to_string_lossy().to_string())
+            .ok_or_else(|| format!("{} has no file name", deck.display()))?;
+        self.simulate(deck, &name, figures, samples)
+    }
+
+    fn simulate(&self, deck: &Path, name: &str, figures: &[&str], samples: bool) -> Result<Figures, String> {
+        let planned = self.planned(samples)?;
+        let jobs: Vec<bench::Job> = planned
+            .iter()
+            .map(|p| bench::Job {
+                deck: deck.to_path_buf(),
+                corner: p.corner.clone(),
+                seed: p.seed,
+                dir: self.out.join(format!("{name}_{}", p.folder)),
+            })
+            .collect();
+        println!("verify: {name} in {} runs on {} workers", jobs.len(), self.workers);
+        let expected: Vec<String> = figures.iter().map(|f| f.to_string()).collect();
+        let results = bench::run_all(&jobs, &self.cells, &expected, self.workers);
+        let mut values = Vec::new();
+        for ((p, job), result) in planned.into_iter().zip(&jobs).zip(results) {
+            let run = job.dir.display().to_string();
+            values.push((p.label, one_each(&result?, figures, &run)?));
+        }
+        Ok(values)
+    }
+}
+
+/// The one value of each figure of a run
+fn one_each(found: &BTreeMap<String, Vec<f64>>, figures: &[&str], run: &str) -> Result<BTreeMap<String, f64>, String> {
+    let mut one = BTreeMap::new();
+    for figure in figures {
+        one.insert(figure.to_string(), bench::one(found, figure, run)?);
+    }
+    Ok(one)
+}
+
+/// Refuse a signoff run without its report, or one older than any input that it should have judged
+pub fn check_fresh(run: &Path, inputs: &[PathBuf]) -> Result<(), String> {
+    let report = run.join("report.json");
+    let modified = |path: &Path| {
+        std::fs::metadata(path)
+            .and_then(|m| m.modified())
+            .map_err(|e| format!("cannot read the time of {}: {e}", path.display()))
+    };
+    let text = std::fs::read_to_string(&report)
+        .map_err(|e| format!("{}: no finished signoff run to read ({e})", report.display()))?;
+    if !serde_json::from_str::<serde_json::Value>(&text).is_ok_and(|v| v.is_object()) {
+        return Err(format!("{}: not a signoff report", report.display()));
+    }
+    let finished = modified(&report)?;
+    for input in inputs {
+        if modified(input)? > finished {
+            return Err(format!(
+                "the signoff run in {} is older than {}; run signoff again",
+                run.display(),
+                input.display()
+            ));
+        }
+    }
+    Ok(())
 }
 
 /// Typical corner of the limits file, where the mismatch samples are drawn
@@ -800,4 +826,131 @@ pub fn config_name(config: &Path) -> Result<String, String> {
             .map(|s| s.to_string_lossy().to_string())
             .ok_or_else(|| format!("{} has no file name", config.display())),
     }
+}
+
+/// Compare the sizing's predictions with the runs, hold every binding row to its limit and every miss to signoff/pending
+///
+/// Writes verify.txt in the runner's folder and gives whether nothing failed.
+pub fn verify(design: &Design, sizing: &Path, limits: &Path, pending: &Path, runner: &Runner) -> Result<bool, String> {
+    let load = |cell: &str| sizing.join(format!("{cell}.json"));
+    let sized = Sizing::load(&load(CELL_NAME))?;
+    let compared = comparator::Sizing::load(&load(comparator::CELL_NAME))?;
+    let staged = stage::Sizing::load(&load(stage::CELL_NAME))?;
+
+    // Refuse a signoff run older than the views or the sizing that it should have judged
+    if let Some(run) = &runner.signoff {
+        let mut inputs = runner.cells.clone();
+        inputs.extend([CELL_NAME, comparator::CELL_NAME, stage::CELL_NAME].map(load));
+        check_fresh(run, &inputs)?;
+    }
+
+    // Compare the op-amp, the comparator and the stage with their predictions
+    let mut report = Report {
+        rows: opamp(design, &sized, runner)?,
+    };
+    report.rows.extend(comparator(design, &compared, runner)?);
+    let (rows, stage_corners) = stage(&staged, runner)?;
+    report.rows.extend(rows);
+
+    // Take the residue over the corners and samples, and the decision timing and start-up at every corner
+    let figure = |bench: &str, name: &str, samples: bool| -> Result<Vec<(String, f64)>, String> {
+        Ok(runner
+            .bench(bench, &[name], samples)?
+            .into_iter()
+            .map(|(label, values)| (label, values[name]))
+            .collect())
+    };
+    let residue = figure("residue", "peak_vref", true)?;
+    let timing = figure("decision_timing", "margin_ns", false)?;
+    let startup = figure("startup", "time_us", false)?;
+
+    // Find each binding row's margin at its worst run, and the decision timing's
+    let simulated = |cell: &str, figure: &str| -> Vec<(String, f64)> {
+        report
+            .rows
+            .iter()
+            .filter(|r| r.cell == cell && r.figure == figure)
+            .map(|r| (r.corner.clone(), r.simulated))
+            .collect()
+    };
+    let one_value = |figure: &str| -> Result<f64, String> {
+        match simulated(comparator::CELL_NAME, figure).as_slice() {
+            [(_, value)] => Ok(*value),
+            other => Err(format!("verify: {} values of the comparator's {figure}", other.len())),
+        }
+    };
+    let offset = three_sigma(one_value("offset_mean")?, one_value("offset_sigma")?);
+    let per_corner = |pick: fn(&StageCorner) -> f64| -> Vec<(String, f64)> {
+        stage_corners.iter().map(|c| (c.corner.clone(), pick(c))).collect()
+    };
+    let limit = |file: &Path, row: &str, bound: &str| crate::corners::spec_bound(file, row, bound);
+    let config = &runner.config;
+    let margins = vec![
+        margin(
+            "opamp_dc_gain",
+            "dB",
+            Bound::Min,
+            limit(limits, "opamp_dc_gain", "min")?,
+            &simulated(CELL_NAME, "dc_gain"),
+        )?,
+        margin(
+            "settling_error",
+            "mV",
+            Bound::Max,
+            limit(limits, "settling_error", "max")?,
+            &per_corner(|c| c.error_mv),
+        )?,
+        margin(
+            "peak_residue",
+            "Vref",
+            Bound::Max,
+            limit(limits, "peak_residue", "max")?,
+            &residue,
+        )?,
+        margin(
+            "comparator_offset",
+            "mV",
+            Bound::Max,
+            limit(limits, "comparator_offset", "max")?,
+            &[(format!("{SAMPLES} samples"), offset)],
+        )?,
+        margin(
+            "supply_current",
+            "mA",
+            Bound::Max,
+            limit(limits, "supply_current", "max")?,
+            &per_corner(|c| c.idd_ma),
+        )?,
+        margin("startup", "us", Bound::Max, limit(limits, "startup", "max")?, &startup)?,
+        margin(
+            "decision_timing",
+            "ns",
+            Bound::Min,
+            limit(config, "decision_timing", "min")?,
+            &timing,
+        )?,
+    ];
+    let source = match &runner.signoff {
+        Some(run) => format!("Figures of the benches from the signoff run in {}\n", run.display()),
+        None => format!("Figures of the benches simulated in {}\n", runner.out.display()),
+    };
+    let text = format!(
+        "{source}{}\nMargins to the limits at the worst run\n{}",
+        report.text(),
+        margin_text(&margins)
+    );
+    crate::write_text(&runner.out.join("verify.txt"), &text)?;
+    print!("{text}");
+
+    // Hold every miss to its pending row
+    let listed = std::fs::read_to_string(pending).map_err(|e| format!("cannot read {}: {e}", pending.display()))?;
+    let mut problems = check_pending(&report, &listed);
+    problems.extend(check_margins(&config_name(config)?, &margins, &listed));
+    for key in report.miss_keys() {
+        println!("MISS {key}");
+    }
+    for problem in &problems {
+        println!("FAIL {problem}");
+    }
+    Ok(problems.is_empty())
 }

@@ -227,3 +227,109 @@ fn configuration_name_is_its_name_or_its_stem() {
         assert_eq!(name.ok().as_deref(), expected, "{file}");
     }
 }
+
+fn scratch(name: &str) -> std::path::PathBuf {
+    let dir = std::path::PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("verify").join(name);
+    let _ = std::fs::remove_dir_all(&dir);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
+}
+
+/// Runner that reads a signoff run in `run`, at the specification's corners
+fn reader(run: &std::path::Path) -> verify::Runner {
+    verify::Runner {
+        config: "signoff/mx2_stage.toml".into(),
+        corners: suitra::corners::from_limits(std::path::Path::new("signoff/mx2_stage.limits.toml")).unwrap(),
+        cells: Vec::new(),
+        out: run.join("own"),
+        workers: 1,
+        signoff: Some(run.to_path_buf()),
+    }
+}
+
+/// Write one run's log where signoff keeps it
+fn log(run: &std::path::Path, bench: &str, folder: &str, text: &str) {
+    let dir = run.join("spec").join(bench).join(folder);
+    std::fs::create_dir_all(&dir).unwrap();
+    std::fs::write(dir.join("run.log"), text).unwrap();
+}
+
+#[test]
+fn signoff_run_gives_each_run_its_own_figures() {
+    let run = scratch("signoff_run");
+    for (k, corner) in ["tt", "ss_hot", "ff_cold"].iter().enumerate() {
+        log(&run, "settle", corner, &format!("error_mv = 0.{k}5\nsettle_ns = 6{k}.0\nother = x\n"));
+    }
+    for seed in 1..=verify::SAMPLES {
+        log(&run, "residue", &format!("tt_sample_{seed}"), &format!("peak_vref = 0.96{seed:02}\n"));
+    }
+    for corner in ["tt", "ss_hot", "ff_cold"] {
+        log(&run, "residue", corner, "peak_vref = 0.9650\n");
+    }
+
+    // Read the corners in order, then the samples after them
+    let settle = reader(&run).bench("settle", &["error_mv", "settle_ns"], false).unwrap();
+    println!("{settle:?}");
+    let labels: Vec<&str> = settle.iter().map(|(l, _)| l.as_str()).collect();
+    assert_eq!(labels, ["tt", "ss_hot", "ff_cold"]);
+    assert_eq!((settle[1].1["error_mv"], settle[1].1["settle_ns"]), (0.15, 61.0));
+    let residue = reader(&run).bench("residue", &["peak_vref"], true).unwrap();
+    assert_eq!(residue.len(), 3 + verify::SAMPLES as usize);
+    assert_eq!(residue[3].0, "tt sample 1");
+    assert_eq!(residue[3].1["peak_vref"], 0.9601);
+    assert_eq!(residue.last().unwrap().1["peak_vref"], 0.9630);
+}
+
+#[test]
+fn signoff_run_refuses_a_missing_or_garbled_figure() {
+    let run = scratch("signoff_refusals");
+    for corner in ["tt", "ss_hot"] {
+        log(&run, "supply", corner, "idd_ma = 0.8\n");
+    }
+
+    // A corner without its log, then a log without the figure, a garbled one and a repeated one
+    let error = reader(&run).bench("supply", &["idd_ma"], false).unwrap_err();
+    println!("{error}");
+    assert!(error.contains("ff_cold") && error.contains("no log"), "{error}");
+    for (text, says) in [
+        ("Error: supply: no figure is printed\n", "prints no idd_ma"),
+        ("idd_ma = nan\n", "not a finite number"),
+        ("idd_ma = 0.8x\n", "not a number"),
+        ("idd_ma = 0.8\nidd_ma = 0.9\n", "printed 2 times"),
+    ] {
+        log(&run, "supply", "ff_cold", text);
+        let error = reader(&run).bench("supply", &["idd_ma"], false).unwrap_err();
+        println!("{error}");
+        assert!(error.contains(says), "{error}");
+    }
+
+    // A bench that the configuration does not have
+    let error = reader(&run).bench("absent", &["idd_ma"], false).unwrap_err();
+    assert!(error.contains("no bench absent"), "{error}");
+}
+
+#[test]
+fn signoff_run_older_than_an_input_is_refused() {
+    let run = scratch("signoff_fresh");
+    let input = run.join("mx2_stage.spice");
+    std::fs::write(&input, "* view\n").unwrap();
+    std::thread::sleep(std::time::Duration::from_millis(20));
+
+    // Refuse a run without its report, and a report that is not one
+    let error = verify::check_fresh(&run, &[input.clone()]).unwrap_err();
+    assert!(error.contains("no finished signoff run"), "{error}");
+    std::fs::write(run.join("report.json"), "verdict OPEN").unwrap();
+    let error = verify::check_fresh(&run, &[input.clone()]).unwrap_err();
+    assert!(error.contains("not a signoff report"), "{error}");
+
+    // Accept a report written after the input, and refuse it once the input changes again
+    std::fs::write(run.join("report.json"), "{\"verdict\": \"OPEN\"}").unwrap();
+    verify::check_fresh(&run, &[input.clone()]).unwrap();
+    std::thread::sleep(std::time::Duration::from_millis(20));
+    std::fs::write(&input, "* view, changed\n").unwrap();
+    let error = verify::check_fresh(&run, &[input.clone()]).unwrap_err();
+    println!("{error}");
+    assert!(error.contains("older than"), "{error}");
+    let error = verify::check_fresh(&run, &[run.join("absent.spice")]).unwrap_err();
+    assert!(error.contains("cannot read the time"), "{error}");
+}

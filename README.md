@@ -11,18 +11,20 @@ You need the machine's EDA tools (ngspice, Magic, Netgen, KLayout), the kit unde
 | Command | What it does |
 |---|---|
 | `make` | builds suitra, sweeps the gm/ID tables, sizes the comparator, the op-amp and the stage's switches, writes the SPICE views, the GDS and the LEF of every cell, and checks the capacitor array's placement |
-| `make test` | runs the Rust tests, builds everything from source, compares the predictions of the op-amp, the comparator and the stage with simulations (`make verify`), runs `signoff run signoff/mx2_stage.toml` and prints `signoff/pending` |
+| `make test` | runs the Rust tests, builds everything from source, runs `signoff run signoff/mx2_stage.toml`, compares the predictions of the op-amp, the comparator and the stage with the figures of that sign-off run, and prints `signoff/pending` |
 
-`make test` fails when signoff ends with SIGNOFF FAIL or SIGNOFF ERROR. It passes on SIGNOFF OPEN, which means that everything that failed is on the pending list. Only SIGNOFF PASS on the last line of `signoff run` is signed off. `.ci/run` installs what the flow needs and calls `make test`.
+`make test` fails when signoff ends with SIGNOFF FAIL or SIGNOFF ERROR, or when the comparison fails. It passes on SIGNOFF OPEN, which means that everything that failed is on the pending list. Only SIGNOFF PASS on the last line of `signoff run` is signed off. `.ci/run` installs what the flow needs and calls `make test`.
+
+The comparison in `make test` reads every bench's figures from the logs that signoff leaves in build/signoff/mx2_stage/, so no deck is simulated twice. It simulates only what signoff cannot give, which is the operating point of the op-amp's devices and the comparator's preamplifier gain. It fails when that run is older than the views or the sizing, when a figure that it needs is missing, when a binding row misses its limit, and when a figure misses its bar. A miss is allowed only where `signoff/pending` lists it with its figure, as in "worst factor 1.311 at tt" or "worst 0.52 mV at ss_hot", and the run is no worse than that figure.
 
 Other targets:
 
 | Target | What it does |
 |---|---|
-| `make tables` | sweeps both devices at every corner into build/gmid/ |
-| `make size` | measures one switch finger at every corner, sizes the comparator, then the op-amp (whose load holds the comparator's input) with the fewest unity-gain switch fingers that keep its sample-phase margin, then the stage's other switches, drivers and bias, from the tables into build/sizing/ (a JSON file and a report of each) |
+| `make tables` | sweeps both devices at every corner into build/gmid/, again only when the sweep's code or the specification's corners change |
+| `make size` | measures one switch finger at every corner, sizes the comparator, then the op-amp (whose load holds the comparator's input) with the fewest unity-gain switch fingers that keep its sample-phase margin, then the stage's other switches, drivers and bias, from the tables into build/sizing/ (a JSON file and a report of each). It fails after writing them when a prediction misses a row of the specification that it predicts (the supply current and the settling error of the stage) or a design target, and names each miss |
 | `make views` | writes the netlists of every cell into build/views/ |
-| `make verify` | runs the opamp_ac bench and an operating point of the sized op-amp at every corner, the comparator bench at every corner and over 30 mismatch samples at tt, the stage's settle, supply, decision_timing and startup benches at every corner and its residue bench at every corner and over the 30 samples, and prints predicted against simulated figures and each binding row's margin to its limit at its worst run |
+| `make verify` | simulates the sized schematic on its own, without signoff: it runs the opamp_ac bench and an operating point of the sized op-amp at every corner, the comparator bench at every corner and over 30 mismatch samples at tt, the stage's settle, supply, decision_timing and startup benches at every corner and its residue bench at every corner and over the 30 samples, and prints predicted against simulated figures and each binding row's margin to its limit at its worst run |
 | `make stuck-study` | starts the op-amp core without its clamp, and the op-amp with it, from both rails at every corner |
 | `make check-layout` | checks the dummy ring and the centroids of the capacitor groups in the GDS |
 | `make update-views` | copies freshly built views over the committed ones in `views/`, which signoff compares with every build |
