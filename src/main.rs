@@ -339,22 +339,22 @@ fn run(cli: Cli) -> Result<bool, String> {
             print!("{report}");
             println!("wrote {}", json.display());
 
-            // Fail on any prediction that misses, after the reports are written for a look
-            let misses: Vec<String> = [
-                (comparator::CELL_NAME, &compared.misses),
-                (opamp::CELL_NAME, &sizing.misses),
-                (stage::CELL_NAME, &staged.misses),
+            // Fail on any prediction that misses, after the reports with their MISS lines are written
+            let counts: Vec<String> = [
+                (comparator::CELL_NAME, compared.misses.len()),
+                (opamp::CELL_NAME, sizing.misses.len()),
+                (stage::CELL_NAME, staged.misses.len()),
             ]
             .iter()
-            .flat_map(|(cell, list)| list.iter().map(move |m| format!("{cell} {m}")))
+            .filter(|(_, count)| *count > 0)
+            .map(|(cell, count)| format!("{cell} {count}"))
             .collect();
-            for miss in &misses {
-                println!("MISS {miss}");
-            }
-            if misses.is_empty() {
+            if counts.is_empty() {
                 println!("every prediction of the comparator, the op-amp and the stage meets its target");
+            } else {
+                println!("predictions that miss their row or target (MISS lines above): {}", counts.join(", "));
             }
-            Ok(misses.is_empty())
+            Ok(counts.is_empty())
         }
         Command::Verify {
             config,
