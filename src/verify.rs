@@ -883,53 +883,29 @@ pub fn verify(design: &Design, sizing: &Path, limits: &Path, pending: &Path, run
     let per_corner = |pick: fn(&StageCorner) -> f64| -> Vec<(String, f64)> {
         stage_corners.iter().map(|c| (c.corner.clone(), pick(c))).collect()
     };
-    let limit = |file: &Path, row: &str, bound: &str| crate::corners::spec_bound(file, row, bound);
     let config = &runner.config;
-    let margins = vec![
-        margin(
-            "opamp_dc_gain",
-            "dB",
-            Bound::Min,
-            limit(limits, "opamp_dc_gain", "min")?,
-            &simulated(CELL_NAME, "dc_gain"),
-        )?,
-        margin(
-            "settling_error",
-            "mV",
-            Bound::Max,
-            limit(limits, "settling_error", "max")?,
-            &per_corner(|c| c.error_mv),
-        )?,
-        margin(
-            "peak_residue",
-            "Vref",
-            Bound::Max,
-            limit(limits, "peak_residue", "max")?,
-            &residue,
-        )?,
-        margin(
+    let judged: [(&str, &str, Bound, &Path, Vec<(String, f64)>); 7] = [
+        ("opamp_dc_gain", "dB", Bound::Min, limits, simulated(CELL_NAME, "dc_gain")),
+        ("settling_error", "mV", Bound::Max, limits, per_corner(|c| c.error_mv)),
+        ("peak_residue", "Vref", Bound::Max, limits, residue),
+        (
             "comparator_offset",
             "mV",
             Bound::Max,
-            limit(limits, "comparator_offset", "max")?,
-            &[(format!("{SAMPLES} samples"), offset)],
-        )?,
-        margin(
-            "supply_current",
-            "mA",
-            Bound::Max,
-            limit(limits, "supply_current", "max")?,
-            &per_corner(|c| c.idd_ma),
-        )?,
-        margin("startup", "us", Bound::Max, limit(limits, "startup", "max")?, &startup)?,
-        margin(
-            "decision_timing",
-            "ns",
-            Bound::Min,
-            limit(config, "decision_timing", "min")?,
-            &timing,
-        )?,
+            limits,
+            vec![(format!("{SAMPLES} samples"), offset)],
+        ),
+        ("supply_current", "mA", Bound::Max, limits, per_corner(|c| c.idd_ma)),
+        ("startup", "us", Bound::Max, limits, startup),
+        ("decision_timing", "ns", Bound::Min, config, timing),
     ];
+    let margins = judged
+        .into_iter()
+        .map(|(row, unit, bound, file, values)| {
+            let side = if bound == Bound::Min { "min" } else { "max" };
+            margin(row, unit, bound, crate::corners::spec_bound(file, row, side)?, &values)
+        })
+        .collect::<Result<Vec<_>, String>>()?;
     let source = match &runner.signoff {
         Some(run) => format!("Figures of the benches from the signoff run in {}\n", run.display()),
         None => format!("Figures of the benches simulated in {}\n", runner.out.display()),
