@@ -30,6 +30,17 @@ pub const SUPPLY_BAR: f64 = 1.10;
 /// Mismatch samples of the comparator, as many as the specification's row draws
 pub const SAMPLES: u32 = 30;
 
+/// Benches of the configuration whose figures verify compares
+pub const BENCHES: [&str; 7] = [
+    "opamp_ac",
+    "comparator",
+    "settle",
+    "supply",
+    "residue",
+    "decision_timing",
+    "startup",
+];
+
 /// Figures of the comparator bench that verify reads
 pub const COMPARATOR_FIGURES: [&str; 4] = ["offset_mv", "decision_ns", "decision_rise_ns", "decision_fall_ns"];
 
@@ -582,26 +593,39 @@ fn one_each(found: &BTreeMap<String, Vec<f64>>, figures: &[&str], run: &str) -> 
     Ok(one)
 }
 
-/// Refuse a signoff run without its report, or one older than any input that it should have judged
-pub fn check_fresh(run: &Path, inputs: &[PathBuf]) -> Result<(), String> {
+/// SHA-256 of a file in hexadecimal, as signoff records its inputs
+pub fn file_hash(path: &Path) -> Result<String, String> {
+    use sha2::{Digest, Sha256};
+    let bytes = std::fs::read(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
+    Ok(Sha256::digest(&bytes).iter().map(|b| format!("{b:02x}")).collect())
+}
+
+/// Refuse a signoff run of another configuration, or one that did not judge each file as it is now
+///
+/// signoff's report.json lists every input of the run by its path from the project's root with
+/// its SHA-256, so a view or deck changed since the run, or one that the run never read, is refused.
+pub fn check_judged(run: &Path, name: &str, files: &[PathBuf]) -> Result<(), String> {
     let report = run.join("report.json");
-    let modified = |path: &Path| {
-        std::fs::metadata(path)
-            .and_then(|m| m.modified())
-            .map_err(|e| format!("cannot read the time of {}: {e}", path.display()))
-    };
     let text = std::fs::read_to_string(&report)
         .map_err(|e| format!("{}: no finished signoff run to read ({e})", report.display()))?;
-    if !serde_json::from_str::<serde_json::Value>(&text).is_ok_and(|v| v.is_object()) {
-        return Err(format!("{}: not a signoff report", report.display()));
+    let value: serde_json::Value =
+        serde_json::from_str(&text).map_err(|e| format!("{}: not a signoff report ({e})", report.display()))?;
+    if value.get("name").and_then(|n| n.as_str()) != Some(name) {
+        return Err(format!("{}: not a signoff run of {name}", report.display()));
     }
-    let finished = modified(&report)?;
-    for input in inputs {
-        if modified(input)? > finished {
+    let inputs = value
+        .get("inputs")
+        .and_then(|i| i.as_object())
+        .ok_or_else(|| format!("{}: the report lists no inputs", report.display()))?;
+    for file in files {
+        let key = file.display().to_string();
+        let recorded = inputs.get(&key).and_then(|h| h.as_str()).ok_or_else(|| {
+            format!("the signoff run in {} did not read {key}; run signoff again", run.display())
+        })?;
+        if file_hash(file)? != recorded {
             return Err(format!(
-                "the signoff run in {} is older than {}; run signoff again",
-                run.display(),
-                input.display()
+                "{key} has changed since the signoff run in {}; run signoff again",
+                run.display()
             ));
         }
     }
@@ -837,11 +861,13 @@ pub fn verify(design: &Design, sizing: &Path, limits: &Path, pending: &Path, run
     let compared = comparator::Sizing::load(&load(comparator::CELL_NAME))?;
     let staged = stage::Sizing::load(&load(stage::CELL_NAME))?;
 
-    // Refuse a signoff run older than the views or the sizing that it should have judged
+    // Refuse a signoff run that did not judge these views and decks as they are now
     if let Some(run) = &runner.signoff {
-        let mut inputs = runner.cells.clone();
-        inputs.extend([CELL_NAME, comparator::CELL_NAME, stage::CELL_NAME].map(load));
-        check_fresh(run, &inputs)?;
+        let mut files = runner.cells.clone();
+        for name in BENCHES {
+            files.push(bench::deck_of(&runner.config, name)?);
+        }
+        check_judged(run, &config_name(&runner.config)?, &files)?;
     }
 
     // Compare the op-amp, the comparator and the stage with their predictions

@@ -309,27 +309,52 @@ fn signoff_run_refuses_a_missing_or_garbled_figure() {
 }
 
 #[test]
-fn signoff_run_older_than_an_input_is_refused() {
-    let run = scratch("signoff_fresh");
-    let input = run.join("mx2_stage.spice");
-    std::fs::write(&input, "* view\n").unwrap();
-    std::thread::sleep(std::time::Duration::from_millis(20));
+fn signoff_run_that_did_not_judge_a_file_as_it_is_now_is_refused() {
+    let run = scratch("signoff_judged");
+    let view = run.join("mx2_stage.spice");
+    std::fs::write(&view, "* view\n").unwrap();
+    let deck = run.join("settle.sp");
+    std::fs::write(&deck, "* deck\n").unwrap();
+    let files = [view.clone(), deck.clone()];
+
+    // Take sha256sum's figure for a known text
+    std::fs::write(run.join("abc.txt"), "abc").unwrap();
+    assert_eq!(
+        verify::file_hash(&run.join("abc.txt")).unwrap(),
+        "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad"
+    );
 
     // Refuse a run without its report, and a report that is not one
-    let error = verify::check_fresh(&run, &[input.clone()]).unwrap_err();
+    let error = verify::check_judged(&run, "mx2_stage", &files).unwrap_err();
     assert!(error.contains("no finished signoff run"), "{error}");
     std::fs::write(run.join("report.json"), "verdict OPEN").unwrap();
-    let error = verify::check_fresh(&run, &[input.clone()]).unwrap_err();
+    let error = verify::check_judged(&run, "mx2_stage", &files).unwrap_err();
     assert!(error.contains("not a signoff report"), "{error}");
 
-    // Accept a report written after the input, and refuse it once the input changes again
-    std::fs::write(run.join("report.json"), "{\"verdict\": \"OPEN\"}").unwrap();
-    verify::check_fresh(&run, &[input.clone()]).unwrap();
-    std::thread::sleep(std::time::Duration::from_millis(20));
-    std::fs::write(&input, "* view, changed\n").unwrap();
-    let error = verify::check_fresh(&run, &[input.clone()]).unwrap_err();
+    // Accept a report that lists both files with their hashes, and refuse another configuration's
+    let report = |view_hash: &str| {
+        format!(
+            "{{\"name\": \"mx2_stage\", \"inputs\": {{\"{}\": \"{view_hash}\", \"{}\": \"{}\"}}}}",
+            view.display(),
+            deck.display(),
+            verify::file_hash(&deck).unwrap()
+        )
+    };
+    std::fs::write(run.join("report.json"), report(&verify::file_hash(&view).unwrap())).unwrap();
+    verify::check_judged(&run, "mx2_stage", &files).unwrap();
+    let error = verify::check_judged(&run, "other_stage", &files).unwrap_err();
+    assert!(error.contains("not a signoff run of other_stage"), "{error}");
+
+    // Refuse a view changed since the run, a file the run never read, and a report without inputs
+    std::fs::write(&view, "* view, changed\n").unwrap();
+    let error = verify::check_judged(&run, "mx2_stage", &files).unwrap_err();
     println!("{error}");
-    assert!(error.contains("older than"), "{error}");
-    let error = verify::check_fresh(&run, &[run.join("absent.spice")]).unwrap_err();
-    assert!(error.contains("cannot read the time"), "{error}");
+    assert!(error.contains("has changed since"), "{error}");
+    let unread = run.join("supply.sp");
+    std::fs::write(&unread, "* deck\n").unwrap();
+    let error = verify::check_judged(&run, "mx2_stage", &[unread]).unwrap_err();
+    assert!(error.contains("did not read"), "{error}");
+    std::fs::write(run.join("report.json"), "{\"name\": \"mx2_stage\"}").unwrap();
+    let error = verify::check_judged(&run, "mx2_stage", &[deck]).unwrap_err();
+    assert!(error.contains("lists no inputs"), "{error}");
 }
