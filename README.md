@@ -47,4 +47,4 @@ While you work on a bench, `suitra bench cap_array --corner tt` runs one bench o
 
 ## Packages
 
-suitra is written in Rust and takes its packages from the Rust package registry: gds21 and lef21 at version 3.0.0-pre.2 for the GDS and LEF views, plotters for the curves, clap for the command line, serde with toml for the design input, and serde_json for the sizing that `suitra size` writes. `Cargo.lock` pins every version. The curves use the DejaVu Sans font of Debian's fonts-dejavu-core, which `.ci/run` installs where it is missing.
+suitra is written in Rust and takes its packages from the Rust package registry: gds21 and lef21 at version 3.0.0-pre.2 for the GDS and LEF views, plotters for the curves, clap for the command line, serde with toml for the design input, serde_json for the sizing that `suitra size` writes and for signoff's report, and sha2 to compare the views and decks with the hashes in that report. `Cargo.lock` pins every version. The curves use the DejaVu Sans font of Debian's fonts-dejavu-core, which `.ci/run` installs where it is missing.
