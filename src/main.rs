@@ -4,9 +4,9 @@ use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 use std::process::ExitCode;
 use suitra::cap_array::{self, Placement, CELL_NAME, PORTS};
-use suitra::corners::{self, Corner};
+use suitra::corners;
 use suitra::design::Design;
-use suitra::tables::{self, Device, Grid, Job};
+use suitra::tables::{self, Device, Grid};
 use suitra::{bench, comparator, gds, kit_facts, layout_check, lef, netlist, opamp, plots, stage, switches, verify};
 
 #[derive(Parser)]
@@ -105,6 +105,9 @@ enum Command {
         pending: PathBuf,
         #[arg(long, default_value = "build/verify")]
         out: PathBuf,
+        /// Folder of a finished signoff run (build/signoff/NAME) to read the benches' figures from, instead of simulating them
+        #[arg(long)]
+        signoff: Option<PathBuf>,
     },
     /// Run the stuck-state study: the core without its clamp, and the op-amp with it, from both rails
     StudyStuck {
@@ -237,16 +240,6 @@ fn run(cli: Cli) -> Result<bool, String> {
             length,
             plot,
         } => {
-            let locked = corners::from_limits(&limits)?;
-            let mut corners = locked.clone();
-            corners.push(Corner::nominal("sf", "sf", 3.3, 27.0));
-            corners.push(Corner::nominal("fs", "fs", 3.3, 27.0));
-            if let Some(name) = &corner {
-                corners.retain(|c| &c.name == name);
-                if corners.is_empty() {
-                    return Err(format!("no corner {name} in {} or sf and fs", limits.display()));
-                }
-            }
             let devices = match &device {
                 Some(name) => vec![Device::from_name(name)?],
                 None => Device::ALL.to_vec(),
@@ -255,36 +248,14 @@ fn run(cli: Cli) -> Result<bool, String> {
             if !length.is_empty() {
                 grid.lengths_um = length;
             }
-
-            // Refuse a corner the kit lacks before any run starts
-            for c in &corners {
-                corners::model_header(c)?;
-            }
-            let mut work = Vec::new();
-            for &d in &devices {
-                for c in &corners {
-                    for &l in &grid.lengths_um {
-                        work.push(Job {
-                            device: d,
-                            corner: c.clone(),
-                            length_um: l,
-                        });
-                    }
-                }
-            }
             let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
-            println!(
-                "sweeping {} devices at {} corners on {workers} workers",
-                devices.len(),
-                corners.len()
-            );
-            for path in tables::build(work, &grid, &out, workers)? {
+            for path in tables::sweep(&limits, &devices, corner.as_deref(), &grid, &out, workers)? {
                 println!("wrote {}", path.display());
             }
 
             // Plot the curves at the locked corners
             if let Some(folder) = plot {
-                let names: Vec<String> = locked.iter().map(|c| c.name.clone()).collect();
+                let names: Vec<String> = corners::from_limits(&limits)?.iter().map(|c| c.name.clone()).collect();
                 for path in plots::write(&out, &names, &folder)? {
                     println!("wrote {}", path.display());
                 }
@@ -359,7 +330,6 @@ fn run(cli: Cli) -> Result<bool, String> {
             println!("wrote {}", json.display());
 
             // Size the other switches, the drivers and the bias of the stage
-            let limit = corners::spec_bound(&limits, "settling_error", "max")?;
             let staged = stage::size(
                 &design,
                 &corners,
@@ -368,7 +338,7 @@ fn run(cli: Cli) -> Result<bool, String> {
                 &sizing,
                 &compared,
                 &corner_tables,
-                limit,
+                &stage::RowLimits::from_limits(&limits)?,
                 &source,
             )?;
             let json = out.join(format!("{}.json", stage::CELL_NAME));
@@ -377,7 +347,23 @@ fn run(cli: Cli) -> Result<bool, String> {
             suitra::write_text(&out.join(format!("{}.txt", stage::CELL_NAME)), &report)?;
             print!("{report}");
             println!("wrote {}", json.display());
-            Ok(true)
+
+            // Fail on any prediction that misses, after the reports with their MISS lines are written
+            let counts: Vec<String> = [
+                (comparator::CELL_NAME, compared.misses.len()),
+                (opamp::CELL_NAME, sizing.misses.len()),
+                (stage::CELL_NAME, staged.misses.len()),
+            ]
+            .iter()
+            .filter(|(_, count)| *count > 0)
+            .map(|(cell, count)| format!("{cell} {count}"))
+            .collect();
+            if counts.is_empty() {
+                println!("every prediction of the comparator, the op-amp and the stage meets its target");
+            } else {
+                println!("predictions that miss their row or target (MISS lines above): {}", counts.join(", "));
+            }
+            Ok(counts.is_empty())
         }
         Command::Verify {
             config,
@@ -386,141 +372,17 @@ fn run(cli: Cli) -> Result<bool, String> {
             views,
             pending,
             out,
+            signoff,
         } => {
-            let sized = opamp::Sizing::load(&sizing.join(format!("{}.json", opamp::CELL_NAME)))?;
-            let deck = bench::deck_of(&config, "opamp_ac")?;
-            let cells = bench::views(&views)?;
-            let corners = corners::from_limits(&limits)?;
-            let mut report = verify::run(&design, &sized, &corners, &deck, &cells, &out)?;
-
-            // Add the comparator over the corners and its mismatch samples
-            let compared = comparator::Sizing::load(&sizing.join(format!("{}.json", comparator::CELL_NAME)))?;
-            let comparator_deck = bench::deck_of(&config, "comparator")?;
-            let workers = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
-            report.rows.extend(verify::run_comparator(
-                &design,
-                &compared,
-                &corners,
-                &comparator_deck,
-                &cells,
-                &out,
-                workers,
-            )?);
-
-            // Add the stage's settling time and supply current at every corner
-            let staged = stage::Sizing::load(&sizing.join(format!("{}.json", stage::CELL_NAME)))?;
-            let (rows, stage_corners) = verify::run_stage(
-                &staged,
-                &corners,
-                &bench::deck_of(&config, "settle")?,
-                &bench::deck_of(&config, "supply")?,
-                &cells,
-                &out,
-                workers,
-            )?;
-            report.rows.extend(rows);
-
-            // Run the residue over the corners and samples, and the decision timing and start-up at every corner
-            let run_figure = |bench_name: &str, figure: &str, samples: bool| {
-                verify::run_figure(
-                    &bench::deck_of(&config, bench_name)?,
-                    figure,
-                    &corners,
-                    samples,
-                    &cells,
-                    &out,
-                    workers,
-                )
+            let runner = verify::Runner {
+                config,
+                corners: corners::from_limits(&limits)?,
+                cells: bench::views(&views)?,
+                out,
+                workers: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
+                signoff,
             };
-            let residue = run_figure("residue", "peak_vref", true)?;
-            let timing = run_figure("decision_timing", "margin_ns", false)?;
-            let startup = run_figure("startup", "time_us", false)?;
-
-            // Find each binding row's margin at its worst run, and the decision timing's
-            let simulated = |cell: &str, figure: &str| -> Vec<(String, f64)> {
-                report
-                    .rows
-                    .iter()
-                    .filter(|r| r.cell == cell && r.figure == figure)
-                    .map(|r| (r.corner.clone(), r.simulated))
-                    .collect()
-            };
-            let one_value = |figure: &str| -> Result<f64, String> {
-                match simulated(comparator::CELL_NAME, figure).as_slice() {
-                    [(_, value)] => Ok(*value),
-                    other => Err(format!("verify: {} values of the comparator's {figure}", other.len())),
-                }
-            };
-            let offset = verify::three_sigma(one_value("offset_mean")?, one_value("offset_sigma")?);
-            let per_corner = |pick: fn(&verify::StageCorner) -> f64| -> Vec<(String, f64)> {
-                stage_corners.iter().map(|c| (c.corner.clone(), pick(c))).collect()
-            };
-            let limit = |file: &std::path::Path, row: &str, bound: &str| corners::spec_bound(file, row, bound);
-            use verify::Bound::{Max, Min};
-            let margins = vec![
-                verify::margin(
-                    "opamp_dc_gain",
-                    "dB",
-                    Min,
-                    limit(&limits, "opamp_dc_gain", "min")?,
-                    &simulated(opamp::CELL_NAME, "dc_gain"),
-                )?,
-                verify::margin(
-                    "settling_error",
-                    "mV",
-                    Max,
-                    limit(&limits, "settling_error", "max")?,
-                    &per_corner(|c| c.error_mv),
-                )?,
-                verify::margin(
-                    "peak_residue",
-                    "Vref",
-                    Max,
-                    limit(&limits, "peak_residue", "max")?,
-                    &residue,
-                )?,
-                verify::margin(
-                    "comparator_offset",
-                    "mV",
-                    Max,
-                    limit(&limits, "comparator_offset", "max")?,
-                    &[(format!("{} samples", verify::SAMPLES), offset)],
-                )?,
-                verify::margin(
-                    "supply_current",
-                    "mA",
-                    Max,
-                    limit(&limits, "supply_current", "max")?,
-                    &per_corner(|c| c.idd_ma),
-                )?,
-                verify::margin("startup", "us", Max, limit(&limits, "startup", "max")?, &startup)?,
-                verify::margin(
-                    "decision_timing",
-                    "ns",
-                    Min,
-                    limit(&config, "decision_timing", "min")?,
-                    &timing,
-                )?,
-            ];
-            let text = format!(
-                "{}\nMargins to the limits at the worst run\n{}",
-                report.text(),
-                verify::margin_text(&margins)
-            );
-            suitra::write_text(&out.join("verify.txt"), &text)?;
-            print!("{text}");
-
-            // Hold every miss to its pending row
-            let listed =
-                std::fs::read_to_string(&pending).map_err(|e| format!("cannot read {}: {e}", pending.display()))?;
-            let problems = verify::check_pending(&report, &listed);
-            for key in report.miss_keys() {
-                println!("MISS {key}");
-            }
-            for problem in &problems {
-                println!("FAIL {problem}");
-            }
-            Ok(problems.is_empty())
+            verify::verify(&design, &sizing, &limits, &pending, &runner)
         }
         Command::StudyStuck {
             config,
@@ -662,7 +524,7 @@ fn run(cli: Cli) -> Result<bool, String> {
                 .ok_or("the limits file has no typical corner")?;
             let mut offsets = Vec::new();
             for seed in 1..=verify::SAMPLES {
-                let dir = verify_dir.join(format!("comparator_{}_sample{seed}", typical.name));
+                let dir = verify_dir.join(format!("comparator_{}_sample_{seed}", typical.name));
                 let run = dir.display().to_string();
                 let log = std::fs::read_to_string(dir.join("run.log"))
                     .map_err(|e| format!("{run}: cannot read run.log ({e}); run `make verify` first"))?;

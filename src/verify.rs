@@ -30,6 +30,17 @@ pub const SUPPLY_BAR: f64 = 1.10;
 /// Mismatch samples of the comparator, as many as the specification's row draws
 pub const SAMPLES: u32 = 30;
 
+/// Benches of the configuration whose figures verify compares
+pub const BENCHES: [&str; 7] = [
+    "opamp_ac",
+    "comparator",
+    "settle",
+    "supply",
+    "residue",
+    "decision_timing",
+    "startup",
+];
+
 /// Figures of the comparator bench that verify reads
 pub const COMPARATOR_FIGURES: [&str; 4] = ["offset_mv", "decision_ns", "decision_rise_ns", "decision_fall_ns"];
 
@@ -260,54 +271,25 @@ pub fn operating_point_deck(design: &Design) -> String {
     deck
 }
 
-/// Name and value of every figure that printed exactly one value
-fn pairs(
-    figures: &std::collections::BTreeMap<String, Vec<f64>>,
-    names: &[&str],
-    run: &str,
-) -> Result<Vec<(String, f64)>, String> {
-    names
-        .iter()
-        .map(|name| Ok((name.to_string(), bench::one(figures, name, run)?)))
-        .collect()
-}
-
-/// Run the opamp_ac bench and the operating point at every corner of the sizing
-pub fn run(
-    design: &Design,
-    sizing: &Sizing,
-    corners: &[Corner],
-    deck: &Path,
-    cells: &[PathBuf],
-    out: &Path,
-) -> Result<Report, String> {
-    let expected: Vec<String> = AC_FIGURES.iter().map(|s| s.to_string()).collect();
+/// Rows of the op-amp at every corner: opamp_ac from the runner and the operating point of its own
+pub fn opamp(design: &Design, sizing: &Sizing, runner: &Runner) -> Result<Vec<Row>, String> {
     let gm_names = ["gm_pair", "gm_load", "gm_second", "gm_source", "idd"];
-    let op_deck = out.join("operating_point.sp");
+    let op_deck = runner.out.join("operating_point.sp");
     crate::write_text(&op_deck, &operating_point_deck(design))?;
+    let ac = runner.bench("opamp_ac", &AC_FIGURES, false)?;
+    let gm = runner.own(&op_deck, &gm_names, false)?;
 
     let mut all = Vec::new();
-    for corner in corners {
+    for ((corner, ac), (_, gm)) in ac.iter().zip(&gm) {
         let prediction = sizing
             .predictions
             .iter()
-            .find(|p| p.corner == corner.name)
-            .ok_or_else(|| format!("the sizing has no prediction at {}", corner.name))?;
-        println!("verify: opamp_ac at {}", corner.name);
-        let dir = out.join(format!("opamp_ac_{}", corner.name));
-        let ac = bench::run(deck, corner, cells, &dir, &expected)?;
-        let run = dir.display().to_string();
-        let ac = pairs(&ac, &AC_FIGURES, &run)?;
-
-        println!("verify: operating point at {}", corner.name);
-        let dir = out.join(format!("operating_point_{}", corner.name));
-        let gm_expected: Vec<String> = gm_names.iter().map(|s| s.to_string()).collect();
-        let gm = bench::run(&op_deck, corner, cells, &dir, &gm_expected)?;
-        let run = dir.display().to_string();
-        let gm = pairs(&gm, &gm_names, &run)?;
-        all.extend(rows(prediction, &ac, &gm)?);
+            .find(|p| p.corner == *corner)
+            .ok_or_else(|| format!("the sizing has no prediction at {corner}"))?;
+        let pairs = |values: &BTreeMap<String, f64>| values.iter().map(|(k, v)| (k.clone(), *v)).collect::<Vec<_>>();
+        all.extend(rows(prediction, &pairs(ac), &pairs(gm))?);
     }
-    Ok(Report { rows: all })
+    Ok(all)
 }
 
 /// Mean and sample standard deviation of the offsets of the mismatch samples
@@ -415,23 +397,15 @@ pub fn gain_deck(design: &Design) -> String {
     deck
 }
 
-/// Run the comparator bench at every corner and over the mismatch samples, and its preamplifier deck
-pub fn run_comparator(
-    design: &Design,
-    sizing: &comparator::Sizing,
-    corners: &[Corner],
-    deck: &Path,
-    cells: &[PathBuf],
-    out: &Path,
-    workers: usize,
-) -> Result<Vec<Row>, String> {
-    let typical = typical_corner(corners)?;
-    let gain = out.join("preamplifier.sp");
+/// Rows of the comparator: its bench at every corner and over the samples, and its preamplifier deck
+pub fn comparator(design: &Design, sizing: &comparator::Sizing, runner: &Runner) -> Result<Vec<Row>, String> {
+    let typical = typical_corner(&runner.corners)?.name.clone();
+    let gain = runner.out.join("preamplifier.sp");
     crate::write_text(&gain, &gain_deck(design))?;
 
-    // Run the corners and the samples, then the preamplifier deck at every corner
-    let runs = run_figures(deck, &COMPARATOR_FIGURES, corners, true, cells, out, workers)?;
-    let gains = run_figures(&gain, &GAIN_FIGURES, corners, false, cells, out, workers)?;
+    // Take the corners and the samples, then run the preamplifier deck at every corner
+    let runs = runner.bench("comparator", &COMPARATOR_FIGURES, true)?;
+    let gains = runner.own(&gain, &GAIN_FIGURES, false)?;
     let found: Vec<ComparatorCorner> = runs
         .iter()
         .zip(&gains)
@@ -443,8 +417,8 @@ pub fn run_comparator(
             input_ff: gain["input_ff"],
         })
         .collect();
-    let samples: Vec<f64> = runs[corners.len()..].iter().map(|(_, f)| f["offset_mv"]).collect();
-    comparator_rows(sizing, &typical.name, &found, &samples)
+    let samples: Vec<f64> = runs[runner.corners.len()..].iter().map(|(_, f)| f["offset_mv"]).collect();
+    comparator_rows(sizing, &typical, &found, &samples)
 }
 
 /// Figures of the settle and supply benches at one corner
@@ -488,18 +462,10 @@ pub fn stage_rows(sizing: &stage::Sizing, corners: &[StageCorner]) -> Result<Vec
     Ok(rows)
 }
 
-/// Run the settle and supply benches at every corner, and give their rows and figures
-pub fn run_stage(
-    sizing: &stage::Sizing,
-    corners: &[Corner],
-    settle: &Path,
-    supply: &Path,
-    cells: &[PathBuf],
-    out: &Path,
-    workers: usize,
-) -> Result<(Vec<Row>, Vec<StageCorner>), String> {
-    let settled = run_figures(settle, &["error_mv", "settle_ns"], corners, false, cells, out, workers)?;
-    let supplied = run_figures(supply, &["idd_ma"], corners, false, cells, out, workers)?;
+/// Rows of the settle and supply benches at every corner, and their figures
+pub fn stage(sizing: &stage::Sizing, runner: &Runner) -> Result<(Vec<Row>, Vec<StageCorner>), String> {
+    let settled = runner.bench("settle", &["error_mv", "settle_ns"], false)?;
+    let supplied = runner.bench("supply", &["idd_ma"], false)?;
     let found: Vec<StageCorner> = settled
         .into_iter()
         .zip(supplied)
@@ -513,73 +479,157 @@ pub fn run_stage(
     Ok((stage_rows(sizing, &found)?, found))
 }
 
-/// One value of each figure of a bench at every corner, and over the mismatch samples at the typical
-/// corner if asked, labelled by corner or sample in that order
-pub fn run_figures(
-    deck: &Path,
-    figures: &[&str],
-    corners: &[Corner],
-    samples: bool,
-    cells: &[PathBuf],
-    out: &Path,
-    workers: usize,
-) -> Result<Vec<(String, BTreeMap<String, f64>)>, String> {
-    let name = deck
-        .file_stem()
-        .map(|s| s.to_string_lossy().to_string())
-        .ok_or_else(|| format!("{} has no file name", deck.display()))?;
-    let mut jobs: Vec<bench::Job> = corners
-        .iter()
-        .map(|c| bench::Job {
-            deck: deck.to_path_buf(),
-            corner: c.clone(),
-            seed: None,
-            dir: out.join(format!("{name}_{}", c.name)),
-        })
-        .collect();
-    let mut labels: Vec<String> = corners.iter().map(|c| c.name.clone()).collect();
-    if samples {
-        let typical = typical_corner(corners)?;
-        for seed in 1..=SAMPLES {
-            jobs.push(bench::Job {
-                deck: deck.to_path_buf(),
-                corner: typical.clone(),
-                seed: Some(seed),
-                dir: out.join(format!("{name}_{}_sample{seed}", typical.name)),
-            });
-            labels.push(format!("{} sample {seed}", typical.name));
-        }
-    }
-    println!("verify: {name} in {} runs on {workers} workers", jobs.len());
-    let expected: Vec<String> = figures.iter().map(|f| f.to_string()).collect();
-    let runs = bench::run_all(&jobs, cells, &expected, workers);
-    let mut values = Vec::new();
-    for ((job, label), result) in jobs.iter().zip(labels).zip(runs) {
-        let run = job.dir.display().to_string();
-        let found = result?;
-        let mut one = BTreeMap::new();
-        for figure in figures {
-            one.insert(figure.to_string(), bench::one(&found, figure, &run)?);
-        }
-        values.push((label, one));
-    }
-    Ok(values)
+/// One value of each figure of each run, labelled by corner or sample
+pub type Figures = Vec<(String, BTreeMap<String, f64>)>;
+
+/// Runs of verify at the corners of the specification, and over its mismatch samples at the typical corner
+#[derive(Debug, Clone)]
+pub struct Runner {
+    /// Sign-off configuration whose [[bench]] entries name the decks
+    pub config: PathBuf,
+    pub corners: Vec<Corner>,
+    /// SPICE views that verify's own runs load
+    pub cells: Vec<PathBuf>,
+    /// Folder of verify's own runs, each in a folder of its own
+    pub out: PathBuf,
+    pub workers: usize,
+    /// Folder of a finished signoff run whose logs give the figures of the configuration's benches
+    pub signoff: Option<PathBuf>,
 }
 
-/// One figure of a bench at every corner, and over the mismatch samples at the typical corner if asked
-pub fn run_figure(
-    deck: &Path,
-    figure: &str,
-    corners: &[Corner],
-    samples: bool,
-    cells: &[PathBuf],
-    out: &Path,
-    workers: usize,
-) -> Result<Vec<(String, f64)>, String> {
-    Ok(run_figures(deck, &[figure], corners, samples, cells, out, workers)?
-        .into_iter()
-        .map(|(label, values)| (label, values[figure]))
-        .collect())
+/// One run of a bench: its label, corner, seed and folder name
+struct Planned {
+    label: String,
+    corner: Corner,
+    seed: Option<u32>,
+    folder: String,
+}
+
+impl Runner {
+    /// The corners, then the samples at the typical corner if asked, named as signoff names their folders
+    fn planned(&self, samples: bool) -> Result<Vec<Planned>, String> {
+        let mut runs: Vec<Planned> = self
+            .corners
+            .iter()
+            .map(|c| Planned {
+                label: c.name.clone(),
+                corner: c.clone(),
+                seed: None,
+                folder: c.name.clone(),
+            })
+            .collect();
+        if samples {
+            let typical = typical_corner(&self.corners)?;
+            for seed in 1..=SAMPLES {
+                runs.push(Planned {
+                    label: format!("{} sample {seed}", typical.name),
+                    corner: typical.clone(),
+                    seed: Some(seed),
+                    folder: format!("{}_sample_{seed}", typical.name),
+                });
+            }
+        }
+        Ok(runs)
+    }
+
+    /// Figures of a bench of the configuration, read from the signoff run if there is one, else simulated here
+    pub fn bench(&self, name: &str, figures: &[&str], samples: bool) -> Result<Figures, String> {
+        let deck = bench::deck_of(&self.config, name)?;
+        let Some(run) = &self.signoff else {
+            return self.simulate(&deck, name, figures, samples);
+        };
+        println!("verify: {name} from the signoff run in {}", run.display());
+        let expected: Vec<String> = figures.iter().map(|f| f.to_string()).collect();
+        let mut values = Vec::new();
+        for planned in self.planned(samples)? {
+            let dir = run.join("spec").join(name).join(&planned.folder);
+            let place = dir.display().to_string();
+            let log = std::fs::read_to_string(dir.join("run.log"))
+                .map_err(|e| format!("{place}: the signoff run has no log of this run ({e})"))?;
+            let found = bench::parse_figures(&log, &expected, &place)?;
+            values.push((planned.label, one_each(&found, figures, &place)?));
+        }
+        Ok(values)
+    }
+
+    /// Figures of one of verify's own decks, always simulated here
+    pub fn own(&self, deck: &Path, figures: &[&str], samples: bool) -> Result<Figures, String> {
+        let name = deck
+            .file_stem()
+            .map(|s| s.to_string_lossy().to_string())
+            .ok_or_else(|| format!("{} has no file name", deck.display()))?;
+        self.simulate(deck, &name, figures, samples)
+    }
+
+    fn simulate(&self, deck: &Path, name: &str, figures: &[&str], samples: bool) -> Result<Figures, String> {
+        let planned = self.planned(samples)?;
+        let jobs: Vec<bench::Job> = planned
+            .iter()
+            .map(|p| bench::Job {
+                deck: deck.to_path_buf(),
+                corner: p.corner.clone(),
+                seed: p.seed,
+                dir: self.out.join(format!("{name}_{}", p.folder)),
+            })
+            .collect();
+        println!("verify: {name} in {} runs on {} workers", jobs.len(), self.workers);
+        let expected: Vec<String> = figures.iter().map(|f| f.to_string()).collect();
+        let results = bench::run_all(&jobs, &self.cells, &expected, self.workers);
+        let mut values = Vec::new();
+        for ((p, job), result) in planned.into_iter().zip(&jobs).zip(results) {
+            let run = job.dir.display().to_string();
+            values.push((p.label, one_each(&result?, figures, &run)?));
+        }
+        Ok(values)
+    }
+}
+
+/// The one value of each figure of a run
+fn one_each(found: &BTreeMap<String, Vec<f64>>, figures: &[&str], run: &str) -> Result<BTreeMap<String, f64>, String> {
+    let mut one = BTreeMap::new();
+    for figure in figures {
+        one.insert(figure.to_string(), bench::one(found, figure, run)?);
+    }
+    Ok(one)
+}
+
+/// SHA-256 of a file in hexadecimal, as signoff records its inputs
+pub fn file_hash(path: &Path) -> Result<String, String> {
+    use sha2::{Digest, Sha256};
+    let bytes = std::fs::read(path).map_err(|e| format!("cannot read {}: {e}", path.display()))?;
+    Ok(Sha256::digest(&bytes).iter().map(|b| format!("{b:02x}")).collect())
+}
+
+/// Refuse a signoff run of another configuration, or one that did not judge each file as it is now
+///
+/// signoff's report.json lists every input of the run by its path from the project's root with
+/// its SHA-256, so a view or deck changed since the run, or one that the run never read, is refused.
+pub fn check_judged(run: &Path, name: &str, files: &[PathBuf]) -> Result<(), String> {
+    let report = run.join("report.json");
+    let text = std::fs::read_to_string(&report)
+        .map_err(|e| format!("{}: no finished signoff run to read ({e})", report.display()))?;
+    let value: serde_json::Value =
+        serde_json::from_str(&text).map_err(|e| format!("{}: not a signoff report ({e})", report.display()))?;
+    if value.get("name").and_then(|n| n.as_str()) != Some(name) {
+        return Err(format!("{}: not a signoff run of {name}", report.display()));
+    }
+    let inputs = value
+        .get("inputs")
+        .and_then(|i| i.as_object())
+        .ok_or_else(|| format!("{}: the report lists no inputs", report.display()))?;
+    for file in files {
+        let key = file.display().to_string();
+        let recorded = inputs.get(&key).and_then(|h| h.as_str()).ok_or_else(|| {
+            format!("the signoff run in {} did not read {key}; run signoff again", run.display())
+        })?;
+        if file_hash(file)? != recorded {
+            return Err(format!(
+                "{key} has changed since the signoff run in {}; run signoff again",
+                run.display()
+            ));
+        }
+    }
+    Ok(())
 }
 
 /// Typical corner of the limits file, where the mismatch samples are drawn
@@ -678,32 +728,231 @@ pub fn three_sigma(mean: f64, sigma: f64) -> f64 {
     mean.abs() + 3.0 * sigma
 }
 
-/// Keys of signoff/pending that start with `suitra:verify:`
-pub fn pending_keys(pending: &str) -> Vec<String> {
+/// Key and reason of every row of signoff/pending
+pub fn pending_rows(pending: &str) -> Vec<(String, String)> {
     pending
         .lines()
-        .filter_map(|l| l.split_whitespace().next())
-        .filter(|k| k.starts_with("suitra:verify:"))
-        .map(str::to_string)
+        .filter_map(|line| {
+            let line = line.trim();
+            let key = line.split_whitespace().next()?;
+            Some((key.to_string(), line[key.len()..].trim().to_string()))
+        })
         .collect()
 }
 
-/// Misses without a pending row, and pending rows without a miss
+/// Keys of signoff/pending that start with `suitra:verify:`
+pub fn pending_keys(pending: &str) -> Vec<String> {
+    pending_rows(pending)
+        .into_iter()
+        .map(|(key, _)| key)
+        .filter(|k| k.starts_with("suitra:verify:"))
+        .collect()
+}
+
+/// Figure that a pending row lists for its miss
+///
+/// The reason starts with "worst", then "factor" for a factor bar, then the number, as in
+/// "worst factor 1.311 at tt" or "worst 0.52 mV at ss_hot".
+pub fn listed_figure(reason: &str) -> Result<f64, String> {
+    let mut words = reason.split_whitespace();
+    if words.next() != Some("worst") {
+        return Err(format!("the reason '{reason}' does not start with 'worst' and its figure"));
+    }
+    let mut token = words.next().unwrap_or("");
+    if token == "factor" {
+        token = words.next().unwrap_or("");
+    }
+    let number = token.trim_end_matches([',', ';', ':']);
+    match number.parse::<f64>() {
+        Ok(value) if value.is_finite() => Ok(value),
+        _ => Err(format!("the reason '{reason}' gives '{token}' for its worst figure, not a number")),
+    }
+}
+
+/// Misses without a pending row, listed misses worse than their figure, and pending rows without a miss
 pub fn check_pending(report: &Report, pending: &str) -> Vec<String> {
-    let listed = pending_keys(pending);
+    let rows = pending_rows(pending);
     let misses = report.miss_keys();
     let mut problems = Vec::new();
     for key in &misses {
-        if !listed.contains(key) {
+        let Some((_, reason)) = rows.iter().find(|(k, _)| k == key) else {
             problems.push(format!("{key} misses its bar but is not listed in signoff/pending"));
+            continue;
+        };
+
+        // Hold the miss to the factor that its row lists
+        let worst = report
+            .rows
+            .iter()
+            .filter(|r| format!("suitra:verify:{}:{}", r.cell, r.figure) == *key)
+            .map(Row::factor)
+            .fold(f64::NEG_INFINITY, f64::max);
+        match listed_figure(reason) {
+            Err(error) => problems.push(format!("{key} is listed without its figure: {error}")),
+            Ok(listed) if !(worst <= listed) => problems.push(format!(
+                "{key} misses by factor {worst:.4}, worse than the factor {listed} that signoff/pending lists"
+            )),
+            Ok(_) => {}
         }
     }
-    for key in &listed {
-        if !misses.contains(key) {
+    for key in pending_keys(pending) {
+        if !misses.contains(&key) {
             problems.push(format!(
                 "{key} is listed in signoff/pending but no longer misses; remove the row"
             ));
         }
     }
     problems
+}
+
+/// Binding rows that miss their limit without a pending row that lists a figure at least as bad
+///
+/// A row of configuration `name` is listed as NAME:spec:ROW, as signoff keys it.
+pub fn check_margins(name: &str, margins: &[Margin], pending: &str) -> Vec<String> {
+    let rows = pending_rows(pending);
+    let mut problems = Vec::new();
+    for m in margins.iter().filter(|m| !(m.margin() >= 0.0)) {
+        let key = format!("{name}:spec:{}", m.row);
+        let Some((_, reason)) = rows.iter().find(|(k, _)| *k == key) else {
+            problems.push(format!(
+                "{} misses its limit ({} {} at {}) and is not listed in signoff/pending as {key}",
+                m.row, m.worst, m.unit, m.at
+            ));
+            continue;
+        };
+        let worse = |listed: f64| match m.bound {
+            Bound::Max => !(m.worst <= listed),
+            Bound::Min => !(m.worst >= listed),
+        };
+        match listed_figure(reason) {
+            Err(error) => problems.push(format!("{key} misses its limit and is listed without its figure: {error}")),
+            Ok(listed) if worse(listed) => problems.push(format!(
+                "{key} reaches {} {} at {}, worse than the {listed} {} that signoff/pending lists",
+                m.worst, m.unit, m.at, m.unit
+            )),
+            Ok(_) => {}
+        }
+    }
+    problems
+}
+
+/// Name of a configuration, as signoff keys its rows: its `name`, or else its file's stem
+pub fn config_name(config: &Path) -> Result<String, String> {
+    let text = std::fs::read_to_string(config).map_err(|e| format!("cannot read {}: {e}", config.display()))?;
+    let table: toml::Table = text
+        .parse()
+        .map_err(|e: toml::de::Error| format!("{}: {}", config.display(), e.message().trim()))?;
+    match table.get("name") {
+        Some(toml::Value::String(name)) => Ok(name.clone()),
+        Some(_) => Err(format!("{}: name must be a string", config.display())),
+        None => config
+            .file_stem()
+            .map(|s| s.to_string_lossy().to_string())
+            .ok_or_else(|| format!("{} has no file name", config.display())),
+    }
+}
+
+/// Compare the sizing's predictions with the runs, hold every binding row to its limit and every miss to signoff/pending
+///
+/// Writes verify.txt in the runner's folder and gives whether nothing failed.
+pub fn verify(design: &Design, sizing: &Path, limits: &Path, pending: &Path, runner: &Runner) -> Result<bool, String> {
+    let load = |cell: &str| sizing.join(format!("{cell}.json"));
+    let sized = Sizing::load(&load(CELL_NAME))?;
+    let compared = comparator::Sizing::load(&load(comparator::CELL_NAME))?;
+    let staged = stage::Sizing::load(&load(stage::CELL_NAME))?;
+
+    // Refuse a signoff run that did not judge these views and decks as they are now
+    if let Some(run) = &runner.signoff {
+        let mut files = runner.cells.clone();
+        for name in BENCHES {
+            files.push(bench::deck_of(&runner.config, name)?);
+        }
+        check_judged(run, &config_name(&runner.config)?, &files)?;
+    }
+
+    // Compare the op-amp, the comparator and the stage with their predictions
+    let mut report = Report {
+        rows: opamp(design, &sized, runner)?,
+    };
+    report.rows.extend(comparator(design, &compared, runner)?);
+    let (rows, stage_corners) = stage(&staged, runner)?;
+    report.rows.extend(rows);
+
+    // Take the residue over the corners and samples, and the decision timing and start-up at every corner
+    let figure = |bench: &str, name: &str, samples: bool| -> Result<Vec<(String, f64)>, String> {
+        Ok(runner
+            .bench(bench, &[name], samples)?
+            .into_iter()
+            .map(|(label, values)| (label, values[name]))
+            .collect())
+    };
+    let residue = figure("residue", "peak_vref", true)?;
+    let timing = figure("decision_timing", "margin_ns", false)?;
+    let startup = figure("startup", "time_us", false)?;
+
+    // Find each binding row's margin at its worst run, and the decision timing's
+    let simulated = |cell: &str, figure: &str| -> Vec<(String, f64)> {
+        report
+            .rows
+            .iter()
+            .filter(|r| r.cell == cell && r.figure == figure)
+            .map(|r| (r.corner.clone(), r.simulated))
+            .collect()
+    };
+    let one_value = |figure: &str| -> Result<f64, String> {
+        match simulated(comparator::CELL_NAME, figure).as_slice() {
+            [(_, value)] => Ok(*value),
+            other => Err(format!("verify: {} values of the comparator's {figure}", other.len())),
+        }
+    };
+    let offset = three_sigma(one_value("offset_mean")?, one_value("offset_sigma")?);
+    let per_corner = |pick: fn(&StageCorner) -> f64| -> Vec<(String, f64)> {
+        stage_corners.iter().map(|c| (c.corner.clone(), pick(c))).collect()
+    };
+    let config = &runner.config;
+    let judged: [(&str, &str, Bound, &Path, Vec<(String, f64)>); 7] = [
+        ("opamp_dc_gain", "dB", Bound::Min, limits, simulated(CELL_NAME, "dc_gain")),
+        ("settling_error", "mV", Bound::Max, limits, per_corner(|c| c.error_mv)),
+        ("peak_residue", "Vref", Bound::Max, limits, residue),
+        (
+            "comparator_offset",
+            "mV",
+            Bound::Max,
+            limits,
+            vec![(format!("{SAMPLES} samples"), offset)],
+        ),
+        ("supply_current", "mA", Bound::Max, limits, per_corner(|c| c.idd_ma)),
+        ("startup", "us", Bound::Max, limits, startup),
+        ("decision_timing", "ns", Bound::Min, config, timing),
+    ];
+    let margins = judged
+        .into_iter()
+        .map(|(row, unit, bound, file, values)| {
+            let side = if bound == Bound::Min { "min" } else { "max" };
+            margin(row, unit, bound, crate::corners::spec_bound(file, row, side)?, &values)
+        })
+        .collect::<Result<Vec<_>, String>>()?;
+    let source = match &runner.signoff {
+        Some(run) => format!("Figures of the benches from the signoff run in {}\n", run.display()),
+        None => format!("Figures of the benches simulated in {}\n", runner.out.display()),
+    };
+    let text = format!(
+        "{source}{}\nMargins to the limits at the worst run\n{}",
+        report.text(),
+        margin_text(&margins)
+    );
+    crate::write_text(&runner.out.join("verify.txt"), &text)?;
+    print!("{text}");
+
+    // Hold every miss to its pending row
+    let listed = std::fs::read_to_string(pending).map_err(|e| format!("cannot read {}: {e}", pending.display()))?;
+    let mut problems = check_pending(&report, &listed);
+    problems.extend(check_margins(&config_name(config)?, &margins, &listed));
+    for key in report.miss_keys() {
+        println!("MISS {key}");
+    }
+    for problem in &problems {
+        println!("FAIL {problem}");
+    }
+    Ok(problems.is_empty())
 }
