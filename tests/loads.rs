@@ -43,8 +43,14 @@ fn suitra(design: &Path, args: &[&str]) -> std::process::Output {
         .unwrap()
 }
 
-/// Tables of both devices at the locked corners, swept once into the test's own folder
+/// Tables of both devices at the locked corners, swept once for every test of this binary
 fn built_tables() -> PathBuf {
+    static SWEPT: OnceLock<PathBuf> = OnceLock::new();
+    SWEPT.get_or_init(sweep_tables).clone()
+}
+
+/// Sweep both devices at the locked corners into the test's own folder, unless a run before did
+fn sweep_tables() -> PathBuf {
     let out = scratch("tables");
     let corners = locked_corners();
     let missing = corners.iter().any(|c| {
@@ -568,4 +574,45 @@ fn comparator_stand_in_rounds_to_the_nearer_unit() {
         println!("{input_ff:.1} fF at {}: {found} units", corner.name);
         assert_eq!(found, units);
     }
+}
+
+#[test]
+fn sizer_names_a_predicted_supply_past_its_row_and_fails() {
+    // Tighten only the settling target, which raises the second stage's current
+    let tables = built_tables();
+    let dir = fresh("tight_settling");
+    let mut table: toml::Table = std::fs::read_to_string("design/mx2_stage.toml").unwrap().parse().unwrap();
+    table["opamp"]
+        .as_table_mut()
+        .unwrap()
+        .insert("settle_error_mv".into(), toml::Value::Float(SETTLE_ERROR_MV));
+    let design = dir.join("mx2_stage.toml");
+    std::fs::write(&design, toml::to_string(&table).unwrap()).unwrap();
+    let sizing = dir.join("sizing");
+    println!("sizing with settle_error_mv = {SETTLE_ERROR_MV} into {}", sizing.display());
+    let output = suitra(
+        &design,
+        &[
+            "size",
+            "--limits",
+            LIMITS,
+            "--tables",
+            tables.to_str().unwrap(),
+            "--out",
+            sizing.to_str().unwrap(),
+        ],
+    );
+
+    // Fail, name the corner past the 1 mA row, and leave the report that says so
+    let printed = String::from_utf8_lossy(&output.stdout);
+    let misses: Vec<&str> = printed.lines().filter(|l| l.starts_with("MISS")).collect();
+    println!("{}", misses.join("\n"));
+    assert!(!output.status.success(), "the sizer passed a predicted supply past its row");
+    assert!(
+        misses.iter().any(|l| l.contains("ff_cold") && l.contains("supply_current")),
+        "{printed}"
+    );
+    let report = std::fs::read_to_string(sizing.join("mx2_stage.txt")).unwrap();
+    assert!(report.contains("MISS ff_cold: supply_current"), "{report}");
+    assert!(!report.contains("Every row"), "{report}");
 }
