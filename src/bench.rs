@@ -127,6 +127,26 @@ pub fn run_sample(
             log_path.display()
         ));
     }
+
+    // Void a run that ngspice ends with exit 0 after an error, as signoff does, and name the figures it left out
+    if !voiding_lines(&log).is_empty() {
+        let printed = parse_figures(&log, &[], &name)?;
+        let missing: Vec<&str> = expected
+            .iter()
+            .filter(|e| !printed.contains_key(e.as_str()))
+            .map(String::as_str)
+            .collect();
+        let missing = if missing.is_empty() {
+            String::new()
+        } else {
+            format!(", and the log prints no {}", missing.join(", "))
+        };
+        return Err(format!(
+            "{name}: the run is void{}{missing}; see {}",
+            error_lines(&log),
+            log_path.display()
+        ));
+    }
     parse_figures(&log, expected, &name)
 }
 
@@ -188,18 +208,31 @@ pub fn run_all(
         .collect()
 }
 
-/// Error lines of a log on one line, such as a deck's own reason for quitting
-fn error_lines(log: &str) -> String {
+/// Lines of a log that void its run, each once
+pub fn voiding_lines(log: &str) -> Vec<&str> {
     let mut lines: Vec<&str> = Vec::new();
-    for line in log.lines().map(str::trim).filter(|l| l.starts_with("Error")) {
-        if !lines.contains(&line) {
+    for line in log.lines().map(str::trim) {
+        // Pass a failed measure's own report, because only a line that reads the measure voids the run.
+        // That read prints an error or a warning that the vector is not available.
+        let first = line.split_whitespace().next().unwrap_or("").trim_end_matches(':');
+        let error = first.eq_ignore_ascii_case("error") && !line.starts_with("Error: measure ");
+        let aborted = line.contains("simulation(s) aborted") || line.ends_with("no such command available in ngspice");
+        let missing = line.starts_with("Warning from checkvalid: vector") && line.contains("is not available");
+        if (error || aborted || missing) && !lines.contains(&line) {
             lines.push(line);
         }
     }
-    if lines.is_empty() {
-        String::new()
-    } else {
-        format!(": {}", lines.join("; "))
+    lines
+}
+
+/// Voiding lines of a log on one line, such as a deck's own reason for quitting
+fn error_lines(log: &str) -> String {
+    const SHOWN: usize = 6;
+    let lines = voiding_lines(log);
+    match lines.len() {
+        0 => String::new(),
+        n if n <= SHOWN => format!(": {}", lines.join("; ")),
+        n => format!(": {} and {} more", lines[..SHOWN].join("; "), n - SHOWN),
     }
 }
 

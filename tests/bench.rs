@@ -1,12 +1,17 @@
 //! Bench runner tests
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 use suitra::bench;
 use suitra::corners::{self, Corner};
 
+fn scratch_path(name: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("bench").join(name)
+}
+
 fn scratch(name: &str) -> PathBuf {
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("bench").join(name);
+    let dir = scratch_path(name);
     if dir.exists() {
         std::fs::remove_dir_all(&dir).unwrap();
     }
@@ -293,4 +298,121 @@ fn one_value_refuses_a_missing_or_repeated_figure() {
     assert!(repeated.contains("printed 2 times"), "{repeated}");
     let missing = suitra::bench::one(&figures, "c", "run").unwrap_err();
     assert!(missing.contains("prints no c"), "{missing}");
+}
+
+/// Run a stand-in deck with these control lines after a short transient, through the bench runner at tt
+fn run_stand_in(name: &str, control: &str) -> Result<BTreeMap<String, Vec<f64>>, String> {
+    let dir = scratch(name);
+    let deck = dir.join("deck.sp");
+    let text = format!(
+        "* {name} stand-in deck\n\
+         v1 a 0 pulse(0 1 10n 1n 1n 10n 40n)\n\
+         r1 a 0 1k\n\
+         .control\n\
+         set num_threads=1\n\
+         tran 0.1n 100n\n\
+         {control}\
+         .endc\n\
+         .end\n"
+    );
+    std::fs::write(&deck, text).unwrap();
+    bench::run(&deck, &tt(), &[], &dir.join("run"), &["figure".to_string()])
+}
+
+#[test]
+fn runs_with_an_ngspice_error_are_void() {
+    pdk_root();
+    let print = "let figure = 1\nprint figure\n";
+
+    // Keep a clean run, and one whose failed measure no other line reads, as signoff does
+    for (case, control) in [
+        ("clean", print.to_string()),
+        ("unread_measure", format!("meas tran late when v(a)=5 rise=1\n{print}")),
+    ] {
+        let figures = run_stand_in(case, &control).unwrap();
+        println!("{case}: figure = {:?}", figures["figure"]);
+        assert_eq!(figures["figure"], [1.0], "{case}");
+    }
+    let log = std::fs::read_to_string(scratch_path("unread_measure").join("run").join("run.log")).unwrap();
+    assert!(
+        log.contains("Error: measure  late"),
+        "the unread measure did not fail: {log}"
+    );
+
+    // Void every run whose log holds an error, although ngspice exits 0 and the figure is printed
+    let read_in_let = "meas tran late when v(a)=5 rise=1\nlet twice = late*2\n";
+    let read_in_if = "meas tran late when v(a)=5 rise=1\nif late gt 0\n  echo late\nend\n";
+    let refusal = "echo \"Error: stand-in: the input is out of range, so no figure is printed\"\n";
+    for (case, control, line) in [
+        (
+            "missing_vector",
+            format!("let sum = nowhere + 1\n{print}"),
+            "Error: RHS \"nowhere + 1\" invalid",
+        ),
+        (
+            "measure_read_in_let",
+            format!("{read_in_let}{print}"),
+            "Error: RHS \"late*2\" invalid",
+        ),
+        (
+            "measure_read_in_if",
+            format!("{read_in_if}{print}"),
+            "vector late is not available",
+        ),
+        (
+            "unknown_command",
+            format!("tarn 0.1n 100n\n{print}"),
+            "tarn: no such command available in ngspice",
+        ),
+        (
+            "refusal_with_figure",
+            format!("{refusal}{print}"),
+            "Error: stand-in: the input is out of range",
+        ),
+        (
+            "refusal",
+            refusal.to_string(),
+            "Error: stand-in: the input is out of range",
+        ),
+    ] {
+        let error = run_stand_in(case, &control).unwrap_err();
+        println!("{case}: {error}");
+        assert!(error.contains("the run is void"), "{case}: {error}");
+        assert!(error.contains(line), "{case}: {error}");
+        assert!(!error.contains('\n'), "{case}: {error}");
+        let missing = error.contains("and the log prints no figure");
+        assert_eq!(missing, case == "refusal", "{case}: {error}");
+    }
+}
+
+#[test]
+fn voiding_lines_pass_a_failed_measure_own_report() {
+    let log = "error_mv = 2.5e-01\n\
+               Error: measure  late  when(WHEN) : out of interval\n\
+               \x20meas tran late when v(a)=5 rise=1 failed!\n\
+               Warning: singular matrix:  check node a\n\
+               Note: Starting dynamic gmin stepping\n";
+    let kept = bench::voiding_lines(log);
+    println!("kept log: {kept:?}");
+    assert!(kept.is_empty(), "{kept:?}");
+
+    // Void each kind of line once, however often it is printed
+    let void = "ERROR: internal\n\
+                  Error on line 4 : r2 a b\n\
+                Error on line 4 : r2 a b\n\
+                tran simulation(s) aborted\n\
+                Warning from checkvalid: vector late is not available or has zero length.\n\
+                tarn: no such command available in ngspice\n";
+    let lines = bench::voiding_lines(void);
+    println!("void log: {lines:?}");
+    assert_eq!(
+        lines,
+        [
+            "ERROR: internal",
+            "Error on line 4 : r2 a b",
+            "tran simulation(s) aborted",
+            "Warning from checkvalid: vector late is not available or has zero length.",
+            "tarn: no such command available in ngspice",
+        ]
+    );
 }
