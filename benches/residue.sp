@@ -66,8 +66,11 @@ bvinn vinn 0 v = {vcm} - v(x)/2
 * Each period's input is read at 99 ns, and its decision and residue at 190 ns. The trip point
 * lies between the least input decided high (above) and the greatest decided low (below). Each
 * branch's residue is extrapolated from its input to the far edge of that bracket with a slope of
-* 2, more than the gain of 56/29, so the peak is on the safe side. A search that never brackets
-* the trip point, or a run that stops early, prints no figure.
+* 2, more than the gain of 56/29, so the peak is on the safe side. The branch decided high must
+* end at -0.9 of the carry residue (28/29 Vref) or below, and the branch decided low at +0.9 of it
+* or above, because the magnitude alone also passes a dead stage or swapped reference gating. A
+* search that never brackets the trip point, a branch that ends short or on the wrong side, or a
+* run that stops early prints no figure.
 .control
 set num_threads=1
 set numdgt=7
@@ -109,13 +112,13 @@ while k lt cycles
   if decisions[k] eq 1
     if inputs[k] lt above
       let above = inputs[k]
-      let residue_above = abs(residues[k])
+      let end_above_vref = residues[k]
       let found_above = 1
     end
   else
     if inputs[k] gt below
       let below = inputs[k]
-      let residue_below = abs(residues[k])
+      let end_below_vref = residues[k]
       let found_below = 1
     end
   end
@@ -128,17 +131,31 @@ else
   if found_above*found_below eq 0
     echo "Error: residue: the trip point lies outside the search range of +-16 mV, so no figure is printed"
   else
-    let bracket = abs(above - below)
-    let peak_above_vref = residue_above + 2*bracket/vref[0]
-    let peak_below_vref = residue_below + 2*bracket/vref[0]
-    let trip_mv = 1000*(above + below)/2
-    let bracket_mv = 1000*bracket
-    print trip_mv bracket_mv peak_above_vref peak_below_vref
-    let peak_vref = peak_above_vref
-    if peak_below_vref gt peak_vref
-      let peak_vref = peak_below_vref
+    * Refuse a branch that ends short of 0.9 of the carry residue or on the wrong side
+    let bound = 0.9*28/29
+    let ends_kept = 1
+    if end_above_vref gt -bound
+      echo "Error: residue: the branch decided high ends at $&end_above_vref Vref, not at -0.869 Vref or below, so no figure is printed"
+      let ends_kept = 0
     end
-    print peak_vref
+    if end_below_vref lt bound
+      echo "Error: residue: the branch decided low ends at $&end_below_vref Vref, not at +0.869 Vref or above, so no figure is printed"
+      let ends_kept = 0
+    end
+
+    if ends_kept eq 1
+      let bracket = abs(above - below)
+      let peak_above_vref = -end_above_vref + 2*bracket/vref[0]
+      let peak_below_vref = end_below_vref + 2*bracket/vref[0]
+      let trip_mv = 1000*(above + below)/2
+      let bracket_mv = 1000*bracket
+      print trip_mv bracket_mv end_above_vref end_below_vref peak_above_vref peak_below_vref
+      let peak_vref = peak_above_vref
+      if peak_below_vref gt peak_vref
+        let peak_vref = peak_below_vref
+      end
+      print peak_vref
+    end
   end
 end
 .endc

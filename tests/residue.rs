@@ -29,15 +29,12 @@ fn run(
     figure: &str,
 ) -> Result<BTreeMap<String, Vec<f64>>, String> {
     let text = std::fs::read_to_string(STAND_IN).unwrap();
-    let line = text
-        .lines()
-        .find(|l| l.starts_with(".param offset"))
-        .unwrap()
-        .to_string();
     let mut values = vec![
         ("offset", "0"),
         ("gain", "{56/29}"),
         ("carry", "{28/29}"),
+        ("high_carry", "{carry}"),
+        ("low_carry", "{carry}"),
         ("delay", "1n"),
         ("complement_delay", "1n"),
     ];
@@ -45,8 +42,25 @@ fn run(
         let slot = values.iter_mut().find(|(n, _)| n == name).unwrap();
         slot.1 = value;
     }
+
+    // Write the parameters in place of the stand-in's own statement and its continuation lines
     let written: Vec<String> = values.iter().map(|(n, v)| format!("{n} = {v}")).collect();
-    let text = text.replace(&line, &format!(".param {}", written.join(" ")));
+    let mut lines: Vec<String> = Vec::new();
+    let mut in_statement = false;
+    for line in text.lines() {
+        if line.starts_with(".param offset") {
+            lines.push(format!(".param {}", written.join(" ")));
+            in_statement = true;
+        } else if !(in_statement && line.starts_with('+')) {
+            lines.push(line.to_string());
+            in_statement = false;
+        }
+    }
+    assert!(
+        lines.iter().any(|l| l.starts_with(".param offset")),
+        "{STAND_IN} has no .param offset line"
+    );
+    let text = lines.join("\n") + "\n";
     let views = scratch(case).join("views");
     std::fs::create_dir_all(&views).unwrap();
     std::fs::write(views.join("mx2_stage.spice"), text).unwrap();
@@ -61,26 +75,34 @@ fn run(
     )
 }
 
-/// The tracking search and the safe-side peak, by hand, for a stage with this trip point
-fn hand_peak(offset: f64, gain: f64, carry: f64) -> (f64, f64, f64) {
+/// Inputs of the tracking search's bracket by hand: the least decided high and the greatest decided low
+fn hand_bracket(offset: f64) -> (f64, f64) {
     let mut x = 0.0;
-    let mut above: Option<(f64, f64)> = None;
-    let mut below: Option<(f64, f64)> = None;
+    let mut above = f64::INFINITY;
+    let mut below = f64::NEG_INFINITY;
     for k in 0..7 {
         let high = x > offset;
-        let residue = gain * x - if high { carry } else { -carry };
-        if high && above.is_none_or(|(a, _)| x < a) {
-            above = Some((x, residue.abs()));
-        }
-        if !high && below.is_none_or(|(b, _)| x > b) {
-            below = Some((x, residue.abs()));
+        if high {
+            above = above.min(x);
+        } else {
+            below = below.max(x);
         }
         x -= 8e-3 / 2f64.powi(k) * if high { 1.0 } else { -1.0 };
     }
-    let ((a, ra), (b, rb)) = (above.unwrap(), below.unwrap());
-    let bracket = (a - b).abs();
-    (ra + 2.0 * bracket, rb + 2.0 * bracket, (a + b) / 2.0)
+    (above, below)
 }
+
+/// The tracking search and the safe-side peak, by hand, for a stage with this trip point
+fn hand_peak(offset: f64, gain: f64, carry: f64) -> (f64, f64, f64) {
+    let (above, below) = hand_bracket(offset);
+    let bracket = above - below;
+    let peak_above = carry - gain * above + 2.0 * bracket;
+    let peak_below = gain * below + carry + 2.0 * bracket;
+    (peak_above, peak_below, (above + below) / 2.0)
+}
+
+/// Least magnitude that the bench accepts at the end of each branch, in Vref
+const END_BOUND: f64 = 0.9 * 28.0 / 29.0;
 
 #[test]
 fn residue_peak_matches_the_hand_search_on_either_branch() {
@@ -133,9 +155,78 @@ fn residue_search_refuses_a_trip_point_out_of_its_reach() {
         let case = format!("outside{offset}");
         let error = run("residue", &case, &[("offset", offset)], "peak_vref").unwrap_err();
         println!("offset {offset}: {error}");
-        assert!(error.contains("prints no peak_vref"), "{error}");
+        assert!(error.contains("outside the search range"), "{error}");
         let log = std::fs::read_to_string(scratch(&case).join("run").join("run.log")).unwrap();
-        assert!(log.contains("outside the search range"));
+        assert!(!log.contains("peak_vref ="), "{log}");
+    }
+}
+
+#[test]
+fn residue_refuses_a_dead_stage_and_swapped_gating() {
+    // Stick the output at VCM, then swap the reference gating, so each branch ends short or on the wrong side
+    let cases: [(&str, &[(&str, &str)]); 2] = [
+        ("dead_stage", &[("gain", "0"), ("carry", "0")]),
+        ("swapped_gating", &[("carry", "{-28/29}")]),
+    ];
+    for (case, params) in cases {
+        let error = run("residue", case, params, "peak_vref").unwrap_err();
+        println!("{case}: {error}");
+        assert!(error.contains("the branch decided high ends at"), "{error}");
+        assert!(error.contains("the branch decided low ends at"), "{error}");
+        let log = std::fs::read_to_string(scratch(case).join("run").join("run.log")).unwrap();
+        assert!(!log.contains("peak_vref ="), "{log}");
+    }
+}
+
+#[test]
+fn residue_bounds_each_branch_at_0_9_of_the_carry() {
+    let (gain, carry) = (56.0 / 29.0, 28.0 / 29.0);
+    let (above, below) = hand_bracket(0.0);
+
+    // End one branch 0.002 Vref inside or outside the bound, and the other at the full carry
+    for (case, branch, step) in [
+        ("high_inside", "high", 0.002),
+        ("high_outside", "high", -0.002),
+        ("low_inside", "low", 0.002),
+        ("low_outside", "low", -0.002),
+    ] {
+        let end = END_BOUND + step;
+        let (high_carry, low_carry) = if branch == "high" {
+            (gain * above + end, carry)
+        } else {
+            (carry, end - gain * below)
+        };
+        let (high_text, low_text) = (format!("{high_carry}"), format!("{low_carry}"));
+        let params = [("high_carry", high_text.as_str()), ("low_carry", low_text.as_str())];
+        let result = run("residue", case, &params, "peak_vref");
+        let (end_above, end_below) = (gain * above - high_carry, gain * below + low_carry);
+        println!("{case}: ends {end_above:.6} and {end_below:.6} Vref by hand, bound {END_BOUND:.6}");
+
+        if step > 0.0 {
+            let figures = result.unwrap();
+            let bracket = above - below;
+            let hand = (-end_above + 2.0 * bracket).max(end_below + 2.0 * bracket);
+            let printed = figures["peak_vref"][0];
+            println!(
+                "{case}: printed ends {} and {}, peak {printed:.6}, by hand {hand:.6}",
+                figures["end_above_vref"][0], figures["end_below_vref"][0]
+            );
+            assert!((figures["end_above_vref"][0] - end_above).abs() < 2e-5, "{case}");
+            assert!((figures["end_below_vref"][0] - end_below).abs() < 2e-5, "{case}");
+            assert!((printed - hand).abs() < 2e-5, "{case}");
+        } else {
+            let error = result.unwrap_err();
+            println!("{case}: {error}");
+            let other = if branch == "high" { "low" } else { "high" };
+            assert!(
+                error.contains(&format!("the branch decided {branch} ends at")),
+                "{error}"
+            );
+            assert!(
+                !error.contains(&format!("the branch decided {other} ends at")),
+                "{error}"
+            );
+        }
     }
 }
 
@@ -210,9 +301,9 @@ fn decision_timing_refuses_a_trip_point_out_of_its_reach() {
         let case = format!("outside{offset}");
         let error = run("decision_timing", &case, &[("offset", offset)], "margin_ns").unwrap_err();
         println!("offset {offset}: {error}");
-        assert!(error.contains("prints no margin_ns"), "{error}");
+        assert!(error.contains("stayed on one side"), "{error}");
         let log = std::fs::read_to_string(scratch(&case).join("run").join("run.log")).unwrap();
-        assert!(log.contains("stayed on one side"));
+        assert!(!log.contains("margin_ns ="), "{log}");
     }
 }
 

@@ -1,7 +1,8 @@
 * Behavioural mx2_stage with a known trip point, gain, carry residue and decision delay
 
 .subckt mx2_stage VINP VINN VOUTP VOUTN D REFP REFN VCM PHI1 PHI1E PHI2 CAL DCAL PD IBIAS VDD VSS
-.param offset = 0 gain = {56/29} carry = {28/29} delay = 1n complement_delay = 1n
+.param offset = 0 gain = {56/29} carry = {28/29} high_carry = {carry} low_carry = {carry}
++ delay = 1n complement_delay = 1n
 
 * Track the comparison while PHI1E is high, and pass it on at the strobe to a hold that lasts
 * until the next strobe, as the comparator's SR latch does
@@ -26,7 +27,7 @@ ssample sampled input phi1e VSS latch
 csample sampled VSS 1p
 
 * Give the residue while PHI2 is high and VCM while it is low
-bresidue residue VSS v = v(phi2) > v(vdd)/2 ? gain*v(sampled) - (v(d) > v(vdd)/2 ? 1 : -1)*carry*v(refp, refn) : 0
+bresidue residue VSS v = v(phi2) > v(vdd)/2 ? gain*v(sampled) - (v(d) > v(vdd)/2 ? high_carry : -low_carry)*v(refp, refn) : 0
 boutp voutp VSS v = v(vcm) + v(residue)/2
 boutn voutn VSS v = v(vcm) - v(residue)/2
 .model latch sw vt=1.5 vh=0.1 ron=100 roff=1e15
