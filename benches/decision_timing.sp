@@ -1,4 +1,4 @@
-* mx2_stage decision timing bench, 0.5 mV past the trip point after an opposite decision
+* mx2_stage decision timing bench, 0.25 mV to 0.375 mV past the trip point after an opposite decision
 
 * Feed the supply, references, calibration inputs and bias
 .param vcm = 1.5
@@ -70,7 +70,7 @@ vhold_fall4 hold_fall4 0 pwl(0 0 3910n 0 3910.1n 3 3920n 3 3920.1n 0)
 * takes +0.3 V, and the next searches the falling one. Each search starts at zero and steps
 * against its last decision by half the step before, from 1 mV, so after five decisions its trip
 * point lies within 0.0625 mV of the searched input. Periods 20 to 23 then repeat the pattern with
-* the searched inputs moved 0.4375 mV past, so each timed decision is 0.375 mV to 0.5 mV past its
+* the searched inputs moved 0.3125 mV past, so each timed decision is 0.25 mV to 0.375 mV past its
 * trip point. Each input ramps over 1 ns from 150 ns of the period before.
 .param first = 1m
 .func ramp(t0) {min(max((time-t0)/1n, 0), 1)}
@@ -86,9 +86,13 @@ bx x 0 v = -0.3*((1 - ramp(150n)) + (ramp(750n) - ramp(950n)) + (ramp(1550n) - r
 + + (ramp(2550n) - ramp(2750n)) + (ramp(3350n) - ramp(3550n)))
 + + v(fall)*((ramp(550n) - ramp(750n)) + (ramp(1350n) - ramp(1550n)) + (ramp(2150n) - ramp(2350n))
 + + (ramp(2950n) - ramp(3150n)) + (ramp(3750n) - ramp(3950n)))
-+ + (v(rise) + 0.4375m)*(ramp(4150n) - ramp(4350n)) + (v(fall) - 0.4375m)*ramp(4550n)
++ + (v(rise) + 0.3125m)*(ramp(4150n) - ramp(4350n)) + (v(fall) - 0.3125m)*ramp(4550n)
 bvinp vinp 0 v = {vcm} + v(x)/2
 bvinn vinn 0 v = {vcm} - v(x)/2
+
+* Solve with a relative tolerance of 1e-4 and gear integration, because at the default of 1e-3
+* the decisions at ff_cold moved by more than 0.25 mV of input with the history of the run
+.option reltol=1e-4 method=gear
 
 * The margin of a timed period is the time from the later of D and its complement crossing half
 * the supply to PHI2 rising, 6 ns after the strobe. D is a port, and DB is the stage's own net that
@@ -127,8 +131,8 @@ meas tran x_fall find v(x) at=4699n
 if tstop lt 4799.9e-9
   echo "Error: decision_timing: the transient stopped at $&tstop s instead of 4.8 us, so no figure is printed"
 else
-  let trip_rise_mv = 1000*(x_rise - 0.4375e-3)
-  let trip_fall_mv = 1000*(x_fall + 0.4375e-3)
+  let trip_rise_mv = 1000*(x_rise - 0.3125e-3)
+  let trip_fall_mv = 1000*(x_fall + 0.3125e-3)
   let hysteresis_mv = trip_rise_mv - trip_fall_mv
   print trip_rise_mv trip_fall_mv hysteresis_mv
   if rise_high*(5 - rise_high)*fall_high*(5 - fall_high) eq 0

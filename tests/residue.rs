@@ -37,6 +37,8 @@ fn run(
         ("low_carry", "{carry}"),
         ("delay", "1n"),
         ("complement_delay", "1n"),
+        ("late_below", "0"),
+        ("late_delay", "10n"),
     ];
     for (name, value) in params {
         let slot = values.iter_mut().find(|(n, _)| n == name).unwrap();
@@ -304,6 +306,50 @@ fn decision_timing_refuses_a_trip_point_out_of_its_reach() {
         assert!(error.contains("stayed on one side"), "{error}");
         let log = std::fs::read_to_string(scratch(&case).join("run").join("run.log")).unwrap();
         assert!(!log.contains("margin_ns ="), "{log}");
+    }
+}
+
+#[test]
+fn decision_timing_times_0_25_to_0_375_mv_past_the_trip_point() {
+    // Put the trip point off the search's grid, so the timed decisions lie 0.345 mV (rising) and
+    // 0.28 mV (falling) past it, and make D late only below an overdrive
+    let late = hand_margin(10.0, 10.0);
+    let on_time = hand_margin(1.0, 1.0);
+    for (case, offset_mv, late_below, rise_late, fall_late) in [
+        ("late_below_0.375", 0.03, "0.375m", true, true),
+        ("late_below_0.25", 0.03, "0.25m", false, false),
+        ("late_below_0.3", 0.03, "0.3m", false, true),
+        ("late_below_0.3_mirrored", -0.03, "0.3m", true, false),
+    ] {
+        let offset = format!("{offset_mv}m");
+        let figures = run(
+            "decision_timing",
+            case,
+            &[("offset", &offset), ("late_below", late_below)],
+            "margin_ns",
+        )
+        .unwrap();
+        let (rise, fall, margin) = (
+            figures["rise_margin_ns"][0],
+            figures["fall_margin_ns"][0],
+            figures["margin_ns"][0],
+        );
+
+        // Read each timed input's overdrive back from its searched input, which the bench prints as its trip point
+        let rise_overdrive = figures["trip_rise_mv"][0] + 0.3125 - offset_mv;
+        let fall_overdrive = offset_mv - (figures["trip_fall_mv"][0] - 0.3125);
+        println!(
+            "{case}: overdrives {rise_overdrive:.4} mV rising, {fall_overdrive:.4} mV falling, \
+             margins {rise:.3} ns rising, {fall:.3} ns falling, {margin:.3} ns printed"
+        );
+        for overdrive in [rise_overdrive, fall_overdrive] {
+            assert!((0.25..=0.375).contains(&overdrive), "{case}: overdrive {overdrive} mV");
+        }
+        let expect = |is_late: bool| if is_late { late } else { on_time };
+        assert!((rise - expect(rise_late)).abs() < 0.1, "{case}: rising {rise}");
+        assert!((fall - expect(fall_late)).abs() < 0.1, "{case}: falling {fall}");
+        assert!((margin - rise.min(fall)).abs() < 1e-9, "{case}");
+        assert_eq!(margin < 0.0, rise_late || fall_late, "{case}: margin {margin}");
     }
 }
 
