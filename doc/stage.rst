@@ -270,7 +270,9 @@ The supply bench averages the VDD current over the third period, with the input 
 Residue at the carry
 ====================
 
-The peak_residue row holds the residue on both sides of the comparator's trip point at the major carry. The residue bench finds the trip point in one transient of seven periods by a tracking input. The first period takes zero input, and each later one steps the differential input against the last decision, by 8 mV and then by half the step before. Each period's residue is read at 190 ns in the same period as its decision, so a slow decision reaches the figure. After seven decisions the trip point lies in a bracket of 0.25 mV between the least input decided high and the greatest decided low. The residue of each branch is extrapolated from its input to the far edge of the bracket with a slope of 2, more than the stage gain, so the figure lies on the safe side. The bench prints ``peak_vref``, the larger of the two in units of the 1.0 V differential reference, and it prints no figure when the trip point lies beyond the search's reach of 15.75 mV.
+The peak_residue row holds the residue on both sides of the comparator's trip point at the major carry. The residue bench finds the trip point in one transient of seven periods by a tracking input. The first period takes zero input, and each later one steps the differential input against the last decision, by 8 mV and then by half the step before. Each period's residue is read at 190 ns in the same period as its decision, so a slow decision reaches the figure. After seven decisions the trip point lies in a bracket of 0.25 mV between the least input decided high and the greatest decided low. The residue of each branch is extrapolated from its input to the far edge of the bracket with a slope of 2, more than the stage gain, so the figure lies on the safe side. The bench prints ``peak_vref``, the larger of the two in units of the 1.0 V differential reference.
+
+Before it extrapolates, the bench checks the sign and size of each branch as read in its own period. The branch decided high must end at -0.869 Vref or below, and the branch decided low at +0.869 Vref or above, which is 0.9 of the carry residue of 28/29 Vref. A stage whose output is stuck at VCM, or whose reference gating is swapped, would otherwise pass the row by its magnitude alone. The bench prints no figure when a branch ends short of that bound or on the wrong side, or when the trip point lies beyond the search's reach of 15.75 mV. With C3 deleted (the planted fault delete_c3_tile), both branches still end near 1.0 Vref, so the fault fails by its figure. The bench then prints a peak of 1.0006 Vref at tt without mismatch and 1.0047 Vref with the mismatch of seed 1 (``signoff sim`` of 2026-12-21, schematic).
 
 The next stage's 56 units and 10 units for its comparator load each output behind switches that close in PHI2.
 
@@ -300,11 +302,13 @@ The worst sample leaves 0.0096 Vref (9.6 mV) to the specification's 0.98 Vref. T
 Decision timing
 ===============
 
-D and its complement DB gate the references, so both must be valid before PHI2 rises, 6 ns after the strobe. The slowest decision comes just past the trip point in a period that follows an opposite decision. The comparator's trip point can depend on the decision before, so the decision_timing bench searches it separately after each kind of decision. Every fourth period takes -0.3 V and the next one searches the rising decision, and every fourth from the third takes +0.3 V and the next one searches the falling decision. Each search starts at zero and halves its step from 1 mV, and after five decisions the trip point lies within 0.0625 mV of its searched input. Two more pairs of periods then put the input 0.4375 mV past each searched input, so each timed decision is 0.375 mV to 0.5 mV past its trip point.
+D and its complement DB gate the references, so both must be valid before PHI2 rises, 6 ns after the strobe. The slowest decision comes just past the trip point in a period that follows an opposite decision. The comparator's trip point can depend on the decision before, so the decision_timing bench searches it separately after each kind of decision. Every fourth period takes -0.3 V and the next one searches the rising decision, and every fourth from the third takes +0.3 V and the next one searches the falling decision. Each search starts at zero and halves its step from 1 mV, and after five decisions the trip point lies within 0.0625 mV of its searched input. Two more pairs of periods then put the input 0.3125 mV past each searched input, so each timed decision is 0.25 mV to 0.375 mV past its trip point. This is the harder end of the 0.25 mV to 0.5 mV that the project row names.
 
 The bench prints ``margin_ns``, the least time from the later of D and DB crossing half the supply to PHI2 rising. A late decision gives a negative margin. A decision that is still wrong 90 ns after PHI2 rises, or a search that stays on one side of its trip point beyond 1.875 mV, prints no figure. The project row decision_timing holds the margin at 0 ns or more.
 
-.. list-table:: Decision timing (``make verify`` of 2026-12-20)
+The bench solves with a relative tolerance of 1e-4 and gear integration, as the settle and startup benches do. At the default tolerance of 1e-3, the decisions at ff_cold moved by more than 0.25 mV of input with the history of the run, so the timed rising decision came out low and the bench printed no figure (``signoff sim`` of 2026-12-21).
+
+.. list-table:: Decision timing (``signoff sim`` of 2026-12-21, schematic)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -313,19 +317,19 @@ The bench prints ``margin_ns``, the least time from the later of D and DB crossi
      - ss_hot
      - ff_cold
    * - margin to PHI2 (ns)
-     - 3.97
-     - 3.30
-     - 4.44
+     - 3.928
+     - 3.231
+     - 4.415
    * - trip point after a low decision (mV)
      - +0.06
-     - +0.06
+     - -0.06
      - -0.06
    * - trip point after a high decision (mV)
      - -0.06
      - +0.06
-     - -0.19
+     - +0.06
 
-Note that the trip point after a high decision lies up to 0.125 mV lower at ff_cold, so the comparator keeps a small memory of its last decision. A single search through alternating decisions therefore does not give the trip point of a decision that follows an opposite one.
+Note that the two searches end one step (0.125 mV) apart at every corner, with the trip point after a high decision lower at tt and higher at ss_hot and ff_cold. Any memory that the comparator keeps of its last decision therefore lies within the resolution of the search. Each search still follows an opposite decision, because that is the case that the project row names.
 
 Op-amp start-up
 ===============
