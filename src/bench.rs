@@ -216,9 +216,10 @@ pub fn voiding_lines(log: &str) -> Vec<&str> {
         // That read prints an error or a warning that the vector is not available.
         let first = line.split_whitespace().next().unwrap_or("").trim_end_matches(':');
         let error = first.eq_ignore_ascii_case("error") && !line.starts_with("Error: measure ");
-        let aborted = line.contains("simulation(s) aborted") || line.ends_with("no such command available in ngspice");
+        let aborted = line.contains("simulation(s) aborted");
+        let unknown = line.ends_with("no such command available in ngspice");
         let missing = line.starts_with("Warning from checkvalid: vector") && line.contains("is not available");
-        if (error || aborted || missing) && !lines.contains(&line) {
+        if (error || aborted || unknown || missing) && !lines.contains(&line) {
             lines.push(line);
         }
     }
