@@ -278,6 +278,13 @@ pub fn run_ngspice(dir: &Path, deck: &str, run: &str) -> Result<(), String> {
     if !status.success() {
         return Err(format!("{run}: ngspice failed ({status}); see {}", log_path.display()));
     }
+
+    // Void a run whose log holds an ngspice error, as a bench run is
+    let text = std::fs::read_to_string(&log_path).map_err(|e| format!("{run}: cannot read run.log: {e}"))?;
+    let errors = crate::bench::voiding_lines(&text);
+    if !errors.is_empty() {
+        return Err(format!("{run}: ngspice reported {}; see {}", errors.join("; "), log_path.display()));
+    }
     Ok(())
 }
 

@@ -644,3 +644,16 @@ fn build_refuses_a_grid_it_could_not_read_back() {
     assert!(error.contains("asked for twice"), "{error}");
     assert!(!out.join("runs").exists(), "a run started");
 }
+
+#[test]
+fn sweep_runs_with_an_ngspice_error_are_void() {
+    let dir = scratch("voided");
+
+    // Pass a clean deck, then refuse one whose control block reads a vector that is not there
+    let clean = "* clean run\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n";
+    tables::run_ngspice(&dir.join("clean"), clean, "clean").unwrap();
+    let broken = "* broken run\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = v(absent)\nprint x\n.endc\n.end\n";
+    let error = tables::run_ngspice(&dir.join("broken"), broken, "broken").unwrap_err();
+    println!("{error}");
+    assert!(error.contains("ngspice reported"), "{error}");
+}
