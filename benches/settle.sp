@@ -81,11 +81,16 @@ xncmp voutp voutn nphi1e nd ndb pd nibias vdd 0 mx2_comparator
 
 * Each branch's error is |Vout(190 ns) - Vout(held)|, differential, where the held value is
 * read 500 ns after PHI2 rises in a run that holds PHI2 of that cycle. A held run follows the
-* same waveform as the clocked run until PHI2 would fall, so the run that holds cycle 1 also
-* gives both values at 190 ns. The settling time is the last time, from PHI2 rising to the next
+* same waveform as the clocked run until the next stage strobes, 94 ns after PHI2 rises, so the
+* run that holds cycle 1 also gives both values at 190 ns. The settling time is the last time, from PHI2 rising to the next
 * stage's strobe 94 ns later, at which
 * the error lies above the specification's 0.5 mV. A branch that does not reach its carry
 * side, or a run that stops early, prints no figure.
+* The largest error from 85 to 95 ns after PHI2 rises is read in each branch's held run,
+* because in a clocked run the next stage's comparator strobes at 94 ns and kicks the output
+* after the next stage has sampled. The drift is the change of the held value from 290 ns to
+* 500 ns after PHI2 rises, positive when it carries the held value away from the output at
+* 190 ns, so that the error then reads on the safe side. drift_mv is the lesser branch.
 .option reltol=1e-4 method=gear
 .control
 set num_threads=1
@@ -101,6 +106,21 @@ meas tran final0 find vd at=599n
 set final0 = "$&final0"
 set tstop0 = "$&tstop0"
 
+* Read the window and the drift of cycle 0 in its held run
+* Both are carried to the next run in millivolts, because a carried value keeps six digits.
+meas tran early0 find vd at=390n
+meas tran start0 find vd at=185n
+meas tran end0 find vd at=195n
+let distance0 = abs(vd - final0)
+let window0 = vecmax(distance0 * (time ge 185e-9) * (time le 195e-9))
+let edge0 = abs(start0 - final0)
+let window0 = (window0 gt edge0)*window0 + (window0 le edge0)*edge0
+let edge0 = abs(end0 - final0)
+let window0 = 1000*((window0 gt edge0)*window0 + (window0 le edge0)*edge0)
+let drift0 = 1000*(final0 - early0)
+set window0 = "$&window0"
+set drift0 = "$&drift0"
+
 * Hold PHI2 of cycle 1 and read both cycles
 alterparam hold0=0
 alterparam hold1=10u
@@ -111,6 +131,17 @@ let tstop1 = time[length(time)-1]
 meas tran final1 find vd at=799n
 meas tran residue0 find vd at=190n
 meas tran residue1 find vd at=390n
+
+* Read the window and the drift of cycle 1 in its held run
+meas tran early1 find vd at=590n
+meas tran start1 find vd at=385n
+meas tran end1 find vd at=395n
+let distance1 = abs(vd - final1)
+let window1 = vecmax(distance1 * (time ge 385e-9) * (time le 395e-9))
+let edge1 = abs(start1 - final1)
+let window1 = (window1 gt edge1)*window1 + (window1 le edge1)*edge1
+let edge1 = abs(end1 - final1)
+let window1 = (window1 gt edge1)*window1 + (window1 le edge1)*edge1
 
 let measured = 0
 if $tstop0 lt 599.9e-9
@@ -144,6 +175,20 @@ if measured eq 1
   let residue_low_v = residue0
   let residue_high_v = residue1
   print residue_low_v residue_high_v
+
+  * Take the larger window
+  let low_window_mv = $window0
+  let high_window_mv = 1000*window1
+  let window_mv = (low_window_mv gt high_window_mv)*low_window_mv + (low_window_mv le high_window_mv)*high_window_mv
+  print low_window_mv high_window_mv window_mv
+
+  * Sign each drift and take the lesser
+  let away0 = 2*(($final0) ge residue0) - 1
+  let away1 = 2*(final1 ge residue1) - 1
+  let low_drift_mv = away0*($drift0)
+  let high_drift_mv = 1000*away1*(final1 - early1)
+  let drift_mv = (low_drift_mv lt high_drift_mv)*low_drift_mv + (low_drift_mv ge high_drift_mv)*high_drift_mv
+  print low_drift_mv high_drift_mv drift_mv
 
   * Find the last time each branch lies outside 0.5 mV of its held value
   let miss0 = abs(vd - $final0) gt 0.5e-3
