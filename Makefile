@@ -6,7 +6,7 @@ SUITRA := target/release/suitra
 DESIGN := design/mx2_stage.toml
 CONFIG := signoff/mx2_stage.toml
 
-.PHONY: all tables size views verify stuck-study layout check-layout update-views doc-images test clean
+.PHONY: all tables size views verify stuck-study settle-study layout check-layout update-views doc-images test clean
 
 all: tables size views layout check-layout
 
@@ -33,6 +33,10 @@ verify: views
 # Start the op-amp core without its clamp, and the op-amp with it, from both rails
 stuck-study: views
 	$(SUITRA) --design $(DESIGN) study-stuck --config $(CONFIG) --views build/views
+
+# Run the settle bench and the stage against a real second stage at every corner
+settle-study: views
+	$(SUITRA) --design $(DESIGN) study-settle --config $(CONFIG) --views build/views
 
 # Write the GDS and LEF views
 layout: $(SUITRA)

@@ -9,6 +9,8 @@ use suitra::design::Design;
 use suitra::tables::{self, Device, Grid, Job};
 use suitra::{bench, comparator, gds, kit_facts, layout_check, lef, netlist, opamp, plots, stage, switches, verify};
 
+mod settle_study;
+
 #[derive(Parser)]
 #[command(
     name = "suitra",
@@ -117,6 +119,22 @@ enum Command {
         views: PathBuf,
         #[arg(long, default_value = "build/study")]
         out: PathBuf,
+    },
+    /// Run the settle bench and the stage against a real second stage at every corner
+    StudySettle {
+        #[arg(long, default_value = "signoff/mx2_stage.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "signoff/mx2_stage.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "study/settle_real_stage.sp")]
+        deck: PathBuf,
+        #[arg(long, default_value = "build/views")]
+        views: PathBuf,
+        #[arg(long, default_value = "build/study")]
+        out: PathBuf,
+        /// Parallel ngspice runs (default: every core)
+        #[arg(long)]
+        jobs: Option<usize>,
     },
     /// Run opamp_ac at one corner and draw the Bode plot of the op-amp and the amplify loop
     Bode {
@@ -601,6 +619,18 @@ fn run(cli: Cli) -> Result<bool, String> {
             }
             suitra::write_text(&out.join("stuck_state.txt"), &text)?;
             print!("{text}");
+            Ok(true)
+        }
+        Command::StudySettle {
+            config,
+            limits,
+            deck,
+            views,
+            out,
+            jobs,
+        } => {
+            let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+            settle_study::run(&config, &limits, &deck, &views, &out, workers)?;
             Ok(true)
         }
         Command::Bode {
