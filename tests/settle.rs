@@ -1,4 +1,4 @@
-//! Settle bench tests on a behavioural stage with a known ring and drift
+//! Settle bench and settling study tests on a behavioural stage with a known ring and drift
 
 use std::collections::BTreeMap;
 use std::f64::consts::PI;
@@ -8,6 +8,7 @@ use suitra::corners::{self, Corner};
 
 const STAND_IN: &str = "tests/cases/ringing_stage.sp";
 const DECK: &str = "benches/settle.sp";
+const STUDY: &str = "study/settle_real_stage.sp";
 const GAIN: f64 = 56.0 / 29.0;
 const CARRY: f64 = 28.0 / 29.0;
 const DELTA: f64 = 5e-3;
@@ -56,18 +57,22 @@ fn branch(ring: f64, drift: f64) -> Branch {
 struct Stand {
     low: Branch,
     high: Branch,
+    gain: f64,
     carry: f64,
     period: f64,
     tau: f64,
+    decision: f64,
 }
 
 fn stand(low: Branch, high: Branch) -> Stand {
     Stand {
         low,
         high,
+        gain: GAIN,
         carry: CARRY,
         period: 85e-9,
         tau: 40e-9,
+        decision: 1.0,
     }
 }
 
@@ -76,14 +81,18 @@ fn stand_in_text(s: &Stand) -> String {
     let text = std::fs::read_to_string(STAND_IN).unwrap();
     let line = |start: &str| text.lines().find(|l| l.starts_with(start)).unwrap().to_string();
     let (carry_line, ring_line) = (line(".param gain"), line(".param ring_low"));
-    text.replace(&carry_line, &format!(".param gain = {{56/29}} carry = {:e}", s.carry))
-        .replace(
-            &ring_line,
-            &format!(
-                ".param ring_low = {:e} ring_high = {:e} drift_low = {:e} drift_high = {:e} period = {:e} tau = {:e}",
-                s.low.ring, s.high.ring, s.low.drift, s.high.drift, s.period, s.tau
-            ),
-        )
+    text.replace(
+        &carry_line,
+        &format!(".param gain = {:e} carry = {:e}", s.gain, s.carry),
+    )
+    .replace(
+        &ring_line,
+        &format!(
+            ".param ring_low = {:e} ring_high = {:e} drift_low = {:e} drift_high = {:e} period = {:e} tau = {:e} \
+                 decision = {}",
+            s.low.ring, s.high.ring, s.low.drift, s.high.drift, s.period, s.tau, s.decision
+        ),
+    )
 }
 
 /// Run a deck on the stand-in, with the committed comparator as the next stage's
@@ -104,7 +113,7 @@ fn run(case: &str, s: &Stand) -> Result<BTreeMap<String, Vec<f64>>, String> {
 /// Differential residue of a branch at a time after PHI2 crosses half the supply
 fn residue(s: &Stand, low: bool, age: f64) -> f64 {
     let (sign, b) = if low { (1.0, s.low) } else { (-1.0, s.high) };
-    GAIN * sign * DELTA - sign * s.carry
+    s.gain * sign * DELTA - sign * s.carry
         + b.ring * (-age / s.tau).exp() * (2.0 * PI * age / s.period).cos()
         + b.drift * age
 }
@@ -220,44 +229,52 @@ fn log_holds(case: &str, text: &str) -> bool {
 fn carry_guard_refuses_every_figure_just_past_its_bound() {
     // The guard needs each residue beyond 0.9 of the carry, reached at a stand-in carry of 0.87862
     let still = branch(0.0, 0.0);
-    let inside = Stand {
-        carry: 0.8787,
-        ..stand(still, still)
-    };
-    let figures = run("carry_inside", &inside).unwrap();
-    println!("carry 0.8787: window_mv {}", figure(&figures, "window_mv"));
+    for (deck, name) in [(DECK, "bench"), (STUDY, "study")] {
+        let inside = Stand {
+            carry: 0.8787,
+            ..stand(still, still)
+        };
+        let case = format!("carry_inside_{name}");
+        let figures = run_deck(&case, &stand_in_text(&inside), Path::new(deck)).unwrap();
+        println!("{name}, carry 0.8787: window_mv {}", figure(&figures, "window_mv"));
 
-    let past = Stand {
-        carry: 0.8785,
-        ..stand(still, still)
-    };
-    let error = run("carry_past", &past).unwrap_err();
-    println!("carry 0.8785: {error}");
-    assert!(error.contains("prints no"), "{error}");
-    assert!(log_holds("carry_past", "not near the lower carry branch"));
-    assert!(log_holds("carry_past", "not near the upper carry branch"));
+        let past = Stand {
+            carry: 0.8785,
+            ..stand(still, still)
+        };
+        let case = format!("carry_past_{name}");
+        let error = run_deck(&case, &stand_in_text(&past), Path::new(deck)).unwrap_err();
+        println!("{name}, carry 0.8785: {error}");
+        assert!(error.contains("prints no"), "{error}");
+        assert!(log_holds(&case, "not near the lower carry branch"));
+        assert!(log_holds(&case, "not near the upper carry branch"));
+    }
 }
 
 #[test]
 fn run_length_guard_refuses_every_figure_just_past_its_bound() {
-    let deck = std::fs::read_to_string(DECK).unwrap();
     let text = stand_in_text(&stand(branch(1e-3, 100.0), branch(1e-3, 100.0)));
 
     // Stop each run just inside and just past the 0.1 ns that the guard allows
-    for (run_line, stop, refused) in [
-        ("tran 0.1n 600n 0 0.2n", "599.95n", false),
-        ("tran 0.1n 600n 0 0.2n", "599.85n", true),
-        ("tran 0.1n 800n 0 0.2n", "799.95n", false),
-        ("tran 0.1n 800n 0 0.2n", "799.85n", true),
+    for (deck, run_line, stop, refused) in [
+        (DECK, "tran 0.1n 600n 0 0.2n", "599.95n", false),
+        (DECK, "tran 0.1n 600n 0 0.2n", "599.85n", true),
+        (DECK, "tran 0.1n 800n 0 0.2n", "799.95n", false),
+        (DECK, "tran 0.1n 800n 0 0.2n", "799.85n", true),
+        (STUDY, "tran 0.1n 1000n 0 0.2n", "999.95n", false),
+        (STUDY, "tran 0.1n 1000n 0 0.2n", "999.85n", true),
+        (STUDY, "tran 0.1n 1200n 0 0.2n", "1199.95n", false),
+        (STUDY, "tran 0.1n 1200n 0 0.2n", "1199.85n", true),
     ] {
+        let text_of_deck = std::fs::read_to_string(deck).unwrap();
         let case = format!("stop_{stop}");
-        let planted = deck.replace(run_line, &format!("tran 0.1n {stop} 0 0.2n"));
-        assert_ne!(planted, deck, "the bench has no line {run_line}");
+        let planted = text_of_deck.replace(run_line, &format!("tran 0.1n {stop} 0 0.2n"));
+        assert_ne!(planted, text_of_deck, "{deck} has no line {run_line}");
         let path = scratch(&case).join("deck.sp");
         std::fs::write(&path, planted).unwrap();
         let result = run_deck(&case, &text, &path);
         println!(
-            "{run_line} stopped at {stop}: {:?}",
+            "{deck}: {run_line} stopped at {stop}: {:?}",
             result.as_ref().map(|f| f["window_mv"][0])
         );
         assert_eq!(result.is_err(), refused, "{case}");
@@ -273,8 +290,11 @@ fn garbled_or_missing_stage_fails() {
 
     // Cut the stand-in short, so its subcircuit never ends
     let cut = &text[..text.find(".model").unwrap()];
-    let error = run_deck("cut_short", cut, Path::new(DECK)).unwrap_err();
-    println!("cut short: {error}");
+    for (deck, case) in [(DECK, "cut_short_bench"), (STUDY, "cut_short_study")] {
+        let error = run_deck(case, cut, Path::new(deck)).unwrap_err();
+        println!("{deck}, stand-in cut short: {error}");
+        assert!(error.contains("ngspice failed"), "{error}");
+    }
 
     // Leave the stage out of the views
     let views = scratch("no_stage").join("views");
@@ -315,4 +335,118 @@ fn garbled_or_missing_stage_fails() {
         let error = bench::parse_figures(&log_with(name, None), &expected, "settle").unwrap_err();
         assert!(error.contains(&format!("prints no {name}")), "{error}");
     }
+}
+
+/// Run the study with the stand-in as both stages
+fn run_study(case: &str, s: &Stand) -> Result<BTreeMap<String, Vec<f64>>, String> {
+    let views = scratch(case).join("views");
+    std::fs::create_dir_all(&views).unwrap();
+    std::fs::write(views.join("mx2_stage.spice"), stand_in_text(s)).unwrap();
+    let cells = bench::views(&views).unwrap();
+    let mut expected: Vec<String> = FIGURES.iter().map(|s| s.to_string()).collect();
+    expected.extend(["stored_low_v".to_string(), "stored_high_v".to_string()]);
+    bench::run(
+        Path::new(STUDY),
+        &typical(),
+        &cells,
+        &scratch(case).join("run"),
+        &expected,
+    )
+}
+
+#[test]
+fn study_matches_the_hand_calculation_and_picks_in_either_order() {
+    // Read each branch of the first stage, whose output the stand-in's load does not move
+    let (first, second) = (branch(1e-3, 200.0), branch(0.6e-3, -300.0));
+    for (case, s) in [
+        ("study_hand", stand(first, second)),
+        ("study_swapped", stand(second, first)),
+    ] {
+        let figures = run_study(case, &s).unwrap();
+        let mut by_hand = Vec::new();
+        for (branch, low) in [("low", true), ("high", false)] {
+            let (error, window, drift) = hand(&s, low);
+            let printed = [
+                figure(&figures, &format!("{branch}_error_mv")),
+                figure(&figures, &format!("{branch}_window_mv")),
+                figure(&figures, &format!("{branch}_drift_mv")),
+            ];
+            println!(
+                "{case} {branch}: error {error:.5} mV, window {window:.5} mV, drift {drift:+.5} mV by hand; \
+                 printed {:.5}, {:.5}, {:+.5}",
+                printed[0], printed[1], printed[2]
+            );
+            for (value, got) in [error, window, drift].iter().zip(printed) {
+                assert!(
+                    (value - got).abs() < 1e-3,
+                    "{case} {branch}: {value} by hand, {got} printed"
+                );
+            }
+            by_hand.push((error, window, drift));
+        }
+
+        // Pick the larger error and window and the lesser drift
+        let (low, high) = (by_hand[0], by_hand[1]);
+        for (name, value) in [
+            ("error_mv", low.0.max(high.0)),
+            ("window_mv", low.1.max(high.1)),
+            ("drift_mv", low.2.min(high.2)),
+        ] {
+            assert!((figure(&figures, name) - value).abs() < 1e-3, "{case}: {name}");
+        }
+    }
+}
+
+/// Gain at which a still stand-in's second stage holds `stored` V after the first stage's carry residue
+fn gain_for_stored(stored: f64) -> f64 {
+    // The second stage holds g (carry - g delta) - carry, and the root near 1 is taken
+    let (a, b, c) = (-DELTA, CARRY, -CARRY - stored);
+    (-b + (b * b - 4.0 * a * c).sqrt()) / (2.0 * a)
+}
+
+#[test]
+fn study_refuses_a_second_stage_without_the_opposite_state_just_past_zero() {
+    let still = branch(0.0, 0.0);
+
+    // Hold the second stage's residue 1 mV either side of zero
+    for (stored, refused) in [(1e-3, false), (-1e-3, true)] {
+        let gain = gain_for_stored(stored);
+        let case = format!("stored_{stored}");
+        let result = run_study(
+            &case,
+            &Stand {
+                gain,
+                ..stand(still, still)
+            },
+        );
+        match &result {
+            Ok(figures) => {
+                let (low, high) = (figure(figures, "stored_low_v"), figure(figures, "stored_high_v"));
+                println!("gain {gain:.6}: stored {low:+.6} V and {high:+.6} V");
+                assert!((low - stored).abs() < 1e-4 && (high + stored).abs() < 1e-4, "{case}");
+            }
+            Err(error) => println!("gain {gain:.6}: {error}"),
+        }
+        assert_eq!(result.is_err(), refused, "{case}");
+        if refused {
+            assert!(log_holds(&case, "not a positive residue"), "{case}");
+            assert!(log_holds(&case, "not a negative residue"), "{case}");
+        }
+    }
+
+    // Turn the second stage's decisions against its residues
+    let flipped = Stand {
+        decision: -1.0,
+        ..stand(still, still)
+    };
+    let error = run_study("decision_flipped", &flipped).unwrap_err();
+    println!("decisions flipped: {error}");
+    assert!(log_holds(
+        "decision_flipped",
+        "before cycle 2 the second stage decided low"
+    ));
+    assert!(log_holds(
+        "decision_flipped",
+        "before cycle 3 the second stage decided high"
+    ));
 }

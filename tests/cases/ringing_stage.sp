@@ -2,12 +2,15 @@
 
 .subckt mx2_stage VINP VINN VOUTP VOUTN D REFP REFN VCM PHI1 PHI1E PHI2 CAL DCAL PD IBIAS VDD VSS
 .param gain = {56/29} carry = {28/29}
-.param ring_low = 0 ring_high = 0 drift_low = 0 drift_high = 0 period = 85n tau = 40n
+.param ring_low = 0 ring_high = 0 drift_low = 0 drift_high = 0 period = 85n tau = 40n decision = 1
 
 * Sample the input while PHI1E is high
 binput input VSS v = v(vinp, vinn)
 ssample sampled input phi1e VSS latch
 csample sampled VSS 1p
+
+* Decide high on a positive sample, or on a negative one when decision is -1
+bdecision d VSS v = decision*v(sampled) > 0 ? v(vdd) : 0
 
 * Count the time since PHI2 rose, 1 V per microsecond
 * The count grows with PHI2 over its edge, so it starts where PHI2 crosses half the supply, and it
