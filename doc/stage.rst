@@ -226,7 +226,20 @@ Settling
 
 The settle bench drives the stage 5 mV (differential) either side of the trip point in two periods, so the residues lie near both carry branches (-0.956 V and +0.956 V differential). The next stage's input network loads the outputs: C1 and C2 of 28 MIM units a side behind input switches as sized, its comparator, and its summing node held at VCM through a unity-gain switch. In the next stage's amplify phase its C1 is held at the opposite reference and its C2 at the opposite carry residue, so the output must move the largest stored charge.
 
-The error of each branch is the differential output at 90 ns after PHI2 rises, less its value 500 ns after PHI2 rises in a run that holds PHI2 high. The settling time is the last time before the next stage's strobe at which the output lies more than the specification's 0.5 mV from that held value.
+The error of each branch is the differential output at 90 ns after PHI2 rises, less its value 500 ns after PHI2 rises in a run that holds PHI2 high. The settling time is the last time before the next stage's strobe at which the output lies more than the specification's 0.5 mV from that held value. The bench prints two more figures, which no row judges:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Meaning
+   * - window_mv
+     - the largest error from 85 ns to 95 ns after PHI2 rises, the larger of the two branches
+   * - drift_mv
+     - the change of the held value from 290 ns to 500 ns after PHI2 rises, positive when it carries the held value away from the output at 190 ns, the lesser of the two branches
+
+Each figure is also printed for each branch (low_window_mv, high_window_mv, low_drift_mv, high_drift_mv). The window is read in each branch's held run, because in a clocked run the next stage's comparator strobes 94 ns after PHI2 rises and kicks the output by a few millivolts after the next stage has sampled. A positive drift makes the error read larger than the settling alone, so it lies on the safe side.
 
 .. figure:: images/mx2_stage_settle.png
 
@@ -244,10 +257,6 @@ The error of each branch is the differential output at 90 ns after PHI2 rises, l
      - tt
      - ss_hot
      - ff_cold
-   * - settling error at 190 ns (mV), limit 0.5
-     - 0.256
-     - 0.138
-     - 0.042
    * - settling time (ns), bar 1.50
      - 51.5 / 48.5
      - 64.9 / 73.5
@@ -263,9 +272,145 @@ The error of each branch is the differential output at 90 ns after PHI2 rises, l
 
 The predicted settling time is the step model's time to 0.5 mV with the amplify loop of each corner, plus the time constants of the reference and C2 feedback switches. The predicted supply current adds the op-amp, the comparator and the stage's two bias branches, scaled by the mirrors' errors read from the gm/ID tables, and the charge of the switch gates and drivers once a period.
 
-Note that the held value is not only the settled residue. While PHI2 is held, the CMFB is not refreshed, and the output common mode creeps up by about 0.17 V in 500 ns at tt through the clamp's continuous sense path. The differential gain changes with the common mode by about 1.5 mV per volt, so the tt error of 0.26 mV is mostly this creep and reads on the safe side. The common mode also rings for about 100 ns after PHI2 rises, and the differential output follows it by a few tenths of a millivolt.
-
 The supply bench averages the VDD current over the third period, with the input alternating between +0.3 V and -0.3 V. The figure includes the 10 uA that the IBIAS sink draws through the stage's diode.
+
+A real next stage
+-----------------
+
+``make settle-study`` runs the settle bench and the deck study/settle_real_stage.sp at the three corners and prints them side by side. The deck loads the stage with a second mx2_stage, whose outputs carry 66 MIM units a side. It runs four periods with the input 5 mV above, below, above and below the trip point, and it measures the last two. The second stage then holds its own residue of the period before, 0.88 V of the opposite sign, with its C1 at the opposite reference, and the deck refuses a figure when it does not. Each branch is read as in the settle bench against its own held run.
+
+.. list-table:: Settle bench and real second stage (``suitra study-settle`` of 2026-12-21)
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure (mV)
+     - tt, bench
+     - tt, real
+     - ss_hot, bench
+     - ss_hot, real
+     - ff_cold, bench
+     - ff_cold, real
+   * - error at 190 ns (error_mv), limit 0.5
+     - 0.256
+     - 0.209
+     - 0.138
+     - 0.363
+     - 0.042
+     - 0.043
+   * - largest error from 185 ns to 195 ns (window_mv)
+     - 0.296
+     - 0.261
+     - 0.261
+     - 0.436
+     - 0.054
+     - 0.052
+   * - drift of the held value (drift_mv)
+     - +0.0430
+     - +0.0424
+     - +0.0424
+     - +0.0340
+     - +0.0125
+     - +0.0123
+
+Note that at ss_hot the real second stage reads 0.363 mV against the bench's 0.138 mV, so the bench's network is not the heaviest load there. Most of the difference comes from the second stage's sample phase, in which its summing nodes are held by its own op-amp in unity-gain connection instead of by VCM. The stage's load is then the second stage's 56 units in series with the output impedance of that loop. A copy of the second stage whose unity-gain switches tie its summing nodes to VCM reads 0.195 mV, and a copy with four times the CMFB fingers in the second stage alone reads 0.352 mV (the study deck at ss_hot on copies of the second stage, 2026-12-21).
+
+The drift of the held value
+---------------------------
+
+The held value is not only the settled residue. While PHI2 is held, the CMFB is not refreshed, and the output common mode creeps up through the clamp's continuous sense path. The differential output follows, and the held value drifts by the figures of drift_mv. The drift is positive on both branches at every corner, so it reads on the safe side. Extrapolated linearly from 90 ns to 500 ns after PHI2 rises, it makes up about 0.08 mV of the tt error of 0.26 mV. The rest, about 0.17 mV, is the ring of the CMFB loop.
+
+The ring of the CMFB loop
+-------------------------
+
+After slewing, the output common mode swings by about 40 mV, and the CMFB loop pulls it back with a ring of about 75 ns period at ss_hot and 60 ns at tt. The differential output follows by a few tenths of a millivolt. At ss_hot the error swings from -0.54 mV at 71 ns to +0.33 mV at 103 ns after PHI2 rises, so 90 ns falls on the steep side of that swing (probes of the bench's held run, 2026-12-21). The loop's second pole lies at VLOAD, the gate of the first-stage loads, where the CMFB diode (one finger carrying 5 uA) drives the gates of both loads, eleven fingers of 9.245/2 in all.
+
+Copies of the op-amp that change only the CMFB loop show the cause. Each was run through the settle bench at ss_hot with ``suitra bench settle --views``.
+
+.. list-table:: Settle bench at ss_hot on copies of mx2_opamp (``suitra bench settle`` of 2026-12-21)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Copy
+     - error_mv
+     - window_mv
+     - drift_mv
+     - ring
+   * - as drawn
+     - 0.138
+     - 0.261
+     - +0.042
+     - 75 ns period
+   * - 10 MIM units from VLOAD to VSS
+     - 0.867
+     - 1.009
+     - -0.022
+     - 110 ns period, larger
+   * - 8 MIM units from VC to VSS, half the loop gain
+     - 0.259
+     - 0.332
+     - -0.046
+     - none, one slow overshoot
+   * - CMFB tail, pair and diode with twice the fingers
+     - 0.128
+     - 0.146
+     - +0.043
+     - one overshoot at 97 ns
+   * - CMFB tail, pair and diode with four times the fingers
+     - 0.063
+     - 0.086
+     - +0.043
+     - none
+
+A slower pole at VLOAD slows and enlarges the ring, and a lower loop gain removes it. Four times the fingers in the CMFB tail (XM8, 8 fingers), pair (XM9 and XM10, 4 fingers each) and diode (XM11, 4 fingers) keep the ratio of the pair's gm to the diode's, so the loop gain stays, while the pole at VLOAD, four times the diode's gm over 14 fingers of gate instead of 11, moves up by about three times. That copy damps the ring at every corner for 30 uA more supply current (table). The change is not made, because in that copy the decision_timing bench prints no figure at ff_cold (D is still high 90 ns after PHI2 rises in its last timed period) and the noise bench refuses its operating point at ff_cold (the amplify copy's summing nodes sit 2.5 mV from their outputs). With the ring, the settling error stays within the specification's 0.5 mV at every corner, with the bench and with the real second stage.
+
+.. list-table:: Copy with four times the CMFB fingers (``suitra bench --views`` and ``suitra study-settle --views`` of 2026-12-21)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - error_mv, bench / real stage
+     - 0.110 / 0.091
+     - 0.063 / 0.220
+     - 0.064 / 0.057
+   * - window_mv, bench / real stage
+     - 0.113 / 0.106
+     - 0.086 / 0.242
+     - 0.067 / 0.060
+   * - supply current (mA)
+     - 0.835
+     - 0.844
+     - 0.866
+   * - op-amp DC gain (dB)
+     - 88.8
+     - 83.7
+     - 90.7
+   * - power-down current (uA)
+     - 0.084
+     - 0.114
+     - 0.072
+   * - op-amp recovery in opamp_start (ns)
+     - 660
+     - 815
+     - 805
+   * - start-up time (us)
+     - 0.99
+     - 1.19
+     - 0.99
+   * - peak residue without mismatch (Vref)
+     - 0.9660
+     - 0.9659
+     - 0.9659
+   * - decision timing margin (ns)
+     - 3.95
+     - 3.30
+     - no figure
+   * - input-referred noise (uV rms)
+     - 166.6
+     - 161.8
+     - no figure
 
 Residue at the carry
 ====================

@@ -50,7 +50,7 @@ pub fn run(config: &Path, limits: &Path, deck: &Path, views: &Path, out: &Path, 
     );
     let results = bench::run_all(&queue, &cells, &expected, jobs);
 
-    // Print every run, and fail on the first that gave no figures
+    // Print every run that gave figures, and fail on the rest
     let mut text = String::from("corner    load         error_mv  window_mv   drift_mv  (low / high)\n");
     let mut failures = Vec::new();
     for ((job, load), result) in queue.iter().zip(loads).zip(results) {
