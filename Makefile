@@ -17,7 +17,7 @@ SIZE_SOURCES := $(TABLE_SOURCES) src/main.rs src/design.rs src/kit_facts.rs src/
 TABLES := build/gmid/swept
 SIZING := build/sizing/mx2_stage.json
 
-.PHONY: all tables size views verify stuck-study layout check-layout update-views doc-images test clean
+.PHONY: all tables size views verify stuck-study settle-study layout check-layout update-views doc-images test clean
 .DELETE_ON_ERROR:
 
 all: size views layout check-layout
@@ -48,6 +48,10 @@ verify: views
 # Start the op-amp core without its clamp, and the op-amp with it, from both rails
 stuck-study: views
 	$(SUITRA) --design $(DESIGN) study-stuck --config $(CONFIG) --views build/views
+
+# Run the settle bench and the stage against a real second stage at every corner
+settle-study: views
+	$(SUITRA) --design $(DESIGN) study-settle --config $(CONFIG) --views build/views
 
 # Write the GDS and LEF views
 layout: $(SUITRA)
