@@ -45,9 +45,8 @@ vnphi1e nphi1e 0 pwl(0 0 100n 0 100.5n {vdd} 194n {vdd} 194.5n 0 300n 0 300.5n {
 + {794n+hold2+hold3} {vdd} {794.5n+hold2+hold3} 0)
 xnext voutp voutn noutp noutn nd refp refn vcm phi2 nphi1e phi1 cal dcal pd ibias2 vdd 0 mx2_stage
 
-* Load the second stage with the next stage's 56 units and 10 units of comparator a side
-xloadp noutp vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=66 m=66
-xloadn noutn vcm sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=66 m=66
+* Load the second stage with the next stage's input and comparator, as sized
+xload noutp noutn vcm mx2_output_load
 
 * Each branch is read in its own held run, which follows the clocked waveform until the second
 * stage strobes 94 ns after PHI2 rises. The error is |Vout(190 ns) - Vout(held)|, differential,

@@ -95,12 +95,13 @@ fn stand_in_text(s: &Stand) -> String {
     )
 }
 
-/// Run a deck on the stand-in, with the committed comparator as the next stage's
+/// Run a deck on the stand-in, with the committed comparator as the next stage's and the committed loads
 fn run_deck(case: &str, stage_text: &str, deck: &Path) -> Result<BTreeMap<String, Vec<f64>>, String> {
     let views = scratch(case).join("views");
     std::fs::create_dir_all(&views).unwrap();
     std::fs::write(views.join("mx2_stage.spice"), stage_text).unwrap();
     std::fs::copy("views/mx2_comparator.spice", views.join("mx2_comparator.spice")).unwrap();
+    std::fs::copy("views/mx2_loads.spice", views.join("mx2_loads.spice")).unwrap();
     let cells = bench::views(&views).unwrap();
     let expected: Vec<String> = FIGURES.iter().map(|s| s.to_string()).collect();
     bench::run(deck, &typical(), &cells, &scratch(case).join("run"), &expected)
@@ -337,11 +338,12 @@ fn garbled_or_missing_stage_fails() {
     }
 }
 
-/// Run the study with the stand-in as both stages
+/// Run the study with the stand-in as both stages and the committed loads
 fn run_study(case: &str, s: &Stand) -> Result<BTreeMap<String, Vec<f64>>, String> {
     let views = scratch(case).join("views");
     std::fs::create_dir_all(&views).unwrap();
     std::fs::write(views.join("mx2_stage.spice"), stand_in_text(s)).unwrap();
+    std::fs::copy("views/mx2_loads.spice", views.join("mx2_loads.spice")).unwrap();
     let cells = bench::views(&views).unwrap();
     let mut expected: Vec<String> = FIGURES.iter().map(|s| s.to_string()).collect();
     expected.extend(["stored_low_v".to_string(), "stored_high_v".to_string()]);
