@@ -11,6 +11,9 @@ vcal cal 0 0
 vdcal dcal 0 0
 iib ibias 0 dc 10u
 
+* Carry the ideal carry residue of the loads view into the control block
+vcarry carry_ref 0 {mx2_carry}
+
 * Run seven periods of the clock
 vphi1 phi1 0 pulse({vdd} 0 96n 0.5n 0.5n 103.5n 200n)
 vphi1e phi1e 0 pulse({vdd} 0 94n 0.5n 0.5n 105.5n 200n)
@@ -59,8 +62,8 @@ bvinn vinn 0 v = {vcm} - v(x)/2
 * Each period's input is read at 99 ns, and its decision and residue at 190 ns. The trip point
 * lies between the least input decided high (above) and the greatest decided low (below). Each
 * branch's residue is extrapolated from its input to the far edge of that bracket with a slope of
-* 2, more than the gain of 56/29, so the peak is on the safe side. The branch decided high must
-* end at -0.9 of the carry residue (28/29 Vref) or below, and the branch decided low at +0.9 of it
+* 2, more than the stage gain, so the peak is on the safe side. The branch decided high must
+* end at -0.9 of the carry residue (C1/(C2 + C3) Vref) or below, and the branch decided low at +0.9 of it
 * or above, because the magnitude alone also passes a dead stage or swapped reference gating. A
 * search that never brackets the trip point, a branch that ends short or on the wrong side, or a
 * run that stops early prints no figure.
@@ -125,7 +128,7 @@ else
     echo "Error: residue: the trip point lies outside the search range of +-16 mV, so no figure is printed"
   else
     * Refuse a branch that ends short of 0.9 of the carry residue or on the wrong side
-    let bound = 0.9*28/29
+    let bound = 0.9*v(carry_ref)[0]
     let ends_kept = 1
     if end_above_vref gt -bound
       echo "Error: residue: the branch decided high ends at $&end_above_vref Vref, not at -0.869 Vref or below, so no figure is printed"

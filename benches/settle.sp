@@ -3,7 +3,7 @@
 * Feed the supply, references, calibration inputs and bias
 .param vcm = 1.5
 .param delta = 5m
-.param carry = {28/29*0.5}
+.param carry = {mx2_carry*0.5}
 vvdd vdd 0 {vdd}
 vvcm vcm 0 {vcm}
 vrefp refp 0 {vcm+0.5}
@@ -12,6 +12,9 @@ vpd pd 0 0
 vcal cal 0 0
 vdcal dcal 0 0
 iib ibias 0 dc 10u
+
+* Carry the ideal carry residue of the loads view into the control block
+vcarry carry_ref 0 {mx2_carry}
 
 * Run two periods of the clock: cycle 0 ends below the carry, cycle 1 above it
 * Raising hold0 or hold1 keeps PHI2 of that cycle high past the end of the run, so the
@@ -131,7 +134,7 @@ else
 end
 
 * Refuse a branch on the wrong side of the carry
-let carry_v = 2*28/29*0.5
+let carry_v = v(carry_ref)[0]
 if residue0 gt -0.9*carry_v
   echo "Error: settle: cycle 0 ended at $&residue0 V, not near the lower carry branch"
   let measured = 0

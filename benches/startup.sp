@@ -11,6 +11,10 @@ vdcal dcal 0 0
 vinp vinp 0 {vcm+0.15}
 vinn vinn 0 {vcm-0.15}
 
+* Carry the ideal gain and carry residue of the loads view into the control block
+vgain gain_ref 0 {mx2_gain}
+vcarry carry_ref 0 {mx2_carry}
+
 * Release PD at 0 ns, so the operating point lies in power-down
 * Each IBIAS source is off while PD is high, as the bias generator powers down with the stage,
 * because a sink left on pulls the opened pin below VSS.
@@ -44,7 +48,7 @@ xloadb voutp_b voutn_b vcm mx2_output_load
 * last period of the run. Its time runs from the start of the PD release to 190 ns of that period.
 * A stuck start holds a constant residue (0 V with both outputs at a rail), which that rule alone
 * takes as valid. A start whose output common mode in the last period lies more than 0.2 V from
-* VCM, or whose residue lies more than 20 mV from the ideal (56 x 0.3 V - 28 x 1 V)/29 = -0.386 V,
+* VCM, or whose residue lies more than 20 mV from the ideal gain x 0.3 V - carry x 1 V (-0.386 V),
 * is therefore stuck, and so is a start whose only valid period is the last. A stuck start gets
 * the run length and its stuck flag is 1.
 * Every test is written as "inside", so a NaN counts as outside.
@@ -86,6 +90,10 @@ else
     let cmb = (v(voutp_b)+v(voutn_b))/2 - v(vcm)
     set tend = "$&tstop"
 
+    * Keep the ideal residue of the charge balance, which the resampled plot does not hold
+    let ideal = v(gain_ref)[0]*0.3 - v(carry_ref)[0]*1
+    set ideal = "$&ideal"
+
     * Resample onto a 0.5 ns grid of 400 points a period
     linearize rsa rsb cma cmb
     let periods = 15
@@ -120,9 +128,8 @@ else
       end
 
       * Flag a copy that has not begun or whose only valid period is the last
-      let ideal = (56*0.3-28*1)/29
-      let runa = (abs(cma[last]) le 0.2) and (abs(enda-ideal) le 0.02) and (bada lt periods-2)
-      let runb = (abs(cmb[last]) le 0.2) and (abs(endb-ideal) le 0.02) and (badb lt periods-2)
+      let runa = (abs(cma[last]) le 0.2) and (abs(enda-$ideal) le 0.02) and (bada lt periods-2)
+      let runb = (abs(cmb[last]) le 0.2) and (abs(endb-$ideal) le 0.02) and (badb lt periods-2)
       let stuck_vdd = 1-runa
       let stuck_vss = 1-runb
 

@@ -411,6 +411,15 @@ pub fn loads(design: &Design, op: &Sizing, sizing: &stage::Sizing, comparator_un
         sizing.source
     );
 
+    // Give the benches' guards the stage's ideal gain and carry residue of the charge balance
+    let (c1, c2, c3) = (caps.c1_units, caps.c2_units, caps.c3_units);
+    if c2 + c3 == 0 {
+        return Err("C2 and C3 hold no unit, so the stage has no feedback capacitor".into());
+    }
+    out += "\n** Ideal gain (C1 + C2)/(C2 + C3) and carry residue C1/(C2 + C3) of the stage, in units of Vref\n";
+    out += &format!(".param mx2_gain = {{{}/{}}}\n", c1 + c2, c2 + c3);
+    out += &format!(".param mx2_carry = {{{c1}/{}}}\n", c2 + c3);
+
     // Write one transmission gate of each sized switch
     for kind in LOAD_SWITCHES {
         let switch = sizing.switch(kind)?;

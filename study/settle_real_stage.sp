@@ -13,6 +13,9 @@ vdcal dcal 0 0
 iib ibias 0 dc 10u
 iib2 ibias2 0 dc 10u
 
+* Carry the ideal carry residue of the loads view into the control block
+vcarry carry_ref 0 {mx2_carry}
+
 * Run four periods of the clock: the input lies above the trip point in cycles 0 and 2 and below
 * it in cycles 1 and 3. Cycles 0 and 1 give the second stage its own stored state, and cycles 2
 * and 3 are measured. Raising hold2 or hold3 keeps PHI2 of that cycle high past the end of the
@@ -140,7 +143,7 @@ else
 end
 
 * Refuse a branch on the wrong side of the carry
-let carry_v = 2*28/29*0.5
+let carry_v = v(carry_ref)[0]
 if $residue2 gt -0.9*carry_v
   echo "Error: settle_real_stage: cycle 2 ended at $residue2 V, not near the lower carry branch"
   let measured = 0

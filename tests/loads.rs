@@ -393,6 +393,23 @@ fn resized_stage_reaches_every_deck_through_its_views() {
         assert!(moved.iter().any(|m| *m == role), "{role} did not move");
     }
 
+    // Give the decks' guards the copy's ideal gain and carry residue, and let no deck keep the old ratios
+    let text = std::fs::read_to_string(&loads_path).unwrap();
+    let (c1, c2, c3) = (C1_UNITS, C2_UNITS, design.capacitors.c3_units);
+    for line in [
+        format!(".param mx2_gain = {{{}/{}}}", c1 + c2, c2 + c3),
+        format!(".param mx2_carry = {{{c1}/{}}}", c2 + c3),
+    ] {
+        println!("{line}");
+        assert!(text.lines().any(|l| l == line), "{} lacks {line}", loads_path.display());
+    }
+    for deck in decks() {
+        let text = std::fs::read_to_string(&deck).unwrap();
+        for ratio in ["28/29", "56/29", "56*", "28*"] {
+            assert!(!text.contains(ratio), "{} writes the ratio {ratio} itself", deck.display());
+        }
+    }
+
     // Compose every deck on the copy's views and follow its instances into the loads view
     let cells = bench::views(&copy.views).unwrap();
     let tt = locked_corners().into_iter().find(|c| c.name == "tt").unwrap();
