@@ -1,6 +1,8 @@
 //! Comparator sizing and verify tests
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use suitra::bench;
 use suitra::comparator::{self, Constants, Devices, LoadCurve, Prediction, Sizing};
 use suitra::corners::{self, Corner};
 use suitra::design::Design;
@@ -592,4 +594,252 @@ fn miss_keys_name_the_comparator_cell() {
         report.miss_keys(),
         vec!["suitra:verify:mx2_comparator:offset_sigma".to_string()]
     );
+}
+
+const STAND_IN: &str = "tests/cases/behavioural_comparator.sp";
+
+/// Figures that the tests read from a run of the comparator bench
+const BENCH_FIGURES: [&str; 6] = [
+    "offset_mv",
+    "trip_low_mv",
+    "trip_high_mv",
+    "decision_rise_ns",
+    "decision_fall_ns",
+    "decision_ns",
+];
+
+fn typical() -> Corner {
+    locked_corners().into_iter().find(|c| c.name == "tt").unwrap()
+}
+
+/// Run the comparator bench at tt on the behavioural comparator with its parameters set
+fn run_stand_in(case: &str, params: &[(&str, &str)]) -> Result<BTreeMap<String, Vec<f64>>, String> {
+    let text = std::fs::read_to_string(STAND_IN).unwrap();
+    let line = text
+        .lines()
+        .find(|l| l.starts_with(".param trip_first"))
+        .unwrap()
+        .to_string();
+    let mut values = vec![
+        ("trip_first", "0"),
+        ("trip_low", "0"),
+        ("trip_high", "0"),
+        ("rise_product", "1p"),
+        ("fall_product", "0.6p"),
+        ("forget", "1"),
+    ];
+    for (name, value) in params {
+        let slot = values.iter_mut().find(|(n, _)| n == name).unwrap();
+        slot.1 = value;
+    }
+    let written: Vec<String> = values.iter().map(|(n, v)| format!("{n} = {v}")).collect();
+    let text = text.replace(&line, &format!(".param {}", written.join(" ")));
+    let views = scratch(&format!("stand_in_{case}")).join("views");
+    std::fs::create_dir_all(&views).unwrap();
+    std::fs::write(views.join("mx2_comparator.spice"), text).unwrap();
+    let expected: Vec<String> = BENCH_FIGURES.iter().map(|f| f.to_string()).collect();
+    println!("running the comparator bench on the behavioural comparator: {case}");
+    bench::run(
+        Path::new("benches/comparator.sp"),
+        &typical(),
+        &bench::views(&views).unwrap(),
+        &scratch(&format!("stand_in_{case}")).join("run"),
+        &expected,
+    )
+}
+
+fn run_log(case: &str) -> String {
+    std::fs::read_to_string(scratch(&format!("stand_in_{case}")).join("run").join("run.log")).unwrap()
+}
+
+/// Trip point of the bench's first search: both ends of +-16 mV, then 11 halvings
+fn hand_first(trip: f64) -> f64 {
+    let (mut lo, mut hi) = (-16e-3, 16e-3);
+    for _ in 0..11 {
+        let next = (lo + hi) / 2.0;
+        if next > trip {
+            hi = next;
+        } else {
+            lo = next;
+        }
+    }
+    (lo + hi) / 2.0
+}
+
+/// Trip point of a search after an opposite decision: 4 halvings of +-0.25 mV about the first
+/// trip point, or nothing when every try falls on one side
+fn hand_after(centre: f64, trip: f64) -> Option<f64> {
+    let (mut lo, mut hi) = (centre - 0.25e-3, centre + 0.25e-3);
+    let (mut high, mut low) = (false, false);
+    for _ in 0..4 {
+        let next = (lo + hi) / 2.0;
+        if next > trip {
+            hi = next;
+            high = true;
+        } else {
+            lo = next;
+            low = true;
+        }
+    }
+    (high && low).then_some((lo + hi) / 2.0)
+}
+
+/// Decision time by hand: the stand-in's hold closes as PHI1E passes 1.4 V on its 0.5 ns fall,
+/// and D then moves with a time constant of the product over the overdrive to 10% of its new rail
+fn hand_decision_ns(product: f64, overdrive: f64, vdd: f64) -> f64 {
+    let hold_ns = 0.5 * (vdd / 2.0 - 1.4) / vdd;
+    hold_ns + 1e9 * product / overdrive * 10f64.ln()
+}
+
+#[test]
+fn decisions_are_timed_past_the_trip_point_after_each_opposite_decision() {
+    let vdd = typical().vdd;
+    let (first, low, high) = (0.1e-3, -0.05e-3, 0.2e-3);
+
+    // Make the rising decision the slower, then the falling one
+    for (case, rise_product, fall_product) in [("rise_slower", 1e-12, 0.6e-12), ("fall_slower", 0.6e-12, 1e-12)] {
+        let figures = run_stand_in(
+            case,
+            &[
+                ("trip_first", "0.1m"),
+                ("trip_low", "-0.05m"),
+                ("trip_high", "0.2m"),
+                ("rise_product", &format!("{rise_product}")),
+                ("fall_product", &format!("{fall_product}")),
+            ],
+        )
+        .unwrap();
+        let figure = |name: &str| figures[name][0];
+
+        // Hold the three trip points to the hand searches
+        let centre = hand_first(first);
+        let (after_low, after_high) = (hand_after(centre, low).unwrap(), hand_after(centre, high).unwrap());
+        println!(
+            "{case}: trip points {:.6}, {:.6} after low, {:.6} after high mV, by hand {:.6}, {:.6}, {:.6}",
+            figure("offset_mv"),
+            figure("trip_low_mv"),
+            figure("trip_high_mv"),
+            centre * 1e3,
+            after_low * 1e3,
+            after_high * 1e3
+        );
+        assert!((figure("offset_mv") - centre * 1e3).abs() < 1e-5);
+        assert!((figure("trip_low_mv") - after_low * 1e3).abs() < 1e-5);
+        assert!((figure("trip_high_mv") - after_high * 1e3).abs() < 1e-5);
+
+        // Time each decision at 0.5 mV past the moved trip point, not past the first one
+        let timed = [
+            (
+                "decision_rise_ns",
+                rise_product,
+                after_low + 0.5e-3 - low,
+                centre + 0.5e-3 - low,
+            ),
+            (
+                "decision_fall_ns",
+                fall_product,
+                high - (after_high - 0.5e-3),
+                high - (centre - 0.5e-3),
+            ),
+        ];
+        for (name, product, overdrive, old_overdrive) in timed {
+            let hand = hand_decision_ns(product, overdrive, vdd);
+            let old = hand_decision_ns(product, old_overdrive, vdd);
+            println!(
+                "  {name} = {:.4}: by hand {hand:.4} at {:.4} mV of overdrive, {old:.4} at the first trip point's {:.4} mV",
+                figure(name),
+                overdrive * 1e3,
+                old_overdrive * 1e3
+            );
+            assert!((figure(name) - hand).abs() < 0.02, "{case} {name}");
+            assert!((figure(name) - old).abs() > 0.4, "{case} {name}");
+        }
+
+        // Report the slower decision in either order
+        let slower = figure("decision_rise_ns").max(figure("decision_fall_ns"));
+        println!(
+            "  decision_ns = {:.4}, the slower being {slower:.4}",
+            figure("decision_ns")
+        );
+        assert_eq!(figure("decision_ns"), slower);
+        let expected = if case == "rise_slower" {
+            "decision_rise_ns"
+        } else {
+            "decision_fall_ns"
+        };
+        assert_eq!(figure("decision_ns"), figure(expected));
+    }
+}
+
+#[test]
+fn search_after_an_opposite_decision_refuses_a_trip_point_out_of_its_reach() {
+    // Reach 0.219 mV either way of the first trip point, 0.1016 mV here
+    let centre = hand_first(0.1e-3);
+    let figures = run_stand_in(
+        "inside",
+        &[("trip_first", "0.1m"), ("trip_low", "-0.11m"), ("trip_high", "0.31m")],
+    )
+    .unwrap();
+    let (low, high) = (figures["trip_low_mv"][0], figures["trip_high_mv"][0]);
+    println!("inside: trip points {low:.6} mV after low, {high:.6} mV after high, set at -0.11 and 0.31 mV");
+    assert!((low - hand_after(centre, -0.11e-3).unwrap() * 1e3).abs() < 1e-5);
+    assert!((high - hand_after(centre, 0.31e-3).unwrap() * 1e3).abs() < 1e-5);
+
+    // Refuse a trip point just past either end, each in its own search
+    for (case, low, high, side) in [
+        ("below", "-0.125m", "0.2m", "-1.0 V"),
+        ("above", "-0.05m", "0.33m", "1.0 V"),
+    ] {
+        let error = run_stand_in(case, &[("trip_first", "0.1m"), ("trip_low", low), ("trip_high", high)]).unwrap_err();
+        println!("{case}: {error}");
+        assert!(error.contains("prints no trip_"), "{error}");
+        let log = run_log(case);
+        let reason = format!("after the opposite decision of {side} lies beyond 0.219 mV");
+        assert!(log.contains(&reason), "{case}");
+        assert!(!log.contains("decision_ns ="), "{case}");
+    }
+}
+
+#[test]
+fn missing_or_garbled_bench_output_fails() {
+    // Refuse a decision that D does not hold until the next strobe
+    let error = run_stand_in("forget", &[("trip_first", "0.1m"), ("forget", "30n")]).unwrap_err();
+    println!("forget: {error}");
+    assert!(error.contains("prints no trip_"), "{error}");
+    let log = run_log("forget");
+    assert!(log.contains("Error: D did not hold the opposite decision of -1.0 V"));
+    assert!(!log.contains("decision_ns ="));
+
+    // Refuse logs that lack a figure or print one that is not a finite number
+    let mut rows = bench::figures_of(Path::new("signoff/mx2_stage.toml"), "comparator").unwrap();
+    rows.sort();
+    assert_eq!(rows, ["decision_ns", "offset_mv"]);
+    let expected: Vec<String> = verify::COMPARATOR_FIGURES.iter().map(|f| f.to_string()).collect();
+    assert!(rows.iter().all(|r| expected.contains(r)));
+    let whole = "offset_mv = 0.1\ntrip_low_mv = 0.1\ntrip_high_mv = 0.1\ndecision_rise_ns = 1.5\n\
+                 decision_fall_ns = 1.3\ndecision_ns = 1.5\n";
+    let cases = [
+        (
+            "cut",
+            whole.replace("decision_fall_ns = 1.3\ndecision_ns = 1.5\n", ""),
+            "prints no decision_",
+        ),
+        (
+            "letters",
+            whole.replace("decision_ns = 1.5", "decision_ns = x"),
+            "is not a number",
+        ),
+        (
+            "nan",
+            whole.replace("decision_rise_ns = 1.5", "decision_rise_ns = nan"),
+            "not a finite number",
+        ),
+        ("empty", String::new(), "prints no"),
+    ];
+    assert!(bench::parse_figures(whole, &expected, "whole").is_ok());
+    for (name, log, reason) in cases {
+        let error = bench::parse_figures(&log, &expected, name).unwrap_err();
+        println!("  {name}: {error}");
+        assert!(error.contains(reason), "{error}");
+    }
 }
