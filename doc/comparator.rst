@@ -120,21 +120,25 @@ The bench benches/comparator.sp runs unchanged under ``suitra verify``, ``suitra
      - Meaning
    * - offset_mv
      - trip point, found by halving a bracket of +-16 mV in 11 steps after checking both ends, one period from the operating point per try, within one ngspice run (so a mismatch sample keeps its devices)
+   * - trip_low_mv, trip_high_mv
+     - trip point after a full-scale low and after a full-scale high decision, each found by halving a bracket of +-0.25 mV about offset_mv in 4 steps, one run of two periods per try whose first period takes the opposite decision
    * - decision_ns
-     - strobe to D within 10% of its new rail, with the input 0.5 mV past the trip point in a period that follows a full-scale opposite decision, the larger of the rising and falling decision
+     - strobe to D within 10% of its new rail, with the input 0.5 mV past trip_low_mv (rising) or trip_high_mv (falling) in a period that follows a full-scale opposite decision, the larger of the rising and falling decision (decision_rise_ns and decision_fall_ns)
    * - kickback_mv
      - largest disturbance of either input from its source, from one strobe through the latch's reset to the next strobe, with the sources behind 51 kOhm (the op-amp's largest output resistance) and no load capacitance
    * - kickback_diff_mv, kickback_strobe_mv
      - the same as a differential disturbance, and its value at the second strobe
 
-A try of the search counts only if D and DB both lie within 10% of a rail 14 ns after the strobe, and the bench stops with an error line if a try gives no decision or if the trip point lies outside the bracket. The final bracket is 15.6 uV wide. D and DB are each loaded with 20 fF, the input of two gates.
+A try of any search counts only if D and DB both lie within 10% of a rail 14 ns after the strobe. A try after an opposite decision also needs D on the opposite rail 4 ns before its strobe. The bench stops with an error line if a try gives no decision, if offset_mv lies outside its bracket, or if all tries of a search after an opposite decision fall on one side, which happens when that trip point lies more than 0.219 mV from offset_mv. The final bracket of offset_mv is 15.6 uV wide, and that of each later search 31.3 uV. D and DB are each loaded with 20 fF, the input of two gates.
+
+The searches after an opposite decision run with a step of 0.05 ns. In runs of their tries at ff_cold outside the project (2026-12-21), a step of 0.09 ns or more let the decisions near the trip point flip back and forth over about 0.1 mV, while 0.08 ns and less gave one clean trip point. Their first strobe comes at 14 ns instead of 94 ns, because the operating point already holds the full-scale input, and the same runs found the same trip points with either lead at 1 uV steps. The search of offset_mv keeps ngspice's default step of 0.1 ns.
 
 The specification's row comparator_offset takes 3 sigma of offset_mv over 30 mismatch samples at tt. The project row comparator_decision holds decision_ns to 5.0 ns at every corner, because D must be valid before PHI2 rises 6 ns after the strobe and the reference gating needs its own gate delay.
 
 Results
 =======
 
-The figures below come from ``make test`` of 2026-12-20 (signoff's spec check on the schematic, and ``suitra verify``).
+The figures below come from ``signoff sim`` of 2026-12-21 on the schematic, at each corner and over the 30 samples at tt. Its offsets and kickback are those of ``make test`` of 2026-12-20, because the search of offset_mv and the kickback run are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -146,8 +150,16 @@ The figures below come from ``make test`` of 2026-12-20 (signoff's spec check on
      - ff_cold
    * - decision time (ns)
      - 1.55
-     - 2.21
-     - 1.12
+     - 2.22
+     - 1.11
+   * - trip point after a low decision (mV)
+     - -0.008
+     - -0.008
+     - +0.008
+   * - trip point after a high decision (mV)
+     - -0.008
+     - -0.008
+     - +0.008
    * - offset without mismatch (mV)
      - +0.008
      - +0.008
@@ -167,6 +179,8 @@ The figures below come from ``make test`` of 2026-12-20 (signoff's spec check on
 
 Over the 30 samples at tt the offset has a mean of -0.07 mV and a sigma of 0.78 mV, so 3 sigma is 2.35 mV against the specification's 17.5 mV, and the worst sample is 1.41 mV against the residue boundary's 5.0 mV.
 
+The trip points after a low and after a high decision fall in the same 31.3 uV bracket at every corner and in every sample at tt, so the bench resolves no hysteresis. Over the samples they lie within 0.05 mV of offset_mv. At ff_cold they lie within 0.03 mV of zero while offset_mv reads -0.133 mV, because the default step of the first search lets its decisions near the trip point flip. The bench of ``make test`` of 2026-12-20 placed the timed inputs about offset_mv, so at ff_cold it timed the rising decision about 0.36 mV past the trip point after a low decision and found 1.12 ns.
+
 .. image:: images/mx2_comparator_offset.png
 
 The single-ended kickback is large because the sources have no capacitance. In the stage the input node also holds C1 and C2 of the stage (3 pF per side) and the previous op-amp's load, so the same charge moves it by far less. The differential kickback has decayed to a few microvolts by the next strobe.
@@ -180,7 +194,7 @@ The waveform shows the decision at ss_hot. PHI1E falls at 294 ns, the latch's li
 Predicted against simulated
 ===========================
 
-``suitra verify`` compares the offset sigma of the 30 samples (bar 1.30), the preamplifier gain from an AC run of the preamplifier (bar 1.20), and prints the input capacitance and the decision time with their factors. Each cell gives the predicted and the simulated figure, with the factor between them.
+``suitra verify`` compares the offset sigma of the 30 samples (bar 1.30), the preamplifier gain from an AC run of the preamplifier (bar 1.20), and prints the input capacitance and the decision time with their factors. Each cell gives the predicted and the simulated figure, with the factor between them. The figures come from ``make test`` of 2026-12-20, except the simulated decision times, which come from ``signoff sim`` of 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -204,8 +218,8 @@ Predicted against simulated
      - 495 / 502 (1.014)
    * - decision time (ns)
      - 0.62 / 1.55 (2.51)
-     - 0.81 / 2.21 (2.73)
-     - 0.45 / 1.12 (2.50)
+     - 0.81 / 2.22 (2.74)
+     - 0.45 / 1.11 (2.48)
 
 The offset sigma of the 30 fixed samples misses its bar by a little, and signoff/pending lists it. A run of the bench over seeds 31 to 90 outside the project (same netlist, 60 samples) gave a sigma of 1.06 mV, a factor of 1.03 on the prediction, so the first 30 draws read low rather than the sizing high. The decision time is predicted 2.5 to 2.7 times short. The prediction takes the regeneration with the full gm of the cross pairs at mid-rail, while the limited tail slows the NMOS side, so it is only a guide.
 
