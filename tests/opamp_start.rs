@@ -1,6 +1,7 @@
 //! Op-amp start-up bench tests
 
 use std::collections::BTreeMap;
+use std::f64::consts::PI;
 use std::path::{Path, PathBuf};
 use std::sync::{Condvar, Mutex};
 use suitra::bench;
@@ -9,21 +10,49 @@ use suitra::corners::{self, Corner};
 const DECK: &str = "benches/opamp_start.sp";
 const VCM: f64 = 1.5;
 const RUN_NS: f64 = 5000.0;
+const PERIOD_NS: f64 = 200.0;
 const CM_BAND: f64 = 0.010;
 const DIFF_BAND: f64 = 0.005;
 
+/// Mean differential output of the last period above which a copy is latched, in V
+const DIFF_BOUND: f64 = 0.050;
+
+/// Points of the deck's grid in one period, and periods in the run
+const POINTS: usize = 400;
+const PERIODS: usize = 25;
+
 /// Figures that every good run must print
-const FIGURES: [&str; 6] = [
+const FIGURES: [&str; 10] = [
     "recover_vdd_ns",
     "recover_vss_ns",
     "recover_ns",
     "stuck_vdd",
     "stuck_vss",
     "run_ns",
+    "cm_vdd_mv",
+    "cm_vss_mv",
+    "diff_vdd_mv",
+    "diff_vss_mv",
 ];
 
 /// Least time that a test model never reaches, in ns
 const NEVER_NS: f64 = 1e9;
+
+/// Rail at which a copy of the bench starts
+#[derive(Clone, Copy)]
+enum Rail {
+    Vdd,
+    Vss,
+}
+
+impl Rail {
+    fn name(self) -> &'static str {
+        match self {
+            Rail::Vdd => "vdd",
+            Rail::Vss => "vss",
+        }
+    }
+}
 
 /// Behaviour of a macro-model of mx2_opamp
 #[derive(Clone, Copy)]
@@ -36,6 +65,11 @@ struct Model {
     tau_vss_ns: f64,
     /// Final output common mode against VCM, in V
     cm_final: f64,
+    /// Differential output of the copy that starts at VDD, and of the one at VSS, held from the start, in V
+    diff_vdd: f64,
+    diff_vss: f64,
+    /// Common-mode ripple from the start, in V, which falls by 3 each period and peaks near mid-period
+    ripple: f64,
     /// Late step of the common mode, in V
     cm_step: f64,
     /// Late step of the differential output, in V
@@ -55,6 +89,9 @@ impl Model {
             tau_vdd_ns,
             tau_vss_ns,
             cm_final: 0.0,
+            diff_vdd: 0.0,
+            diff_vss: 0.0,
+            ripple: 0.0,
             cm_step: 0.0,
             diff_step: 0.0,
             step_ns: 2000.0,
@@ -67,7 +104,14 @@ impl Model {
         let starts_high = "(v(s) > v(vcm))";
         let start = format!("({starts_high} ? {}n : {}n)", self.start_vdd_ns, self.start_vss_ns);
         let tau = format!("({starts_high} ? {}n : {}n)", self.tau_vdd_ns, self.tau_vss_ns);
+        let diff = format!("({starts_high} ? {} : {})", self.diff_vdd / 2.0, self.diff_vss / 2.0);
         let ramp = format!("min(max((time-{}n)/1n, 0), 1)", self.step_ns);
+        let since = format!("(time-{start})");
+        let ripple = format!(
+            "{}*u({since})*exp(-{since}*{}/{PERIOD_NS}n)*sin({PI}*{since}/{PERIOD_NS}n)*sin({PI}*{since}/{PERIOD_NS}n)",
+            self.ripple,
+            3f64.ln()
+        );
         let blow = if self.blows_up { " + u(time-2u)*1e40" } else { "" };
         let (cm, half) = (self.cm_step, self.diff_step / 2.0);
         format!(
@@ -81,13 +125,94 @@ impl Model {
              cm m vss 1n\n\
              bm vss m i=(time <= 0)*(v(outp)-v(m)) + u(time-{start})*1n*(v(vcm)+{final}-v(m))/{tau}\n\
              * Drive both outputs stiffly, so the bench's load does not change the waveform\n\
-             bp op vss v=v(m) + ({cm} + {half})*{ramp}{blow}\n\
-             bn on vss v=v(m) + ({cm} - {half})*{ramp}\n\
+             bp op vss v=v(m) + ({cm} + {half})*{ramp} + {ripple} + {diff}{blow}\n\
+             bn on vss v=v(m) + ({cm} - {half})*{ramp} + {ripple} - {diff}\n\
              rp op outp 1\n\
              rn on outn 1\n\
              .ends\n",
             final = self.cm_final,
         )
+    }
+
+    /// Common mode against VCM and differential output of one copy at t_ns, from the model's own equations
+    fn outputs(&self, rail: Rail, vdd: f64, t_ns: f64) -> (f64, f64) {
+        let (held, start, tau, diff) = match rail {
+            Rail::Vdd => (vdd, self.start_vdd_ns, self.tau_vdd_ns, self.diff_vdd),
+            Rail::Vss => (0.0, self.start_vss_ns, self.tau_vss_ns, self.diff_vss),
+        };
+        let target = VCM + self.cm_final;
+        let m = if t_ns <= start {
+            held
+        } else {
+            target + (held - target) * (-(t_ns - start) / tau).exp()
+        };
+        let ramp = ((t_ns - self.step_ns) / 1.0).clamp(0.0, 1.0);
+        let since = t_ns - start;
+        let ripple = if since >= 0.0 {
+            self.ripple * (-since * 3f64.ln() / PERIOD_NS).exp() * (PI * since / PERIOD_NS).sin().powi(2)
+        } else {
+            0.0
+        };
+        (m + self.cm_step * ramp + ripple - VCM, self.diff_step * ramp + diff)
+    }
+}
+
+/// Recovery of one copy as the deck reads it, worked out from the model's own equations
+struct Reading {
+    time_ns: f64,
+    stuck: bool,
+    /// Last point of the grid that lies outside a band, the reading that jumps by a period
+    last_outside_ns: f64,
+}
+
+/// Read a copy by the deck's rule, placing each period's peak at the latest point within `tie` of it
+fn read_by_rule(model: &Model, rail: Rail, vdd: f64, tie: f64) -> Reading {
+    let time = |i: usize| i as f64 * PERIOD_NS / POINTS as f64;
+    let samples: Vec<(f64, f64)> = (0..PERIODS * POINTS)
+        .map(|i| model.outputs(rail, vdd, time(i)))
+        .collect();
+    let last = (PERIODS - 1) * POINTS;
+
+    // Take each period's peak error against the last period, in units of the bands
+    let mut peaks = Vec::new();
+    let mut last_outside_ns: f64 = 0.0;
+    for k in 0..PERIODS - 1 {
+        let errors: Vec<f64> = (0..POINTS)
+            .map(|j| {
+                let (cm, diff) = samples[k * POINTS + j];
+                let (cm_end, diff_end) = samples[last + j];
+                ((cm - cm_end).abs() / CM_BAND).max((diff - diff_end).abs() / DIFF_BAND)
+            })
+            .collect();
+        let peak = errors.iter().cloned().fold(0.0, f64::max);
+        let at = (0..POINTS)
+            .filter(|&j| errors[j] >= peak - tie)
+            .map(|j| time(k * POINTS + j))
+            .fold(0.0, f64::max);
+        for (j, e) in errors.iter().enumerate() {
+            if *e > 1.0 {
+                last_outside_ns = last_outside_ns.max(time(k * POINTS + j));
+            }
+        }
+        peaks.push((peak, at));
+    }
+
+    // Interpolate the logarithm of the peak from the last period outside a band to the next
+    let time_ns = match peaks.iter().rposition(|(peak, _)| *peak > 1.0) {
+        None => 0.0,
+        Some(k) => {
+            let (peak, at) = peaks[k];
+            let (next, next_at) = peaks.get(k + 1).copied().unwrap_or((0.0, time(PERIODS * POINTS - 1)));
+            let next = next.max(0.001);
+            at + (next_at - at) * peak.ln() / (peak.ln() - next.ln())
+        }
+    };
+    let mean = |pick: fn(&(f64, f64)) -> f64| samples[last..].iter().map(pick).sum::<f64>() / POINTS as f64;
+    let (cm, diff) = (mean(|s| s.0), mean(|s| s.1));
+    Reading {
+        time_ns,
+        stuck: cm.abs() > 0.2 || diff.abs() > DIFF_BOUND || time_ns >= RUN_NS - 1000.0,
+        last_outside_ns,
     }
 }
 
@@ -175,7 +300,8 @@ fn crossing_ns(start_ns: f64, tau_ns: f64, distance: f64, band: f64) -> f64 {
 }
 
 /// Check a recovered copy against the time computed by hand, within the 0.5 ns grid and the 1 ns step
-fn assert_recovered(figures: &BTreeMap<String, Vec<f64>>, rail: &str, hand_ns: f64) {
+fn assert_recovered(figures: &BTreeMap<String, Vec<f64>>, rail: Rail, hand_ns: f64) {
+    let rail = rail.name();
     let time = figure(figures, &format!("recover_{rail}_ns"));
     let stuck = figure(figures, &format!("stuck_{rail}"));
     println!("  {rail}: {time} ns against {hand_ns:.2} ns by hand, stuck flag {stuck}");
@@ -186,8 +312,31 @@ fn assert_recovered(figures: &BTreeMap<String, Vec<f64>>, rail: &str, hand_ns: f
     );
 }
 
+/// Check a recovered copy against the deck's rule applied to the model's equations
+///
+/// Where a period's peak is flat, the deck takes its latest point within 0.001 of the band. The
+/// equations are read with the peak's own point and with every point within 0.01, and the deck's
+/// figure must lie between the two readings.
+fn assert_read_by_rule(figures: &BTreeMap<String, Vec<f64>>, model: &Model, rail: Rail, vdd: f64) -> f64 {
+    let sharp = read_by_rule(model, rail, vdd, 0.0);
+    let flat = read_by_rule(model, rail, vdd, 0.01);
+    let (low, high) = (sharp.time_ns.min(flat.time_ns), sharp.time_ns.max(flat.time_ns));
+    let name = rail.name();
+    let time = figure(figures, &format!("recover_{name}_ns"));
+    let stuck = figure(figures, &format!("stuck_{name}"));
+    println!("  {name}: {time} ns against {low:.2} to {high:.2} ns by the rule, stuck flag {stuck}");
+    assert!(!sharp.stuck && !flat.stuck, "the rule reads the {name} copy as stuck");
+    assert_eq!(stuck, 0.0, "the {name} copy is flagged stuck");
+    assert!(
+        time > low - 1.5 && time < high + 1.5,
+        "the {name} copy recovers at {time} ns, not within {low:.2} to {high:.2} ns"
+    );
+    time
+}
+
 /// Check a copy that has not recovered within the run
-fn assert_stuck(figures: &BTreeMap<String, Vec<f64>>, rail: &str) {
+fn assert_stuck(figures: &BTreeMap<String, Vec<f64>>, rail: Rail) {
+    let rail = rail.name();
     let time = figure(figures, &format!("recover_{rail}_ns"));
     let stuck = figure(figures, &format!("stuck_{rail}"));
     println!("  {rail}: {time} ns, stuck flag {stuck}");
@@ -201,16 +350,22 @@ fn known_exponentials_give_their_hand_times_and_the_longer_one() {
     let vdd = tt().vdd;
 
     // Let the VDD copy relax slower
-    let figures = run("vdd_slower", &Model::relaxing(100.0, 60.0)).unwrap();
-    assert_recovered(&figures, "vdd", crossing_ns(200.0, 100.0, vdd - VCM, CM_BAND));
-    assert_recovered(&figures, "vss", crossing_ns(200.0, 60.0, VCM, CM_BAND));
+    let model = Model::relaxing(100.0, 60.0);
+    let figures = run("vdd_slower", &model).unwrap();
+    assert_recovered(&figures, Rail::Vdd, crossing_ns(200.0, 100.0, vdd - VCM, CM_BAND));
+    assert_recovered(&figures, Rail::Vss, crossing_ns(200.0, 60.0, VCM, CM_BAND));
     assert_eq!(figure(&figures, "recover_ns"), figure(&figures, "recover_vdd_ns"));
     assert!(figure(&figures, "recover_vdd_ns") > figure(&figures, "recover_vss_ns") + 100.0);
 
+    // Check that the rule reads an exponential exactly
+    let rule = read_by_rule(&model, Rail::Vdd, vdd, 0.001).time_ns;
+    println!("  the rule reads {rule:.2} ns from the equations");
+    assert!((rule - crossing_ns(200.0, 100.0, vdd - VCM, CM_BAND)).abs() < 0.01);
+
     // Let the VSS copy relax slower
     let figures = run("vss_slower", &Model::relaxing(60.0, 100.0)).unwrap();
-    assert_recovered(&figures, "vdd", crossing_ns(200.0, 60.0, vdd - VCM, CM_BAND));
-    assert_recovered(&figures, "vss", crossing_ns(200.0, 100.0, VCM, CM_BAND));
+    assert_recovered(&figures, Rail::Vdd, crossing_ns(200.0, 60.0, vdd - VCM, CM_BAND));
+    assert_recovered(&figures, Rail::Vss, crossing_ns(200.0, 100.0, VCM, CM_BAND));
     assert_eq!(figure(&figures, "recover_ns"), figure(&figures, "recover_vss_ns"));
     assert!(figure(&figures, "recover_vss_ns") > figure(&figures, "recover_vdd_ns") + 100.0);
 }
@@ -225,8 +380,8 @@ fn a_copy_that_never_leaves_its_rail_is_stuck_for_the_whole_run() {
         ..Model::relaxing(60.0, 60.0)
     };
     let figures = run("stuck_at_vdd", &model).unwrap();
-    assert_stuck(&figures, "vdd");
-    assert_recovered(&figures, "vss", crossing_ns(200.0, 60.0, VCM, CM_BAND));
+    assert_stuck(&figures, Rail::Vdd);
+    assert_recovered(&figures, Rail::Vss, crossing_ns(200.0, 60.0, VCM, CM_BAND));
     assert_eq!(figure(&figures, "recover_ns"), RUN_NS);
 
     // Hold the VSS copy at its rail
@@ -235,9 +390,75 @@ fn a_copy_that_never_leaves_its_rail_is_stuck_for_the_whole_run() {
         ..Model::relaxing(60.0, 60.0)
     };
     let figures = run("stuck_at_vss", &model).unwrap();
-    assert_recovered(&figures, "vdd", crossing_ns(200.0, 60.0, vdd - VCM, CM_BAND));
-    assert_stuck(&figures, "vss");
+    assert_recovered(&figures, Rail::Vdd, crossing_ns(200.0, 60.0, vdd - VCM, CM_BAND));
+    assert_stuck(&figures, Rail::Vss);
     assert_eq!(figure(&figures, "recover_ns"), RUN_NS);
+}
+
+#[test]
+fn a_copy_latched_apart_is_stuck() {
+    let vdd = tt().vdd;
+
+    // Latch the VDD copy with OUTP at VDD and OUTN at VSS, so its common mode ends 150 mV from VCM
+    let latched = Model {
+        cm_final: vdd / 2.0 - VCM,
+        diff_vdd: vdd,
+        diff_vss: vdd,
+        ..Model::relaxing(60.0, 60.0)
+    };
+    let figures = run("latched_apart", &latched).unwrap();
+    println!("  final common mode {} mV", figure(&figures, "cm_vdd_mv"));
+    assert!(figure(&figures, "cm_vdd_mv").abs() < 200.0);
+    assert_stuck(&figures, Rail::Vdd);
+    assert_stuck(&figures, Rail::Vss);
+
+    // Latch one copy at a time the other way round
+    for (name, diff_vdd, diff_vss) in [("latched_vdd_copy", -vdd, 0.0), ("latched_vss_copy", 0.0, -vdd)] {
+        let model = Model {
+            diff_vdd,
+            diff_vss,
+            ..Model::relaxing(60.0, 60.0)
+        };
+        let figures = run(name, &model).unwrap();
+        if diff_vdd != 0.0 {
+            assert_stuck(&figures, Rail::Vdd);
+            assert_recovered(&figures, Rail::Vss, crossing_ns(200.0, 60.0, VCM, CM_BAND));
+        } else {
+            assert_recovered(&figures, Rail::Vdd, crossing_ns(200.0, 60.0, vdd - VCM, CM_BAND));
+            assert_stuck(&figures, Rail::Vss);
+        }
+        assert_eq!(figure(&figures, "recover_ns"), RUN_NS);
+    }
+}
+
+#[test]
+fn a_final_differential_output_just_past_50_mv_is_stuck() {
+    let vdd = tt().vdd;
+
+    // End 51 mV apart on the VDD copy and 49 mV on the VSS copy, then the other way round, in both senses
+    for (name, diff_vdd, diff_vss) in [("diff_51_49", 0.051, 0.049), ("diff_49_51", -0.049, -0.051)] {
+        let model = Model {
+            diff_vdd,
+            diff_vss,
+            ..Model::relaxing(60.0, 60.0)
+        };
+        let figures = run(name, &model).unwrap();
+        println!(
+            "  mean differential outputs {} and {} mV",
+            figure(&figures, "diff_vdd_mv"),
+            figure(&figures, "diff_vss_mv")
+        );
+        assert!((figure(&figures, "diff_vdd_mv") - diff_vdd * 1e3).abs() < 0.1);
+        assert!((figure(&figures, "diff_vss_mv") - diff_vss * 1e3).abs() < 0.1);
+        if diff_vdd.abs() > DIFF_BOUND {
+            assert_stuck(&figures, Rail::Vdd);
+            assert_recovered(&figures, Rail::Vss, crossing_ns(200.0, 60.0, VCM, CM_BAND));
+        } else {
+            assert_recovered(&figures, Rail::Vdd, crossing_ns(200.0, 60.0, vdd - VCM, CM_BAND));
+            assert_stuck(&figures, Rail::Vss);
+        }
+        assert_eq!(figure(&figures, "recover_ns"), RUN_NS);
+    }
 }
 
 #[test]
@@ -251,18 +472,22 @@ fn a_common_mode_step_just_past_its_band_delays_the_recovery() {
             ..Model::relaxing(60.0, 60.0)
         };
         let figures = run(name, &model).unwrap();
-        assert_recovered(&figures, "vdd", 2000.0);
-        assert_recovered(&figures, "vss", 2000.0);
+        for rail in [Rail::Vdd, Rail::Vss] {
+            let time = assert_read_by_rule(&figures, &model, rail, vdd);
+            assert!(time > 1998.5, "the held error before 2 us reads as over at {time} ns");
+        }
     }
 
-    // Step it by 9 mV, which leaves the bands about the end value at the exponentials
+    // Step it by 9 mV, which leaves the bands about the end value before 1 us
     let model = Model {
         cm_step: 0.009,
         ..Model::relaxing(60.0, 60.0)
     };
     let figures = run("cm_up_9mv", &model).unwrap();
-    assert_recovered(&figures, "vdd", crossing_ns(200.0, 60.0, vdd - VCM, CM_BAND + 0.009));
-    assert_recovered(&figures, "vss", crossing_ns(200.0, 60.0, VCM, CM_BAND - 0.009));
+    for rail in [Rail::Vdd, Rail::Vss] {
+        let time = assert_read_by_rule(&figures, &model, rail, vdd);
+        assert!(time < 1000.0, "a step inside the band delays the recovery to {time} ns");
+    }
 }
 
 #[test]
@@ -275,18 +500,57 @@ fn a_differential_step_just_past_its_band_delays_the_recovery() {
         ..Model::relaxing(60.0, 60.0)
     };
     let figures = run("diff_6mv", &model).unwrap();
-    assert_recovered(&figures, "vdd", 2000.0);
-    assert_recovered(&figures, "vss", 2000.0);
+    for rail in [Rail::Vdd, Rail::Vss] {
+        let time = assert_read_by_rule(&figures, &model, rail, vdd);
+        assert!(time > 1998.5, "the held error before 2 us reads as over at {time} ns");
+    }
 
-    // Step it by 4 mV, which the common mode alone decides
+    // Step it by 4 mV, which lies inside its band
     let model = Model {
         diff_step: 0.004,
         ..Model::relaxing(60.0, 60.0)
     };
     let figures = run("diff_4mv", &model).unwrap();
     assert!(DIFF_BAND > 0.004);
-    assert_recovered(&figures, "vdd", crossing_ns(200.0, 60.0, vdd - VCM, CM_BAND));
-    assert_recovered(&figures, "vss", crossing_ns(200.0, 60.0, VCM, CM_BAND));
+    for rail in [Rail::Vdd, Rail::Vss] {
+        let time = assert_read_by_rule(&figures, &model, rail, vdd);
+        assert!(time < 1000.0, "a step inside the band delays the recovery to {time} ns");
+    }
+}
+
+#[test]
+fn a_ripple_peak_passing_its_band_moves_the_time_smoothly() {
+    let vdd = tt().vdd;
+
+    // Let the ripple of the period from 600 ns to 800 ns peak at 1.02 and at 0.98 of the band
+    let peak_over_ripple = (-0.4453 * 3f64.ln()).exp() * (PI * 0.4453).sin().powi(2) / 9.0;
+    let mut times = Vec::new();
+    let mut jumps = Vec::new();
+    for (name, peak) in [("ripple_102", 1.02), ("ripple_098", 0.98)] {
+        let model = Model {
+            ripple: peak * CM_BAND / peak_over_ripple,
+            ..Model::relaxing(10.0, 10.0)
+        };
+        let figures = run(name, &model).unwrap();
+        let mut both = Vec::new();
+        for rail in [Rail::Vdd, Rail::Vss] {
+            both.push(assert_read_by_rule(&figures, &model, rail, vdd));
+        }
+        times.push(both);
+        jumps.push(read_by_rule(&model, Rail::Vdd, vdd, 0.001).last_outside_ns);
+    }
+
+    // Compare the two readings, and the last point outside a band that an earlier form of the bench gave
+    for rail in 0..2 {
+        let moved = (times[0][rail] - times[1][rail]).abs();
+        println!("  copy {rail}: the time moves by {moved:.1} ns");
+        assert!(moved < 10.0, "the time moves by {moved:.1} ns");
+    }
+    println!(
+        "  the last point outside a band moves from {} ns to {} ns",
+        jumps[0], jumps[1]
+    );
+    assert!(jumps[0] - jumps[1] > 100.0);
 }
 
 #[test]
@@ -300,8 +564,8 @@ fn a_final_common_mode_just_past_200_mv_from_vcm_is_stuck() {
             ..Model::relaxing(60.0, 60.0)
         };
         let figures = run(name, &model).unwrap();
-        assert_stuck(&figures, "vdd");
-        assert_stuck(&figures, "vss");
+        assert_stuck(&figures, Rail::Vdd);
+        assert_stuck(&figures, Rail::Vss);
         assert_eq!(figure(&figures, "recover_ns"), RUN_NS);
     }
 
@@ -311,12 +575,14 @@ fn a_final_common_mode_just_past_200_mv_from_vcm_is_stuck() {
         ..Model::relaxing(60.0, 60.0)
     };
     let figures = run("cm_190mv_high", &model).unwrap();
-    assert_recovered(&figures, "vdd", crossing_ns(200.0, 60.0, vdd - VCM - 0.19, CM_BAND));
-    assert_recovered(&figures, "vss", crossing_ns(200.0, 60.0, VCM + 0.19, CM_BAND));
+    assert_recovered(&figures, Rail::Vdd, crossing_ns(200.0, 60.0, vdd - VCM - 0.19, CM_BAND));
+    assert_recovered(&figures, Rail::Vss, crossing_ns(200.0, 60.0, VCM + 0.19, CM_BAND));
 }
 
 #[test]
 fn a_copy_that_leaves_a_band_in_the_last_microsecond_is_stuck() {
+    let vdd = tt().vdd;
+
     // Step the common mode at 3.95 us, before the last 1 us of the run
     let model = Model {
         cm_step: 0.011,
@@ -324,8 +590,10 @@ fn a_copy_that_leaves_a_band_in_the_last_microsecond_is_stuck() {
         ..Model::relaxing(60.0, 60.0)
     };
     let figures = run("step_at_3950ns", &model).unwrap();
-    assert_recovered(&figures, "vdd", 3950.0);
-    assert_recovered(&figures, "vss", 3950.0);
+    for rail in [Rail::Vdd, Rail::Vss] {
+        let time = assert_read_by_rule(&figures, &model, rail, vdd);
+        assert!(time > 3948.5 && time < 4000.0, "the copy recovers at {time} ns");
+    }
 
     // Step it at 4.05 us, within the last 1 us
     let model = Model {
@@ -333,8 +601,8 @@ fn a_copy_that_leaves_a_band_in_the_last_microsecond_is_stuck() {
         ..model
     };
     let figures = run("step_at_4050ns", &model).unwrap();
-    assert_stuck(&figures, "vdd");
-    assert_stuck(&figures, "vss");
+    assert_stuck(&figures, Rail::Vdd);
+    assert_stuck(&figures, Rail::Vss);
 }
 
 #[test]
@@ -349,7 +617,7 @@ fn a_run_that_stops_early_prints_no_figure() {
     // Check that the deck itself refused to print
     let log = std::fs::read_to_string(scratch_log("blows_up")).unwrap();
     assert!(
-        log.contains("opamp_start: the transient stopped at"),
+        log.contains("Error: opamp_start: the transient stopped at"),
         "the deck does not say that the run stopped early"
     );
     for name in FIGURES {
@@ -373,24 +641,26 @@ fn scratch_log(name: &str) -> PathBuf {
 fn a_missing_or_garbled_figure_fails() {
     run("reference_log", &Model::relaxing(100.0, 60.0)).unwrap();
     let log = std::fs::read_to_string(scratch_log("reference_log")).unwrap();
-    let line = log
-        .lines()
-        .find(|l| l.starts_with("recover_ns = "))
-        .expect("the log prints recover_ns")
-        .to_string();
 
-    // Drop, garble and blank the longer time
-    let value = line.trim_start_matches("recover_ns = ");
-    let missing = log.replace(&line, "");
-    let garbled = log.replace(&line, &format!("recover_ns = {value}x"));
-    let nan = log.replace(&line, "recover_ns = nan");
-    for (run, text, words) in [
-        ("missing", missing, "no recover_ns"),
-        ("garbled", garbled, "is not a number"),
-        ("nan", nan, "not a finite number"),
-    ] {
-        let error = bench::parse_figures(&text, &expected(), run).unwrap_err();
-        println!("{run}: {error}");
-        assert!(error.contains(words) && !error.contains('\n'), "{error}");
+    // Drop, garble and blank the longer time and the differential output of the VDD copy
+    for name in ["recover_ns", "diff_vdd_mv"] {
+        let line = log
+            .lines()
+            .find(|l| l.starts_with(&format!("{name} = ")))
+            .unwrap_or_else(|| panic!("the log prints {name}"))
+            .to_string();
+        let value = line.trim_start_matches(&format!("{name} = ")).to_string();
+        let missing = log.replace(&line, "");
+        let garbled = log.replace(&line, &format!("{name} = {value}x"));
+        let nan = log.replace(&line, &format!("{name} = nan"));
+        for (run, text, words) in [
+            ("missing", missing, format!("no {name}")),
+            ("garbled", garbled, "is not a number".to_string()),
+            ("nan", nan, "not a finite number".to_string()),
+        ] {
+            let error = bench::parse_figures(&text, &expected(), run).unwrap_err();
+            println!("{run} {name}: {error}");
+            assert!(error.contains(&words) && !error.contains('\n'), "{error}");
+        }
     }
 }
