@@ -26,13 +26,6 @@ const JUNCTION_F_PER_UM: f64 = 1.0e-15;
 /// Devices in series from each output to the CMFB sense node
 pub const SENSE_PATH_SERIES: usize = 2;
 
-/// Length of each device of the continuous sense path, in um
-///
-/// A start from VDD leaves the sense capacitors about 1 V from balance, and the refresh removes
-/// only two thirds of that each period, so the path is shortened to help it. At 8 um and less the
-/// operating point of the opamp_ac bench settles poorly or not at all at tt or ff_cold.
-const SENSE_PATH_LENGTH_UM: f64 = 10.0;
-
 /// Fingers of the clamp's detector, each the size of a bias diode finger
 ///
 /// One finger barely outruns the hold devices at ff, 3.6 V and -40 C, so the clamp then settles
@@ -590,7 +583,7 @@ pub fn size(design: &Design, corners: &[CornerTables], source: &str) -> Result<S
             pd_switch: Mos::new(Device::Pfet, finger, 0.5, 1),
             pd_pullup: Mos::new(Device::Pfet, 2.0, 0.5, 1),
             park: Mos::new(Device::Nfet, 2.0, 0.5, 1),
-            sense_path: Mos::new(Device::Nfet, 0.42, SENSE_PATH_LENGTH_UM, 1),
+            sense_path: Mos::new(Device::Nfet, 0.42, 20.0, 1),
             detector: Mos::new(Device::Pfet, finger, bias_l, DETECTOR_FINGERS),
             hold: Mos::new(Device::Nfet, 0.42, 20.0, 1),
             pull: Mos::new(Device::Nfet, finger, 1.0, pull_fingers),
