@@ -11,7 +11,7 @@ The first stage is a PMOS pair in its own well (its bulk is its common source TA
 
 The common mode of the outputs is held by a switched-capacitor CMFB. Sense capacitors tie both outputs to the node VC. While PHI1 is high, a refresh capacitor on each side is moved from VCM onto the output and VC, and while PHI2 is high it is charged from VCM again. A PMOS pair compares VC with VCM and steers its tail current into an NMOS diode, whose gate VLOAD biases the first-stage loads. The refresh happens in the sample phase, so its charge kick does not disturb the amplify phase.
 
-The start-up clamp is a cell of its own, mx2_opamp_clamp, inside mx2_opamp. Its detector is a PMOS device whose source is the pair's common source TAIL and whose gate is the bias node PBIAS. It conducts only when TAIL rises to within the tail source's own saturation voltage of VDD, which happens when the pair is cut off. It then takes the tail current into the node DET, two long NMOS devices hold DET low otherwise, and DET turns on an NMOS device on each output that pulls the output down. The clamp also holds the continuous sense path of the CMFB, two long NMOS devices in series from each output to VC. That path defines VC in an operating point, where no clock runs, and speeds up the recovery of the sense capacitors.
+The start-up clamp is a cell of its own, mx2_opamp_clamp, inside mx2_opamp. Its detector is a PMOS device of two fingers of the bias diode's size, whose source is the pair's common source TAIL and whose gate is the bias node PBIAS. It conducts only when TAIL rises to within the tail source's own saturation voltage of VDD, which happens when the pair is cut off. It then takes the tail current into the node DET, two long NMOS devices (0.42/20) hold DET low otherwise, and DET turns on an NMOS device on each output that pulls the output down. The clamp also holds the continuous sense path of the CMFB, two long NMOS devices (0.42/20) in series from each output to VC. That path defines VC in an operating point, where no clock runs, and speeds up the recovery of the sense capacitors.
 
 When PD is high, the IBIAS diode is opened from its pin, PBIAS is pulled to VDD so that every PMOS source is off, and VLOAD is parked at VSS.
 
@@ -138,7 +138,7 @@ Predicted against simulated
 
 ``make verify`` runs ``suitra verify``. At every corner it runs the opamp_ac bench on the sized schematic and an operating point of the op-amp, and it prints each prediction of the sizer against the simulation with the factor between them. A transconductance must lie within a factor of 1.10, and a unity-gain or crossover frequency within 1.30. Margins, the DC gain and the supply current are printed with their difference. A miss is printed, and ``suitra verify`` fails unless the miss has its row in signoff/pending (``suitra:verify:mx2_opamp:FIGURE``), and also when such a row no longer misses.
 
-The table gives the run of ``make verify`` of 2026-12-20, with the stage's 3-finger unity-gain switch. Every figure with a bar met it.
+The table gives the run of ``make verify`` of 2026-12-21, with the stage's 3-finger unity-gain switch. Every figure with a bar met it.
 
 .. list-table::
    :header-rows: 1
@@ -149,41 +149,41 @@ The table gives the run of ``make verify`` of 2026-12-20, with the stage's 3-fin
      - ss_hot
      - ff_cold
    * - gm of the pair (uS)
-     - 403 / 395
+     - 403 / 394
      - 350 / 338
-     - 485 / 479
+     - 485 / 478
    * - gm of the second stage (uS)
-     - 3304 / 3353
+     - 3304 / 3349
      - 2800 / 2836
-     - 4135 / 4210
+     - 4135 / 4234
    * - DC gain (dB)
      - 88.7 / 88.8
      - 86.8 / 83.7
-     - 90.8 / 90.8
+     - 90.8 / 90.7
    * - op-amp unity-gain frequency (MHz)
      - 43.1 / 40.8
      - 32.8 / 30.4
-     - 59.6 / 57.0
+     - 59.6 / 57.1
    * - op-amp phase margin (degrees)
      - 52.8 / 57.0
-     - 55.6 / 61.8
-     - 50.7 / 54.4
+     - 55.6 / 61.7
+     - 50.7 / 54.2
    * - amplify loop crossover (MHz)
      - 23.5 / 21.6
      - 17.9 / 16.2
-     - 32.4 / 29.8
+     - 32.4 / 29.9
    * - amplify loop phase margin (degrees)
      - 68.0 / 71.2
      - 69.7 / 73.5
-     - 66.6 / 69.9
+     - 66.6 / 69.8
    * - unity-gain loop phase margin (degrees)
      - 47.4 / 55.0
-     - 45.1 / 56.8
-     - 47.6 / 53.5
+     - 45.1 / 56.6
+     - 47.6 / 53.4
    * - supply current with IBIAS (uA)
-     - 630 / 646
+     - 630 / 642
      - 630 / 639
-     - 630 / 650
+     - 630 / 649
 
 The DC gain is met with 11.7 dB or more over the specification's 72 dB at every corner. The sizer predicts the margins 3 to 12 degrees low, because it treats the nulling device's zero and pole as ideal. The unity-gain margin is predicted lowest, and the unity-gain switch is sized on that prediction. The predicted settling time at the slow corner is 65.6 ns of the 85 ns window, and the stage's settle bench checks it ("MX2 stage", section Settling).
 
@@ -196,11 +196,11 @@ Note that every operating point of the op-amp, in the benches and in ``suitra ve
 Stuck-state study
 =================
 
-``make stuck-study`` runs the op-amp core without its clamp (mx2_opamp_core) and the whole op-amp in the sample phase's unity-gain connection at the three corners, once from both outputs at VDD and once from both at VSS, set with .ic and without uic. It uses the deck study/stuck_state.sp for the core and the opamp_start bench for the whole op-amp, both with the stage's 3-finger unity-gain switch. The run of 2026-12-20 gave:
+``make stuck-study`` runs the op-amp core without its clamp (mx2_opamp_core) and the whole op-amp in the sample phase's unity-gain connection at the three corners, once from both outputs at VDD and once from both at VSS, set with .ic and without uic. It uses the deck study/stuck_state.sp for the core and the opamp_start bench for the whole op-amp, both with the stage's 3-finger unity-gain switch, and both read the recovery time as the opamp_start bench does (section Benches). ``suitra study-stuck --limits study/ff_cold_high.toml --out build/study_crossing`` runs the same study at the crossing ff_cold_high alone (ff, 3.6 V, -40 C, res and cap high), because suitra takes only the corners that the given file itself holds. The runs of 2026-12-21 gave:
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 38 38
+   :widths: 16 10 37 37
 
    * - Corner
      - Start
@@ -209,33 +209,110 @@ Stuck-state study
    * - tt
      - VDD
      - stuck for the whole 5 us run
-     - recovers in 619 ns
+     - recovers in 740 ns
    * - tt
      - VSS
-     - recovers in 1018 ns
-     - recovers in 415 ns
+     - recovers in 1133 ns
+     - recovers in 479 ns
    * - ss_hot
      - VDD
      - stuck for the whole 5 us run
-     - recovers in 817 ns
+     - recovers in 905 ns
    * - ss_hot
      - VSS
-     - recovers in 1023 ns
-     - recovers in 425 ns
+     - recovers in 1134 ns
+     - recovers in 542 ns
    * - ff_cold
      - VDD
      - stuck for the whole 5 us run
-     - recovers in 813 ns
+     - recovers in 550 ns
    * - ff_cold
      - VSS
-     - recovers in 1014 ns
-     - recovers in 328 ns
+     - recovers in 1162 ns
+     - recovers in 350 ns
+   * - ff_cold_high
+     - VDD
+     - stuck for the whole 5 us run
+     - recovers in 598 ns
+   * - ff_cold_high
+     - VSS
+     - recovers in 1167 ns
+     - recovers in 363 ns
 
-Without the clamp, the start from VDD stays stuck at every corner. The state is held at the pair's common source: with the outputs at VDD, the unity-gain connection puts the inputs at VDD as well, the pair is cut off, TAIL sits at VDD (3.299 V at tt) and the loads pull the first-stage outputs to VSS (-4 mV at tt). The second stage is then off and the PMOS sources hold the outputs at VDD. This state is also the operating point that ngspice finds for the clamp-less core with no start given, at every corner. The start from VSS recovers by itself in about 1 us, because the pair conducts with its inputs low and the CMFB refresh moves the sense capacitors back in a few periods. The clamp acts on TAIL, the node that holds the stuck state, and releases it as soon as the tail source regains saturation, which is when the pair carries the tail current again.
+Without the clamp, the start from VDD stays stuck at every corner. The state is held at the pair's common source: with the outputs at VDD, the unity-gain connection puts the inputs at VDD as well, the pair is cut off, TAIL sits at VDD (3.299 V at tt) and the loads pull the first-stage outputs to VSS (-4 mV at tt). The second stage is then off and the PMOS sources hold the outputs at VDD. This state is also the operating point that ngspice finds for the clamp-less core with no start given, at every corner. The start from VSS recovers by itself in 1.13 us to 1.17 us, because the pair conducts with its inputs low and the CMFB refresh moves the sense capacitors back in a few periods. The clamp acts on TAIL, the node that holds the stuck state, and releases it as soon as the tail source regains saturation, which is when the pair carries the tail current again.
 
-In normal operation the clamp's detector and pull devices carry only leakage, but its continuous sense path does carry current. The study also runs study/clamp_idle.sp, an operating point of the whole op-amp with its outputs held 0.5 V apart, the largest residue. In the run of 2026-12-20 the sense path carried 119 nA at tt, 30 nA at ss_hot and 314 nA at ff_cold, the detector 5.3 nA at ss_hot and less than 1 pA at the other corners, and each pull device less than 0.1 nA.
+With the clamp, the start from VDD at tt and ss_hot is set by the CMFB refresh. In the operating point that starts the run, VC can rise only to VDD less the threshold of the sense path's devices (1.99 V at ss_hot against outputs at 3.0 V, in a copy of the ``signoff sim`` run's deck that also saves VC), so the sense capacitors start about 1 V from their balance. Each refresh removes two thirds of that, because the sense and refresh capacitors share their charge in the ratio 4 to 8, and the path of 0.42/20 adds little at ss_hot. The start from VDD at ss_hot therefore takes 905 ns, 95 ns inside the project row. A sense path of 0.42/10 brings it to 718 ns, and 2 sense units instead of 4 bring it to 618 ns, but they raise the stage's settling error at tt from 0.257 mV to 0.429 mV and 0.442 mV (``signoff sim`` and ``suitra bench settle`` of 2026-12-21 on views changed in this way). More refresh units need a fourth finger in the unity-gain switch to keep the sample-phase margin. The CMFB is therefore left as it is.
+
+In normal operation the clamp's detector and pull devices carry only leakage, but its continuous sense path does carry current. The study also runs study/clamp_idle.sp, an operating point of the whole op-amp with its outputs held 0.5 V apart, the largest residue. In the runs of 2026-12-21 the sense path carried 119 nA at tt, 30 nA at ss_hot, 313 nA at ff_cold and 317 nA at ff_cold_high, the detector 10.6 nA at ss_hot and less than 1 pA at the other corners, and each pull device less than 0.1 nA.
 
 The remove_startup_clamp fault removes the clamp cell, with its sense path, from the op-amp. signoff then finds the start from VDD stuck and the project row opamp_start (at most 1000 ns) failed.
+
+Recovery at the fast crossing
+-----------------------------
+
+The specification leaves its crossing corners to runs outside CI. At the crossing of ff, 3.6 V and -40 C with res and cap high, the op-amp with a one-finger detector read ``recover_ns = 1007.5`` against the project row's 1000 ns. study/ff_cold_high.toml includes signoff/mx2_stage.limits.toml and adds this crossing as the corner ff_cold_high, so you run it without touching the locked limits:
+
+.. code-block:: console
+
+   $ signoff sim study/ff_cold_high.toml opamp_start --corner ff_cold_high --schematic
+
+The copy started from VDD sets the time. In the operating point that starts it, one finger of the detector delivers 4.6 uA, which the hold devices sink with DET at only 1.75 V. After the release the clamp therefore settles where its pull devices just balance the output sources, with DET at 1.17 V, both outputs at 2.52 V and TAIL 26 mV below VDD. The tail source then works in triode and gives 12.4 uA, of which the detector takes 3.7 uA and each side of the pair 4.4 uA. That current charges the first-stage outputs, loaded by Cc and the second stage's gates, at 1.9 V/us, so the second stage takes over only after about 750 ns. The CMFB then needs most of a further period, and the common mode is still 12 mV from its final waveform at the PHI1 edge at 1000 ns. Cap high raises Cc, so the crossing is slower than ff_cold. These node voltages and currents come from a copy of the ``signoff sim`` run's deck that also saves them.
+
+The detector now has two fingers of the bias diode's size. In the starting operating point it outruns the hold devices and DET reaches 3.53 V, so the pull devices take the outputs to 0.15 V within 50 ns and the pair conducts at once. At ss_hot, by contrast, DET already starts at 2.96 V with one finger. The crossing now recovers in 598 ns. The table gives the recovery times in ns before and after this change, from ``signoff sim`` of 2026-12-21, except the earlier reading at the three corners, which is from ``make stuck-study`` of 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 25 25 24
+
+   * - Corner
+     - Start
+     - One finger, earlier reading
+     - One finger, present reading
+     - Two fingers, present reading
+   * - tt
+     - VDD
+     - 619
+     - 706.2
+     - 740.2
+   * - tt
+     - VSS
+     - 415
+     - 466.2
+     - 478.7
+   * - ss_hot
+     - VDD
+     - 817
+     - 883.5
+     - 905.2
+   * - ss_hot
+     - VSS
+     - 425
+     - 567.9
+     - 542.5
+   * - ff_cold
+     - VDD
+     - 813
+     - 864.2
+     - 550.2
+   * - ff_cold
+     - VSS
+     - 328.5
+     - 348.2
+     - 350.3
+   * - ff_cold_high
+     - VDD
+     - 1007.5
+     - 1019.1
+     - 597.8
+   * - ff_cold_high
+     - VSS
+     - 341.5
+     - 363.7
+     - 362.7
+
+Note that the earlier reading, the last point of the 0.5 ns grid outside a band, moved by about 200 ns, a whole clock period, when one period's peak passed a band, because the CMFB corrects the common mode once a period. In the test a_ripple_peak_passing_its_band_moves_the_time_smoothly (``cargo test --release --locked --test opamp_start`` of 2026-12-21), a ripple whose peak in one period falls from 1.02 to 0.98 of the band moves the last point outside a band from 697.5 ns to 552 ns, and the present reading by 7.3 ns. The present reading (section Benches) follows the peaks of the periods, so it is later than the earlier one wherever the period after the last one outside a band peaks close to the band.
+
+The second finger also shortens the stage's start from VDD, to 0.59 us at tt, 0.99 us at ss_hot and 0.79 us at ff_cold (``make verify`` of 2026-12-21), and it moves the op-amp's DC gain by 0.02 dB at most (``signoff sim`` of 2026-12-21 with one and with two fingers) and the stage's settling error not at all.
 
 Benches
 =======
@@ -273,4 +350,31 @@ A curve gives no figures, and the run fails, when it is inverted at 1 Hz, is not
 
 The test loop_gains_match_the_hand_calculation (tests/opamp_ac.rs) runs the deck on a behavioural op-amp with known gain, poles and output resistance, and compares every figure with a hand calculation from the feedback factor (C2 + C3)/(C1 + C2 + C3) and the loads of the network. Its bounds are 0.05 dB, 2% in frequency and 1.5 degrees. In ``cargo test --release --locked --test opamp_ac`` of 2026-12-20 the largest misses were 0.64% (ugf_hz) and 0.59 degrees (pm_deg). They come from the capacitance of the kit switches, which the hand calculation leaves out. The voltage injection alone in place of T would miss the crossover by 5.7% and the margin by 6.0 degrees.
 
-The opamp_start bench holds two copies of mx2_opamp in the PHI1 connection, each with its own unity-gain and input switches and 57 units on each summing node, and starts one copy with both outputs at VDD and the other with both at VSS. The CMFB clocks run as in the stage for 5 us. A copy has recovered when its output common mode stays within 10 mV, and its differential output within 5 mV, of their own waveforms over the last clock period, compared at the same phase of the clock. The bands follow the waveform because the switched CMFB leaves a ripple on the common mode in every period. The bench prints the recovery time of each copy (recover_vdd_ns, recover_vss_ns) and the longer of the two (recover_ns), which the project row opamp_start judges. A copy whose final common mode lies more than 0.2 V from VCM, or that leaves a band within the last 1 us of the run, has not recovered. Its time is then the run length, and its flag (stuck_vdd or stuck_vss) is 1. To run the bench on another folder of views, such as a patched copy, you give it with ``suitra bench opamp_start --corner tt --views DIR``.
+The opamp_start bench holds two copies of mx2_opamp in the PHI1 connection, each with its own unity-gain and input switches and 57 units on each summing node, and starts one copy with both outputs at VDD and the other with both at VSS. The CMFB clocks run as in the stage for 5 us. Each copy is compared with its own waveform over the last clock period (4.8 us to 5 us) at the same phase of the clock, because the switched CMFB leaves a ripple on the common mode in every period. At each point the bench divides the common mode's deviation by its band of 10 mV and the differential output's deviation by its band of 5 mV, and takes the larger of the two as the error.
+
+The recovery time is read from the peak error of each period, so that it does not jump by a period when one peak passes a band. Each peak is placed at the latest point of its period that comes within 0.001 of it. The bench takes the last period whose peak exceeds 1 and the period after it, draws the logarithm of the peak as a straight line between the two, and reads the time at which that line reaches zero. A peak below 0.001 in the period after counts as 0.001. An exponential approach is read exactly, and a held error is read at the time it ends. The bench prints the recovery time of each copy (recover_vdd_ns, recover_vss_ns) and the longer of the two (recover_ns), which the project row opamp_start judges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - recover_vdd_ns, recover_vss_ns
+     - recovery time of the copy started from VDD and of the one started from VSS, or the run length (5000 ns) when the copy has not recovered
+   * - recover_ns
+     - the longer of the two
+   * - stuck_vdd, stuck_vss
+     - 1 when the copy has not recovered, 0 otherwise
+   * - cm_vdd_mv, cm_vss_mv
+     - mean output common mode over the last period against VCM
+   * - diff_vdd_mv, diff_vss_mv
+     - mean differential output over the last period
+   * - run_ns
+     - length of the run
+
+A copy has not recovered when its common mode over the last period averages more than 0.2 V from VCM, when its differential output there averages more than 50 mV, or when its recovery time lies within the last 1 us of the run. The differential bound catches a copy latched with OUTP at VDD and OUTN at VSS, whose common mode lies near VCM and whose waveform is as steady as a recovered one. In the unity-gain connection a recovered op-amp's mean differential output is its own offset, because the CMFB ripple is common to both outputs and the bench is symmetric. The kit's mismatch constants give that offset a sigma of 1.7 mV (1.49 mV from the pair of 13 fingers of 10.07/1, and 0.88 mV from the loads of 5 fingers of 9.24/2, whose 1.21 mV is referred to the input by gm_load/gm1 = 0.73 at tt), so 6 sigma is 10 mV. The bound of 50 mV is five times that, and a latched copy sits at the supply, 3.0 V to 3.6 V apart. When the transient stops early, the bench prints a line that starts with "Error: opamp_start:" and no figure.
+
+The tests in tests/opamp_start.rs run the bench on a macro-model of the op-amp, which relaxes exponentially from each rail and can add a ripple, late steps, a final offset of the common mode and a held differential output. Exponentials must give their hand-calculated times within 1.5 ns, and every other case the time that the bench's rule gives from the model's own equations. A copy latched apart, a final differential output of 51 mV in either sense, a final common mode 210 mV from VCM, a step within the last 1 us and a copy that never leaves its rail must read as stuck, and a missing, garbled or NaN figure must fail.
+
+To run the bench on another folder of views, such as a patched copy, you give it with ``suitra bench opamp_start --corner tt --views DIR``.

@@ -336,7 +336,7 @@ Whether a topology has a stuck state, and at which rail, is not known before sim
 
 Before the op-amp is sized, the clamp-less op-amp is simulated in the PHI1 connection at the three corners of the specification, once with both outputs forced to VDD and once with both forced to VSS. The outputs are set with .ic and without uic, because with uic only the named piece of an extracted RC net is set. The node that holds each stuck state is identified, and the clamp must release every stuck state found. A continuous start-up path counts as part of the clamp, and the remove_startup_clamp fault removes both.
 
-The op-amp's own guide ("MX2 op-amp", section Stuck-state study) gives the study's results. The clamp-less core stays stuck with both outputs at VDD at every corner, and the clamp releases that state.
+The op-amp's own guide ("MX2 op-amp", section Stuck-state study) gives the study's results. The clamp-less core stays stuck with both outputs at VDD at every corner, and the clamp releases that state. The same section records the crossing of ff, 3.6 V and -40 C with res and cap high, at which the clamp's detector needs its two fingers to release the op-amp in time. The project row opamp_start holds the op-amp's own recovery in the sample phase to 1000 ns, read from the peak error of each clock period as that guide's section Benches describes.
 
 The time that the clamp-less copy stays stuck is recorded. If it does not exceed the startup limit of the specification, the design is not weakened to make it so, and the fault stays a listed miss. The startup bench releases PD in two copies of the stage, one with both outputs at VDD and one with both at VSS, and reports the longer of the two start times (section Start-up).
 
