@@ -66,6 +66,7 @@ pub struct Opamp {
     pub second_length_um: f64,
     pub bias_length_um: f64,
     pub bias_units: u32,
+    pub cmfb_units: u32,
     pub cmfb_gm_id: f64,
     pub nulling_length_um: f64,
 }
@@ -126,6 +127,12 @@ impl Opamp {
             if value == 0 {
                 return Err(format!("opamp.{name} needs at least one unit"));
             }
+        }
+        if self.cmfb_units == 0 || self.cmfb_units % 2 != 0 {
+            return Err(format!(
+                "opamp.cmfb_units must be even and at least 2, because the CMFB pair splits it, not {}",
+                self.cmfb_units
+            ));
         }
         Ok(())
     }

@@ -523,7 +523,8 @@ pub fn size(design: &Design, corners: &[CornerTables], source: &str) -> Result<S
         let load_point = slow.nfet.at_gm_id(load_l, 0.8, 0.0, o.load_gm_id)?;
         let load_finger = unit_current / load_point.id_w;
         let load = Mos::new(Device::Nfet, load_finger, load_l, tail_units / 2);
-        let cmfb_diode = Mos::new(Device::Nfet, load_finger, load_l, 1);
+        let cmfb_half = o.cmfb_units / 2;
+        let cmfb_diode = Mos::new(Device::Nfet, load_finger, load_l, cmfb_half);
 
         // Size the second stage for the pole ratio, then for the stored charge
         let second_point = slow.nfet.at_gm_id(second_l, 1.5, 0.0, o.second_gm_id)?;
@@ -550,9 +551,14 @@ pub fn size(design: &Design, corners: &[CornerTables], source: &str) -> Result<S
         let per_um = triode_siemens_per_um(&slow.nfet, nulling_l, slow.corner.vdd - first_output, first_output)?;
         let nulling = Mos::fingers(Device::Nfet, gm6 / o.nulling_factor / per_um, nulling_l, finger);
 
-        // Size the CMFB pair at its own gm/ID on one bias unit of its two-unit tail
+        // Size each CMFB pair device at its own gm/ID on half of the CMFB tail
         let cmfb_point = slow.pfet.at_gm_id(pair_l, 1.5, 0.0, o.cmfb_gm_id)?;
-        let cmfb_pair = Mos::fingers(Device::Pfet, unit_current / cmfb_point.id_w, pair_l, finger);
+        let cmfb_pair = Mos::fingers(
+            Device::Pfet,
+            cmfb_half as f64 * unit_current / cmfb_point.id_w,
+            pair_l,
+            finger,
+        );
 
         // Let the clamp's pull devices sink twice the source's current at 1.5 V of gate drive
         let pull_point = slow.nfet.at_vgs(1.0, 1.5, 0.0, 1.5)?;
@@ -567,7 +573,7 @@ pub fn size(design: &Design, corners: &[CornerTables], source: &str) -> Result<S
             second,
             source: bias_mos(source_units),
             nulling,
-            cmfb_tail: bias_mos(2),
+            cmfb_tail: bias_mos(o.cmfb_units),
             cmfb_pair,
             cmfb_diode,
             switch_n: Mos::new(Device::Nfet, 2.0, 0.5, 1),
