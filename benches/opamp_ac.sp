@@ -55,6 +55,9 @@ itianun 0 uoutn dc 0 ac 0 180
 * Capacitor network of the sample phase, each output on its own summing node and every bottom plate on VCM
 xnetworku usump usumn uresp uresn vcm vdd 0 mx2_sample_network
 
+* Hold the operating point to 0.1 mV, because the default tolerance lets the ties sit a millivolt off
+.option reltol=1e-4
+
 .control
 set num_threads=1
 set numdgt=7
