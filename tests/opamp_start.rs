@@ -124,9 +124,10 @@ impl Model {
              * Relax from it toward the final common mode from the start time on\n\
              cm m vss 1n\n\
              bm vss m i=(time <= 0)*(v(outp)-v(m)) + u(time-{start})*1n*(v(vcm)+{final}-v(m))/{tau}\n\
-             * Drive both outputs stiffly, so the bench's load does not change the waveform\n\
-             bp op vss v=v(m) + ({cm} + {half})*{ramp} + {ripple} + {diff}{blow}\n\
-             bn on vss v=v(m) + ({cm} - {half})*{ramp} + {ripple} - {diff}\n\
+             * Drive both outputs stiffly, so the bench's load does not change the waveform, and keep them\n\
+             * within the supply, because an output past a rail forward-biases the network's switch junctions\n\
+             bp op vss v=min(max(v(m) + ({cm} + {half})*{ramp} + {ripple} + {diff}, v(vss)), v(vdd)){blow}\n\
+             bn on vss v=min(max(v(m) + ({cm} - {half})*{ramp} + {ripple} - {diff}, v(vss)), v(vdd))\n\
              rp op outp 1\n\
              rn on outn 1\n\
              .ends\n",
