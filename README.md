@@ -26,6 +26,7 @@ Other targets:
 | `make views` | writes the netlists of every cell, and the benches' networks and loads as `mx2_loads.spice`, into build/views/ |
 | `make verify` | simulates the sized schematic on its own, without signoff: it runs the opamp_ac bench and an operating point of the sized op-amp at every corner, the comparator bench at every corner and over 30 mismatch samples at tt, the stage's settle, supply, decision_timing and startup benches at every corner and its residue bench at every corner and over the 30 samples, and prints predicted against simulated figures and each binding row's margin to its limit at its worst run |
 | `make stuck-study` | starts the op-amp core without its clamp, and the op-amp with it, from both rails at every corner |
+| `make settle-study` | runs the settle bench and the same measurement with a second mx2_stage as the load at every corner, and prints them side by side |
 | `make check-layout` | checks the dummy ring and the centroids of the capacitor groups in the GDS |
 | `make update-views` | copies freshly built views over the committed ones in `views/`, which signoff compares with every build |
 | `make doc-images` | renders the layout picture, the gm/ID curves, the op-amp's Bode plot, the comparator's offset histogram and regeneration waveform, and the stage's settling waveforms of the user guide |
@@ -42,7 +43,7 @@ While you work on a bench, `suitra bench cap_array --corner tt` runs one bench o
 | `benches/` | ngspice testbenches that signoff runs on the extracted cells, or on the schematic of a cell without layout |
 | `signoff/` | the sign-off configuration, the locked copy of the specification's limits and the pending list |
 | `tests/` | Rust tests, own test inputs (`tests/cases`), planted faults (`tests/faults`) |
-| `study/` | decks of the design studies that `make stuck-study` runs outside signoff |
+| `study/` | decks and configurations of the design studies that `make stuck-study` and `make settle-study` run outside signoff |
 | `doc/` | the user guide (the stage, the op-amp, the comparator, the capacitor array, the gm/ID tables) and the design review table |
 
 ## Packages
