@@ -67,6 +67,10 @@ bvinn vinn 0 v = {vcm} - v(x)/2
 * or above, because the magnitude alone also passes a dead stage or swapped reference gating. A
 * search that never brackets the trip point, a branch that ends short or on the wrong side, or a
 * run that stops early prints no figure.
+
+* Integrate by gear, because the trapezoidal method stopped on a timestep too small at PHI2 of the
+* last period with C3 deleted, at tt with the mismatch of seed 6
+.option method=gear
 .control
 set num_threads=1
 set numdgt=7

@@ -291,8 +291,8 @@ pub fn deck_of(config: &Path, bench: &str) -> Result<PathBuf, String> {
         .ok_or_else(|| format!("{}: bench {bench} has no deck", config.display()))
 }
 
-/// Figures of a bench that the [[spec]] rows of the configuration and its included files judge
-pub fn figures_of(config: &Path, bench: &str) -> Result<Vec<String>, String> {
+/// [[spec]] rows of the configuration and its included files that judge a figure of a bench
+pub fn rows_of(config: &Path, bench: &str) -> Result<Vec<toml::Table>, String> {
     deck_of(config, bench)?;
     let top = read_toml(config)?;
     let mut tables = vec![top.clone()];
@@ -301,22 +301,35 @@ pub fn figures_of(config: &Path, bench: &str) -> Result<Vec<String>, String> {
     }
 
     let prefix = format!("{bench}.");
-    let mut figures: Vec<String> = Vec::new();
+    let mut rows = Vec::new();
     for table in &tables {
         for row in entries(table, "spec") {
             let figure = row.get("figure").and_then(|v| v.as_str()).unwrap_or("");
-            if let Some(name) = figure.strip_prefix(&prefix) {
-                if !figures.iter().any(|f| f == name) {
-                    figures.push(name.to_string());
-                }
+            if figure.starts_with(&prefix) {
+                rows.push(row.clone());
             }
         }
     }
-    if figures.is_empty() {
+    if rows.is_empty() {
         return Err(format!(
             "{}: no [[spec]] row judges a figure of bench {bench}",
             config.display()
         ));
+    }
+    Ok(rows)
+}
+
+/// Figures of a bench that the [[spec]] rows of the configuration and its included files judge
+pub fn figures_of(config: &Path, bench: &str) -> Result<Vec<String>, String> {
+    let prefix = format!("{bench}.");
+    let mut figures: Vec<String> = Vec::new();
+    for row in rows_of(config, bench)? {
+        let figure = row.get("figure").and_then(|v| v.as_str()).unwrap_or("");
+        if let Some(name) = figure.strip_prefix(&prefix) {
+            if !figures.iter().any(|f| f == name) {
+                figures.push(name.to_string());
+            }
+        }
     }
     Ok(figures)
 }

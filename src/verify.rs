@@ -532,16 +532,28 @@ impl Runner {
         Ok(runs)
     }
 
-    /// Figures of a bench of the configuration, read from the signoff run if there is one, else simulated here
+    /// Figures of a bench of the configuration, read from the signoff run where it made the run, else simulated here
     pub fn bench(&self, name: &str, figures: &[&str], samples: bool) -> Result<Figures, String> {
         let deck = bench::deck_of(&self.config, name)?;
         let Some(run) = &self.signoff else {
-            return self.simulate(&deck, name, figures, samples);
+            return self.simulate(&deck, name, figures, self.planned(samples)?);
         };
-        println!("verify: {name} from the signoff run in {}", run.display());
+
+        // Read each run that signoff made, and simulate the rest, such as the corners of a row with samples
+        let (corners, sampled) = signoff_runs(&self.config, name)?;
+        let planned = self.planned(samples)?;
+        let (read, own): (Vec<Planned>, Vec<Planned>) = planned
+            .into_iter()
+            .partition(|p| if p.seed.is_some() { sampled } else { corners });
+        println!(
+            "verify: {name}, {} runs from the signoff run in {} and {} of its own",
+            read.len(),
+            run.display(),
+            own.len()
+        );
         let expected: Vec<String> = figures.iter().map(|f| f.to_string()).collect();
         let mut values = Vec::new();
-        for planned in self.planned(samples)? {
+        for planned in read {
             let dir = run.join("spec").join(name).join(&planned.folder);
             let place = dir.display().to_string();
             let log = std::fs::read_to_string(dir.join("run.log"))
@@ -549,6 +561,13 @@ impl Runner {
             let found = bench::parse_figures(&log, &expected, &place)?;
             values.push((planned.label, one_each(&found, figures, &place)?));
         }
+        if !own.is_empty() {
+            values.extend(self.simulate(&deck, name, figures, own)?);
+        }
+
+        // Give the runs in the planned order, the corners first
+        let order = self.planned(samples)?;
+        values.sort_by_key(|(label, _)| order.iter().position(|p| p.label == *label));
         Ok(values)
     }
 
@@ -558,11 +577,10 @@ impl Runner {
             .file_stem()
             .map(|s| s.to_string_lossy().to_string())
             .ok_or_else(|| format!("{} has no file name", deck.display()))?;
-        self.simulate(deck, &name, figures, samples)
+        self.simulate(deck, &name, figures, self.planned(samples)?)
     }
 
-    fn simulate(&self, deck: &Path, name: &str, figures: &[&str], samples: bool) -> Result<Figures, String> {
-        let planned = self.planned(samples)?;
+    fn simulate(&self, deck: &Path, name: &str, figures: &[&str], planned: Vec<Planned>) -> Result<Figures, String> {
         let jobs: Vec<bench::Job> = planned
             .iter()
             .map(|p| bench::Job {
@@ -582,6 +600,29 @@ impl Runner {
         }
         Ok(values)
     }
+}
+
+/// Runs that signoff makes of a bench: at the corners when a row without samples judges one of its
+/// figures, and over the samples when a row with samples does
+pub fn signoff_runs(config: &Path, bench: &str) -> Result<(bool, bool), String> {
+    let (mut corners, mut samples) = (false, false);
+    for row in bench::rows_of(config, bench)? {
+        let name = row.get("name").and_then(|v| v.as_str()).unwrap_or("?");
+        for key in ["corners", "at"] {
+            if row.contains_key(key) {
+                return Err(format!(
+                    "{}: row {name} sets {key}, so verify cannot tell which runs of {bench} signoff makes",
+                    config.display()
+                ));
+            }
+        }
+        if row.contains_key("samples") {
+            samples = true;
+        } else {
+            corners = true;
+        }
+    }
+    Ok((corners, samples))
 }
 
 /// The one value of each figure of a run

@@ -259,12 +259,10 @@ fn signoff_run_gives_each_run_its_own_figures() {
     let run = scratch("signoff_run");
     for (k, corner) in ["tt", "ss_hot", "ff_cold"].iter().enumerate() {
         log(&run, "settle", corner, &format!("error_mv = 0.{k}5\nsettle_ns = 6{k}.0\nother = x\n"));
+        log(&run, "comparator", corner, &format!("offset_mv = 0.{k}\n"));
     }
     for seed in 1..=verify::SAMPLES {
-        log(&run, "residue", &format!("tt_sample_{seed}"), &format!("peak_vref = 0.96{seed:02}\n"));
-    }
-    for corner in ["tt", "ss_hot", "ff_cold"] {
-        log(&run, "residue", corner, "peak_vref = 0.9650\n");
+        log(&run, "comparator", &format!("tt_sample_{seed}"), &format!("offset_mv = 1.{seed:02}\n"));
     }
 
     // Read the corners in order, then the samples after them
@@ -273,11 +271,42 @@ fn signoff_run_gives_each_run_its_own_figures() {
     let labels: Vec<&str> = settle.iter().map(|(l, _)| l.as_str()).collect();
     assert_eq!(labels, ["tt", "ss_hot", "ff_cold"]);
     assert_eq!((settle[1].1["error_mv"], settle[1].1["settle_ns"]), (0.15, 61.0));
-    let residue = reader(&run).bench("residue", &["peak_vref"], true).unwrap();
-    assert_eq!(residue.len(), 3 + verify::SAMPLES as usize);
-    assert_eq!(residue[3].0, "tt sample 1");
-    assert_eq!(residue[3].1["peak_vref"], 0.9601);
-    assert_eq!(residue.last().unwrap().1["peak_vref"], 0.9630);
+    let offsets = reader(&run).bench("comparator", &["offset_mv"], true).unwrap();
+    assert_eq!(offsets.len(), 3 + verify::SAMPLES as usize);
+    assert_eq!((offsets[2].0.as_str(), offsets[2].1["offset_mv"]), ("ff_cold", 0.2));
+    assert_eq!((offsets[3].0.as_str(), offsets[3].1["offset_mv"]), ("tt sample 1", 1.01));
+    assert_eq!(offsets.last().unwrap().1["offset_mv"], 1.30);
+}
+
+#[test]
+fn signoff_runs_a_bench_at_the_corners_and_samples_that_its_rows_ask_for() {
+    // Corners for rows without samples, samples for rows with them, and both for a bench with both
+    let config = std::path::Path::new("signoff/mx2_stage.toml");
+    for (bench, runs) in [
+        ("settle", (true, false)),
+        ("residue", (false, true)),
+        ("comparator", (true, true)),
+    ] {
+        assert_eq!(verify::signoff_runs(config, bench).unwrap(), runs, "{bench}");
+    }
+
+    // Refuse a row whose own corners or combinations verify cannot follow, and a bench with no row
+    let dir = scratch("signoff_runs");
+    for (file, key) in [("corners.toml", "corners = [\"tt\"]"), ("at.toml", "at = {vdd = 3.0}")] {
+        let path = dir.join(file);
+        std::fs::write(
+            &path,
+            format!(
+                "[[bench]]\nname = \"settle\"\ndeck = \"benches/settle.sp\"\n\
+                 [[spec]]\nname = \"settling_error\"\nfigure = \"settle.error_mv\"\nmax = 0.5\n{key}\n"
+            ),
+        )
+        .unwrap();
+        let error = verify::signoff_runs(&path, "settle").unwrap_err();
+        println!("{error}");
+        assert!(error.contains("cannot tell"), "{error}");
+    }
+    assert!(verify::signoff_runs(config, "absent").is_err());
 }
 
 #[test]
