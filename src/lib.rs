@@ -14,6 +14,7 @@ pub mod lef;
 pub mod netlist;
 pub mod opamp;
 pub mod plots;
+pub mod settle_study;
 pub mod stage;
 pub mod step;
 pub mod switches;

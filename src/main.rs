@@ -9,8 +9,6 @@ use suitra::design::Design;
 use suitra::tables::{self, Device, Grid};
 use suitra::{bench, comparator, gds, kit_facts, layout_check, lef, netlist, opamp, plots, stage, switches, verify};
 
-mod settle_study;
-
 #[derive(Parser)]
 #[command(
     name = "suitra",
@@ -379,7 +377,10 @@ fn run(cli: Cli) -> Result<bool, String> {
             if counts.is_empty() {
                 println!("every prediction of the comparator, the op-amp and the stage meets its target");
             } else {
-                println!("predictions that miss their row or target (MISS lines above): {}", counts.join(", "));
+                println!(
+                    "predictions that miss their row or target (MISS lines above): {}",
+                    counts.join(", ")
+                );
             }
             Ok(counts.is_empty())
         }
@@ -501,7 +502,7 @@ fn run(cli: Cli) -> Result<bool, String> {
             jobs,
         } => {
             let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
-            settle_study::run(&config, &limits, &deck, &views, &out, workers)?;
+            suitra::settle_study::run(&config, &limits, &deck, &views, &out, workers)?;
             Ok(true)
         }
         Command::Bode {

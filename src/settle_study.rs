@@ -1,9 +1,9 @@
 //! Settling against a real second stage
 
+use crate::bench::{self, Job};
+use crate::corners;
 use std::collections::BTreeMap;
 use std::path::Path;
-use suitra::bench::{self, Job};
-use suitra::corners;
 
 /// Figures that the settle bench and the study deck both print
 pub const FIGURES: [&str; 9] = [
@@ -60,7 +60,7 @@ pub fn run(config: &Path, limits: &Path, deck: &Path, views: &Path, out: &Path, 
         }
     }
     let path = out.join("settle_real_stage.txt");
-    suitra::write_text(&path, &text)?;
+    crate::write_text(&path, &text)?;
     print!("{text}");
     println!("wrote {}", path.display());
     if failures.is_empty() {

@@ -283,7 +283,11 @@ pub fn run_ngspice(dir: &Path, deck: &str, run: &str) -> Result<(), String> {
     let text = std::fs::read_to_string(&log_path).map_err(|e| format!("{run}: cannot read run.log: {e}"))?;
     let errors = crate::bench::voiding_lines(&text);
     if !errors.is_empty() {
-        return Err(format!("{run}: ngspice reported {}; see {}", errors.join("; "), log_path.display()));
+        return Err(format!(
+            "{run}: ngspice reported {}; see {}",
+            errors.join("; "),
+            log_path.display()
+        ));
     }
     Ok(())
 }

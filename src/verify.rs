@@ -417,7 +417,10 @@ pub fn comparator(design: &Design, sizing: &comparator::Sizing, runner: &Runner)
             input_ff: gain["input_ff"],
         })
         .collect();
-    let samples: Vec<f64> = runs[runner.corners.len()..].iter().map(|(_, f)| f["offset_mv"]).collect();
+    let samples: Vec<f64> = runs[runner.corners.len()..]
+        .iter()
+        .map(|(_, f)| f["offset_mv"])
+        .collect();
     comparator_rows(sizing, &typical, &found, &samples)
 }
 
@@ -542,9 +545,10 @@ impl Runner {
         // Read each run that signoff made, and simulate the rest, such as the corners of a row with samples
         let (corners, sampled) = signoff_runs(&self.config, name)?;
         let planned = self.planned(samples)?;
-        let (read, own): (Vec<Planned>, Vec<Planned>) = planned
-            .into_iter()
-            .partition(|p| if p.seed.is_some() { sampled } else { corners });
+        let (read, own): (Vec<Planned>, Vec<Planned>) =
+            planned
+                .into_iter()
+                .partition(|p| if p.seed.is_some() { sampled } else { corners });
         println!(
             "verify: {name}, {} runs from the signoff run in {} and {} of its own",
             read.len(),
@@ -661,7 +665,10 @@ pub fn check_judged(run: &Path, name: &str, files: &[PathBuf]) -> Result<(), Str
     for file in files {
         let key = file.display().to_string();
         let recorded = inputs.get(&key).and_then(|h| h.as_str()).ok_or_else(|| {
-            format!("the signoff run in {} did not read {key}; run signoff again", run.display())
+            format!(
+                "the signoff run in {} did not read {key}; run signoff again",
+                run.display()
+            )
         })?;
         if file_hash(file)? != recorded {
             return Err(format!(
@@ -797,7 +804,9 @@ pub fn pending_keys(pending: &str) -> Vec<String> {
 pub fn listed_figure(reason: &str) -> Result<f64, String> {
     let mut words = reason.split_whitespace();
     if words.next() != Some("worst") {
-        return Err(format!("the reason '{reason}' does not start with 'worst' and its figure"));
+        return Err(format!(
+            "the reason '{reason}' does not start with 'worst' and its figure"
+        ));
     }
     let mut token = words.next().unwrap_or("");
     if token == "factor" {
@@ -806,7 +815,9 @@ pub fn listed_figure(reason: &str) -> Result<f64, String> {
     let number = token.trim_end_matches([',', ';', ':']);
     match number.parse::<f64>() {
         Ok(value) if value.is_finite() => Ok(value),
-        _ => Err(format!("the reason '{reason}' gives '{token}' for its worst figure, not a number")),
+        _ => Err(format!(
+            "the reason '{reason}' gives '{token}' for its worst figure, not a number"
+        )),
     }
 }
 
@@ -866,7 +877,9 @@ pub fn check_margins(name: &str, margins: &[Margin], pending: &str) -> Vec<Strin
             Bound::Min => !(m.worst >= listed),
         };
         match listed_figure(reason) {
-            Err(error) => problems.push(format!("{key} misses its limit and is listed without its figure: {error}")),
+            Err(error) => problems.push(format!(
+                "{key} misses its limit and is listed without its figure: {error}"
+            )),
             Ok(listed) if worse(listed) => problems.push(format!(
                 "{key} reaches {} {} at {}, worse than the {listed} {} that signoff/pending lists",
                 m.worst, m.unit, m.at, m.unit
@@ -952,7 +965,13 @@ pub fn verify(design: &Design, sizing: &Path, limits: &Path, pending: &Path, run
     };
     let config = &runner.config;
     let judged: [(&str, &str, Bound, &Path, Vec<(String, f64)>); 7] = [
-        ("opamp_dc_gain", "dB", Bound::Min, limits, simulated(CELL_NAME, "dc_gain")),
+        (
+            "opamp_dc_gain",
+            "dB",
+            Bound::Min,
+            limits,
+            simulated(CELL_NAME, "dc_gain"),
+        ),
         ("settling_error", "mV", Bound::Max, limits, per_corner(|c| c.error_mv)),
         ("peak_residue", "Vref", Bound::Max, limits, residue),
         (

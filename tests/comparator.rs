@@ -1,5 +1,7 @@
 //! Comparator sizing and verify tests
 
+mod common;
+
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use suitra::bench;
@@ -7,7 +9,7 @@ use suitra::comparator::{self, Constants, Devices, LoadCurve, Prediction, Sizing
 use suitra::corners::{self, Corner};
 use suitra::design::Design;
 use suitra::opamp::{CornerTables, Mos};
-use suitra::tables::{self, Device, Grid, Job, Table};
+use suitra::tables::{Device, Grid, Table};
 use suitra::verify::{self, ComparatorCorner, Report};
 
 /// Pair mismatch constants of the hand calculations, in mV um
@@ -34,35 +36,10 @@ fn locked_corners() -> Vec<Corner> {
     corners::from_limits(Path::new("signoff/mx2_stage.limits.toml")).unwrap()
 }
 
-/// Tables of both devices at the locked corners, built once into the test's own folder
+/// Tables of both devices at the locked corners
 fn built_tables() -> Vec<(Corner, PathBuf)> {
-    static BUILD: std::sync::Mutex<()> = std::sync::Mutex::new(());
-    let _turn = BUILD.lock().unwrap_or_else(|e| e.into_inner());
-    let out = scratch("tables");
-    let grid = Grid::standard();
-    let corners = locked_corners();
-    let missing = corners.iter().any(|c| {
-        Device::ALL
-            .iter()
-            .any(|&d| !out.join(Table::file_name(d, &c.name)).is_file())
-    });
-    if missing {
-        println!("sweeping both devices at the three locked corners");
-        let jobs: Vec<Job> = corners
-            .iter()
-            .flat_map(|c| {
-                Device::ALL.iter().flat_map(move |&device| {
-                    Grid::standard().lengths_um.into_iter().map(move |length_um| Job {
-                        device,
-                        corner: c.clone(),
-                        length_um,
-                    })
-                })
-            })
-            .collect();
-        tables::build(jobs, &grid, &out, 2).unwrap();
-    }
-    corners.into_iter().map(|c| (c, out.clone())).collect()
+    let out = common::locked_tables();
+    locked_corners().into_iter().map(|c| (c, out.clone())).collect()
 }
 
 fn corner_tables() -> Vec<CornerTables> {

@@ -38,7 +38,10 @@ fn closure(roots: &[&str]) -> BTreeSet<String> {
         }
         let text = std::fs::read_to_string(&file).unwrap_or_else(|e| panic!("cannot read {file}: {e}"));
         for piece in text.split("crate::").skip(1) {
-            let module: String = piece.chars().take_while(|c| c.is_ascii_lowercase() || *c == '_').collect();
+            let module: String = piece
+                .chars()
+                .take_while(|c| c.is_ascii_lowercase() || *c == '_')
+                .collect();
             let path = format!("src/{module}.rs");
             if std::path::Path::new(&path).is_file() && !found.contains(&path) {
                 queue.push(path);
@@ -55,14 +58,26 @@ fn sweep_and_sizing_list_every_source_they_run() {
         ("TABLE_SOURCES", vec!["tables"]),
         (
             "SIZE_SOURCES",
-            vec!["main", "tables", "switches", "stage", "opamp", "comparator", "kit_facts", "corners"],
+            vec![
+                "main",
+                "tables",
+                "switches",
+                "stage",
+                "opamp",
+                "comparator",
+                "kit_facts",
+                "corners",
+            ],
         ),
     ] {
         let files = listed(&makefile, variable);
         let needed = closure(&roots);
         println!("{variable}: {files:?}");
         for file in &files {
-            assert!(std::path::Path::new(file).is_file(), "{variable} lists {file}, which is not there");
+            assert!(
+                std::path::Path::new(file).is_file(),
+                "{variable} lists {file}, which is not there"
+            );
         }
         let missing: Vec<&String> = needed.difference(&files).collect();
         assert!(missing.is_empty(), "{variable} leaves out {missing:?}");

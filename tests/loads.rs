@@ -1,12 +1,13 @@
 //! Loads view tests
 
+mod common;
+
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::OnceLock;
 use suitra::corners::{self, Corner};
 use suitra::design::Design;
-use suitra::tables::{self, Device, Grid, Job};
 use suitra::{bench, kit_facts, netlist, opamp, stage};
 
 const LIMITS: &str = "signoff/mx2_stage.limits.toml";
@@ -43,43 +44,25 @@ fn suitra(design: &Path, args: &[&str]) -> std::process::Output {
         .unwrap()
 }
 
-/// Tables of both devices at the locked corners, swept once for every test of this binary
-fn built_tables() -> PathBuf {
-    static SWEPT: OnceLock<PathBuf> = OnceLock::new();
-    SWEPT.get_or_init(sweep_tables).clone()
+/// Run `suitra size` on a design input with the given tables
+fn size(design: &Path, tables: &Path, out: &Path) -> std::process::Output {
+    suitra(
+        design,
+        &[
+            "size",
+            "--limits",
+            LIMITS,
+            "--tables",
+            tables.to_str().unwrap(),
+            "--out",
+            out.to_str().unwrap(),
+        ],
+    )
 }
 
-/// Sweep both devices at the locked corners into the test's own folder, unless a run before did
-fn sweep_tables() -> PathBuf {
-    let out = scratch("tables");
-    let corners = locked_corners();
-    let missing = corners.iter().any(|c| {
-        Device::ALL
-            .iter()
-            .any(|&d| !out.join(tables::Table::file_name(d, &c.name)).is_file())
-    });
-    if missing {
-        println!(
-            "sweeping both devices at the three locked corners into {}",
-            out.display()
-        );
-        let grid = Grid::standard();
-        let mut jobs = Vec::new();
-        for c in &corners {
-            for device in Device::ALL {
-                for &length_um in &grid.lengths_um {
-                    jobs.push(Job {
-                        device,
-                        corner: c.clone(),
-                        length_um,
-                    });
-                }
-            }
-        }
-        let workers = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
-        tables::build(jobs, &grid, &out, workers).unwrap();
-    }
-    out
+/// Tables of both devices at the locked corners
+fn built_tables() -> PathBuf {
+    common::locked_tables()
 }
 
 /// Copy of the design input with a tighter settling target and other C1 and C2 counts
@@ -113,18 +96,7 @@ fn resized() -> &'static Resized {
 
         // Size and netlist the copy with suitra's own commands
         println!("sizing the changed design input into {}", sizing.display());
-        let output = suitra(
-            &design,
-            &[
-                "size",
-                "--limits",
-                LIMITS,
-                "--tables",
-                tables.to_str().unwrap(),
-                "--out",
-                sizing.to_str().unwrap(),
-            ],
-        );
+        let output = size(&design, &tables, &sizing);
         assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
         println!("writing the views into {}", views.display());
         let output = suitra(
@@ -406,7 +378,11 @@ fn resized_stage_reaches_every_deck_through_its_views() {
     for deck in decks() {
         let text = std::fs::read_to_string(&deck).unwrap();
         for ratio in ["28/29", "56/29", "56*", "28*"] {
-            assert!(!text.contains(ratio), "{} writes the ratio {ratio} itself", deck.display());
+            assert!(
+                !text.contains(ratio),
+                "{} writes the ratio {ratio} itself",
+                deck.display()
+            );
         }
     }
 
@@ -598,7 +574,10 @@ fn sizer_names_a_predicted_supply_past_its_row_and_fails() {
     // Tighten only the settling target, which raises the second stage's current
     let tables = built_tables();
     let dir = fresh("tight_settling");
-    let mut table: toml::Table = std::fs::read_to_string("design/mx2_stage.toml").unwrap().parse().unwrap();
+    let mut table: toml::Table = std::fs::read_to_string("design/mx2_stage.toml")
+        .unwrap()
+        .parse()
+        .unwrap();
     table["opamp"]
         .as_table_mut()
         .unwrap()
@@ -606,27 +585,24 @@ fn sizer_names_a_predicted_supply_past_its_row_and_fails() {
     let design = dir.join("mx2_stage.toml");
     std::fs::write(&design, toml::to_string(&table).unwrap()).unwrap();
     let sizing = dir.join("sizing");
-    println!("sizing with settle_error_mv = {SETTLE_ERROR_MV} into {}", sizing.display());
-    let output = suitra(
-        &design,
-        &[
-            "size",
-            "--limits",
-            LIMITS,
-            "--tables",
-            tables.to_str().unwrap(),
-            "--out",
-            sizing.to_str().unwrap(),
-        ],
+    println!(
+        "sizing with settle_error_mv = {SETTLE_ERROR_MV} into {}",
+        sizing.display()
     );
+    let output = size(&design, &tables, &sizing);
 
     // Fail, name the corner past the 1 mA row, and leave the report that says so
     let printed = String::from_utf8_lossy(&output.stdout);
     let misses: Vec<&str> = printed.lines().filter(|l| l.starts_with("MISS")).collect();
     println!("{}", misses.join("\n"));
-    assert!(!output.status.success(), "the sizer passed a predicted supply past its row");
     assert!(
-        misses.iter().any(|l| l.contains("ff_cold") && l.contains("supply_current")),
+        !output.status.success(),
+        "the sizer passed a predicted supply past its row"
+    );
+    assert!(
+        misses
+            .iter()
+            .any(|l| l.contains("ff_cold") && l.contains("supply_current")),
         "{printed}"
     );
     let report = std::fs::read_to_string(sizing.join("mx2_stage.txt")).unwrap();

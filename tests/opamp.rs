@@ -1,10 +1,12 @@
 //! Op-amp sizing and verify tests
 
+mod common;
+
 use std::path::{Path, PathBuf};
 use suitra::corners::{self, Corner};
 use suitra::design::Design;
 use suitra::opamp::{self, CornerTables, Prediction, Requirement, Sizing};
-use suitra::tables::{self, Device, Grid, Job};
+use suitra::tables::{self, Device, Grid};
 use suitra::verify::{self, Bar, Report, Row};
 
 fn design() -> Design {
@@ -234,35 +236,10 @@ fn sizing_refuses_inputs_it_cannot_use() {
     let _ = design;
 }
 
-/// Tables of both devices at the locked corners, built once into the test's own folder
+/// Tables of both devices at the locked corners
 fn built_tables() -> Vec<(Corner, PathBuf)> {
-    static BUILD: std::sync::Mutex<()> = std::sync::Mutex::new(());
-    let _turn = BUILD.lock().unwrap_or_else(|e| e.into_inner());
-    let out = scratch("tables");
-    let grid = Grid::standard();
-    let corners = locked_corners();
-    let missing = corners.iter().any(|c| {
-        Device::ALL
-            .iter()
-            .any(|&d| !out.join(tables::Table::file_name(d, &c.name)).is_file())
-    });
-    if missing {
-        println!("sweeping both devices at the three locked corners");
-        let jobs: Vec<Job> = corners
-            .iter()
-            .flat_map(|c| {
-                Device::ALL.iter().flat_map(move |&device| {
-                    Grid::standard().lengths_um.into_iter().map(move |length_um| Job {
-                        device,
-                        corner: c.clone(),
-                        length_um,
-                    })
-                })
-            })
-            .collect();
-        tables::build(jobs, &grid, &out, 2).unwrap();
-    }
-    corners.into_iter().map(|c| (c, out.clone())).collect()
+    let out = common::locked_tables();
+    locked_corners().into_iter().map(|c| (c, out.clone())).collect()
 }
 
 #[test]

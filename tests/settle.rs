@@ -5,6 +5,7 @@ use std::f64::consts::PI;
 use std::path::{Path, PathBuf};
 use suitra::bench;
 use suitra::corners::{self, Corner};
+use suitra::settle_study::FIGURES;
 
 const STAND_IN: &str = "tests/cases/ringing_stage.sp";
 const DECK: &str = "benches/settle.sp";
@@ -15,18 +16,6 @@ const DELTA: f64 = 5e-3;
 
 /// PHI2 crosses half the supply 0.25 ns into its edge, which starts 100 ns into the period
 const CROSSING: f64 = 0.25e-9;
-
-const FIGURES: [&str; 9] = [
-    "low_error_mv",
-    "high_error_mv",
-    "error_mv",
-    "low_window_mv",
-    "high_window_mv",
-    "window_mv",
-    "low_drift_mv",
-    "high_drift_mv",
-    "drift_mv",
-];
 
 fn scratch(name: &str) -> PathBuf {
     let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("settle").join(name);

@@ -134,15 +134,19 @@ fn binding_row_miss_fails_unless_listed_with_a_figure_at_least_as_bad() {
     }
 
     // Refuse a row listed without a figure, another configuration's key, and a worst that is not a number
-    let unfigured = verify::check_margins(
-        "mx2_stage",
-        &[margin("supply_current", Bound::Max, 1.0, 1.01)],
+    let unfigured = verify::check_margins("mx2_stage", &[margin("supply_current", Bound::Max, 1.0, 1.01)], pending);
+    assert!(unfigured[0].contains("without its figure"), "{unfigured:?}");
+    let elsewhere = verify::check_margins(
+        "other_stage",
+        &[margin("peak_residue", Bound::Max, 0.98, 0.9809)],
         pending,
     );
-    assert!(unfigured[0].contains("without its figure"), "{unfigured:?}");
-    let elsewhere = verify::check_margins("other_stage", &[margin("peak_residue", Bound::Max, 0.98, 0.9809)], pending);
     assert!(elsewhere[0].contains("not listed"), "{elsewhere:?}");
-    let garbled = verify::check_margins("mx2_stage", &[margin("peak_residue", Bound::Max, 0.98, f64::NAN)], pending);
+    let garbled = verify::check_margins(
+        "mx2_stage",
+        &[margin("peak_residue", Bound::Max, 0.98, f64::NAN)],
+        pending,
+    );
     assert!(!garbled.is_empty());
 }
 
@@ -181,7 +185,11 @@ fn stage_sizer_names_each_prediction_past_its_row() {
             let misses = stage::judge(&limits, 90.0, &order);
             println!("{case}: {misses:?}");
             assert_eq!(misses.len(), 1, "{case}");
-            assert!(misses[0].starts_with(corner) && misses[0].contains(row), "{}", misses[0]);
+            assert!(
+                misses[0].starts_with(corner) && misses[0].contains(row),
+                "{}",
+                misses[0]
+            );
         }
     }
 
@@ -199,7 +207,11 @@ fn stage_row_limits_come_from_the_limits_file() {
     let dir = std::path::PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("verify");
     std::fs::create_dir_all(&dir).unwrap();
     let short = dir.join("short.limits.toml");
-    std::fs::write(&short, "[[spec]]\nname = \"settling_error\"\nfigure = \"settle.error_mv\"\nmax = 0.5\n").unwrap();
+    std::fs::write(
+        &short,
+        "[[spec]]\nname = \"settling_error\"\nfigure = \"settle.error_mv\"\nmax = 0.5\n",
+    )
+    .unwrap();
     let error = RowLimits::from_limits(&short).unwrap_err();
     println!("{error}");
     assert!(error.contains("supply_current"), "{error}");
@@ -229,7 +241,9 @@ fn configuration_name_is_its_name_or_its_stem() {
 }
 
 fn scratch(name: &str) -> std::path::PathBuf {
-    let dir = std::path::PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("verify").join(name);
+    let dir = std::path::PathBuf::from(env!("CARGO_TARGET_TMPDIR"))
+        .join("verify")
+        .join(name);
     let _ = std::fs::remove_dir_all(&dir);
     std::fs::create_dir_all(&dir).unwrap();
     dir
@@ -258,11 +272,21 @@ fn log(run: &std::path::Path, bench: &str, folder: &str, text: &str) {
 fn signoff_run_gives_each_run_its_own_figures() {
     let run = scratch("signoff_run");
     for (k, corner) in ["tt", "ss_hot", "ff_cold"].iter().enumerate() {
-        log(&run, "settle", corner, &format!("error_mv = 0.{k}5\nsettle_ns = 6{k}.0\nother = x\n"));
+        log(
+            &run,
+            "settle",
+            corner,
+            &format!("error_mv = 0.{k}5\nsettle_ns = 6{k}.0\nother = x\n"),
+        );
         log(&run, "comparator", corner, &format!("offset_mv = 0.{k}\n"));
     }
     for seed in 1..=verify::SAMPLES {
-        log(&run, "comparator", &format!("tt_sample_{seed}"), &format!("offset_mv = 1.{seed:02}\n"));
+        log(
+            &run,
+            "comparator",
+            &format!("tt_sample_{seed}"),
+            &format!("offset_mv = 1.{seed:02}\n"),
+        );
     }
 
     // Read the corners in order, then the samples after them
@@ -274,7 +298,10 @@ fn signoff_run_gives_each_run_its_own_figures() {
     let offsets = reader(&run).bench("comparator", &["offset_mv"], true).unwrap();
     assert_eq!(offsets.len(), 3 + verify::SAMPLES as usize);
     assert_eq!((offsets[2].0.as_str(), offsets[2].1["offset_mv"]), ("ff_cold", 0.2));
-    assert_eq!((offsets[3].0.as_str(), offsets[3].1["offset_mv"]), ("tt sample 1", 1.01));
+    assert_eq!(
+        (offsets[3].0.as_str(), offsets[3].1["offset_mv"]),
+        ("tt sample 1", 1.01)
+    );
     assert_eq!(offsets.last().unwrap().1["offset_mv"], 1.30);
 }
 
