@@ -110,7 +110,7 @@ The static current is the IBIAS diode's 10 uA, the NBIAS branch's 10 uA and the 
 Bench
 =====
 
-The bench benches/comparator.sp runs unchanged under ``suitra verify``, ``suitra bench`` and signoff. It prints these figures:
+Two benches run unchanged under ``suitra verify``, ``suitra bench`` and signoff. The offset bench (comparator, benches/comparator.sp) prints offset_mv alone, because the specification's offset row runs it over the 30 mismatch samples as well as at the corners. The decision bench (comparator_decision, benches/comparator_decision.sp) runs the same offset search first, as the centre of its later searches, and prints every figure of the table. It runs at the three corners only, because the project row comparator_decision has no samples. At tt the offset bench takes about 6 s a run and the decision bench about 29 s, on one core (``signoff sim`` of 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +133,7 @@ A try of any search counts only if D and DB both lie within 10% of a rail 14 ns 
 
 The searches after an opposite decision run with a step of 0.05 ns. In runs of their tries at ff_cold outside the project (2026-12-21), a step of 0.09 ns or more let the decisions near the trip point flip back and forth over about 0.1 mV, while 0.08 ns and less gave one clean trip point. Their first strobe comes at 14 ns instead of 94 ns, because the operating point already holds the full-scale input, and the same runs found the same trip points with either lead at 1 uV steps. The search of offset_mv keeps ngspice's default step of 0.1 ns.
 
-The specification's row comparator_offset takes 3 sigma of offset_mv over 30 mismatch samples at tt. The project row comparator_decision holds decision_ns to 5.0 ns at every corner, because D must be valid before PHI2 rises 6 ns after the strobe and the reference gating needs its own gate delay.
+The specification's row comparator_offset takes 3 sigma of the offset bench's offset_mv over 30 mismatch samples at tt. The project row comparator_decision holds the decision bench's decision_ns to 5.0 ns at every corner, because D must be valid before PHI2 rises 6 ns after the strobe and the reference gating needs its own gate delay.
 
 Results
 =======
@@ -179,7 +179,7 @@ The figures below come from ``signoff sim`` of 2026-12-21 on the schematic, at e
 
 Over the 30 samples at tt the offset has a mean of -0.07 mV and a sigma of 0.78 mV, so 3 sigma is 2.35 mV against the specification's 17.5 mV, and the worst sample is 1.41 mV against the residue boundary's 5.0 mV.
 
-The trip points after a low and after a high decision fall in the same 31.3 uV bracket at every corner and in every sample at tt, so the bench resolves no hysteresis. Over the samples they lie within 0.05 mV of offset_mv. At ff_cold they lie within 0.03 mV of zero while offset_mv reads -0.133 mV, because the default step of the first search lets its decisions near the trip point flip. The bench of ``make test`` of 2026-12-20 placed the timed inputs about offset_mv, so at ff_cold it timed the rising decision about 0.36 mV past the trip point after a low decision and found 1.12 ns.
+The trip points after a low and after a high decision fall in the same 31.3 uV bracket at every corner, and in every sample at tt of that ``signoff sim`` run, which ran both searches in one bench before the benches were split, so the bench resolves no hysteresis. Over the samples they lie within 0.05 mV of offset_mv. At ff_cold they lie within 0.03 mV of zero while offset_mv reads -0.133 mV, because the default step of the first search lets its decisions near the trip point flip. The bench of ``make test`` of 2026-12-20 placed the timed inputs about offset_mv, so at ff_cold it timed the rising decision about 0.36 mV past the trip point after a low decision and found 1.12 ns.
 
 .. image:: images/mx2_comparator_offset.png
 
@@ -189,7 +189,7 @@ The waveform shows the decision at ss_hot. PHI1E falls at 294 ns, the latch's li
 
 .. image:: images/mx2_comparator_regeneration.png
 
-``make doc-images`` draws both pictures with ``suitra comparator-plots``. The histogram counts the samples of the last ``make verify``, and the waveform comes from a copy of the bench that writes the first timed decision's waveforms.
+``make doc-images`` draws both pictures with ``suitra comparator-plots``. The histogram counts the samples of the last ``make verify``, and the waveform comes from a copy of the decision bench that writes the first timed decision's waveforms.
 
 Predicted against simulated
 ===========================

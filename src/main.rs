@@ -593,7 +593,7 @@ fn run(cli: Cli) -> Result<bool, String> {
             let corner = bench::corner_of(&config, &corner)?;
             let dir = out.join(format!("comparator_regeneration_{}", corner.name));
             bench::run_inserted(
-                &bench::deck_of(&config, "comparator")?,
+                &bench::deck_of(&config, "comparator_decision")?,
                 "print decision_rise_ns\n",
                 &dump,
                 &out.join("comparator_regeneration.sp"),

@@ -31,9 +31,10 @@ pub const SUPPLY_BAR: f64 = 1.10;
 pub const SAMPLES: u32 = 30;
 
 /// Benches of the configuration whose figures verify compares
-pub const BENCHES: [&str; 7] = [
+pub const BENCHES: [&str; 8] = [
     "opamp_ac",
     "comparator",
+    "comparator_decision",
     "settle",
     "supply",
     "residue",
@@ -41,8 +42,11 @@ pub const BENCHES: [&str; 7] = [
     "startup",
 ];
 
-/// Figures of the comparator bench that verify reads
-pub const COMPARATOR_FIGURES: [&str; 4] = ["offset_mv", "decision_ns", "decision_rise_ns", "decision_fall_ns"];
+/// Figures of the comparator's offset bench that verify reads, at the corners and over the samples
+pub const OFFSET_FIGURES: [&str; 1] = ["offset_mv"];
+
+/// Figures of the comparator's decision bench that verify reads, at the corners
+pub const DECISION_FIGURES: [&str; 3] = ["decision_ns", "decision_rise_ns", "decision_fall_ns"];
 
 /// Figures of the preamplifier deck
 pub const GAIN_FIGURES: [&str; 2] = ["preamp_gain", "input_ff"];
@@ -403,16 +407,18 @@ pub fn comparator(design: &Design, sizing: &comparator::Sizing, runner: &Runner)
     let gain = runner.out.join("preamplifier.sp");
     crate::write_text(&gain, &gain_deck(design))?;
 
-    // Take the corners and the samples, then run the preamplifier deck at every corner
-    let runs = runner.bench("comparator", &COMPARATOR_FIGURES, true)?;
+    // Take the offsets at the corners and over the samples, the decisions at the corners, and run the preamplifier deck
+    let runs = runner.bench("comparator", &OFFSET_FIGURES, true)?;
+    let decisions = runner.bench("comparator_decision", &DECISION_FIGURES, false)?;
     let gains = runner.own(&gain, &GAIN_FIGURES, false)?;
     let found: Vec<ComparatorCorner> = runs
         .iter()
+        .zip(&decisions)
         .zip(&gains)
-        .map(|((corner, figures), (_, gain))| ComparatorCorner {
+        .map(|(((corner, figures), (_, decision)), (_, gain))| ComparatorCorner {
             corner: corner.clone(),
             offset_mv: figures["offset_mv"],
-            decision_ns: figures["decision_ns"],
+            decision_ns: decision["decision_ns"],
             preamp_gain: gain["preamp_gain"],
             input_ff: gain["input_ff"],
         })

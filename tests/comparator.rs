@@ -589,8 +589,18 @@ fn typical() -> Corner {
     locked_corners().into_iter().find(|c| c.name == "tt").unwrap()
 }
 
-/// Run the comparator bench at tt on the behavioural comparator with its parameters set
+/// Run the comparator's decision bench at tt on the behavioural comparator with its parameters set
 fn run_stand_in(case: &str, params: &[(&str, &str)]) -> Result<BTreeMap<String, Vec<f64>>, String> {
+    run_deck("benches/comparator_decision.sp", case, params, &BENCH_FIGURES)
+}
+
+/// Run a comparator deck at tt on the behavioural comparator with its parameters set
+fn run_deck(
+    deck: &str,
+    case: &str,
+    params: &[(&str, &str)],
+    figures: &[&str],
+) -> Result<BTreeMap<String, Vec<f64>>, String> {
     let text = std::fs::read_to_string(STAND_IN).unwrap();
     let line = text
         .lines()
@@ -614,10 +624,10 @@ fn run_stand_in(case: &str, params: &[(&str, &str)]) -> Result<BTreeMap<String, 
     let views = scratch(&format!("stand_in_{case}")).join("views");
     std::fs::create_dir_all(&views).unwrap();
     std::fs::write(views.join("mx2_comparator.spice"), text).unwrap();
-    let expected: Vec<String> = BENCH_FIGURES.iter().map(|f| f.to_string()).collect();
-    println!("running the comparator bench on the behavioural comparator: {case}");
+    let expected: Vec<String> = figures.iter().map(|f| f.to_string()).collect();
+    println!("running {deck} on the behavioural comparator: {case}");
     bench::run(
-        Path::new("benches/comparator.sp"),
+        Path::new(deck),
         &typical(),
         &bench::views(&views).unwrap(),
         &scratch(&format!("stand_in_{case}")).join("run"),
@@ -788,11 +798,14 @@ fn missing_or_garbled_bench_output_fails() {
     assert!(!log.contains("decision_ns ="));
 
     // Refuse logs that lack a figure or print one that is not a finite number
-    let mut rows = bench::figures_of(Path::new("signoff/mx2_stage.toml"), "comparator").unwrap();
-    rows.sort();
-    assert_eq!(rows, ["decision_ns", "offset_mv"]);
-    let expected: Vec<String> = verify::COMPARATOR_FIGURES.iter().map(|f| f.to_string()).collect();
-    assert!(rows.iter().all(|r| expected.contains(r)));
+    let config = Path::new("signoff/mx2_stage.toml");
+    assert_eq!(bench::figures_of(config, "comparator").unwrap(), verify::OFFSET_FIGURES);
+    assert_eq!(
+        bench::figures_of(config, "comparator_decision").unwrap(),
+        ["decision_ns"]
+    );
+    assert!(verify::DECISION_FIGURES.contains(&"decision_ns"));
+    let expected: Vec<String> = verify::DECISION_FIGURES.iter().map(|f| f.to_string()).collect();
     let whole = "offset_mv = 0.1\ntrip_low_mv = 0.1\ntrip_high_mv = 0.1\ndecision_rise_ns = 1.5\n\
                  decision_fall_ns = 1.3\ndecision_ns = 1.5\n";
     let cases = [
@@ -818,5 +831,41 @@ fn missing_or_garbled_bench_output_fails() {
         let error = bench::parse_figures(&log, &expected, name).unwrap_err();
         println!("  {name}: {error}");
         assert!(error.contains(reason), "{error}");
+    }
+}
+
+#[test]
+fn offset_bench_gives_the_first_search_alone_and_refuses_a_trip_point_out_of_reach() {
+    // Print the hand search's trip point on either side of zero, and no decision figure
+    for (case, trip) in [("offset_above", 3.1e-3), ("offset_below", -3.1e-3)] {
+        let value = format!("{trip}");
+        let figures = run_deck(
+            "benches/comparator.sp",
+            case,
+            &[("trip_first", &value), ("trip_low", &value), ("trip_high", &value)],
+            &verify::OFFSET_FIGURES,
+        )
+        .unwrap();
+        let printed = figures["offset_mv"][0];
+        println!(
+            "  trip {:.4} mV: printed {printed:.6} mV, by hand {:.6} mV",
+            trip * 1e3,
+            hand_first(trip) * 1e3
+        );
+        assert!((printed - hand_first(trip) * 1e3).abs() < 1e-5, "{case}");
+        assert!(!figures.contains_key("decision_ns"), "{case}");
+    }
+
+    // Refuse a trip point just past the search's reach of 16 mV
+    for (case, trip) in [("offset_far_above", "16.1m"), ("offset_far_below", "-16.1m")] {
+        let error = run_deck(
+            "benches/comparator.sp",
+            case,
+            &[("trip_first", trip), ("trip_low", trip), ("trip_high", trip)],
+            &verify::OFFSET_FIGURES,
+        )
+        .unwrap_err();
+        println!("  trip {trip}: {error}");
+        assert!(error.contains("end of the search"), "{error}");
     }
 }
