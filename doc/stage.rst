@@ -110,7 +110,7 @@ Every switch is a transmission gate of an nfet_g5v0d10v5 and a pfet_g5v0d10v5, e
 - The input, reference and feedback switches keep the time constant with the plate that they drive at one tenth of the amplify loop's time constant at the same corner or less. An input switch then raises the driving stage's error at the sampling instant by about a tenth, and a reference or feedback switch delays the settling by about a tenth of a time constant.
 - The CAL switches and the C3 switch to VCM settle a full-scale step to the design's 0.25 mV within the 94 ns before the strobe.
 
-.. list-table:: Switches of each side (``suitra size`` of 2026-12-20; resistance at the node voltage where it is largest)
+.. list-table:: Switches of each side (``suitra size`` of 2026-12-21 in ``make test``; resistance at the node voltage where it is largest)
    :header-rows: 1
    :widths: 18 30 8 10 11 11 11 12
 
@@ -179,7 +179,7 @@ Every switch is a transmission gate of an nfet_g5v0d10v5 and a pfet_g5v0d10v5, e
      - 267
      - 0.06 / 11.3
 
-The sample phase's predicted margin with the 3-finger unity-gain switch is 45.1 degrees at ss_hot, and ``make verify`` of 2026-12-20 simulated 56.7 degrees. Every bench draws these switches, the capacitor network and its loads from the view mx2_loads.spice, which ``suitra netlist`` writes from the same sizing, so a re-sized stage is simulated as sized.
+The sample phase's predicted margin with the 3-finger unity-gain switch is 45.1 degrees at ss_hot, and ``make test`` of 2026-12-21 simulated 56.7 degrees. Every bench draws these switches, the capacitor network and its loads from the view mx2_loads.spice, which ``suitra netlist`` writes from the same sizing, so a re-sized stage is simulated as sized.
 
 The gating logic is drawn from the same devices. Each control is driven by two gates, the first giving the complement for the pfets and the second the true level for the nfets. The drivers have one nfet finger for every 8 fingers of switch gate that they drive, and twice as many pfet fingers.
 
@@ -224,7 +224,7 @@ With PD high, the clock stopped and the IBIAS source off, the opened IBIAS pin i
 Settling
 ========
 
-The settle bench drives the stage 5 mV (differential) either side of the trip point in two periods, so the residues lie near both carry branches (-0.956 V and +0.956 V differential). The next stage's input network loads the outputs: C1 and C2 of 28 MIM units a side behind input switches as sized, its comparator, and its summing node held at VCM through a unity-gain switch. In the next stage's amplify phase its C1 is held at the opposite reference and its C2 at the opposite carry residue, so the output must move the largest stored charge.
+The settle bench drives the stage 5 mV (differential) either side of the trip point in two periods, so the residues lie near both carry branches (-0.956 V and +0.956 V differential). The next stage's input network loads the outputs: its C1, C2 and C3 of each side behind their switches as sized (mx2_next_stage of the loads view), its comparator, and its summing nodes held at VCM through its unity-gain switches. In the next stage's amplify phase its C1 is held at the opposite reference and its C2 at the opposite carry residue, so the output must move the largest stored charge.
 
 The error of each branch is the differential output at 90 ns after PHI2 rises, less its value 500 ns after PHI2 rises in a run that holds PHI2 high. The settling time is the last time before the next stage's strobe at which the output lies more than the specification's 0.5 mV from that held value. The bench prints two more figures, which no row judges:
 
@@ -249,7 +249,7 @@ Each figure is also printed for each branch (low_window_mv, high_window_mv, low_
 
    Residue less its held value at ss_hot (``suitra stage-plots`` of 2026-12-20).
 
-.. list-table:: Settling and supply at each corner (``make verify`` of 2026-12-20; predicted / simulated)
+.. list-table:: Settling and supply at each corner (``make test`` of 2026-12-21; predicted / simulated)
    :header-rows: 1
    :widths: 30 23 23 24
 
@@ -258,17 +258,17 @@ Each figure is also printed for each branch (low_window_mv, high_window_mv, low_
      - ss_hot
      - ff_cold
    * - settling time (ns), bar 1.50
-     - 51.5 / 48.5
-     - 64.9 / 73.5
-     - 39.9 / 38.8
+     - 51.5 / 50.7
+     - 64.9 / 62.0
+     - 39.9 / 39.6
    * - supply current (mA), bar 1.10
-     - 0.789 / 0.805
-     - 0.770 / 0.813
-     - 0.807 / 0.834
+     - 0.821 / 0.835
+     - 0.802 / 0.844
+     - 0.839 / 0.866
    * - power-down current (uA), limit 1.0
-     - 0.082
-     - 0.111
-     - 0.069
+     - 0.083
+     - 0.116
+     - 0.070
 
 The predicted settling time is the step model's time to 0.5 mV with the amplify loop of each corner, plus the time constants of the reference and C2 feedback switches. The predicted supply current adds the op-amp, the comparator and the stage's two bias branches, scaled by the mirrors' errors read from the gm/ID tables, and the charge of the switch gates and drivers once a period.
 
@@ -277,9 +277,9 @@ The supply bench averages the VDD current over the third period, with the input 
 A real next stage
 -----------------
 
-``make settle-study`` runs the settle bench and the deck study/settle_real_stage.sp at the three corners and prints them side by side. The deck loads the stage with a second mx2_stage, whose outputs carry 66 MIM units a side. It runs four periods with the input 5 mV above, below, above and below the trip point, and it measures the last two. The second stage then holds its own residue of the period before, 0.88 V of the opposite sign, with its C1 at the opposite reference, and the deck refuses a figure when it does not. Each branch is read as in the settle bench against its own held run.
+``make settle-study`` runs the settle bench and the deck study/settle_real_stage.sp at the three corners and prints them side by side. The deck loads the stage with a second mx2_stage, whose outputs carry the next stage's input and comparator load (mx2_output_load of the loads view). It runs four periods with the input 5 mV above, below, above and below the trip point, and it measures the last two. The second stage then holds its own residue of the period before, 0.88 V of the opposite sign, with its C1 at the opposite reference, and the deck refuses a figure when it does not. Each branch is read as in the settle bench against its own held run.
 
-.. list-table:: Settle bench and real second stage (``suitra study-settle`` of 2026-12-21)
+.. list-table:: Settle bench and real second stage (``make settle-study`` of 2026-12-21)
    :header-rows: 1
    :widths: 28 12 12 12 12 12 12
 
@@ -291,42 +291,42 @@ A real next stage
      - ff_cold, bench
      - ff_cold, real
    * - error at 190 ns (error_mv), limit 0.5
-     - 0.256
-     - 0.209
-     - 0.138
-     - 0.363
-     - 0.042
-     - 0.043
+     - 0.110
+     - 0.091
+     - 0.064
+     - 0.221
+     - 0.064
+     - 0.057
    * - largest error from 185 ns to 195 ns (window_mv)
-     - 0.296
-     - 0.261
-     - 0.261
-     - 0.436
-     - 0.054
-     - 0.052
+     - 0.113
+     - 0.106
+     - 0.086
+     - 0.243
+     - 0.067
+     - 0.060
    * - drift of the held value (drift_mv)
-     - +0.0430
+     - +0.0431
      - +0.0424
-     - +0.0424
-     - +0.0340
+     - +0.0426
+     - +0.0335
      - +0.0125
      - +0.0123
 
-Note that at ss_hot the real second stage reads 0.363 mV against the bench's 0.138 mV, so the bench's network is not the heaviest load there. Most of the difference comes from the second stage's sample phase, in which its summing nodes are held by its own op-amp in unity-gain connection instead of by VCM. The stage's load is then the second stage's 56 units in series with the output impedance of that loop. A copy of the second stage whose unity-gain switches tie its summing nodes to VCM reads 0.195 mV, and a copy with four times the CMFB fingers in the second stage alone reads 0.352 mV (the study deck at ss_hot on copies of the second stage, 2026-12-21).
+Note that at ss_hot the real second stage reads 0.221 mV against the bench's 0.064 mV, so the bench's network is not the heaviest load there. Most of the difference comes from the second stage's sample phase, in which its summing nodes are held by its own op-amp in unity-gain connection instead of by VCM. The stage's load is then the second stage's 56 units in series with the output impedance of that loop. On the design before the CMFB change below, the study gave 0.363 mV against the bench's 0.138 mV at ss_hot, and a copy of the second stage whose unity-gain switches tied its summing nodes to VCM read 0.195 mV (the study deck on copies of the second stage, 2026-12-21). The row holds with either load, and signoff/pending lists the bench's lighter load.
 
 The drift of the held value
 ---------------------------
 
-The held value is not only the settled residue. While PHI2 is held, the CMFB is not refreshed, and the output common mode creeps up through the clamp's continuous sense path. The differential output follows, and the held value drifts by the figures of drift_mv. The drift is positive on both branches at every corner, so it reads on the safe side. Extrapolated linearly from 90 ns to 500 ns after PHI2 rises, it makes up about 0.08 mV of the tt error of 0.26 mV. The rest, about 0.17 mV, is the ring of the CMFB loop.
+The held value is not only the settled residue. While PHI2 is held, the CMFB is not refreshed, and the output common mode creeps up through the clamp's continuous sense path. The differential output follows, and the held value drifts by the figures of drift_mv. The drift is positive on both branches at every corner, so it reads on the safe side. Extrapolated linearly from 90 ns to 500 ns after PHI2 rises, it makes up about 0.08 mV of the tt error of 0.110 mV.
 
 The ring of the CMFB loop
 -------------------------
 
-After slewing, the output common mode swings by about 40 mV, and the CMFB loop pulls it back with a ring of about 75 ns period at ss_hot and 60 ns at tt. The differential output follows by a few tenths of a millivolt. At ss_hot the error swings from -0.54 mV at 71 ns to +0.33 mV at 103 ns after PHI2 rises, so 90 ns falls on the steep side of that swing (probes of the bench's held run, 2026-12-21). The loop's second pole lies at VLOAD, the gate of the first-stage loads, where the CMFB diode (one finger carrying 5 uA) drives the gates of both loads, eleven fingers of 9.245/2 in all.
+After slewing, the output common mode swings by about 40 mV, and the CMFB loop pulls it back. With the CMFB branch as first sized (a tail of 2 bias units and a diode of one finger), the loop rang with a period of about 75 ns at ss_hot and 60 ns at tt, and the differential output followed by a few tenths of a millivolt. At ss_hot the error swung from -0.54 mV at 71 ns to +0.33 mV at 103 ns after PHI2 rises, so 90 ns fell on the steep side of that swing (probes of the bench's held run, 2026-12-21). The loop's second pole lies at VLOAD, the gate of the first-stage loads, where the CMFB diode (one finger carrying 5 uA) drove the gates of both loads, eleven fingers of 9.245/2 in all.
 
 Copies of the op-amp that change only the CMFB loop show the cause. Each was run through the settle bench at ss_hot with ``suitra bench settle --views``.
 
-.. list-table:: Settle bench at ss_hot on copies of mx2_opamp (``suitra bench settle`` of 2026-12-21)
+.. list-table:: Settle bench at ss_hot on copies of the first op-amp (``suitra bench settle`` of 2026-12-21)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -335,7 +335,7 @@ Copies of the op-amp that change only the CMFB loop show the cause. Each was run
      - window_mv
      - drift_mv
      - ring
-   * - as drawn
+   * - as first sized
      - 0.138
      - 0.261
      - +0.042
@@ -361,9 +361,11 @@ Copies of the op-amp that change only the CMFB loop show the cause. Each was run
      - +0.043
      - none
 
-A slower pole at VLOAD slows and enlarges the ring, and a lower loop gain removes it. Four times the fingers in the CMFB tail (XM8, 8 fingers), pair (XM9 and XM10, 4 fingers each) and diode (XM11, 4 fingers) keep the ratio of the pair's gm to the diode's, so the loop gain stays, while the pole at VLOAD, four times the diode's gm over 14 fingers of gate instead of 11, moves up by about three times. That copy damps the ring at every corner for 30 uA more supply current (table). The change is not made, because in that copy the decision_timing bench prints no figure at ff_cold (D is still high 90 ns after PHI2 rises in its last timed period) and the noise bench refuses its operating point at ff_cold (the amplify copy's summing nodes sit 2.5 mV from their outputs). With the ring, the settling error stays within the specification's 0.5 mV at every corner, with the bench and with the real second stage.
+A slower pole at VLOAD slows and enlarges the ring, and a lower loop gain removes it. Four times the fingers in the CMFB tail, pair and diode keep the ratio of the pair's gm to the diode's, so the loop gain stays, while the pole at VLOAD, four times the diode's gm over 14 fingers of gate instead of 11, moves up by about three times. The op-amp is therefore sized with four times the current that balance needs, from the design input cmfb_units = 8 (the CMFB tail XM8 has 8 fingers of 10/2, each side of the CMFB pair 3 fingers of 10.01/1 and the diode XM11 4 fingers of 9.245/2). This costs 30 uA of supply current (0.805 mA before and 0.835 mA after at tt). The op-amp's own guide ("MX2 op-amp", section Design) describes the branch.
 
-.. list-table:: Copy with four times the CMFB fingers (``suitra bench --views`` and ``suitra study-settle --views`` of 2026-12-21)
+The first trial of this copy gave no decision_timing figure at ff_cold and no noise figure there. Both were numerical. The decision_timing bench decided the timed input wrongly at the default tolerance, and the noise bench's operating point sat 2.5 mV from its ties at the default tolerance. Both benches now solve to a relative tolerance of 1e-4 (sections Decision timing and Noise), and with it the stage meets every row with the changed op-amp.
+
+.. list-table:: The stage with the CMFB branch of 8 units (``make test`` of 2026-12-21, and the corners of the residue from its comparison's own runs)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -371,57 +373,56 @@ A slower pole at VLOAD slows and enlarges the ring, and a lower loop gain remove
      - tt
      - ss_hot
      - ff_cold
-   * - error_mv, bench / real stage
-     - 0.110 / 0.091
-     - 0.063 / 0.220
-     - 0.064 / 0.057
-   * - window_mv, bench / real stage
-     - 0.113 / 0.106
-     - 0.086 / 0.242
-     - 0.067 / 0.060
-   * - supply current (mA)
+   * - settling error (mV), limit 0.5
+     - 0.110
+     - 0.064
+     - 0.064
+   * - supply current (mA), limit 1.0
      - 0.835
      - 0.844
      - 0.866
-   * - op-amp DC gain (dB)
+   * - op-amp DC gain (dB), limit 72
      - 88.8
      - 83.7
      - 90.7
-   * - power-down current (uA)
-     - 0.084
-     - 0.114
-     - 0.072
-   * - op-amp recovery in opamp_start (ns)
-     - 660
-     - 815
-     - 805
-   * - start-up time (us)
+   * - op-amp recovery in opamp_start (ns), limit 1000
+     - 753
+     - 897
+     - 543
+   * - start-up time (us), limit 2.0
+     - 0.79
      - 0.99
-     - 1.19
-     - 0.99
-   * - peak residue without mismatch (Vref)
+     - 0.79
+   * - peak residue without mismatch (Vref), limit 0.98
      - 0.9660
      - 0.9659
      - 0.9659
-   * - decision timing margin (ns)
-     - 3.95
-     - 3.30
-     - no figure
-   * - input-referred noise (uV rms)
-     - 166.6
+   * - decision timing margin (ns), limit 0
+     - 3.909
+     - 3.231
+     - 4.415
+   * - power-down current (uA), stretch limit 1.0
+     - 0.083
+     - 0.116
+     - 0.070
+   * - input-referred noise (uV rms), stretch limit 80
+     - 167.0
      - 161.8
-     - no figure
+     - 161.9
+
 
 Residue at the carry
 ====================
 
 The peak_residue row holds the residue on both sides of the comparator's trip point at the major carry. The residue bench finds the trip point in one transient of seven periods by a tracking input. The first period takes zero input, and each later one steps the differential input against the last decision, by 8 mV and then by half the step before. Each period's residue is read at 190 ns in the same period as its decision, so a slow decision reaches the figure. After seven decisions the trip point lies in a bracket of 0.25 mV between the least input decided high and the greatest decided low. The residue of each branch is extrapolated from its input to the far edge of the bracket with a slope of 2, more than the stage gain, so the figure lies on the safe side. The bench prints ``peak_vref``, the larger of the two in units of the 1.0 V differential reference.
 
-Before it extrapolates, the bench checks the sign and size of each branch as read in its own period. The branch decided high must end at -0.869 Vref or below, and the branch decided low at +0.869 Vref or above, which is 0.9 of the carry residue of 28/29 Vref. A stage whose output is stuck at VCM, or whose reference gating is swapped, would otherwise pass the row by its magnitude alone. The bench prints no figure when a branch ends short of that bound or on the wrong side, or when the trip point lies beyond the search's reach of 15.75 mV. With C3 deleted (the planted fault delete_c3_tile), both branches still end near 1.0 Vref, so the fault fails by its figure. The bench then prints a peak of 1.0006 Vref at tt without mismatch and 1.0047 Vref with the mismatch of seed 1 (``signoff sim`` of 2026-12-21, schematic).
+Before it extrapolates, the bench checks the sign and size of each branch as read in its own period. The branch decided high must end at -0.869 Vref or below, and the branch decided low at +0.869 Vref or above, which is 0.9 of the carry residue of 28/29 Vref. A stage whose output is stuck at VCM, or whose reference gating is swapped, would otherwise pass the row by its magnitude alone. The bench prints no figure when a branch ends short of that bound or on the wrong side, or when the trip point lies beyond the search's reach of 15.75 mV. With C3 deleted (the planted fault delete_c3_tile), both branches still end near 1.0 Vref, so the fault fails by its figure. Its 30 samples at tt gave peaks of 0.9998 Vref to 1.0049 Vref (the fault's run in ``make test`` of 2026-12-21).
 
-The next stage's 56 units and 10 units for its comparator load each output behind switches that close in PHI2.
+The bench integrates by gear. With the trapezoidal method, the run of the C3 fault at the mismatch of seed 6 stopped with a timestep too small at PHI2 of the last period, so the fault ended in a void run instead of a failed row.
 
-.. list-table:: Residue at the carry (``signoff sim`` of 2026-12-20 over the 30 samples, ``make verify`` of 2026-12-20 at the corners)
+The next stage's input network loads each output as in the settle bench (mx2_next_stage of the loads view), its stored-state inputs at VCM, with the comparator's input as MIM units to VCM.
+
+.. list-table:: Residue at the carry (``make test`` of 2026-12-21, its signoff run over the 30 samples and its comparison's own runs at the corners)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -430,19 +431,19 @@ The next stage's 56 units and 10 units for its comparator load each output behin
      - ss_hot
      - ff_cold
    * - peak residue without mismatch (Vref)
-     - 0.9661
+     - 0.9660
      - 0.9659
      - 0.9659
    * - peak residue over the 30 samples at tt (Vref)
-     - 0.9648 to 0.9704
+     - 0.9648 to 0.9699
      -
      -
    * - trip point over the 30 samples (mV)
-     - -1.63 to +1.38
+     - -1.62 to +1.37
      -
      -
 
-The worst sample leaves 0.0096 Vref (9.6 mV) to the specification's 0.98 Vref. The stage's trip point scatters with a sigma of 0.76 mV over the samples, near the comparator's own 0.78 mV.
+The worst sample (seed 21) leaves 0.0101 Vref (10.1 mV) to the specification's 0.98 Vref. The stage's trip point scatters with a sigma of 0.76 mV over the samples, near the comparator's own 0.78 mV. signoff runs the residue over the samples alone, because the row has samples, so the comparison in ``make test`` runs the three corners itself.
 
 Decision timing
 ===============
@@ -453,7 +454,7 @@ The bench prints ``margin_ns``, the least time from the later of D and DB crossi
 
 The bench solves with a relative tolerance of 1e-4 and gear integration, as the settle and startup benches do. At the default tolerance of 1e-3, the decisions at ff_cold moved by more than 0.25 mV of input with the history of the run, so the timed rising decision came out low and the bench printed no figure (``signoff sim`` of 2026-12-21).
 
-.. list-table:: Decision timing (``signoff sim`` of 2026-12-21, schematic)
+.. list-table:: Decision timing (``make test`` of 2026-12-21)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -462,7 +463,7 @@ The bench solves with a relative tolerance of 1e-4 and gear integration, as the 
      - ss_hot
      - ff_cold
    * - margin to PHI2 (ns)
-     - 3.928
+     - 3.909
      - 3.231
      - 4.415
    * - trip point after a low decision (mV)
@@ -470,11 +471,11 @@ The bench solves with a relative tolerance of 1e-4 and gear integration, as the 
      - -0.06
      - -0.06
    * - trip point after a high decision (mV)
+     - +0.06
      - -0.06
      - +0.06
-     - +0.06
 
-Note that the two searches end one step (0.125 mV) apart at every corner, with the trip point after a high decision lower at tt and higher at ss_hot and ff_cold. Any memory that the comparator keeps of its last decision therefore lies within the resolution of the search. Each search still follows an opposite decision, because that is the case that the project row names.
+Note that the two searches end in the same bracket at tt and ss_hot and one step (0.125 mV) apart at ff_cold, where the trip point after a high decision lies higher. Any memory that the comparator keeps of its last decision therefore lies within the resolution of the search, which the comparator's own guide ("MX2 comparator", section Results) also finds with a finer search. Each search still follows an opposite decision, because that is the case that the project row names.
 
 Op-amp start-up
 ===============
@@ -492,32 +493,36 @@ The time that the clamp-less copy stays stuck is recorded. If it does not exceed
 Start-up
 ========
 
-The startup bench releases PD at the start of PHI1 in two copies of the stage. One copy starts with both outputs at VDD and the other with both at VSS, held with .ic in the operating point and without uic. Each copy has its own 10 uA IBIAS sink, which is off while PD is high. Each output carries 66 units to VCM, and the input is +0.3 V, so the residue is -0.386 V.
+The startup bench releases PD at the start of PHI1 in two copies of the stage. One copy starts with both outputs at VDD and the other with both at VSS, held with .ic in the operating point and without uic. Each copy has its own 10 uA IBIAS sink, which is off while PD is high. Each output carries the next stage's input and comparator load (mx2_output_load of the loads view), and the input is +0.3 V, so the residue is -0.386 V.
 
-A start is valid from the first amplify phase whose residue at 190 ns, and that of every later period, lies within 0.5 mV of the residue of the last period of the 3 us run. A stuck start holds a constant residue, so a start whose output common mode ends more than 0.2 V from VCM, or whose residue ends more than 20 mV from the ideal, is flagged stuck and given the run length. The bench prints ``time_us``, the longer of the two starts, measured from the start of the PD release.
+A start is valid from the first amplify phase whose residue at 190 ns, and that of every later period, lies within 0.5 mV of the residue of the last period of the 3 us run. A stuck start holds a constant residue, so a start whose output common mode ends more than 0.2 V from VCM, or whose residue ends more than 20 mV from the ideal of the charge balance (the loads view's mx2_gain times 0.3 V less its mx2_carry times 1 V), is flagged stuck and given the run length. The bench prints ``time_us``, the longer of the two starts, measured from the start of the PD release.
 
-.. list-table:: Start-up (``make verify`` of 2026-12-20 with the clamp; the copy without it from the same bench on the views of the remove_startup_clamp patch)
+.. list-table:: Start-up (``make test`` of 2026-12-21, with the clamp from its signoff run and without it from the run of the remove_startup_clamp fault)
    :header-rows: 1
-   :widths: 22 26 26 26
+   :widths: 22 19 19 20 20
 
    * - Corner
      - From VDD (us)
      - From VSS (us)
      - Without the clamp, from VDD
+     - Without the clamp, from VSS (us)
    * - tt
-     - 1.19
+     - 0.79
      - 0.79
      - stuck for the whole run
+     - 0.79
    * - ss_hot
-     - 1.39
-     - 0.79
-     - stuck for the whole run
-   * - ff_cold
      - 0.99
      - 0.79
      - stuck for the whole run
+     - 0.79
+   * - ff_cold
+     - 0.79
+     - 0.79
+     - stuck for the whole run
+     - 0.59
 
-Without the clamp the start from VSS is still valid at 0.79 us at every corner. The remove_startup_clamp fault therefore fails the startup row through the start from VDD.
+Without the clamp the start from VSS is still valid at every corner. The remove_startup_clamp fault therefore fails the startup row through the start from VDD.
 
 Noise
 =====
@@ -546,7 +551,7 @@ The noise bench gives the input-referred noise of the stage as four terms, each 
 
 The integrals run from 1 MHz to 100 GHz. Below about 1 MHz the offset storage cancels the op-amp noise that both phases share, because the two sampling instants lie 100 ns apart.
 
-.. list-table:: Input-referred noise in uV rms (``suitra bench noise`` of 2026-12-20)
+.. list-table:: Input-referred noise in uV rms (``make test`` of 2026-12-21)
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -575,6 +580,8 @@ The integrals run from 1 MHz to 100 GHz. Below about 1 MHz the offset storage ca
      - 8.9
      - 161.9
 
+The bench measures each switch kind, the MIM unit and C1, C2 and C3 at the corner, and takes the stage's gain and capacitances from them, so a re-sized network reaches its terms. It solves its operating point to a relative tolerance of 1e-4, because at the default tolerance the amplify copy's summing nodes sat up to 2.5 mV from their ties, past the bench's guard of 2 mV.
+
 The stretch row of 80 uV is missed by about a factor of 2. The PHI1 term dominates, and within it the first-stage load devices, because the kit gives the load nfet a noise factor γ of 1.37 against 0.54 for the pair pfet. A larger Cc or a smaller gm_load/gm_pair would help most.
 
 You can check the amplify term by hand. The first stage of a Miller op-amp in a single-pole loop puts a noise power of 2kT(γp + γn gm_load/gm_pair)/(β Cc) on the output. At tt the kit gives γp = 0.540 for the input pair and γn = 1.367 for the load at 25 uA, with gm_pair = 401 uS and gm_load = 293 uS. Cc is 23 units of 53.05 fF (1.220 pF). The pair's gate capacitance of 179 fF joins the summing node, so β = 29 Cu/(57 Cu + Cgg) = 0.480. With kT = 4.144e-21 J the output noise is 147.5 uV rms, which is 76.4 uV at the input after the stage gain of 1.931. The bench gives 82.0 uV, because the second stage and the nulling device add noise that the hand calculation leaves out. The sampled term sqrt(2kT 57 Cu)/(56 Cu) is 53.3 uV at tt, the plan's sqrt(2kT/(57 Cu)) = 52.4 uV times 57/56, because a charge on the summing node reaches the input through C1 + C2 only.
@@ -582,9 +589,9 @@ You can check the amplify term by hand. The first stage of a Miller op-amp in a 
 Margins
 =======
 
-``suitra verify`` prints each binding row's margin to the specification's limit at the worst run of its bench, and that of the project row decision_timing. The residue row counts the 30 mismatch samples at tt and the three corners.
+``suitra verify`` prints each binding row's margin to the specification's limit at the worst run of its bench, and that of the project row decision_timing. The residue row counts the 30 mismatch samples at tt and the three corners. In ``make test`` it reads the benches' figures from the signoff run that has just finished and simulates only what signoff does not give (section Status). It fails when a binding row misses its limit, unless signoff/pending lists the row with a worst figure at least as bad, as in "worst 0.52 mV at ss_hot".
 
-.. list-table:: Margins at the worst run (``make verify`` of 2026-12-20, schematic)
+.. list-table:: Margins at the worst run (``make test`` of 2026-12-21, schematic)
    :header-rows: 1
    :widths: 24 16 18 22 20
 
@@ -595,19 +602,19 @@ Margins
      - Margin
    * - opamp_dc_gain
      - at least 72 dB
-     - 83.68 dB
+     - 83.67 dB
      - ss_hot
-     - 11.68 dB
+     - 11.67 dB
    * - settling_error
      - at most 0.5 mV
-     - 0.256 mV
+     - 0.110 mV
      - tt
-     - 0.244 mV
+     - 0.390 mV
    * - peak_residue
      - at most 0.98 Vref
-     - 0.9704 Vref
+     - 0.9699 Vref
      - tt, sample 21
-     - 0.0096 Vref
+     - 0.0101 Vref
    * - comparator_offset
      - 3 sigma at most 17.5 mV
      - 2.42 mV
@@ -615,19 +622,19 @@ Margins
      - 15.08 mV
    * - supply_current
      - at most 1.0 mA
-     - 0.834 mA
+     - 0.866 mA
      - ff_cold
-     - 0.166 mA
+     - 0.134 mA
    * - startup
      - at most 2.0 us
-     - 1.39 us
+     - 0.99 us
      - ss_hot
-     - 0.61 us
+     - 1.01 us
    * - decision_timing (project row)
      - at least 0 ns
-     - 3.30 ns
+     - 3.23 ns
      - ss_hot
-     - 3.30 ns
+     - 3.23 ns
 
 Calibration
 ===========
@@ -641,4 +648,4 @@ The chain bench drives two extracted stages across the major carry of the first.
 Status
 ======
 
-The capacitor array mx2_cap_array exists with its GDS, LEF and SPICE views, its layout check (``suitra check-layout``) and its capacitance bench. The op-amp mx2_opamp exists as a sized schematic with its opamp_ac and opamp_start benches, and its guide is "MX2 op-amp". The comparator mx2_comparator exists as a sized schematic with its comparator bench, and its guide is "MX2 comparator". The stage mx2_stage exists as a schematic over the three cells with its switches, gating logic and bias, and with its settle, supply, powerdown, residue, decision_timing, startup and noise benches. Every binding row is met on the schematic at the three corners, and peak_residue and comparator_offset over the 30 samples. The faults delete_c3_tile, halve_tail_width and remove_startup_clamp fail the peak_residue, settling_error and startup rows. The layouts of the op-amp, the comparator and the stage, and the later blocks, are listed in signoff/pending.
+The capacitor array mx2_cap_array exists with its GDS, LEF and SPICE views, its layout check (``suitra check-layout``) and its capacitance bench. The op-amp mx2_opamp exists as a sized schematic with its opamp_ac and opamp_start benches, and its guide is "MX2 op-amp". The comparator mx2_comparator exists as a sized schematic with its offset and decision benches, and its guide is "MX2 comparator". The stage mx2_stage exists as a schematic over the three cells with its switches, gating logic and bias, and with its settle, supply, powerdown, residue, decision_timing, startup and noise benches. Every binding row is met on the schematic at the three corners, and peak_residue and comparator_offset over the 30 samples. The faults delete_c3_tile, halve_tail_width and remove_startup_clamp fail the peak_residue, settling_error and startup rows. Every bench draws its networks and loads from the generated view mx2_loads.spice, and signoff loads that view into every run. ``make test`` compares the sizing's predictions with the figures of its own signoff run, and it simulates only the op-amp's operating point, the comparator's preamplifier and the residue's corners, which signoff does not run. The layouts of the op-amp, the comparator and the stage, and the later blocks, are listed in signoff/pending.
