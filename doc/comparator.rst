@@ -110,7 +110,7 @@ The static current is the IBIAS diode's 10 uA, the NBIAS branch's 10 uA and the 
 Bench
 =====
 
-Two benches run unchanged under ``suitra verify``, ``suitra bench`` and signoff. The offset bench (comparator, benches/comparator.sp) prints offset_mv alone, because the specification's offset row runs it over the 30 mismatch samples as well as at the corners. The decision bench (comparator_decision, benches/comparator_decision.sp) runs the same offset search first, as the centre of its later searches, and prints every figure of the table. It runs at the three corners only, because the project row comparator_decision has no samples. At tt the offset bench takes about 6 s a run and the decision bench about 29 s, on one core (``signoff sim`` of 2026-12-21).
+Two benches run unchanged under ``suitra verify``, ``suitra bench`` and signoff. The offset bench (comparator, benches/comparator.sp) prints offset_mv alone, because the specification's offset row runs it over the 30 mismatch samples at tt. signoff runs it over the samples only, and ``suitra verify`` runs it at the three corners itself for the offsets without mismatch. The decision bench (comparator_decision, benches/comparator_decision.sp) runs the same offset search first, as the centre of its later searches, and prints every figure of the table. It runs at the three corners only, because the project row comparator_decision has no samples. At tt the offset bench takes about 6 s a run and the decision bench about 29 s, on one core (``signoff sim`` of 2026-12-21).
 
 .. list-table::
    :header-rows: 1

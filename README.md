@@ -24,7 +24,7 @@ Other targets:
 | `make tables` | sweeps both devices at every corner into build/gmid/, again only when the sweep's code or the specification's corners change |
 | `make size` | measures one switch finger at every corner, sizes the comparator, then the op-amp (whose load holds the comparator's input) with the fewest unity-gain switch fingers that keep its sample-phase margin, then the stage's other switches, drivers and bias, from the tables into build/sizing/ (a JSON file and a report of each). It fails after writing them when a prediction misses a row of the specification that it predicts (the supply current and the settling error of the stage) or a design target, and names each miss |
 | `make views` | writes the netlists of every cell, and the benches' networks and loads as `mx2_loads.spice`, into build/views/ |
-| `make verify` | simulates the sized schematic on its own, without signoff: it runs the opamp_ac bench and an operating point of the sized op-amp at every corner, the comparator bench at every corner and over 30 mismatch samples at tt, the stage's settle, supply, decision_timing and startup benches at every corner and its residue bench at every corner and over the 30 samples, and prints predicted against simulated figures and each binding row's margin to its limit at its worst run |
+| `make verify` | simulates the sized schematic on its own, without signoff: it runs the opamp_ac bench and an operating point of the sized op-amp at every corner, the comparator's offset bench at every corner and over 30 mismatch samples at tt and its decision bench at every corner, the stage's settle, supply, decision_timing and startup benches at every corner and its residue bench at every corner and over the 30 samples, and prints predicted against simulated figures and each binding row's margin to its limit at its worst run |
 | `make stuck-study` | starts the op-amp core without its clamp, and the op-amp with it, from both rails at every corner |
 | `make settle-study` | runs the settle bench and the same measurement with a second mx2_stage as the load at every corner, and prints them side by side |
 | `make check-layout` | checks the dummy ring and the centroids of the capacitor groups in the GDS |
