@@ -251,8 +251,13 @@ fn scratch(name: &str) -> std::path::PathBuf {
 
 /// Runner that reads a signoff run in `run`, at the specification's corners
 fn reader(run: &std::path::Path) -> verify::Runner {
+    reader_of(run, "signoff/mx2_stage.toml".into())
+}
+
+/// Runner of another configuration that reads a signoff run in `run`
+fn reader_of(run: &std::path::Path, config: std::path::PathBuf) -> verify::Runner {
     verify::Runner {
-        config: "signoff/mx2_stage.toml".into(),
+        config,
         corners: suitra::corners::from_limits(std::path::Path::new("signoff/mx2_stage.limits.toml")).unwrap(),
         cells: Vec::new(),
         out: run.join("own"),
@@ -295,7 +300,8 @@ fn signoff_run_gives_each_run_its_own_figures() {
     let labels: Vec<&str> = settle.iter().map(|(l, _)| l.as_str()).collect();
     assert_eq!(labels, ["tt", "ss_hot", "ff_cold"]);
     assert_eq!((settle[1].1["error_mv"], settle[1].1["settle_ns"]), (0.15, 61.0));
-    let offsets = reader(&run).bench("comparator", &["offset_mv"], true).unwrap();
+    let both = both_config(&run);
+    let offsets = reader_of(&run, both).bench("comparator", &["offset_mv"], true).unwrap();
     assert_eq!(offsets.len(), 3 + verify::SAMPLES as usize);
     assert_eq!((offsets[2].0.as_str(), offsets[2].1["offset_mv"]), ("ff_cold", 0.2));
     assert_eq!(
@@ -305,6 +311,20 @@ fn signoff_run_gives_each_run_its_own_figures() {
     assert_eq!(offsets.last().unwrap().1["offset_mv"], 1.30);
 }
 
+/// Configuration whose comparator bench has a row at the corners and a row over the samples
+fn both_config(dir: &std::path::Path) -> std::path::PathBuf {
+    let path = dir.join("both.toml");
+    std::fs::write(
+        &path,
+        "include = \"signoff/mx2_stage.limits.toml\"\n\
+         [[bench]]\nname = \"comparator\"\ndeck = \"benches/comparator.sp\"\n\
+         [[spec]]\nname = \"offset_rows\"\nfigure = \"comparator.offset_mv\"\nmax = 17.5\nsamples = 30\n\
+         [[spec]]\nname = \"offset_corners\"\nfigure = \"comparator.offset_mv\"\nmax = 5.0\n",
+    )
+    .unwrap();
+    path
+}
+
 #[test]
 fn signoff_runs_a_bench_at_the_corners_and_samples_that_its_rows_ask_for() {
     // Corners for rows without samples, samples for rows with them, and both for a bench with both
@@ -312,10 +332,13 @@ fn signoff_runs_a_bench_at_the_corners_and_samples_that_its_rows_ask_for() {
     for (bench, runs) in [
         ("settle", (true, false)),
         ("residue", (false, true)),
-        ("comparator", (true, true)),
+        ("comparator", (false, true)),
+        ("comparator_decision", (true, false)),
     ] {
         assert_eq!(verify::signoff_runs(config, bench).unwrap(), runs, "{bench}");
     }
+    let both = both_config(&scratch("signoff_both"));
+    assert_eq!(verify::signoff_runs(&both, "comparator").unwrap(), (true, true));
 
     // Refuse a row whose own corners or combinations verify cannot follow, and a bench with no row
     let dir = scratch("signoff_runs");
