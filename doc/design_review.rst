@@ -69,7 +69,7 @@ Where a row says that its cover is not built yet, its key (suitra:review:R1 and 
      - At the slow corner, with the input just past the trip point and the previous D opposite, the SR latch holds the old D until the new decision, and PHI2 first connects the wrong reference. If D changes 10 ns after PHI2 rises, the output may have to cross up to 1.9 V in 80 ns. With τ = 9 ns about 3.6 mV of error is left at 190 ns. The residue magnitude is then about 0.962 Vref, below the specification's 0.98 Vref, and the peak_residue row passes.
      - high
      - A check on the extracted stage at every corner shows that, with 0.5 mV of overdrive after an opposite decision, D and the reference gating are valid before PHI2 rises.
-     - The decision_timing bench ("MX2 stage", section Decision timing) searches the trip point after each opposite decision and times D and its complement 0.375 mV to 0.5 mV past it at every corner. The project row decision_timing holds the margin to PHI2 at 0 ns or more. Its tests in tests/residue.rs run it on a behavioural stage with known delays, either of the two signals later, and delays just before and just after PHI2.
+     - The decision_timing bench ("MX2 stage", section Decision timing) searches the trip point after each opposite decision and times D and its complement 0.25 mV to 0.375 mV past it at every corner. The project row decision_timing holds the margin to PHI2 at 0 ns or more. Its tests in tests/residue.rs run it on a behavioural stage with known delays, either of the two signals later, and delays just before and just after PHI2.
    * - R12. The stuck state can be at VSS
      - The stuck state is searched for and tested only with the outputs at VDD. With an NMOS input pair folded into an NMOS second stage, both outputs sit at VSS after a long sleep. PHI1 ties them to the inputs and the pair is off. The fold current drives the first-stage outputs high, and the second-stage NMOS devices hold the outputs at VSS.
      - high
