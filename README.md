@@ -15,7 +15,7 @@ You need the machine's EDA tools (ngspice, Magic, Netgen, KLayout), the kit unde
 
 `make test` fails when signoff ends with SIGNOFF FAIL or SIGNOFF ERROR, or when the comparison fails. It passes on SIGNOFF OPEN, which means that everything that failed is on the pending list. Only SIGNOFF PASS on the last line of `signoff run` is signed off. `.ci/run` installs what the flow needs and calls `make test`.
 
-The comparison in `make test` reads every bench's figures from the logs that signoff leaves in build/signoff/mx2_stage/, so no deck is simulated twice. It simulates only what signoff cannot give, which is the operating point of the op-amp's devices and the comparator's preamplifier gain. It fails when that run did not read the views and decks as they are now (signoff's report.json holds a hash of each), when a figure that it needs is missing, when a binding row misses its limit, and when a figure misses its bar. A miss is allowed only where `signoff/pending` lists it with its figure, as in "worst factor 1.311 at tt" or "worst 0.52 mV at ss_hot", and the run is no worse than that figure.
+The comparison in `make test` reads every bench's figures from the logs that signoff leaves in build/signoff/mx2_stage/, so no deck is simulated twice. It simulates only what signoff cannot give: the operating point of the op-amp's devices, the comparator's preamplifier gain, and the corners of the benches whose rows have mismatch samples (the residue and the comparator's offset), because signoff runs those over the samples alone. It fails when that run did not read the views and decks as they are now (signoff's report.json holds a hash of each), when a figure that it needs is missing, when a binding row misses its limit, and when a figure misses its bar. A miss is allowed only where `signoff/pending` lists it with its figure, as in "worst factor 1.311 at tt" or "worst 0.52 mV at ss_hot", and the run is no worse than that figure.
 
 Other targets:
 
