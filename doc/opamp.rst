@@ -223,7 +223,7 @@ The DC gain is met with 11.7 dB or more over the specification's 72 dB at every 
 
 .. image:: images/mx2_opamp_bode.png
 
-The Bode plot is drawn by ``make doc-images`` from the opamp_ac bench at tt. The present picture and the figures of this paragraph are from the run of 2026-12-20, on the design before the two-finger detector and the present CMFB branch. Below about 10 kHz the loop gain lies 7.5 dB further below the op-amp's gain than β alone gives. The pair's gate-drain capacitance, multiplied by the full first-stage gain, loads the summing node there (about 5 pF per side). Above 10 kHz the loop gain is β times the op-amp's gain, so the crossover and the margins are not affected.
+The Bode plot is drawn by ``make doc-images`` from the opamp_ac bench at tt, and the present picture is from its run of 2026-12-21. The figures of this paragraph are from the run of 2026-12-20, on the design before the two-finger detector and the present CMFB branch, and were not read again from the present picture. Below about 10 kHz the loop gain lies 7.5 dB further below the op-amp's gain than β alone gives. The pair's gate-drain capacitance, multiplied by the full first-stage gain, loads the summing node there (about 5 pF per side). Above 10 kHz the loop gain is β times the op-amp's gain, so the crossover and the margins are not affected.
 
 Note that every operating point of the op-amp, in the benches and in ``suitra verify``, converges only through ngspice's transient fallback, because gmin stepping and source stepping fail. signoff notes this for the opamp_ac bench.
 

@@ -243,11 +243,11 @@ Each figure is also printed for each branch (low_window_mv, high_window_mv, low_
 
 .. figure:: images/mx2_stage_settle.png
 
-   Residue at the upper carry branch at ss_hot (``suitra stage-plots`` of 2026-12-20). PHI2 first connects the next stage's stored charge, which pulls the output to -0.45 V before it slews.
+   Residue at the upper carry branch at ss_hot (``suitra stage-plots`` in ``make doc-images`` of 2026-12-21). PHI2 first connects the next stage's stored charge, which pulls the output away from its new residue before it slews.
 
 .. figure:: images/mx2_stage_settle_error.png
 
-   Residue less its held value at ss_hot (``suitra stage-plots`` of 2026-12-20).
+   Residue less its held value at ss_hot (``suitra stage-plots`` in ``make doc-images`` of 2026-12-21). The error overshoots to about 1.2 mV at 53 ns after PHI2 rises and settles without the ring of the first CMFB branch.
 
 .. list-table:: Settling and supply at each corner (``make test`` of 2026-12-21; predicted / simulated)
    :header-rows: 1
