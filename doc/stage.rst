@@ -243,7 +243,7 @@ Each figure is also printed for each branch (low_window_mv, high_window_mv, low_
 
 .. figure:: images/mx2_stage_settle.png
 
-   Residue at the upper carry branch at ss_hot (``suitra stage-plots`` in ``make doc-images`` of 2026-12-21). PHI2 first connects the next stage's stored charge, which pulls the output away from its new residue before it slews.
+   Residue at the upper carry branch at ss_hot (``suitra stage-plots`` in ``make doc-images`` of 2026-12-21). PHI2 first connects the next stage's stored charge, which pulls the output to -0.45 V before it slews.
 
 .. figure:: images/mx2_stage_settle_error.png
 
