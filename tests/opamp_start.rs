@@ -422,15 +422,23 @@ fn a_copy_latched_apart_is_stuck() {
             ..Model::relaxing(60.0, 60.0)
         };
         let figures = run(name, &model).unwrap();
-        if diff_vdd != 0.0 {
-            assert_stuck(&figures, Rail::Vdd);
-            assert_recovered(&figures, Rail::Vss, crossing_ns(200.0, 60.0, VCM, CM_BAND));
-        } else {
-            assert_recovered(&figures, Rail::Vdd, crossing_ns(200.0, 60.0, vdd - VCM, CM_BAND));
-            assert_stuck(&figures, Rail::Vss);
-        }
-        assert_eq!(figure(&figures, "recover_ns"), RUN_NS);
+        assert_one_copy_stuck(&figures, if diff_vdd != 0.0 { Rail::Vdd } else { Rail::Vss }, vdd);
     }
+}
+
+/// One copy stuck and the other recovered as the relaxing model of 200 ns and 60 ns gives
+fn assert_one_copy_stuck(figures: &BTreeMap<String, Vec<f64>>, stuck: Rail, vdd: f64) {
+    match stuck {
+        Rail::Vdd => {
+            assert_stuck(figures, Rail::Vdd);
+            assert_recovered(figures, Rail::Vss, crossing_ns(200.0, 60.0, VCM, CM_BAND));
+        }
+        Rail::Vss => {
+            assert_recovered(figures, Rail::Vdd, crossing_ns(200.0, 60.0, vdd - VCM, CM_BAND));
+            assert_stuck(figures, Rail::Vss);
+        }
+    }
+    assert_eq!(figure(figures, "recover_ns"), RUN_NS);
 }
 
 #[test]
@@ -452,14 +460,12 @@ fn a_final_differential_output_just_past_50_mv_is_stuck() {
         );
         assert!((figure(&figures, "diff_vdd_mv") - diff_vdd * 1e3).abs() < 0.1);
         assert!((figure(&figures, "diff_vss_mv") - diff_vss * 1e3).abs() < 0.1);
-        if diff_vdd.abs() > DIFF_BOUND {
-            assert_stuck(&figures, Rail::Vdd);
-            assert_recovered(&figures, Rail::Vss, crossing_ns(200.0, 60.0, VCM, CM_BAND));
+        let stuck = if diff_vdd.abs() > DIFF_BOUND {
+            Rail::Vdd
         } else {
-            assert_recovered(&figures, Rail::Vdd, crossing_ns(200.0, 60.0, vdd - VCM, CM_BAND));
-            assert_stuck(&figures, Rail::Vss);
-        }
-        assert_eq!(figure(&figures, "recover_ns"), RUN_NS);
+            Rail::Vss
+        };
+        assert_one_copy_stuck(&figures, stuck, vdd);
     }
 }
 
