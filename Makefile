@@ -9,9 +9,9 @@ LIMITS := signoff/mx2_stage.limits.toml
 SIGNOFF_RUN := build/signoff/mx2_stage
 
 # Code that the sweep runs, and code that the sizer runs besides it
-TABLE_SOURCES := src/lib.rs src/tables.rs src/bench.rs src/corners.rs
-SIZE_SOURCES := $(TABLE_SOURCES) src/main.rs src/design.rs src/kit_facts.rs src/step.rs src/switches.rs \
-	src/opamp.rs src/comparator.rs src/stage.rs
+TABLE_SOURCES := src/lib.rs src/sizing/mod.rs src/sizing/tables.rs src/bench.rs src/corners.rs src/doc/mod.rs src/doc/plots.rs
+SIZE_SOURCES := $(TABLE_SOURCES) src/main.rs src/design.rs src/sizing/cells.rs src/sizing/kit_facts.rs src/sizing/step.rs \
+	src/sizing/switches.rs src/sizing/opamp.rs src/sizing/comparator.rs src/sizing/stage.rs
 
 # Files that the sweep and the sizer write last
 TABLES := build/gmid/swept
@@ -23,7 +23,7 @@ SIZING := build/sizing/mx2_stage.json
 all: size views layout check-layout
 
 # Build the tool
-$(SUITRA): Cargo.toml Cargo.lock $(wildcard src/*.rs)
+$(SUITRA): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 	$(CARGO) build --release --locked
 
 # Sweep the devices into gm/ID tables, again only when the sweep's code or the corners change

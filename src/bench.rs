@@ -373,3 +373,20 @@ pub fn views(folder: &Path) -> Result<Vec<PathBuf>, String> {
     }
     Ok(cells)
 }
+
+/// Run one bench of a configuration on a folder of views at one corner and print its figures
+pub fn run_named(name: &str, corner: &str, config: &Path, out: &Path, folder: &Path) -> Result<(), String> {
+    let deck = deck_of(config, name)?;
+    let expected = figures_of(config, name)?;
+    let corner = corner_of(config, corner)?;
+    let cells = views(folder)?;
+    let dir = out.join(format!("{name}_{}", corner.name));
+    let figures = run(&deck, &corner, &cells, &dir, &expected)?;
+    for (figure, values) in &figures {
+        for value in values {
+            println!("{figure} = {value}");
+        }
+    }
+    println!("run folder {}", dir.display());
+    Ok(())
+}

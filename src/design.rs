@@ -128,7 +128,7 @@ impl Opamp {
                 return Err(format!("opamp.{name} needs at least one unit"));
             }
         }
-        if self.cmfb_units == 0 || self.cmfb_units % 2 != 0 {
+        if self.cmfb_units == 0 || !self.cmfb_units.is_multiple_of(2) {
             return Err(format!(
                 "opamp.cmfb_units must be even and at least 2, because the CMFB pair splits it, not {}",
                 self.cmfb_units
@@ -201,7 +201,7 @@ impl Comparator {
                 return Err(format!("comparator.{name} needs at least one unit"));
             }
         }
-        if self.tail_units % 2 != 0 {
+        if !self.tail_units.is_multiple_of(2) {
             return Err(format!(
                 "comparator.tail_units = {} must be even, so each side of the pair carries whole units",
                 self.tail_units

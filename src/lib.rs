@@ -1,24 +1,12 @@
 //! suitra: MX2 pipeline stage compiler
 
 pub mod bench;
-pub mod cap_array;
-pub mod comparator;
 pub mod corners;
 pub mod design;
-pub mod gds;
-pub mod geom;
-pub mod kit;
-pub mod kit_facts;
-pub mod layout_check;
-pub mod lef;
+pub mod doc;
+pub mod layout;
 pub mod netlist;
-pub mod opamp;
-pub mod plots;
-pub mod settle_study;
-pub mod stage;
-pub mod step;
-pub mod switches;
-pub mod tables;
+pub mod sizing;
 pub mod verify;
 
 use std::path::Path;

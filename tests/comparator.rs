@@ -5,11 +5,11 @@ mod common;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use suitra::bench;
-use suitra::comparator::{self, Constants, Devices, LoadCurve, Prediction, Sizing};
 use suitra::corners::{self, Corner};
 use suitra::design::Design;
-use suitra::opamp::{CornerTables, Mos};
-use suitra::tables::{Device, Grid, Table};
+use suitra::sizing::comparator::{self, Constants, Devices, LoadCurve, Prediction, Sizing};
+use suitra::sizing::opamp::{CornerTables, Mos};
+use suitra::sizing::tables::{Device, Grid, Table};
 use suitra::verify::{self, ComparatorCorner, Report};
 
 /// Pair mismatch constants of the hand calculations, in mV um

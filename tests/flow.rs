@@ -28,23 +28,54 @@ fn listed(makefile: &str, name: &str) -> BTreeSet<String> {
     files
 }
 
-/// Source files that the given modules use, through `crate::` paths, with lib.rs
+/// File of a module path such as `sizing::tables`, with the mod.rs of each folder on the way
+fn module_files(path: &[String]) -> Vec<String> {
+    let mut files = Vec::new();
+    for depth in 1..=path.len() {
+        let stem = format!("src/{}", path[..depth].join("/"));
+        let folder = format!("{stem}/mod.rs");
+        let single = format!("{stem}.rs");
+        if std::path::Path::new(&folder).is_file() {
+            files.push(folder);
+        } else if std::path::Path::new(&single).is_file() {
+            files.push(single);
+            break;
+        } else {
+            break;
+        }
+    }
+    files
+}
+
+/// Source files that the given modules (such as `sizing::tables`) use, through `crate::` paths, with lib.rs
 fn closure(roots: &[&str]) -> BTreeSet<String> {
     let mut found: BTreeSet<String> = ["src/lib.rs".to_string()].into();
-    let mut queue: Vec<String> = roots.iter().map(|r| format!("src/{r}.rs")).collect();
+    let mut queue: Vec<String> = Vec::new();
+    for root in roots {
+        let path: Vec<String> = root.split("::").map(String::from).collect();
+        let files = module_files(&path);
+        assert!(!files.is_empty(), "cannot read the module {root}");
+        queue.extend(files);
+    }
     while let Some(file) = queue.pop() {
         if !found.insert(file.clone()) && file != "src/lib.rs" {
             continue;
         }
         let text = std::fs::read_to_string(&file).unwrap_or_else(|e| panic!("cannot read {file}: {e}"));
         for piece in text.split("crate::").skip(1) {
-            let module: String = piece
-                .chars()
-                .take_while(|c| c.is_ascii_lowercase() || *c == '_')
+            let path: Vec<String> = piece
+                .split("::")
+                .map(|part| {
+                    part.chars()
+                        .take_while(|c| c.is_ascii_lowercase() || *c == '_')
+                        .collect::<String>()
+                })
+                .take_while(|part| !part.is_empty())
                 .collect();
-            let path = format!("src/{module}.rs");
-            if std::path::Path::new(&path).is_file() && !found.contains(&path) {
-                queue.push(path);
+            for module in module_files(&path) {
+                if !found.contains(&module) {
+                    queue.push(module);
+                }
             }
         }
     }
@@ -55,17 +86,17 @@ fn closure(roots: &[&str]) -> BTreeSet<String> {
 fn sweep_and_sizing_list_every_source_they_run() {
     let makefile = std::fs::read_to_string("Makefile").unwrap();
     for (variable, roots) in [
-        ("TABLE_SOURCES", vec!["tables"]),
+        ("TABLE_SOURCES", vec!["sizing::tables"]),
         (
             "SIZE_SOURCES",
             vec![
-                "main",
-                "tables",
-                "switches",
-                "stage",
-                "opamp",
-                "comparator",
-                "kit_facts",
+                "sizing::cells",
+                "sizing::tables",
+                "sizing::switches",
+                "sizing::stage",
+                "sizing::opamp",
+                "sizing::comparator",
+                "sizing::kit_facts",
                 "corners",
             ],
         ),

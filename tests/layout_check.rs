@@ -1,10 +1,10 @@
 //! Capacitor array layout check tests
 
 use std::path::{Path, PathBuf};
-use suitra::cap_array::{self, Group, Placement, CELL_NAME};
 use suitra::design::Design;
-use suitra::gds::{self, FlatCell};
-use suitra::layout_check::{self, check_units, Report, Unit};
+use suitra::layout::cap_array::{self, Group, Placement, CELL_NAME};
+use suitra::layout::check::{self, check_units, Report, Unit};
+use suitra::layout::gds::{self, FlatCell};
 
 fn design() -> Design {
     Design::load(Path::new("design/mx2_stage.toml")).expect("design input")
@@ -28,7 +28,7 @@ fn built_gds(name: &str) -> PathBuf {
 
 fn built_units(name: &str) -> Vec<Unit> {
     let cell = gds::read(&built_gds(&format!("{name}.gds")), CELL_NAME).unwrap();
-    layout_check::units(&cell).unwrap()
+    check::units(&cell).unwrap()
 }
 
 /// Index of the unit at a grid cell of the built array
@@ -68,14 +68,14 @@ fn has_failure(report: &Report, text: &str) -> bool {
 #[test]
 fn clean_layout_passes() {
     println!("checking the built array");
-    let report = layout_check::check_file(&built_gds("clean.gds"), &design()).unwrap();
+    let report = check::check_file(&built_gds("clean.gds"), &design()).unwrap();
     print!("{}", report.text());
     assert!(report.passed());
 }
 
 #[test]
 fn missing_gds_fails() {
-    let error = layout_check::check_file(&scratch("absent.gds"), &design()).unwrap_err();
+    let error = check::check_file(&scratch("absent.gds"), &design()).unwrap_err();
     assert!(error.contains("cannot read"), "{error}");
 }
 
@@ -86,7 +86,7 @@ fn garbled_gds_fails() {
     // Cut the stream in half
     let cut = scratch("cut.gds");
     std::fs::write(&cut, &bytes[..bytes.len() / 2]).unwrap();
-    assert!(layout_check::check_file(&cut, &design()).is_err());
+    assert!(check::check_file(&cut, &design()).is_err());
 
     // Overwrite records in the middle with noise
     let mut noisy = bytes.clone();
@@ -96,12 +96,12 @@ fn garbled_gds_fails() {
     }
     let noise = scratch("noise.gds");
     std::fs::write(&noise, &noisy).unwrap();
-    assert!(layout_check::check_file(&noise, &design()).is_err());
+    assert!(check::check_file(&noise, &design()).is_err());
 
     // Read a text file as GDS
     let text = scratch("text.gds");
     std::fs::write(&text, "not a layout\n").unwrap();
-    assert!(layout_check::check_file(&text, &design()).is_err());
+    assert!(check::check_file(&text, &design()).is_err());
 }
 
 #[test]
@@ -236,14 +236,14 @@ fn tracing_refuses_broken_connections() {
     // Move a label off its metal
     let mut cell: FlatCell = clean.clone();
     cell.labels[0].1 = -100_000;
-    let error = layout_check::units(&cell).unwrap_err();
+    let error = check::units(&cell).unwrap_err();
     assert!(error.contains("lies on no"), "{error}");
 
     // Put a second name on the SUMP net
     let mut cell = clean.clone();
     let sump = cell.labels.iter().find(|l| l.3 == "SUMP").unwrap().clone();
     cell.labels.push((sump.0, sump.1, sump.2, "SUMN".into()));
-    let error = layout_check::units(&cell).unwrap_err();
+    let error = check::units(&cell).unwrap_err();
     assert!(error.contains("shorted"), "{error}");
 
     // Leave a via hanging
@@ -251,14 +251,14 @@ fn tracing_refuses_broken_connections() {
     let via = cell
         .shapes
         .iter()
-        .position(|s| s.layer == suitra::kit::Layer::Via2)
+        .position(|s| s.layer == suitra::layout::kit::Layer::Via2)
         .unwrap();
     cell.shapes[via].rect = cell.shapes[via].rect.translate(-1_000_000, 0);
-    let error = layout_check::units(&cell).unwrap_err();
+    let error = check::units(&cell).unwrap_err();
     assert!(error.contains("lands on no"), "{error}");
 
     // Take away every top plate
     let mut cell = clean;
-    cell.shapes.retain(|s| s.layer != suitra::kit::Layer::Capm);
-    assert!(layout_check::units(&cell).is_err());
+    cell.shapes.retain(|s| s.layer != suitra::layout::kit::Layer::Capm);
+    assert!(check::units(&cell).is_err());
 }

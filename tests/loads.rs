@@ -8,7 +8,8 @@ use std::process::Command;
 use std::sync::OnceLock;
 use suitra::corners::{self, Corner};
 use suitra::design::Design;
-use suitra::{bench, kit_facts, netlist, opamp, stage};
+use suitra::sizing::{kit_facts, opamp, stage};
+use suitra::{bench, netlist};
 
 const LIMITS: &str = "signoff/mx2_stage.limits.toml";
 

@@ -7,7 +7,7 @@ use std::path::{Path, PathBuf};
 use std::sync::{Mutex, MutexGuard};
 use suitra::bench;
 use suitra::corners::{self, Corner};
-use suitra::kit_facts;
+use suitra::sizing::kit_facts;
 
 const DECK: &str = "benches/noise.sp";
 const DEVICES_DECK: &str = "tests/cases/noise_devices.sp";

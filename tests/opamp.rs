@@ -5,8 +5,8 @@ mod common;
 use std::path::{Path, PathBuf};
 use suitra::corners::{self, Corner};
 use suitra::design::Design;
-use suitra::opamp::{self, CornerTables, Prediction, Requirement, Sizing};
-use suitra::tables::{self, Device, Grid};
+use suitra::sizing::opamp::{self, CornerTables, Prediction, Requirement, Sizing};
+use suitra::sizing::tables::{self, Device, Grid};
 use suitra::verify::{self, Bar, Report, Row};
 
 fn design() -> Design {
@@ -312,7 +312,7 @@ fn sizing_follows_the_settling_budget() {
 
     // Check gm1 = 2π GBW Cc by hand at the slow corner
     let r = &base.requirement;
-    let unit = suitra::kit_facts::mim_unit_ff("high", 5.0, 5.0).unwrap() * 1e-15;
+    let unit = suitra::sizing::kit_facts::mim_unit_ff("high", 5.0, 5.0).unwrap() * 1e-15;
     let cc = design.opamp.compensation_units as f64 * unit;
     let gm1 = 2.0 * std::f64::consts::PI * r.gbw_hz * cc;
     println!("gm1 by hand {:.1} uS, sizer {:.1} uS", gm1 * 1e6, r.gm1_us);
@@ -325,7 +325,7 @@ fn sizing_follows_the_settling_budget() {
 
 #[test]
 fn switch_resistance_halves_with_twice_the_fingers_and_matches_an_ac_run() {
-    use suitra::opamp::Mos;
+    use suitra::sizing::opamp::Mos;
     let corner = locked_corners().into_iter().find(|c| c.name == "tt").unwrap();
     let gate = |m: u32| {
         (
@@ -335,8 +335,8 @@ fn switch_resistance_halves_with_twice_the_fingers_and_matches_an_ac_run() {
     };
     let (n4, p4) = gate(4);
     let (n8, p8) = gate(8);
-    let r4 = suitra::switches::on_resistance(&corner, &n4, &p4, 1.5, &scratch("switch4")).unwrap();
-    let r8 = suitra::switches::on_resistance(&corner, &n8, &p8, 1.5, &scratch("switch8")).unwrap();
+    let r4 = suitra::sizing::switches::on_resistance(&corner, &n4, &p4, 1.5, &scratch("switch4")).unwrap();
+    let r8 = suitra::sizing::switches::on_resistance(&corner, &n8, &p8, 1.5, &scratch("switch8")).unwrap();
     println!("transmission gate at 1.5 V, tt: {r4:.2} ohm with 4 fingers, {r8:.2} ohm with 8");
     assert!((r4 / r8 - 2.0).abs() < 0.02, "{r4} {r8}");
 
@@ -355,14 +355,14 @@ fn switch_resistance_halves_with_twice_the_fingers_and_matches_an_ac_run() {
     assert!((r_ac / r8 - 1.0).abs() < 0.10, "{r_ac} {r8}");
 
     // Refuse a node outside the supply
-    let error = suitra::switches::on_resistance(&corner, &n4, &p4, 3.4, &scratch("switch_out")).unwrap_err();
+    let error = suitra::sizing::switches::on_resistance(&corner, &n4, &p4, 3.4, &scratch("switch_out")).unwrap_err();
     assert!(error.contains("outside the supply"), "{error}");
 }
 
 #[test]
 fn bode_reader_refuses_what_it_cannot_plot() {
     let good = " frequency      opamp_gain     opamp_gain     amplify_loop   amplify_loop\n 1.0e+00 3.0e+04 -1.0e+01 5.0e+03 -1.0e+00\n 1.0e+01 3.0e+04 -1.0e+02 5.0e+03 -1.0e+01\n";
-    assert_eq!(suitra::plots::read_bode(good, "good").unwrap().len(), 2);
+    assert_eq!(suitra::doc::plots::read_bode(good, "good").unwrap().len(), 2);
     let cases = [
         ("", "empty"),
         (" frequency a b c d\n 1 2 3 4 5\n 2 3 4 5 6\n", "unexpected columns"),
@@ -375,14 +375,14 @@ fn bode_reader_refuses_what_it_cannot_plot() {
         (&good.replace("1.0e+01 3.0e+04", "-1.0e+01 3.0e+04"), "bad line"),
     ];
     for (text, expected) in cases {
-        let error = suitra::plots::read_bode(text, "case").unwrap_err();
+        let error = suitra::doc::plots::read_bode(text, "case").unwrap_err();
         println!("{expected}: {error}");
         assert!(error.contains(expected), "{error}");
     }
 }
 
 /// One-finger resistances of a transmission gate at each corner, over the signal span
-fn one_finger(corners: &[Corner], scale: f64) -> Vec<suitra::stage::OneFinger> {
+fn one_finger(corners: &[Corner], scale: f64) -> Vec<suitra::sizing::stage::OneFinger> {
     corners
         .iter()
         .map(|c| {
@@ -391,7 +391,7 @@ fn one_finger(corners: &[Corner], scale: f64) -> Vec<suitra::stage::OneFinger> {
                 "ff_cold" => 270.0,
                 _ => 470.0,
             } * scale;
-            suitra::stage::OneFinger {
+            suitra::sizing::stage::OneFinger {
                 corner: c.clone(),
                 ohms: vec![(1.0, 0.55 * base), (1.5, base), (2.0, 2.0 * base)],
             }
@@ -410,7 +410,7 @@ fn unity_switch_takes_the_fewest_fingers_that_keep_the_margin() {
     let locked: Vec<Corner> = built.iter().map(|(c, _)| c.clone()).collect();
     for scale in [1.0, 1.6] {
         let measured = one_finger(&locked, scale);
-        let (fingers, sizing) = suitra::stage::size_unity(&design, &mut corners, &measured, "case").unwrap();
+        let (fingers, sizing) = suitra::sizing::stage::size_unity(&design, &mut corners, &measured, "case").unwrap();
         let worst = sizing
             .predictions
             .iter()
@@ -449,27 +449,31 @@ fn stage_switches_take_the_fewest_fingers_within_their_time_limits() {
         .collect();
     let locked: Vec<Corner> = built.iter().map(|(c, _)| c.clone()).collect();
     let measured = one_finger(&locked, 1.0);
-    let constants = suitra::comparator::Constants {
+    let constants = suitra::sizing::comparator::Constants {
         nfet_pair_mv_um: 11.6,
         pfet_pair_mv_um: 17.0,
     };
-    let compared = suitra::comparator::size(&design, &corners, &constants, "case").unwrap();
+    let compared = suitra::sizing::comparator::size(&design, &corners, &constants, "case").unwrap();
     for t in corners.iter_mut() {
         t.comparator_input_ff = compared.input_ff(&t.corner.name).unwrap();
     }
-    let (unity, sized) = suitra::stage::size_unity(&design, &mut corners, &measured, "case").unwrap();
-    let limits = suitra::stage::RowLimits {
+    let (unity, sized) = suitra::sizing::stage::size_unity(&design, &mut corners, &measured, "case").unwrap();
+    let limits = suitra::sizing::stage::RowLimits {
         settling_error_mv: 0.5,
         supply_current_ma: 1.0,
     };
-    let staged = suitra::stage::size(
+    let staged = suitra::sizing::stage::size(
         &design, &locked, &measured, unity, &sized, &compared, &corners, &limits, "case",
     )
     .unwrap();
     print!("{}", staged.report());
 
     // Each timed switch meets its limit at every corner, and one finger fewer misses it at one
-    for switch in staged.switches.iter().filter(|s| s.rule != suitra::stage::Rule::Margin) {
+    for switch in staged
+        .switches
+        .iter()
+        .filter(|s| s.rule != suitra::sizing::stage::Rule::Margin)
+    {
         let m = switch.nfet.m as f64;
         let worst = switch
             .corners

@@ -6,7 +6,7 @@ use std::path::{Path, PathBuf};
 use std::sync::{Mutex, MutexGuard};
 use suitra::bench;
 use suitra::corners::{self, Corner};
-use suitra::kit_facts;
+use suitra::sizing::kit_facts;
 
 const DECK: &str = "benches/opamp_ac.sp";
 const LOADS_VIEW: &str = "views/mx2_loads.spice";

@@ -5,7 +5,7 @@ use std::f64::consts::PI;
 use std::path::{Path, PathBuf};
 use suitra::bench;
 use suitra::corners::{self, Corner};
-use suitra::settle_study::FIGURES;
+use suitra::verify::settle_study::FIGURES;
 
 const STAND_IN: &str = "tests/cases/ringing_stage.sp";
 const DECK: &str = "benches/settle.sp";

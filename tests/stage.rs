@@ -4,8 +4,8 @@ use std::path::{Path, PathBuf};
 use suitra::bench;
 use suitra::corners::{self, Corner};
 use suitra::design::Design;
-use suitra::stage::{self, OneFinger, Prediction, Sizing};
-use suitra::switches::{self, TimePoint};
+use suitra::sizing::stage::{self, OneFinger, Prediction, Sizing};
+use suitra::sizing::switches::{self, TimePoint};
 use suitra::verify::{self, StageCorner};
 
 fn scratch(name: &str) -> PathBuf {
@@ -160,15 +160,15 @@ fn sizing_with(prediction: Prediction) -> Sizing {
         switches: Vec::new(),
         drivers: Vec::new(),
         devices: stage::Devices {
-            bias: suitra::opamp::Mos::new(suitra::tables::Device::Pfet, 10.0, 2.0, 2),
-            pd_switch: suitra::opamp::Mos::new(suitra::tables::Device::Pfet, 10.0, 0.5, 1),
-            pd_pullup: suitra::opamp::Mos::new(suitra::tables::Device::Pfet, 2.0, 0.5, 1),
-            nbias_source: suitra::opamp::Mos::new(suitra::tables::Device::Pfet, 10.0, 2.0, 2),
-            nbias_diode: suitra::opamp::Mos::new(suitra::tables::Device::Nfet, 10.0, 2.0, 2),
-            park: suitra::opamp::Mos::new(suitra::tables::Device::Nfet, 2.0, 0.5, 1),
-            sink: suitra::opamp::Mos::new(suitra::tables::Device::Nfet, 10.0, 2.0, 2),
-            logic_n: suitra::opamp::Mos::new(suitra::tables::Device::Nfet, 10.0, 0.5, 1),
-            logic_p: suitra::opamp::Mos::new(suitra::tables::Device::Pfet, 10.0, 0.5, 2),
+            bias: suitra::sizing::opamp::Mos::new(suitra::sizing::tables::Device::Pfet, 10.0, 2.0, 2),
+            pd_switch: suitra::sizing::opamp::Mos::new(suitra::sizing::tables::Device::Pfet, 10.0, 0.5, 1),
+            pd_pullup: suitra::sizing::opamp::Mos::new(suitra::sizing::tables::Device::Pfet, 2.0, 0.5, 1),
+            nbias_source: suitra::sizing::opamp::Mos::new(suitra::sizing::tables::Device::Pfet, 10.0, 2.0, 2),
+            nbias_diode: suitra::sizing::opamp::Mos::new(suitra::sizing::tables::Device::Nfet, 10.0, 2.0, 2),
+            park: suitra::sizing::opamp::Mos::new(suitra::sizing::tables::Device::Nfet, 2.0, 0.5, 1),
+            sink: suitra::sizing::opamp::Mos::new(suitra::sizing::tables::Device::Nfet, 10.0, 2.0, 2),
+            logic_n: suitra::sizing::opamp::Mos::new(suitra::sizing::tables::Device::Nfet, 10.0, 0.5, 1),
+            logic_p: suitra::sizing::opamp::Mos::new(suitra::sizing::tables::Device::Pfet, 10.0, 0.5, 2),
         },
         predictions: vec![prediction],
         misses: Vec::new(),

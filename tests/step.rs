@@ -6,7 +6,7 @@ use std::path::PathBuf;
 use std::process::Command;
 use std::sync::{Mutex, MutexGuard};
 use suitra::bench::parse_figures;
-use suitra::step::{self, Loop};
+use suitra::sizing::step::{self, Loop};
 
 /// Design point of the amplify loop (β, pair range, step and error bound)
 const BETA: f64 = 0.49;

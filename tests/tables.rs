@@ -4,8 +4,8 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::{Mutex, MutexGuard};
 use suitra::corners::{self, model_header, Corner};
-use suitra::kit_facts;
-use suitra::tables::{self, Device, Grid, Job, Table};
+use suitra::sizing::kit_facts;
+use suitra::sizing::tables::{self, Device, Grid, Job, Table};
 
 fn scratch(name: &str) -> PathBuf {
     let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("tables").join(name);
@@ -564,7 +564,7 @@ fn plots_are_written_for_both_devices() {
             std::fs::write(dir.join(Table::file_name(device, corner)), table.to_text()).unwrap();
         }
     }
-    let written = suitra::plots::write(&dir, &corners, &dir.join("png")).unwrap();
+    let written = suitra::doc::plots::write(&dir, &corners, &dir.join("png")).unwrap();
     assert_eq!(written.len(), 6);
     for path in written {
         println!("wrote {}", path.display());
@@ -573,9 +573,11 @@ fn plots_are_written_for_both_devices() {
     }
 
     // Refuse a corner with no table
-    assert!(suitra::plots::write(&dir, &["nokit".to_string()], &dir.join("png"))
-        .unwrap_err()
-        .contains("cannot read table"));
+    assert!(
+        suitra::doc::plots::write(&dir, &["nokit".to_string()], &dir.join("png"))
+            .unwrap_err()
+            .contains("cannot read table")
+    );
 }
 
 /// Table whose every curve follows one made-up shape of (ID/W, gm/ID) against the VGS step

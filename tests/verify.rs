@@ -1,6 +1,6 @@
 //! Listed misses, binding rows and the stage sizer's own judgement
 
-use suitra::stage::{self, Prediction, RowLimits};
+use suitra::sizing::stage::{self, Prediction, RowLimits};
 use suitra::verify::{self, Bar, Bound, Margin, Report, Row};
 
 fn factor_row(corner: &str, predicted: f64, simulated: f64) -> Row {

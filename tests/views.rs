@@ -2,10 +2,11 @@
 
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPath, GdsPoint, GdsStruct, GdsStructRef, GdsUnits};
 use std::path::{Path, PathBuf};
-use suitra::cap_array::{self, Group, Placement, CELL_NAME, PORTS};
 use suitra::design::Design;
-use suitra::geom::Rect;
-use suitra::{gds, lef, netlist};
+use suitra::layout::cap_array::{self, Group, Placement, CELL_NAME, PORTS};
+use suitra::layout::geom::Rect;
+use suitra::layout::{gds, lef};
+use suitra::netlist;
 
 fn design() -> Design {
     Design::load(Path::new("design/mx2_stage.toml")).expect("design input")

@@ -3,7 +3,7 @@
 use std::path::{Path, PathBuf};
 use std::sync::Mutex;
 use suitra::corners::{self, Corner};
-use suitra::tables::{self, Device, Grid, Job, Table};
+use suitra::sizing::tables::{self, Device, Grid, Job, Table};
 
 /// Corners of the locked limits file
 pub fn locked_corners() -> Vec<Corner> {

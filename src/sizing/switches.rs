@@ -1,8 +1,8 @@
 //! Transmission-gate resistance by simulation
 
 use crate::corners::{model_header, Corner};
-use crate::opamp::Mos;
-use crate::tables::run_ngspice;
+use crate::sizing::opamp::Mos;
+use crate::sizing::tables::run_ngspice;
 use std::path::Path;
 
 /// On-resistance in ohms of a transmission gate at `node_v`, both gates driven to the rails
@@ -133,7 +133,7 @@ pub fn unity_accepts(
 pub fn gate(design: &crate::design::Design, fingers: u32) -> (Mos, Mos) {
     let s = &design.switches;
     (
-        Mos::new(crate::tables::Device::Nfet, s.finger_um, s.length_um, fingers),
-        Mos::new(crate::tables::Device::Pfet, s.finger_um, s.length_um, fingers),
+        Mos::new(crate::sizing::tables::Device::Nfet, s.finger_um, s.length_um, fingers),
+        Mos::new(crate::sizing::tables::Device::Pfet, s.finger_um, s.length_um, fingers),
     )
 }

@@ -1,8 +1,8 @@
 //! GDS writing and reading
 
-use crate::cap_array::{Drawing, Shape};
-use crate::geom::Rect;
-use crate::kit::Layer;
+use crate::layout::cap_array::{Drawing, Shape};
+use crate::layout::geom::Rect;
+use crate::layout::kit::Layer;
 use gds21::{GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 use std::path::Path;
 

@@ -1,12 +1,13 @@
 //! SPICE views in xschem's form
 
-use crate::cap_array::{Group, Placement, CELL_NAME, PORTS};
-use crate::comparator;
-use crate::corners::Corner;
+use crate::corners::{self, Corner};
 use crate::design::Design;
-use crate::kit_facts;
-use crate::opamp::{self, Mos, Sizing};
-use crate::stage;
+use crate::layout::cap_array::{Group, Placement, CELL_NAME, PORTS};
+use crate::sizing::comparator;
+use crate::sizing::kit_facts;
+use crate::sizing::opamp::{self, Mos, Sizing};
+use crate::sizing::stage;
+use std::path::Path;
 
 /// Format a length in micrometres without trailing zeros
 fn um(value: f64) -> String {
@@ -242,10 +243,7 @@ fn inverter(name: &str, input: &str, output: &str, n: &Mos, p: &Mos) -> String {
 
 /// Two-input NAND gate; its series nfets are twice as wide as an inverter's
 fn nand(name: &str, a: &str, b: &str, output: &str, n: &Mos, p: &Mos) -> String {
-    let series = Mos {
-        m: 2 * n.m,
-        ..n.clone()
-    };
+    let series = Mos { m: 2 * n.m, ..*n };
     let middle = format!("{}_M", name.trim_start_matches('X'));
     mos(&format!("{name}NA"), output, a, &middle, "VSS", &series)
         + &mos(&format!("{name}NB"), &middle, b, "VSS", "VSS", &series)
@@ -569,4 +567,37 @@ pub fn loads(design: &Design, op: &Sizing, sizing: &stage::Sizing, comparator_un
     out += "XCMP OUTP OUTN VCM mx2_comparator_load\n";
     out += ".ends\n";
     Ok(out)
+}
+
+/// Write every SPICE view of the stage from its sizing
+pub fn write_views(design: &Design, source: &str, out: &Path, sizing: &Path, limits: &Path) -> Result<(), String> {
+    let placement = Placement::new(design)?;
+    let path = out.join(format!("{CELL_NAME}.spice"));
+    crate::write_text(&path, &cap_array(design, &placement, source))?;
+    println!("wrote {}", path.display());
+
+    // Write the op-amp from its sizing
+    let sized = opamp::Sizing::load(&sizing.join(format!("{}.json", opamp::CELL_NAME)))?;
+    let path = out.join(format!("{}.spice", opamp::CELL_NAME));
+    crate::write_text(&path, &opamp(&sized))?;
+    println!("wrote {}", path.display());
+
+    // Write the comparator from its sizing
+    let compared = comparator::Sizing::load(&sizing.join(format!("{}.json", comparator::CELL_NAME)))?;
+    let path = out.join(format!("{}.spice", comparator::CELL_NAME));
+    crate::write_text(&path, &comparator(&compared))?;
+    println!("wrote {}", path.display());
+
+    // Write the stage over the three cells
+    let staged = stage::Sizing::load(&sizing.join(format!("{}.json", stage::CELL_NAME)))?;
+    let path = out.join(format!("{}.spice", stage::CELL_NAME));
+    crate::write_text(&path, &stage(&staged)?)?;
+    println!("wrote {}", path.display());
+
+    // Write the testbench networks and loads from the same sizing
+    let units = comparator_units(&sized, &corners::from_limits(limits)?)?;
+    let path = out.join(format!("{}.spice", LOADS_VIEW));
+    crate::write_text(&path, &loads(design, &sized, &staged, units)?)?;
+    println!("wrote {}", path.display());
+    Ok(())
 }

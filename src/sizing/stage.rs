@@ -1,13 +1,13 @@
 //! Stage sizing: switches, gating logic and bias
 
-use crate::comparator;
 use crate::corners::Corner;
 use crate::design::Design;
-use crate::kit_facts;
-use crate::opamp::{self, CornerTables, Mos};
-use crate::step::{self, Loop};
-use crate::switches::{self, TimePoint};
-use crate::tables::{Device, Table};
+use crate::sizing::comparator;
+use crate::sizing::kit_facts;
+use crate::sizing::opamp::{self, CornerTables, Mos};
+use crate::sizing::step::{self, Loop};
+use crate::sizing::switches::{self, TimePoint};
+use crate::sizing::tables::{Device, Table};
 use serde::{Deserialize, Serialize};
 use std::f64::consts::PI;
 use std::path::Path;

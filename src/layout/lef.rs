@@ -1,8 +1,8 @@
 //! LEF abstract
 
-use crate::cap_array::Drawing;
-use crate::geom::Rect;
-use crate::kit::Layer;
+use crate::layout::cap_array::Drawing;
+use crate::layout::geom::Rect;
+use crate::layout::kit::Layer;
 use lef21::{
     LefDecimal, LefForeign, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin,
     LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape,

@@ -69,7 +69,7 @@ impl Grid {
     }
 
     pub fn vgs_max(&self) -> f64 {
-        self.vgs((self.vgs_count - 1).max(0))
+        self.vgs(self.vgs_count - 1)
     }
 
     /// Refuse a grid that a table cannot be read back on
@@ -930,4 +930,40 @@ pub fn sweep(
         corners.len()
     );
     build(work, grid, out, workers)
+}
+
+/// Sweep the devices into gm/ID tables, and plot them when a folder is given
+pub fn sweep_and_plot(
+    limits: &Path,
+    device: Option<&str>,
+    corner: Option<&str>,
+    length: Vec<f64>,
+    out: &Path,
+    jobs: Option<usize>,
+    plot: Option<&PathBuf>,
+) -> Result<(), String> {
+    let devices = match &device {
+        Some(name) => vec![Device::from_name(name)?],
+        None => Device::ALL.to_vec(),
+    };
+    let mut grid = Grid::standard();
+    if !length.is_empty() {
+        grid.lengths_um = length;
+    }
+    let workers = jobs.unwrap_or_else(|| std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1));
+    for path in sweep(limits, &devices, corner, &grid, out, workers)? {
+        println!("wrote {}", path.display());
+    }
+
+    // Plot the curves at the locked corners
+    if let Some(folder) = plot {
+        let names: Vec<String> = crate::corners::from_limits(limits)?
+            .iter()
+            .map(|c| c.name.clone())
+            .collect();
+        for path in crate::doc::plots::write(out, &names, folder)? {
+            println!("wrote {}", path.display());
+        }
+    }
+    Ok(())
 }

@@ -1,6 +1,6 @@
 //! gm/ID curves as PNG
 
-use crate::tables::{Device, Table, ID_W_FLOOR};
+use crate::sizing::tables::{Device, Table, ID_W_FLOOR};
 use plotters::prelude::*;
 use plotters::style::{register_font, FontStyle};
 use std::path::{Path, PathBuf};

@@ -2,9 +2,9 @@
 
 use crate::corners::Corner;
 use crate::design::Design;
-use crate::kit_facts;
-use crate::step::{self, Loop};
-use crate::tables::{Device, Grid, Point, Table};
+use crate::sizing::kit_facts;
+use crate::sizing::step::{self, Loop};
+use crate::sizing::tables::{Device, Grid, Point, Table};
 use serde::{Deserialize, Serialize};
 use std::f64::consts::PI;
 use std::path::Path;

@@ -1,8 +1,8 @@
 //! Comparator sizing from the gm/ID tables
 
 use crate::design::Design;
-use crate::opamp::{grid_length, CornerTables, Mos};
-use crate::tables::{Device, Table};
+use crate::sizing::opamp::{grid_length, CornerTables, Mos};
+use crate::sizing::tables::{Device, Table};
 use serde::{Deserialize, Serialize};
 use std::f64::consts::PI;
 use std::path::Path;
@@ -355,14 +355,14 @@ pub fn predict(
 }
 
 /// The prediction with the largest value of a figure, a NaN above every number; the first of equals
-pub fn worst<'a>(predictions: &'a [Prediction], figure: fn(&Prediction) -> f64) -> Option<&'a Prediction> {
+pub fn worst(predictions: &[Prediction], figure: fn(&Prediction) -> f64) -> Option<&Prediction> {
     let mut found: Option<&Prediction> = None;
     for p in predictions {
         let above = |f: &Prediction| {
             let (new, old) = (figure(p), figure(f));
             new > old || (new.is_nan() && !old.is_nan())
         };
-        if found.map_or(true, above) {
+        if found.is_none_or(above) {
             found = Some(p);
         }
     }

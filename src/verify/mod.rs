@@ -1,11 +1,14 @@
 //! Predicted against simulated figures of the sized schematic
 
+pub mod settle_study;
+pub mod stuck_study;
+
 use crate::bench;
-use crate::comparator;
 use crate::corners::Corner;
 use crate::design::Design;
-use crate::opamp::{Prediction, Sizing, CELL_NAME};
-use crate::stage;
+use crate::sizing::comparator;
+use crate::sizing::opamp::{Prediction, Sizing, CELL_NAME};
+use crate::sizing::stage;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 

@@ -1,8 +1,8 @@
 //! MX2 capacitor array tiler
 
 use crate::design::Design;
-use crate::geom::Rect;
-use crate::kit::{rule, Layer};
+use crate::layout::geom::Rect;
+use crate::layout::kit::{rule, Layer};
 
 pub const CELL_NAME: &str = "mx2_cap_array";
 
@@ -100,7 +100,7 @@ impl Placement {
         let height = design.cap_array.core_rows as usize;
 
         // Check the counts fit a point-symmetric core
-        if width % 2 != 0 || height % 2 != 0 || width < 2 || height < 2 {
+        if !width.is_multiple_of(2) || !height.is_multiple_of(2) || width < 2 || height < 2 {
             return Err(format!(
                 "cap_array: the core must have an even number of columns and rows, not {width} x {height}"
             ));
@@ -124,7 +124,7 @@ impl Placement {
                 "cap_array: {active} active units do not fit a {width} x {height} core"
             ));
         }
-        if (width / 2 + height) % 2 != 0 {
+        if !(width / 2 + height).is_multiple_of(2) {
             return Err(format!(
                 "cap_array: a {width} x {height} core has no point-symmetric interleave of C1 and C2; half the columns plus the rows must be even"
             ));
@@ -295,7 +295,7 @@ impl Frame {
 
 /// Trunk net of the gap above grid row `row`; nets alternate so every core row sees both
 fn trunk_net(row: usize) -> &'static str {
-    if row % 2 == 0 {
+    if row.is_multiple_of(2) {
         "SUMN"
     } else {
         "SUMP"

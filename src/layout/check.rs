@@ -1,10 +1,10 @@
 //! Capacitor array placement check
 
-use crate::cap_array::{Group, CELL_NAME};
 use crate::design::Design;
-use crate::gds::{self, FlatCell};
-use crate::geom::Rect;
-use crate::kit::Layer;
+use crate::layout::cap_array::{Group, CELL_NAME};
+use crate::layout::gds::{self, FlatCell};
+use crate::layout::geom::Rect;
+use crate::layout::kit::Layer;
 use std::collections::BTreeMap;
 use std::path::Path;
 
@@ -335,7 +335,7 @@ pub fn check_units(found: &[Unit], design: &Design) -> Report {
 
     // Check C3P and C3N as a pair on central cells
     let central = |count: usize| {
-        if count % 2 == 0 {
+        if count.is_multiple_of(2) {
             vec![count / 2 - 1, count / 2]
         } else {
             vec![count / 2]

@@ -77,3 +77,17 @@ pub fn vth_mismatch(device: &str) -> Result<Mismatch, String> {
         note: note.trim().to_string(),
     })
 }
+
+/// Print the kit facts that the sizing reads from the model files
+pub fn print(design: &crate::design::Design) -> Result<(), String> {
+    let (w, l) = (design.capacitors.unit_width_um, design.capacitors.unit_length_um);
+    for cap in ["nom", "high", "low"] {
+        println!("mim_unit_ff_{cap} = {:.3}", mim_unit_ff(cap, w, l)?);
+    }
+    for device in ["nfet_g5v0d10v5", "pfet_g5v0d10v5"] {
+        let m = vth_mismatch(device)?;
+        println!("{device}_avt_mv_um = {:.2}", m.device_mv_um);
+        println!("{device}_pair_avt_mv_um = {:.2}", m.pair_mv_um());
+    }
+    Ok(())
+}

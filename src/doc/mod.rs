@@ -1,0 +1,4 @@
+//! Pictures of the user guide
+
+pub mod pictures;
+pub mod plots;
