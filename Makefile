@@ -5,6 +5,7 @@ CARGO ?= cargo
 SUITRA := target/release/suitra
 DESIGN := design/mx2_stage.toml
 CONFIG := signoff/mx2_stage.toml
+DEVICES_CONFIG := signoff/mx2_devices.toml
 LIMITS := signoff/mx2_stage.limits.toml
 SIGNOFF_RUN := build/signoff/mx2_stage
 
@@ -53,9 +54,9 @@ stuck-study: views
 settle-study: views
 	$(SUITRA) --design $(DESIGN) study-settle --config $(CONFIG) --views build/views
 
-# Write the GDS and LEF views
-layout: $(SUITRA)
-	$(SUITRA) --design $(DESIGN) layout --gds build/gds --lef build/views
+# Write the GDS and LEF views, the transistor cells from their netlists
+layout: views
+	$(SUITRA) --design $(DESIGN) layout --views build/views --gds build/gds --lef build/views
 
 # Check the capacitor array's placement
 check-layout: layout
@@ -68,6 +69,7 @@ update-views: views layout
 # Render the layout picture, the gm/ID curves, the op-amp's Bode plot, and the comparator's and the stage's plots of the user guide
 doc-images: layout verify
 	klayout -zz -r doc/render_layout.py -rd gds=build/gds/mx2_cap_array.gds -rd png=doc/images/mx2_cap_array.png
+	klayout -zz -r doc/render_layout.py -rd gds=build/gds/mx2_devices.gds -rd png=doc/images/mx2_devices.png
 	$(SUITRA) --design $(DESIGN) tables --limits $(LIMITS) --out build/gmid --plot doc/images
 	$(SUITRA) --design $(DESIGN) bode --corner tt --config $(CONFIG) --views build/views --png doc/images/mx2_opamp_bode.png
 	$(SUITRA) --design $(DESIGN) comparator-plots --corner ss_hot --config $(CONFIG) --views build/views --verify build/verify
@@ -77,7 +79,8 @@ doc-images: layout verify
 test:
 	$(CARGO) test --release --locked
 	$(MAKE) all
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; signoff run $(DEVICES_CONFIG) || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	$(SUITRA) --design $(DESIGN) verify --config $(CONFIG) --sizing build/sizing --views views \
 		--signoff $(SIGNOFF_RUN) || [ $$status -ne 0 ] || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \

@@ -36,6 +36,9 @@ enum Command {
     },
     /// Write the GDS and LEF views
     Layout {
+        /// Folder of the netlists that the transistor cells are drawn from
+        #[arg(long, default_value = "build/views")]
+        views: PathBuf,
         #[arg(long, default_value = "build/gds")]
         gds: PathBuf,
         #[arg(long, default_value = "build/views")]
@@ -202,7 +205,7 @@ fn run(cli: Cli) -> Result<bool, String> {
     let every_core = || std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
     match cli.command {
         Command::Netlist { out, sizing, limits } => netlist::write_views(&design, &source, &out, &sizing, &limits)?,
-        Command::Layout { gds, lef } => layout::write(&design, &source, &gds, &lef)?,
+        Command::Layout { views, gds, lef } => layout::write(&design, &source, &views, &gds, &lef)?,
         Command::Tables {
             limits,
             out,

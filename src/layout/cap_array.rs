@@ -1,6 +1,7 @@
 //! MX2 capacitor array tiler
 
 use crate::design::Design;
+use crate::layout::drawing::{Drawing, Pin, Shape};
 use crate::layout::geom::Rect;
 use crate::layout::kit::{rule, Layer};
 
@@ -215,30 +216,6 @@ impl Placement {
     }
 }
 
-/// Metal shape of the drawn cell
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub struct Shape {
-    pub layer: Layer,
-    pub rect: Rect,
-}
-
-/// Port of the drawn cell: a pin shape with its label at the centre
-#[derive(Debug, Clone, PartialEq, Eq)]
-pub struct Pin {
-    pub name: String,
-    pub layer: Layer,
-    pub rect: Rect,
-}
-
-/// Drawn cell, with its origin at the lower-left corner of its extent
-#[derive(Debug, Clone)]
-pub struct Drawing {
-    pub name: String,
-    pub shapes: Vec<Shape>,
-    pub pins: Vec<Pin>,
-    pub extent: Rect,
-}
-
 /// Pitch and offsets of the array, all derived from the unit and the kit's rules
 struct Frame {
     unit_x: i64,
@@ -300,6 +277,12 @@ fn trunk_net(row: usize) -> &'static str {
     } else {
         "SUMP"
     }
+}
+
+/// Pitch of one MIM unit with its clearances, as the array places it
+pub fn unit_pitch_nm(design: &Design) -> (i64, i64) {
+    let frame = Frame::new(design);
+    (frame.pitch_x, frame.pitch_y)
 }
 
 fn line_x(left: i64, slot: usize) -> i64 {

@@ -1,6 +1,6 @@
 //! GDS writing and reading
 
-use crate::layout::cap_array::{Drawing, Shape};
+use crate::layout::drawing::{Drawing, Shape};
 use crate::layout::geom::Rect;
 use crate::layout::kit::Layer;
 use gds21::{GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};

@@ -1,6 +1,6 @@
 //! LEF abstract
 
-use crate::layout::cap_array::Drawing;
+use crate::layout::drawing::Drawing;
 use crate::layout::geom::Rect;
 use crate::layout::kit::Layer;
 use lef21::{
@@ -73,17 +73,17 @@ pub fn library(drawing: &Drawing, ports: &[&str]) -> Result<LefLibrary, String> 
         let mut lef_pin = LefPin::default();
         lef_pin.name = port.into();
         lef_pin.direction = Some(LefPinDirection::Inout);
-        lef_pin.use_ = Some(if port == "VSS" {
-            LefPinUse::Ground
-        } else {
-            LefPinUse::Analog
+        lef_pin.use_ = Some(match port {
+            "VSS" => LefPinUse::Ground,
+            "VDD" => LefPinUse::Power,
+            _ => LefPinUse::Analog,
         });
         lef_pin.ports = vec![LefPort { class: None, layers }];
         mac.pins.push(lef_pin);
     }
 
     // Cover every other metal shape with an obstruction
-    for layer in [Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4] {
+    for layer in [Layer::Li1, Layer::Met1, Layer::Met2, Layer::Met3, Layer::Met4] {
         let mut pieces: Vec<Rect> = drawing
             .shapes
             .iter()

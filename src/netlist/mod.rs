@@ -7,6 +7,7 @@ use crate::sizing::comparator;
 use crate::sizing::kit_facts;
 use crate::sizing::opamp::{self, Mos, Sizing};
 use crate::sizing::stage;
+use crate::sizing::tables::Device;
 use std::path::Path;
 
 /// Format a length in micrometres without trailing zeros
@@ -174,6 +175,40 @@ pub fn opamp(sizing: &Sizing) -> String {
     out += &format!("XCLAMP {} mx2_opamp_clamp\n", clamp_ports.join(" "));
     out += ".ends\n";
     out
+}
+
+/// Subcircuit of the device generator's test cell: the least and largest devices of the design and the op-amp's pair
+pub fn devices_cell(op: &Sizing, source: &str) -> String {
+    let fixed = |device: Device, w_um: f64, l_um: f64, m: u32| Mos::new(device, w_um, l_um, m);
+    let ports = [
+        "D1", "G1", "S1", "D2", "G2", "S2", "D3", "G3", "S3", "D4", "G4", "XA", "XB", "INP", "INN", "TAIL", "VDD",
+        "VSS",
+    ];
+    let mut out =
+        format!("** suitra generated this netlist from the sizing of {source}; rebuild it with `make views`\n");
+    out += &subckt_head(crate::layout::test_cell::CELL_NAME, &ports);
+    out += &mos("XNL", "D1", "G1", "S1", "VSS", &fixed(Device::Nfet, 0.42, 20.0, 2));
+    out += &mos("XNS", "D2", "G2", "S2", "VSS", &fixed(Device::Nfet, 2.0, 0.5, 1));
+    out += &mos("XNW", "D3", "G3", "S3", "VSS", &fixed(Device::Nfet, 10.175, 1.0, 2));
+    out += &mos("XPL", "D4", "G4", "VDD", "VDD", &fixed(Device::Pfet, 10.0, 2.0, 2));
+    out += &mos("XPA", "XA", "INP", "TAIL", "TAIL", &op.devices.pair);
+    out += &mos("XPB", "XB", "INN", "TAIL", "TAIL", &op.devices.pair);
+    out += ".ends\n";
+    out
+}
+
+/// Name of the schematic copy of the test cell that its bench compares the drawn devices with
+pub const DEVICES_REFERENCE: &str = "mx2_devices_reference";
+
+/// The test cell's schematic under the reference name, for its bench
+pub fn devices_reference(op: &Sizing, source: &str) -> String {
+    let cell = crate::layout::test_cell::CELL_NAME;
+    devices_cell(op, source)
+        .replace(
+            &format!("** sch_path: {cell}\n"),
+            &format!("** sch_path: {DEVICES_REFERENCE}\n"),
+        )
+        .replace(&format!(".subckt {cell} "), &format!(".subckt {DEVICES_REFERENCE} "))
 }
 
 /// Subcircuit of the comparator: bias, preamplifier, latch and SR latch
@@ -580,6 +615,14 @@ pub fn write_views(design: &Design, source: &str, out: &Path, sizing: &Path, lim
     let sized = opamp::Sizing::load(&sizing.join(format!("{}.json", opamp::CELL_NAME)))?;
     let path = out.join(format!("{}.spice", opamp::CELL_NAME));
     crate::write_text(&path, &opamp(&sized))?;
+    println!("wrote {}", path.display());
+
+    // Write the device generator's test cell beside it
+    let path = out.join(format!("{}.spice", crate::layout::test_cell::CELL_NAME));
+    crate::write_text(&path, &devices_cell(&sized, source))?;
+    println!("wrote {}", path.display());
+    let path = out.join(format!("{DEVICES_REFERENCE}.spice"));
+    crate::write_text(&path, &devices_reference(&sized, source))?;
     println!("wrote {}", path.display());
 
     // Write the comparator from its sizing
