@@ -44,8 +44,10 @@ let copy[4] = i(vra)
 let copy[5] = i(vrb)
 let error = abs(drawn/copy - 1)*100
 let current_error_pct = vecmax(error)
-let least_ua = vecmin(abs(copy))*1e6
+let copy_ua = abs(copy)*1e6
+let least_ua = vecmin(copy_ua)
 print least_ua
+print copy_ua
 print error
 print current_error_pct
 .endc

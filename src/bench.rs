@@ -334,11 +334,13 @@ pub fn figures_of(config: &Path, bench: &str) -> Result<Vec<String>, String> {
     Ok(figures)
 }
 
-/// Corner of that name from the limits file that the configuration includes
+/// Corner of that name from the configuration or a limits file that it includes
 pub fn corner_of(config: &Path, name: &str) -> Result<Corner, String> {
     let top = read_toml(config)?;
     let mut searched = Vec::new();
-    for path in includes(config, &top)? {
+    let mut files = vec![config.to_path_buf()];
+    files.extend(includes(config, &top)?);
+    for path in files {
         if read_toml(&path)?.contains_key("corner") {
             if let Some(corner) = corners::from_limits(&path)?.into_iter().find(|c| c.name == name) {
                 return Ok(corner);
@@ -348,7 +350,7 @@ pub fn corner_of(config: &Path, name: &str) -> Result<Corner, String> {
     }
     if searched.is_empty() {
         return Err(format!(
-            "{}: no included file holds [[corner]] entries",
+            "{}: neither it nor an included file holds [[corner]] entries",
             config.display()
         ));
     }

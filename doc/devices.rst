@@ -1,0 +1,179 @@
+==============================
+Device generator (mx2_devices)
+==============================
+
+suitra draws every transistor of the stage with its own device generator, from the transistor's line in the netlist that ``suitra netlist`` writes. Layout and schematic therefore come from the same sizing. The generator draws the kit's sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 in rows, ends each row in dummy fingers, surrounds each group of rows with a tap ring, and covers each group with its well and one thick-oxide shape. Its test cell mx2_devices holds the least and the largest devices of the design and the op-amp's input pair.
+
+.. image:: images/mx2_devices.png
+   :alt: Layout of mx2_devices
+
+You build the test cell with ``make``, which writes build/views/mx2_devices.spice from the sizing and draws build/gds/mx2_devices.gds and build/views/mx2_devices.lef from that netlist. ``make update-views`` copies the netlist and the LEF into views/. ``make test`` judges the cell with ``signoff run signoff/mx2_devices.toml``.
+
+Devices
+=======
+
+A netlist line such as ``XM1 X1 INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 L=1 W=9.355 nf=1 mult=14 m=14`` is drawn as 14 fingers of 9.355 um by 1 um. Each instance of ``m`` is one finger, so nf must be 1 and mult must equal m. The generator refuses a line that it cannot draw, and names the line and the rule:
+
+- a width below 0.42 um (difftap.2) or a length below 0.5 um (hvpoly.13),
+- a width or length that is not a whole number of nanometres on the 5 nm grid,
+- m = 0, a missing or repeated parameter, and any other model.
+
+A row is one diffusion strip crossed by its gate fingers. Source and drain strips alternate between the fingers, and each strip is shared by the fingers on either side. A finger's width is the strip's height and is drawn from the lower edge of the diffusion, so a width of 10.175 um or 9.355 um is exact and every edge stays on the grid. Each strip holds a column of contacts down its whole width, covered by li1 and strapped to a metal 1 stub by mcons. Above the diffusion every finger widens into a contacted poly pad under one npc strip, and the fingers of one device are joined by a poly bar there.
+
+Every stub runs up on metal 1 to a horizontal metal 2 track of its net above the row and drops a via there. A row has one track for each of its nets. The values that the generator derives from the rules are these:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 15 40
+
+   * - Dimension
+     - Value
+     - Set by
+   * - source or drain strip, L = 0.5 um
+     - 0.30 um
+     - two metal 1 stubs side by side (m1.2)
+   * - source or drain strip, L of 1 um or more
+     - 0.28 um
+     - a contact and its spacing to the gates (licon.1, licon.11)
+   * - gate contact above the diffusion
+     - 0.235 um
+     - poly contact to p diffusion in Magic's deck (licon.14)
+   * - metal 1 stub and metal 2 track
+     - 0.26 um
+     - via 1 and its enclosure (via.4a, m2.4)
+   * - track pitch
+     - 0.42 um
+     - track width and metal 2 spacing (m2.2)
+   * - tap ring width
+     - 0.41 um
+     - a contact with the tap's enclosure on both sides (licon.7)
+   * - diffusion to tap ring
+     - 0.55 um
+     - gate to tap (poly.6) with both implants' enclosure (n/psdm.5a)
+
+Every rule value comes from one table in suitra's kit module, each value with its rule name, and the kit's DRC decks under signoff judge the result.
+
+Rows, rings and wells
+=====================
+
+Devices of one type and size sit in one row. Where a device's source or drain net is the net of the last strip, the next device continues the row on that strip. Each row ends in a dummy finger on each side, whose gate and both strips are tied to the net of the strip beside it, so the outer fingers see the same poly neighbourhood as the inner ones and LVS drops the dummy as a shorted device.
+
+The rows of one group are stacked bottom to top inside a closed tap ring. An nfet group has a p-tap ring tied to VSS. A pfet group sits in an nwell that reaches 0.33 um past its n-tap ring (hvdifftap.19), and the ring is tied to the well's net, which is VDD or the body net of the schematic. A row's track of the ring's net runs over the ring and drops a via onto it, so the well is tied through its own ring.
+
+One thick-oxide shape covers each group whole, with its well and ring. For a pfet group the shape is the well itself. For an nfet group it encloses the ring by 0.18 um (hvdifftap.22). No edge of the shape crosses a diffusion, tap or well (hvdifftap.21, hvpoly.14). Groups are placed side by side with 2.0 um between their shapes, which is the spacing that two thick-oxide wells need whatever their nets (hvnwell.8).
+
+Matched pairs
+=============
+
+The two devices of a matched pair share one row as ABBA ... ABBA, with their common source on every other strip: the strips run DA, S, DB, S, DA and so on. The two centroids coincide only when each side has an even count of fingers, so the sizer gives every matched pair an even count, and the generator refuses an odd one. Both devices of a pair must have the same type, size, count, source and body.
+
+Test cell
+=========
+
+The test cell holds these devices. Its netlist takes the op-amp's pair from the sizing, so the cell follows a re-sized op-amp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 22 16 40
+
+   * - Device
+     - Type
+     - W/L (um) x fingers
+     - Group
+     - Why
+   * - XNL
+     - nfet
+     - 0.42/20 x 2
+     - VSS ring
+     - the narrowest and longest device (the clamp's hold and sense devices)
+   * - XNS
+     - nfet
+     - 2/0.5 x 1
+     - VSS ring
+     - the shortest device, and a device of one finger
+   * - XNW
+     - nfet
+     - 10.175/1 x 2
+     - VSS ring
+     - the widest finger (the op-amp's second stage)
+   * - XPL
+     - pfet
+     - 10/2 x 2
+     - VDD well
+     - the current sources' finger, in a well tied to VDD
+   * - XPA, XPB
+     - pfet
+     - 9.355/1 x 14 each
+     - TAIL well
+     - the op-amp's input pair, interleaved in a well tied to its source, 2.0 um from the VDD well
+
+Every port is a pin on the metal 2 track of its net, or on the ring's metal 1 for a ring net without a track.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Port
+     - Description
+   * - D1, G1, S1, D2, G2, S2, D3, G3, S3
+     - drain, gate and source of XNL, XNS and XNW
+   * - D4, G4
+     - drain and gate of XPL, whose source is VDD
+   * - XA, XB, INP, INN
+     - drains and gates of XPA and XPB
+   * - TAIL
+     - the pair's common source and its well
+   * - VDD, VSS
+     - the VDD well's ring and source, and the p-tap ring
+
+``signoff run signoff/mx2_devices.toml`` judges the cell in drc, lvs, pex, lef and rebuilt, and runs the devices bench on the extracted cell at the specification's three corners. The bench drives every device at 1.0 V of gate and drain voltage, beside the same device in a schematic copy of the cell (mx2_devices_reference), and prints the largest difference of drain current between them. Its row device_current allows 2%, a fifth of the 10% that ``suitra verify`` allows between a predicted and a simulated gm. With every wiring resistor of the extracted netlist set to 1 mOhm the bench gives 0.0001% at tt, so the figure is the cost of the drawn wiring and contacts, and the devices themselves are drawn to their size.
+
+In ``signoff run signoff/mx2_devices.toml`` of 2026-12-21 the cell measured 140.92 um by 20.88 um (2,942 um2), with 221 fF of wiring capacitance, and the largest current difference was 0.77% at tt, 0.59% at ss_hot and 1.04% at ff_cold, each in XNS. XNS carries 15 uA at tt through one source strip, so its contacts and via weigh most.
+
+Area estimates
+==============
+
+``suitra layout`` prints the area of every cell that it draws, and estimates the area of each cell from its finger and MIM counts before the cell's floorplan exists. The estimate puts the devices of one type, body and size in one row with its dummies and tracks, as the generator draws them, folds each group of one type and body into a square inside its ring, well and thick-oxide shape with half of the 2.0 um gap around it, and adds each MIM unit at the capacitor array's pitch of 6.8 um by 6.8 um. It leaves out the routing between groups and the gaps of a floorplan that is not square.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 14 14 22
+
+   * - Cell
+     - Fingers
+     - Rows, groups
+     - MIM units
+     - Estimate (um2)
+     - Drawn (um2)
+   * - mx2_devices
+     - 35
+     - 5, 3
+     - 0
+     - 1,404
+     - 2,942
+   * - mx2_opamp
+     - 263
+     - 12, 4
+     - 70
+     - 12,106
+     - not drawn yet
+   * - mx2_comparator
+     - 81
+     - 9, 2
+     - 0
+     - 2,327
+     - not drawn yet
+   * - mx2_stage, its own devices
+     - 257
+     - 6, 2
+     - 0
+     - 8,147
+     - not drawn yet
+   * - mx2_cap_array
+     - 0
+     - 
+     - 114 and a ring of 54
+     - 
+     - 8,940
+
+The figures are from ``make layout`` of 2026-12-21. The test cell is drawn at twice its estimate, because its VSS group stacks the 82 um row of the 20 um devices over two short rows, and its groups stand side by side in one long strip. The op-amp's floorplan must therefore fold its rows into groups of similar length to come near its estimate. The four cells of the stage add up to about 31,500 um2 before the stage's own routing and supply ring, above the 30,000 um2 of the specification's stretch row, so that row will stay unmet unless the op-amp's MIM capacitors sit over its device rows.

@@ -2,7 +2,7 @@
 
 suitra sizes and compiles one stage of a 1-bit-per-stage pipeline ADC on SKY130: the MX2 stage of radix 56/29 with digital self-calibration ("A 15-b 1-Msample/s Digitally Self-Calibrated Pipeline ADC", sections II to V), built from g5v0d10v5 devices and MIM capacitors at 3.3 V for a duty-cycled sensor node. You change the design input in `design/mx2_stage.toml` and run suitra again instead of sizing and drawing by hand.
 
-suitra builds its own gm/ID tables of both devices at every corner. The first compiled cell is the capacitor array `mx2_cap_array`. The comparator `mx2_comparator`, the op-amp `mx2_opamp` and the stage's switches, gating logic and bias are sized from the tables and written as schematics, and the stage `mx2_stage` joins them over the capacitor array, with benches and a comparison of predicted against simulated figures. The layouts of the op-amp, the comparator and the stage, and the calibration model, follow in later releases. `signoff/pending` lists every part and figure that is not there yet.
+suitra builds its own gm/ID tables of both devices at every corner. The first compiled cell is the capacitor array `mx2_cap_array`. suitra's device generator draws every transistor from its netlist line, and its test cell `mx2_devices` holds the design's least and largest devices and the op-amp's input pair. The comparator `mx2_comparator`, the op-amp `mx2_opamp` and the stage's switches, gating logic and bias are sized from the tables and written as schematics, and the stage `mx2_stage` joins them over the capacitor array, with benches and a comparison of predicted against simulated figures. The layouts of the op-amp, the comparator and the stage, and the calibration model, follow in later releases. `signoff/pending` lists every part and figure that is not there yet.
 
 ## Set-up and use
 
@@ -10,10 +10,10 @@ You need the machine's EDA tools (ngspice, Magic, Netgen, KLayout), the kit unde
 
 | Command | What it does |
 |---|---|
-| `make` | builds suitra, sweeps the gm/ID tables, sizes the comparator, the op-amp and the stage's switches, writes the SPICE views, the GDS and the LEF of every cell, and checks the capacitor array's placement |
-| `make test` | runs the Rust tests, builds everything from source, runs `signoff run signoff/mx2_stage.toml`, compares the predictions of the op-amp, the comparator and the stage with the figures of that sign-off run, and prints `signoff/pending` |
+| `make` | builds suitra, sweeps the gm/ID tables, sizes the comparator, the op-amp and the stage's switches, writes the SPICE views, the GDS and the LEF of every drawn cell, prints the area of each drawn cell and an estimate for each cell not drawn yet, and checks the capacitor array's placement |
+| `make test` | runs the Rust tests, builds everything from source, runs `signoff run signoff/mx2_devices.toml` on the test cell and `signoff run signoff/mx2_stage.toml` on the stage, compares the predictions of the op-amp, the comparator and the stage with the figures of that sign-off run, and prints `signoff/pending` |
 
-`make test` fails when signoff ends with SIGNOFF FAIL or SIGNOFF ERROR, or when the comparison fails. It passes on SIGNOFF OPEN, which means that everything that failed is on the pending list. Only SIGNOFF PASS on the last line of `signoff run` is signed off. `.ci/run` installs what the flow needs and calls `make test`.
+`make test` fails when either sign-off run ends with SIGNOFF FAIL or SIGNOFF ERROR, or when the comparison fails. It passes on SIGNOFF OPEN, which means that everything that failed is on the pending list. Only SIGNOFF PASS on the last line of `signoff run` is signed off. `.ci/run` installs what the flow needs and calls `make test`.
 
 The comparison in `make test` reads every bench's figures from the logs that signoff leaves in build/signoff/mx2_stage/, so no deck is simulated twice. It simulates only what signoff cannot give: the operating point of the op-amp's devices, the comparator's preamplifier gain, and the corners of the benches whose rows have mismatch samples (the residue and the comparator's offset), because signoff runs those over the samples alone. It fails when that run did not read the views and decks as they are now (signoff's report.json holds a hash of each), when a figure that it needs is missing, when a binding row misses its limit, and when a figure misses its bar. A miss is allowed only where `signoff/pending` lists it with its figure, as in "worst factor 1.311 at tt" or "worst 0.52 mV at ss_hot", and the run is no worse than that figure.
 
@@ -27,9 +27,10 @@ Other targets:
 | `make verify` | simulates the sized schematic on its own, without signoff: it runs the opamp_ac bench and an operating point of the sized op-amp at every corner, the comparator's offset bench at every corner and over 30 mismatch samples at tt and its decision bench at every corner, the stage's settle, supply, decision_timing and startup benches at every corner and its residue bench at every corner and over the 30 samples, and prints predicted against simulated figures and each binding row's margin to its limit at its worst run |
 | `make stuck-study` | starts the op-amp core without its clamp, and the op-amp with it, from both rails at every corner |
 | `make settle-study` | runs the settle bench and the same measurement with a second mx2_stage as the load at every corner, and prints them side by side |
+| `make layout` | writes the GDS and LEF of the capacitor array and of the test cell, drawing the transistors from the netlists in build/views/, and prints the area of each drawn cell and the estimate of each cell from its finger and MIM counts |
 | `make check-layout` | checks the dummy ring and the centroids of the capacitor groups in the GDS |
 | `make update-views` | copies freshly built views over the committed ones in `views/`, which signoff compares with every build |
-| `make doc-images` | renders the layout picture, the gm/ID curves, the op-amp's Bode plot, the comparator's offset histogram and regeneration waveform, and the stage's settling waveforms of the user guide |
+| `make doc-images` | renders the layout pictures of the capacitor array and the test cell, the gm/ID curves, the op-amp's Bode plot, the comparator's offset histogram and regeneration waveform, and the stage's settling waveforms of the user guide |
 
 While you work on a bench, `suitra bench cap_array --corner tt` runs one bench of `signoff/mx2_stage.toml` on the committed views at one corner of the specification, with the models and cells loaded as signoff loads them. It takes the kit from `$PDK_ROOT`, prints every figure of the log as "name = value" and names its run folder under build/bench/. It fails when ngspice fails or when a figure that a specification row judges is missing or not a number. With `--views DIR` the bench loads the SPICE views of that folder instead of `views/`, for example those of a patched copy in a study.
 
@@ -41,10 +42,10 @@ While you work on a bench, `suitra bench cap_array --corner tt` runs one bench o
 | `design/` | the stage's design input |
 | `views/` | the committed netlists and LEF, and the benches' networks and loads (`mx2_loads.spice`), each generated by suitra and compared with fresh builds |
 | `benches/` | ngspice testbenches that signoff runs on the extracted cells, or on the schematic of a cell without layout |
-| `signoff/` | the sign-off configuration, the locked copy of the specification's limits and the pending list |
+| `signoff/` | the sign-off configurations of the stage and of the device generator's test cell, the locked copy of the specification's limits and the pending list |
 | `tests/` | Rust tests, own test inputs (`tests/cases`), planted faults (`tests/faults`) |
 | `study/` | decks and configurations of the design studies that `make stuck-study` and `make settle-study` run outside signoff |
-| `doc/` | the user guide (the stage, the op-amp, the comparator, the capacitor array, the gm/ID tables) and the design review table |
+| `doc/` | the user guide (the stage, the op-amp, the comparator, the capacitor array, the device generator, the gm/ID tables) and the design review table |
 
 ## Packages
 
