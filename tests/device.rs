@@ -319,3 +319,40 @@ fn two_builds_of_the_test_cell_are_byte_identical() {
     println!("{} bytes each", a.len());
     assert_eq!(a, b);
 }
+
+#[test]
+fn census_counts_transistors_and_mim_units_of_the_cell_alone() {
+    let text = format!(
+        ".subckt cell A B VDD VSS\nXM1 A B VSS VSS {NFET} L=0.5 W=2 nf=1 m=4\nXM2 A B VDD VDD {PFET} L=0.5 W=4 nf=1 m=1\n\
+         XC A B sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=23 m=23\nXSUB A B VDD VSS other_cell\n.ends\n"
+    );
+    let (devices, units) = device::census(&text, "cell").unwrap();
+    println!("{} transistors, {units} MIM units", devices.len());
+    assert_eq!((devices.len(), units), (2, 23));
+    let garbled = text.replace("m=23", "m=two");
+    assert!(device::census(&garbled, "cell")
+        .unwrap_err()
+        .contains("not a whole count"));
+    assert!(device::census(".subckt cell A\n.ends\n", "cell")
+        .unwrap_err()
+        .contains("no transistor"));
+}
+
+#[test]
+fn estimate_of_one_row_matches_a_hand_calculation() {
+    let devices = [Mos::parse(&format!("XM1 D G S VSS {NFET} L=0.5 W=2 nf=1 m=4")).unwrap()];
+
+    // Six fingers of 0.5 um with dummies and seven strips of 0.3 um, by the diffusion, the pad, three tracks and the gap
+    let long: f64 = 6.0 * 0.8 + 0.3;
+    let high = 2.0 + 0.235 + 0.17 + 0.3 + 2.0 * 0.42 + 0.13 + 0.6;
+    let row = long * high;
+    let margin = 0.55 + 0.41 + 0.18 + 1.0;
+    let ring = (row.sqrt() + 2.0 * margin).powi(2) - row;
+    let mim = 3.0 * 6.8 * 6.8;
+    let guess = device::estimate(&devices, 3, (6800, 6800));
+    println!("hand: row {row:.4} um2, ring {ring:.4} um2; estimate {guess:?}");
+    assert!((guess.row_um2 - row).abs() < 1e-9);
+    assert!((guess.ring_um2 - ring).abs() < 1e-9);
+    assert!((guess.mim_um2 - mim).abs() < 1e-9);
+    assert_eq!((guess.fingers, guess.rows, guess.groups), (4, 1, 1));
+}
