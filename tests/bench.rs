@@ -202,6 +202,17 @@ fn unknown_benches_and_corners_are_refused() {
 }
 
 #[test]
+fn corners_are_found_in_the_configuration_or_its_limits_file() {
+    let own = bench::corner_of(Path::new("signoff/mx2_devices.toml"), "ss_hot").unwrap();
+    let included = bench::corner_of(Path::new("signoff/mx2_stage.toml"), "ss_hot").unwrap();
+    println!("{own:?}");
+    assert_eq!((own.process.as_str(), own.vdd, own.temp), ("ss", 3.0, 85.0));
+    assert_eq!((own.process, own.vdd, own.temp), (included.process, included.vdd, included.temp));
+    let error = bench::corner_of(Path::new("signoff/mx2_devices.toml"), "nokit").unwrap_err();
+    assert!(error.contains("nokit"), "{error}");
+}
+
+#[test]
 fn figures_are_read_strictly() {
     let expected = vec!["c1_over_c2_ppm".to_string(), "unit_ff".to_string()];
     let good = "Circuit: * mx2_cap_array capacitance bench\n\
