@@ -207,7 +207,10 @@ fn corners_are_found_in_the_configuration_or_its_limits_file() {
     let included = bench::corner_of(Path::new("signoff/mx2_stage.toml"), "ss_hot").unwrap();
     println!("{own:?}");
     assert_eq!((own.process.as_str(), own.vdd, own.temp), ("ss", 3.0, 85.0));
-    assert_eq!((own.process, own.vdd, own.temp), (included.process, included.vdd, included.temp));
+    assert_eq!(
+        (own.process, own.vdd, own.temp),
+        (included.process, included.vdd, included.temp)
+    );
     let error = bench::corner_of(Path::new("signoff/mx2_devices.toml"), "nokit").unwrap_err();
     assert!(error.contains("nokit"), "{error}");
 }

@@ -323,8 +323,18 @@ pub struct Group {
 
 /// Width of a contacted metal 1 strip that takes a via 1
 const STUB_WIDTH: i64 = rule::VIA1_SIZE + 2 * rule::VIA1_ENCLOSURE;
+/// Margin over a spacing rule where the generator sets the spacing itself
+const MARGIN: i64 = 20;
 /// Pitch of the horizontal metal 2 tracks above a row
-const TRACK_PITCH: i64 = STUB_WIDTH + rule::MET2_SPACE + 20;
+const TRACK_PITCH: i64 = STUB_WIDTH + rule::MET2_SPACE + MARGIN;
+/// Gate contact to the first track, which leaves room for the stubs' vias above the pads
+const PAD_TO_TRACK: i64 = 300;
+/// Top of a row's highest track to the next row's diffusion, clear of that row's gate endcaps
+const ROW_GAP: i64 = 600;
+/// Wiring of the rows to the inner edge of the tap ring, above every li1 and metal 1 spacing
+const WIRING_TO_RING: i64 = 300;
+/// Least length of an li1 strip of the least width that meets the least li1 area (li.6)
+const LI_LEAST_LENGTH: i64 = (rule::LI_MIN_AREA / rule::LI_WIDTH / rule::GRID + 1) * rule::GRID;
 /// Width of the tap ring, which holds a contact with its enclosure across it
 const RING_WIDTH: i64 = rule::LICON_SIZE + 2 * rule::TAP_LICON_ENCLOSURE;
 /// Diffusion to the inner edge of the tap ring, which also keeps the rows' implant off the ring's
@@ -350,7 +360,7 @@ impl RowFrame {
             + rule::POLY_LICON_DIFF_SPACE
                 .max(rule::NPC_GATE_SPACE + rule::NPC_LICON_ENCLOSURE)
                 .max(rule::POLY_DIFF_SPACE + rule::POLY_LICON_ENCLOSURE_END);
-        let first_track = pad_licon + rule::LICON_SIZE + 300;
+        let first_track = pad_licon + rule::LICON_SIZE + PAD_TO_TRACK;
         RowFrame {
             length,
             strip,
@@ -455,7 +465,7 @@ fn draw_row(nets: &RowNets, polarity: Polarity, width: i64, length: i64) -> Resu
 
         // Cover the contacts with li1, at least its least area, and strap it with mcons to metal 1
         let li_bottom = first - rule::LI_LICON_ENCLOSURE_END;
-        let li_top = (first + span + rule::LI_LICON_ENCLOSURE_END).max(li_bottom + 400);
+        let li_top = (first + span + rule::LI_LICON_ENCLOSURE_END).max(li_bottom + LI_LEAST_LENGTH);
         add(
             Layer::Li1,
             Rect::new(licon_x, li_bottom, licon_x + rule::LI_WIDTH, li_top),
@@ -489,14 +499,11 @@ fn draw_row(nets: &RowNets, polarity: Polarity, width: i64, length: i64) -> Resu
         let square = Rect::new(licon_x, pad, licon_x + rule::LICON_SIZE, pad + rule::LICON_SIZE);
         add(Layer::Licon, square);
         add(Layer::Mcon, square);
+        let li_bottom = pad - rule::LI_LICON_ENCLOSURE_END;
+        let li_top = (pad + rule::LICON_SIZE + rule::LI_LICON_ENCLOSURE_END).max(li_bottom + LI_LEAST_LENGTH);
         add(
             Layer::Li1,
-            Rect::new(
-                licon_x,
-                pad - rule::LI_LICON_ENCLOSURE_END - 10,
-                licon_x + rule::LI_WIDTH,
-                pad + rule::LICON_SIZE + rule::LI_LICON_ENCLOSURE_END + 10,
-            ),
+            Rect::new(licon_x, li_bottom, licon_x + rule::LI_WIDTH, li_top),
         );
         stubs.push((
             finger.gate.clone(),
@@ -621,7 +628,7 @@ pub fn draw_group(plan: &GroupPlan, devices: &[Mos]) -> Result<Group, String> {
             layer: s.layer,
             rect: s.rect.translate(0, y),
         }));
-        let next = y + top + 600;
+        let next = y + top + ROW_GAP;
         rows.push((drawn, y));
         y = next;
     }
@@ -642,7 +649,7 @@ pub fn draw_group(plan: &GroupPlan, devices: &[Mos]) -> Result<Group, String> {
     let clearance = RING_CLEARANCE
         .max(rule::NDIFF_PTAP_SPACE)
         .max(rule::GATE_TAP_SPACE + 2 * rule::IMPLANT_ENCLOSURE);
-    let inner = grow(&diffusion, clearance).union(&grow(&wiring, 300));
+    let inner = grow(&diffusion, clearance).union(&grow(&wiring, WIRING_TO_RING));
     let inner = Rect::new(
         round_down(inner.x0, rule::GRID),
         round_down(inner.y0, rule::GRID),
@@ -927,7 +934,7 @@ pub fn estimate(devices: &[Mos], mim_units: u32, mim_pitch_nm: (i64, i64)) -> Es
     for ((pfet, body, width, length), (fingers, nets)) in &rows {
         let frame = RowFrame::new(*width, *length);
         let long = (*fingers as i64 + 2) * (length + frame.strip) + frame.strip;
-        let high = frame.track_y(nets.len() - 1) + STUB_WIDTH / 2 + 600;
+        let high = frame.track_y(nets.len() - 1) + STUB_WIDTH / 2 + ROW_GAP;
         let area = long as f64 * high as f64 / 1e6;
         row_um2 += area;
         *groups.entry((*pfet, body.clone())).or_default() += area;
