@@ -69,7 +69,7 @@ update-views: views layout
 # Render the layout picture, the gm/ID curves, the op-amp's Bode plot, and the comparator's and the stage's plots of the user guide
 doc-images: layout verify
 	klayout -zz -r doc/render_layout.py -rd gds=build/gds/mx2_cap_array.gds -rd png=doc/images/mx2_cap_array.png
-	klayout -zz -r doc/render_layout.py -rd gds=build/gds/mx2_devices.gds -rd png=doc/images/mx2_devices.png
+	klayout -zz -r doc/render_layout.py -rd gds=build/gds/mx2_devices.gds -rd png=doc/images/mx2_devices.png -rd width=1600 -rd height=300
 	$(SUITRA) --design $(DESIGN) tables --limits $(LIMITS) --out build/gmid --plot doc/images
 	$(SUITRA) --design $(DESIGN) bode --corner tt --config $(CONFIG) --views build/views --png doc/images/mx2_opamp_bode.png
 	$(SUITRA) --design $(DESIGN) comparator-plots --corner ss_hot --config $(CONFIG) --views build/views --verify build/verify
