@@ -96,11 +96,11 @@ The test cell holds these devices. Its netlist takes the op-amp's pair from the 
      - 10.175/1 x 2
      - VSS ring
      - the widest finger (the op-amp's second stage)
-   * - XPL
+   * - XPL, XPS
      - pfet
-     - 10/2 x 2
+     - 10/2 x 2 and x 1
      - VDD well
-     - the current sources' finger, in a well tied to VDD
+     - the current sources' finger, in a well tied to VDD, two devices of one row on a shared VDD strip
    * - XPA, XPB
      - pfet
      - 9.355/1 x 14 each
@@ -117,8 +117,8 @@ Every port is a pin on the metal 2 track of its net, or on the ring's metal 1 fo
      - Description
    * - D1, G1, S1, D2, G2, S2, D3, G3, S3
      - drain, gate and source of XNL, XNS and XNW
-   * - D4, G4
-     - drain and gate of XPL, whose source is VDD
+   * - D4, G4, D5, G5
+     - drains and gates of XPL and XPS, whose sources are VDD
    * - XA, XB, INP, INN
      - drains and gates of XPA and XPB
    * - TAIL

@@ -28,13 +28,14 @@ fn refused(text: &str, expected: &str) {
 
 /// Netlist of the test cell with the op-amp pair's size and count given
 fn test_netlist(pair: &str) -> String {
-    let ports = "D1 G1 S1 D2 G2 S2 D3 G3 S3 D4 G4 XA XB INP INN TAIL VDD VSS";
+    let ports = "D1 G1 S1 D2 G2 S2 D3 G3 S3 D4 G4 D5 G5 XA XB INP INN TAIL VDD VSS";
     format!(
         ".subckt mx2_devices {ports}\n\
          XNL D1 G1 S1 VSS {NFET} L=20 W=0.42 nf=1 mult=2 m=2\n\
          XNS D2 G2 S2 VSS {NFET} L=0.5 W=2 nf=1 mult=1 m=1\n\
          XNW D3 G3 S3 VSS {NFET} L=1 W=10.175 nf=1 mult=2 m=2\n\
          XPL D4 G4 VDD VDD {PFET} L=2 W=10 nf=1 mult=2 m=2\n\
+         XPS D5 G5 VDD VDD {PFET} L=2 W=10 nf=1 mult=1 m=1\n\
          XPA XA INP TAIL TAIL {PFET} {pair}\n\
          XPB XB INN TAIL TAIL {PFET} {pair}\n\
          .ends\n"
@@ -274,9 +275,9 @@ fn every_port_has_one_pin_on_its_net() {
     let mut names: Vec<&str> = drawing.pins.iter().map(|p| p.name.as_str()).collect();
     names.sort();
     println!("pins: {names:?}");
-    assert_eq!(names.len(), 18);
+    assert_eq!(names.len(), 20);
     names.dedup();
-    assert_eq!(names.len(), 18);
+    assert_eq!(names.len(), 20);
 }
 
 #[test]

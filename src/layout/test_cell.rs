@@ -4,7 +4,7 @@ use crate::layout::device::{GroupPlan, RowPlan};
 
 pub const CELL_NAME: &str = "mx2_devices";
 
-/// Groups of the test cell: nfets in the substrate, a pfet in a VDD well, and the op-amp's pair in a TAIL well beside it
+/// Groups of the test cell: nfets in the substrate, two pfets sharing a VDD strip in a VDD well, and the op-amp's pair in a TAIL well beside it
 pub fn plan() -> Vec<GroupPlan> {
     let chain = |name: &str| RowPlan::Chain(vec![name.to_string()]);
     vec![
@@ -14,7 +14,7 @@ pub fn plan() -> Vec<GroupPlan> {
         },
         GroupPlan {
             body: "VDD".into(),
-            rows: vec![chain("XPL")],
+            rows: vec![RowPlan::Chain(vec!["XPL".into(), "XPS".into()])],
         },
         GroupPlan {
             body: "TAIL".into(),

@@ -181,8 +181,8 @@ pub fn opamp(sizing: &Sizing) -> String {
 pub fn devices_cell(op: &Sizing, source: &str) -> String {
     let fixed = |device: Device, w_um: f64, l_um: f64, m: u32| Mos::new(device, w_um, l_um, m);
     let ports = [
-        "D1", "G1", "S1", "D2", "G2", "S2", "D3", "G3", "S3", "D4", "G4", "XA", "XB", "INP", "INN", "TAIL", "VDD",
-        "VSS",
+        "D1", "G1", "S1", "D2", "G2", "S2", "D3", "G3", "S3", "D4", "G4", "D5", "G5", "XA", "XB", "INP", "INN", "TAIL",
+        "VDD", "VSS",
     ];
     let mut out =
         format!("** suitra generated this netlist from the sizing of {source}; rebuild it with `make views`\n");
@@ -191,6 +191,7 @@ pub fn devices_cell(op: &Sizing, source: &str) -> String {
     out += &mos("XNS", "D2", "G2", "S2", "VSS", &fixed(Device::Nfet, 2.0, 0.5, 1));
     out += &mos("XNW", "D3", "G3", "S3", "VSS", &fixed(Device::Nfet, 10.175, 1.0, 2));
     out += &mos("XPL", "D4", "G4", "VDD", "VDD", &fixed(Device::Pfet, 10.0, 2.0, 2));
+    out += &mos("XPS", "D5", "G5", "VDD", "VDD", &fixed(Device::Pfet, 10.0, 2.0, 1));
     out += &mos("XPA", "XA", "INP", "TAIL", "TAIL", &op.devices.pair);
     out += &mos("XPB", "XB", "INN", "TAIL", "TAIL", &op.devices.pair);
     out += ".ends\n";
