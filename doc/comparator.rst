@@ -49,12 +49,14 @@ Sizing
 1. It sizes each triode load for its drop (0.5 V) at half the tail current at the slow corner. The load's current against its drop comes from the tables at VGS = VDD, as a quadratic through the origin, 0.3 V and 0.8 V (exact for a square-law device in triode) and straight lines through 0.8, 1.5 and 2.5 V. Above a drop of about 0.55 V a load could no longer carry the whole tail current when a full-scale input steers it to one side, and the preamplifier would then take far longer to recover.
 2. It places the pair's common source from the pair's VGS at its body bias, and forms the gain gm1/(gds1 + gds_load) and the output pole.
 3. It sums the offset. The pair contributes 11.6 mV um / sqrt(WL), the kit's nfet constant of 8.2 mV um times sqrt(2). The loads contribute 17.0 mV um / sqrt(WL) times gm_load/gm1. The latch's own input pair acts while the latch integrates, and its cross-coupled pairs act after it, so they are divided by the integration gain (gm/ID of the latch input times the cross device's VT). The latch's offset is divided by the preamplifier gain.
-4. It adds pair fingers of 10/2 from the pair's own need until the pair's share, beside the loads and the latch at the worst corner, is met. It stops with an error if the pair needs more gate area than ``max_pair_area_um2`` allows.
+4. It adds pair fingers of 10/2, two at a time from the pair's own need rounded up to an even count, until the pair's share, beside the loads and the latch at the worst corner, is met. It stops with an error if the pair needs more gate area than ``max_pair_area_um2`` allows.
 5. It predicts the input capacitance per side, Cgg + (Cgd + overlap) times the gain, and the decision time at 0.5 mV of overdrive: three gate delays, the integration and the regeneration from the integrated difference to VDD/2 with the latch time constant.
+
+The input pair and the latch's input and cross-coupled pairs have an even count of fingers a side, because each is drawn interleaved ABBA ("MX2 op-amp", section Design). The latch's pairs keep the counts of the design input, and the sizer stops with an error if either count is odd.
 
 The sizer writes build/sizing/mx2_comparator.json, which ``suitra netlist`` turns into views/mx2_comparator.spice, and a report build/sizing/mx2_comparator.txt.
 
-In the run of ``make`` of 2026-12-20 the sizer chose 8 fingers of 10/2 for each input device (160 um2) and loads of 3.565/4.
+In the sizing of ``make verify`` of 2026-12-21 the sizer chose 8 fingers of 10/2 for each input device (160 um2) and loads of 3.565/4.
 
 .. list-table::
    :header-rows: 1
@@ -85,13 +87,13 @@ In the run of ``make`` of 2026-12-20 the sizer chose 8 fingers of 10/2 for each 
      - 0.160
      - 0.068
    * - offset sigma, latch (mV)
-     - 0.444
-     - 0.336
-     - 0.559
+     - 0.445
+     - 0.337
+     - 0.560
    * - offset sigma (mV)
      - 1.024
      - 0.990
-     - 1.076
+     - 1.077
    * - latch time constant (ns)
      - 0.022
      - 0.028
@@ -138,7 +140,7 @@ The specification's row comparator_offset takes 3 sigma of the offset bench's of
 Results
 =======
 
-The figures below come from ``signoff sim`` of 2026-12-21 on the schematic, at each corner and over the 30 samples at tt. Its offsets and kickback are those of ``make test`` of 2026-12-20, because the search of offset_mv and the kickback run are unchanged.
+The figures below come from ``make verify`` of 2026-12-21 on the schematic, at each corner and over the 30 samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -177,9 +179,9 @@ The figures below come from ``signoff sim`` of 2026-12-21 on the schematic, at e
      - 0.6
      - 0.7
 
-Over the 30 samples at tt the offset has a mean of -0.07 mV and a sigma of 0.78 mV, so 3 sigma is 2.35 mV against the specification's 17.5 mV, and the worst sample is 1.41 mV against the residue boundary's 5.0 mV.
+Over the 30 samples at tt the offset has a mean of -0.07 mV and a sigma of 0.78 mV, so 3 sigma is 2.34 mV against the specification's 17.5 mV, and the worst sample is 1.41 mV against the residue boundary's 5.0 mV.
 
-The trip points after a low and after a high decision fall in the same 31.3 uV bracket at every corner, and in every sample at tt of that ``signoff sim`` run, which ran both searches in one bench before the benches were split, so the bench resolves no hysteresis. Over the samples they lie within 0.05 mV of offset_mv. At ff_cold they lie within 0.03 mV of zero while offset_mv reads -0.133 mV, because the default step of the first search lets its decisions near the trip point flip. The bench of ``make test`` of 2026-12-20 placed the timed inputs about offset_mv, so at ff_cold it timed the rising decision about 0.36 mV past the trip point after a low decision and found 1.12 ns.
+The trip points after a low and after a high decision fall in the same 31.3 uV bracket at every corner, and in every sample at tt of ``signoff sim`` of 2026-12-21, which ran both searches in one bench before the benches were split, so the bench resolves no hysteresis. Over the samples they lie within 0.05 mV of offset_mv. At ff_cold they lie within 0.03 mV of zero while offset_mv reads -0.133 mV, because the default step of the first search lets its decisions near the trip point flip. The bench of ``make test`` of 2026-12-20 placed the timed inputs about offset_mv, so at ff_cold it timed the rising decision about 0.36 mV past the trip point after a low decision and found 1.12 ns.
 
 .. image:: images/mx2_comparator_offset.png
 
@@ -194,7 +196,7 @@ The waveform shows the decision at ss_hot. PHI1E falls at 294 ns, the latch's li
 Predicted against simulated
 ===========================
 
-``suitra verify`` compares the offset sigma of the 30 samples (bar 1.30), the preamplifier gain from an AC run of the preamplifier (bar 1.20), and prints the input capacitance and the decision time with their factors. Each cell gives the predicted and the simulated figure, with the factor between them. The figures come from ``make test`` of 2026-12-20, except the simulated decision times, which come from ``signoff sim`` of 2026-12-21.
+``suitra verify`` compares the offset sigma of the 30 samples (bar 1.30), the preamplifier gain from an AC run of the preamplifier (bar 1.20), and prints the input capacitance and the decision time with their factors. Each cell gives the predicted and the simulated figure, with the factor between them. The figures come from ``make verify`` of 2026-12-21.
 
 .. list-table::
    :header-rows: 1

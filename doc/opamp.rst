@@ -9,6 +9,8 @@ Design
 
 The first stage is a PMOS pair in its own well (its bulk is its common source TAIL), fed by a PMOS tail source and loaded by two NMOS devices. The second stage is an NMOS common-source device on each side with a PMOS source above it. Each side is compensated by a MIM capacitor Cc in series with an NMOS nulling device, whose gate sits at VDD so that it works in triode. All PMOS sources are mirrored from a PMOS diode that carries the IBIAS current.
 
+Each side of the input pair has an even count of fingers, because the pair is drawn interleaved ABBA in one row, which has an exact common centroid only for an even count. The sizer keeps the pair's total width and lets the finger width move instead of adding a finger, so the current density stays as sized, and with it the pair's gm/ID and the predicted GBW.
+
 The common mode of the outputs is held by a switched-capacitor CMFB. Sense capacitors tie both outputs to the node VC. While PHI1 is high, a refresh capacitor on each side is moved from VCM onto the output and VC, and while PHI2 is high it is charged from VCM again. A PMOS pair compares VC with VCM and steers its tail current into an NMOS diode, whose gate VLOAD biases the first-stage loads. The refresh happens in the sample phase, so its charge kick does not disturb the amplify phase.
 
 The CMFB tail carries the bias units of the design input ``cmfb_units`` (8 units, 40 uA), and at balance each side of the pair and the diode carry half of it. The diode has one finger of the loads' size for each unit that it carries, so VLOAD gives every load finger one unit. Balance alone needs a quarter of this current, 2 units with a diode of one finger. The loop's second pole lies at VLOAD, where the diode drives the gates of both loads. With a diode of one finger the output common mode rang through the stage's settling window, with a period of about 75 ns at ss_hot ("MX2 stage", section Settling). Four times the current keeps the ratio of the pair's gm to the diode's, so the loop gain stays. The diode's gm is four times larger while the gate area at VLOAD grows from 11 to 14 fingers, so the pole at VLOAD moves up by about three times. The settle bench's error fell from 0.256 mV to 0.110 mV at tt and from 0.138 mV to 0.064 mV at ss_hot, and it rose from 0.042 mV to 0.064 mV at ff_cold (``suitra study-settle`` of 2026-12-21 on the earlier and on the present design). The op-amp's predicted supply current rises by 30 uA, to 660 uA.
@@ -55,7 +57,7 @@ Sizing
 
 1. It takes the MIM unit from the kit's model expression at the corner's cap setting, and forms the feedback factor β = (C2 + C3)/(C1 + C2 + C3 + Cp) and the load per side: the next stage's 56 units and its comparator, C2 + C3 in series with C1 + Cp, the CMFB sense capacitors and the wiring.
 2. It finds the least op-amp GBW that settles the largest residue step, C1/(C2 + C3) of the reference, to the settling error of the design input within the window (90 ns after PHI2 rises, less 5 ns for the decision and the reference switch). The step model has a tanh input pair, which ends slewing at V_L = 2/(β gm/ID), and a second pole placed for the amplify phase margin. Its single-pole form is T = τ[(V0/V_L - 1) + ln(V_L/ε)].
-3. It sets gm1 = 2π GBW Cc and the tail current, rounded up to an even number of bias units, and sizes the pair at its gm/ID.
+3. It sets gm1 = 2π GBW Cc and the tail current, rounded up to an even number of bias units, and sizes the pair at its gm/ID in the even count of fingers nearest to the finger width of the design input.
 4. It gives each load finger one bias unit and sizes the loads at their gm/ID. The CMFB diode gets ``cmfb_units``/2 fingers of the same size, each of which carries one unit at balance.
 5. It sizes the second stage for the second pole, with the first-stage node's capacitance from the tables, and raises its current to deliver the next stage's stored charge in the time of the design input.
 6. It sizes the nulling device for a multiple of 1/gm6 from the table's triode current. It sizes each device of the CMFB pair at the gm/ID of the design input (``cmfb_gm_id``) on half of the ``cmfb_units`` of the CMFB tail, and it sizes the clamp's pull devices.
@@ -65,7 +67,7 @@ The op-amp's devices do not depend on the unity-gain switch, so the sizer repeat
 
 If a DC gain falls short of the specification's 72 dB plus the design margin, the sizer lengthens the loads and then the second stage. If the amplify margin falls short, it raises gm6 by 15%. It stops after 8 passes at most, and every target that is still missed is printed as a line that starts with MISS. The sizer picks only lengths that the gm/ID tables hold, because a lookup between two table lengths can be several percent off (see the gm/ID tables). It writes build/sizing/mx2_opamp.json, which ``suitra netlist`` turns into views/mx2_opamp.spice, and a report build/sizing/mx2_opamp.txt.
 
-In the sizing of ``make test`` of 2026-12-21 the sizer needed 4 passes. The slow corner asked for these figures:
+In the sizing of ``make verify`` of 2026-12-21 the sizer needed 4 passes. The slow corner asked for these figures:
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +110,7 @@ In the sizing of ``make test`` of 2026-12-21 the sizer needed 4 passes. The slow
      - 50 uA
    * - pair
      - pfet
-     - 13 x 10.07/1
+     - 14 x 9.355/1
      - 25 uA each
    * - loads
      - nfet
@@ -160,7 +162,7 @@ Predicted against simulated
 
 ``make verify`` runs ``suitra verify``. At every corner it runs the opamp_ac bench on the sized schematic and an operating point of the op-amp, and it prints each prediction of the sizer against the simulation with the factor between them. A transconductance must lie within a factor of 1.10, and a unity-gain or crossover frequency within 1.30. Margins, the DC gain and the supply current are printed with their difference. A miss is printed, and ``suitra verify`` fails unless the miss has its row in signoff/pending (``suitra:verify:mx2_opamp:FIGURE``) and is no worse than the figure that the row gives. It also fails when such a row no longer misses. ``make test`` prints the same comparison, but it reads the figures of the benches from its own signoff run and simulates only the operating point.
 
-The table gives the comparison that ``make test`` of 2026-12-21 printed, with the stage's 3-finger unity-gain switch. Every figure with a bar met it.
+The table gives the comparison that ``make verify`` of 2026-12-21 printed, with the stage's 3-finger unity-gain switch. Every figure with a bar met it.
 
 .. list-table::
    :header-rows: 1
@@ -172,32 +174,32 @@ The table gives the comparison that ``make test`` of 2026-12-21 printed, with th
      - ff_cold
    * - gm of the pair (uS)
      - 403 / 394
-     - 350 / 338
+     - 350 / 337
      - 485 / 479
    * - gm of the loads (uS)
      - 293 / 288
      - 250 / 243
-     - 366 / 361
+     - 366 / 362
    * - gm of the second stage (uS)
      - 3304 / 3349
      - 2800 / 2836
-     - 4135 / 4205
+     - 4135 / 4239
    * - gm of the sources (uS)
      - 2299 / 2327
      - 2077 / 2084
-     - 2688 / 2745
+     - 2688 / 2749
    * - DC gain (dB)
      - 88.7 / 88.8
      - 86.8 / 83.7
      - 90.8 / 90.7
    * - op-amp unity-gain frequency (MHz)
      - 43.1 / 40.1
-     - 32.8 / 29.8
-     - 59.6 / 56.2
+     - 32.8 / 29.7
+     - 59.6 / 56.1
    * - op-amp phase margin (degrees)
      - 52.8 / 57.5
      - 55.6 / 62.9
-     - 50.7 / 54.2
+     - 50.7 / 54.3
    * - amplify loop crossover (MHz)
      - 23.5 / 21.4
      - 17.9 / 16.0
@@ -207,13 +209,13 @@ The table gives the comparison that ``make test`` of 2026-12-21 printed, with th
      - 69.7 / 73.5
      - 66.6 / 69.4
    * - unity-gain loop crossover (MHz)
-     - 44.0 / 40.8
+     - 44.0 / 40.7
      - 33.0 / 29.5
-     - 61.2 / 57.8
+     - 61.2 / 57.7
    * - unity-gain loop phase margin (degrees)
      - 47.4 / 55.0
      - 45.1 / 56.7
-     - 47.6 / 53.4
+     - 47.6 / 53.5
    * - supply current with IBIAS (uA)
      - 660 / 672
      - 660 / 668
@@ -230,7 +232,7 @@ Note that every operating point of the op-amp, in the benches and in ``suitra ve
 Stuck-state study
 =================
 
-``make stuck-study`` runs the op-amp core without its clamp (mx2_opamp_core) and the whole op-amp in the sample phase's unity-gain connection at the three corners, once from both outputs at VDD and once from both at VSS, set with .ic and without uic. It uses the deck study/stuck_state.sp for the core and the opamp_start bench for the whole op-amp, both with the stage's 3-finger unity-gain switch, and both read the recovery time as the opamp_start bench does (section Benches). ``suitra study-stuck --limits study/ff_cold_high.toml --out build/study_crossing`` runs the same study at the crossing ff_cold_high alone (ff, 3.6 V, -40 C, res and cap high), because suitra takes only the corners that the given file itself holds. ``make stuck-study`` and this crossing study of 2026-12-21 gave:
+``make stuck-study`` runs the op-amp core without its clamp (mx2_opamp_core) and the whole op-amp in the sample phase's unity-gain connection at the three corners, once from both outputs at VDD and once from both at VSS, set with .ic and without uic. It uses the deck study/stuck_state.sp for the core and the opamp_start bench for the whole op-amp, both with the stage's 3-finger unity-gain switch, and both read the recovery time as the opamp_start bench does (section Benches). ``suitra study-stuck --limits study/ff_cold_high.toml --out build/study_crossing`` runs the same study at the crossing ff_cold_high alone (ff, 3.6 V, -40 C, res and cap high), because suitra takes only the corners that the given file itself holds. The runs that this section names were made with the earlier input pair of 13 fingers of 10.075/1, which has the same total width as the present pair, and were not repeated. ``make stuck-study`` and this crossing study of 2026-12-21 gave:
 
 .. list-table::
    :header-rows: 1
@@ -420,7 +422,7 @@ The recovery time is read from the peak error of each period, so that it does no
    * - run_ns
      - length of the run
 
-A copy has not recovered when its common mode over the last period averages more than 0.2 V from VCM, when its differential output there averages more than 50 mV, or when its recovery time lies within the last 1 us of the run. The differential bound catches a copy latched with OUTP at VDD and OUTN at VSS, whose common mode lies near VCM and whose waveform is as steady as a recovered one. In the unity-gain connection a recovered op-amp's mean differential output is its own offset, because the CMFB ripple is common to both outputs and the bench is symmetric. The kit's mismatch constants give that offset a sigma of 1.7 mV (1.49 mV from the pair of 13 fingers of 10.07/1, and 0.88 mV from the loads of 5 fingers of 9.24/2, whose 1.21 mV is referred to the input by gm_load/gm1 = 0.73 at tt), so 6 sigma is 10 mV. The bound of 50 mV is five times that, and a latched copy sits at the supply, 3.0 V to 3.6 V apart. When the transient stops early, the bench prints a line that starts with "Error: opamp_start:" and no figure.
+A copy has not recovered when its common mode over the last period averages more than 0.2 V from VCM, when its differential output there averages more than 50 mV, or when its recovery time lies within the last 1 us of the run. The differential bound catches a copy latched with OUTP at VDD and OUTN at VSS, whose common mode lies near VCM and whose waveform is as steady as a recovered one. In the unity-gain connection a recovered op-amp's mean differential output is its own offset, because the CMFB ripple is common to both outputs and the bench is symmetric. The kit's mismatch constants give that offset a sigma of 1.7 mV (1.49 mV from the pair of 14 fingers of 9.355/1, and 0.88 mV from the loads of 5 fingers of 9.24/2, whose 1.21 mV is referred to the input by gm_load/gm1 = 0.73 at tt), so 6 sigma is 10 mV. The bound of 50 mV is five times that, and a latched copy sits at the supply, 3.0 V to 3.6 V apart. When the transient stops early, the bench prints a line that starts with "Error: opamp_start:" and no figure.
 
 The tests in tests/opamp_start.rs run the bench on a macro-model of the op-amp, which relaxes exponentially from each rail and can add a ripple, late steps, a final offset of the common mode and a held differential output. Exponentials must give their hand-calculated times within 1.5 ns, and every other case the time that the bench's rule gives from the model's own equations. A copy latched apart, a final differential output of 51 mV in either sense, a final common mode 210 mV from VCM, a step within the last 1 us and a copy that never leaves its rail must read as stuck, and a missing, garbled or NaN figure must fail.
 

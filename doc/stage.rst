@@ -249,7 +249,7 @@ Each figure is also printed for each branch (low_window_mv, high_window_mv, low_
 
    Residue less its held value at ss_hot (``suitra stage-plots`` in ``make doc-images`` of 2026-12-21). The error overshoots to about 1.2 mV at 53 ns after PHI2 rises and settles without the ring of the first CMFB branch.
 
-.. list-table:: Settling and supply at each corner (``make test`` of 2026-12-21; predicted / simulated)
+.. list-table:: Settling and supply at each corner (``make verify`` of 2026-12-21, and the power-down current from ``make test`` of 2026-12-21, not read again; predicted / simulated)
    :header-rows: 1
    :widths: 30 23 23 24
 
@@ -258,7 +258,7 @@ Each figure is also printed for each branch (low_window_mv, high_window_mv, low_
      - ss_hot
      - ff_cold
    * - settling time (ns), bar 1.50
-     - 51.5 / 50.7
+     - 51.5 / 50.6
      - 64.9 / 62.0
      - 39.9 / 39.6
    * - supply current (mA), bar 1.10
@@ -591,7 +591,7 @@ Margins
 
 ``suitra verify`` prints each binding row's margin to the specification's limit at the worst run of its bench, and that of the project row decision_timing. The residue row counts the 30 mismatch samples at tt and the three corners. In ``make test`` it reads the benches' figures from the signoff run that has just finished and simulates only what signoff does not give (section Status). It fails when a binding row misses its limit, unless signoff/pending lists the row with a worst figure at least as bad, as in "worst 0.52 mV at ss_hot".
 
-.. list-table:: Margins at the worst run (``make test`` of 2026-12-21, schematic)
+.. list-table:: Margins at the worst run (``make verify`` of 2026-12-21, schematic)
    :header-rows: 1
    :widths: 24 16 18 22 20
 
@@ -602,9 +602,9 @@ Margins
      - Margin
    * - opamp_dc_gain
      - at least 72 dB
-     - 83.67 dB
+     - 83.66 dB
      - ss_hot
-     - 11.67 dB
+     - 11.66 dB
    * - settling_error
      - at most 0.5 mV
      - 0.110 mV

@@ -199,6 +199,73 @@ fn sizer_meets_the_offset_target_only_within_its_area() {
 }
 
 #[test]
+fn every_pair_stays_even_over_a_sweep_of_the_tail_current() {
+    let design = design();
+    let corners = corner_tables();
+    let finger_area = design.opamp.finger_um * design.comparator.pair_length_um;
+    let mut odd_starts = 0;
+    for tail_units in [4, 6, 8, 10, 12] {
+        for target in [1.0, 1.1, 1.2] {
+            let mut swept = design.clone();
+            swept.comparator.tail_units = tail_units;
+            swept.comparator.sigma_target_mv = target;
+            let sizing = comparator::size(&swept, &corners, &CONSTANTS, "sweep").unwrap();
+            let d = &sizing.devices;
+
+            // Count the fingers that the pair's own need alone asks for, before rounding
+            let start = ((CONSTANTS.nfet_pair_mv_um / target).powi(2) / finger_area).ceil() as u32;
+            println!(
+                "tail {tail_units} units, target {target} mV: pair {} fingers (own need {start}), latch input {}, cross {} and {}",
+                d.pair.m, d.latch_input.m, d.latch_cross_n.m, d.latch_cross_p.m
+            );
+            for (name, mos) in [
+                ("pair", &d.pair),
+                ("latch_input", &d.latch_input),
+                ("latch_cross_n", &d.latch_cross_n),
+                ("latch_cross_p", &d.latch_cross_p),
+            ] {
+                assert!(mos.m.is_multiple_of(2), "{name} has {} fingers", mos.m);
+            }
+            if !start.is_multiple_of(2) {
+                odd_starts += 1;
+            }
+        }
+    }
+    println!("{odd_starts} of 15 cases start from an odd count");
+    assert!(odd_starts > 0);
+}
+
+#[test]
+fn sizer_refuses_an_odd_latch_pair() {
+    let design = design();
+    let corners = corner_tables();
+
+    // Size each latch pair one finger either side of its present even count
+    for (name, counts) in [("latch_input_fingers", [3, 4, 5]), ("latch_cross_fingers", [1, 2, 3])] {
+        for fingers in counts {
+            println!("sizing with comparator.{name} = {fingers}");
+            let mut changed = design.clone();
+            if name == "latch_input_fingers" {
+                changed.comparator.latch_input_fingers = fingers;
+            } else {
+                changed.comparator.latch_cross_fingers = fingers;
+            }
+            let sized = comparator::size(&changed, &corners, &CONSTANTS, "latch");
+            if fingers.is_multiple_of(2) {
+                assert!(sized.is_ok(), "{:?}", sized.err());
+            } else {
+                let error = sized.unwrap_err();
+                println!("  {error}");
+                assert!(
+                    error.contains(&format!("comparator.{name} = {fingers} must be even")),
+                    "{error}"
+                );
+            }
+        }
+    }
+}
+
+#[test]
 fn sizer_refuses_a_drop_past_the_tables_and_an_off_grid_length() {
     let design = design();
     let corners = corner_tables();

@@ -324,6 +324,80 @@ fn sizing_follows_the_settling_budget() {
 }
 
 #[test]
+fn matched_pair_takes_an_even_count_either_side_of_an_odd_one() {
+    use suitra::sizing::opamp::Mos;
+
+    // Split totals either side of 13 plain fingers of 10 um, in counts plain and matched
+    for (total, plain_count, matched_count) in [
+        (124.0, 12, 12),
+        (125.0, 13, 12),
+        (130.0, 13, 14),
+        (130.975, 13, 14),
+        (140.0, 14, 14),
+    ] {
+        let plain = Mos::fingers(Device::Pfet, total, 1.0, 10.0);
+        let pair = Mos::matched_fingers(Device::Pfet, total, 1.0, 10.0);
+        println!(
+            "{total} um: {} x {} plain, {} x {} matched",
+            plain.m, plain.w_um, pair.m, pair.w_um
+        );
+        assert_eq!((plain.m, pair.m), (plain_count, matched_count), "{total} um");
+        assert!((pair.width_um() - total).abs() <= 0.0025 * pair.m as f64, "{total} um");
+        assert!((7.0..=15.0).contains(&pair.w_um), "{total} um");
+    }
+
+    // Give a total below one finger the least pair of two
+    assert_eq!(Mos::matched_fingers(Device::Pfet, 4.0, 1.0, 10.0).m, 2);
+}
+
+#[test]
+fn input_pair_stays_even_and_at_its_gm_id_over_a_sweep_of_the_tail_current() {
+    use suitra::sizing::opamp::Mos;
+    let design = design();
+    let corners: Vec<CornerTables> = built_tables()
+        .iter()
+        .map(|(c, dir)| CornerTables::load(dir, c, 100.0, 500.0).unwrap())
+        .collect();
+
+    // Step the bias unit, so that the tail moves by whole units around the present 50 uA
+    let mut odd_plain = 0;
+    for ibias in [7.0, 8.0, 9.0, 10.0, 11.0, 12.0, 13.0] {
+        let mut swept = design.clone();
+        swept.opamp.ibias_ua = ibias;
+        let sizing = opamp::size(&swept, &corners, "sweep").unwrap();
+        let pair = sizing.devices.pair;
+        let plain = Mos::fingers(Device::Pfet, pair.width_um(), pair.l_um, design.opamp.finger_um);
+        let slow = sizing
+            .predictions
+            .iter()
+            .find(|p| p.corner == design.opamp.slow_corner)
+            .unwrap();
+        let gm_id = slow.gm_pair_us / (slow.tail_ua / 2.0);
+        println!(
+            "IBIAS {ibias} uA: tail {:.1} uA, pair {} x {}/{} (plain {}), gm/ID {gm_id:.2}, GBW {:.1} MHz for {:.1} MHz",
+            slow.tail_ua,
+            pair.m,
+            pair.w_um,
+            pair.l_um,
+            plain.m,
+            slow.gbw_hz / 1e6,
+            sizing.requirement.gbw_hz / 1e6
+        );
+        assert!(pair.m.is_multiple_of(2), "IBIAS {ibias} uA gives {} fingers", pair.m);
+        assert!((7.0..=15.0).contains(&pair.w_um), "IBIAS {ibias} uA");
+        assert!((gm_id / design.opamp.pair_gm_id - 1.0).abs() < 0.02, "IBIAS {ibias} uA");
+        assert!(slow.gbw_hz >= sizing.requirement.gbw_hz, "IBIAS {ibias} uA");
+        if !plain.m.is_multiple_of(2) {
+            odd_plain += 1;
+        }
+    }
+
+    // Cover totals that plain fingering would have split into an odd count
+    println!("{odd_plain} of 7 tails would give an odd count by plain fingering");
+    assert!(odd_plain > 0);
+}
+
+#[test]
 fn switch_resistance_halves_with_twice_the_fingers_and_matches_an_ac_run() {
     use suitra::sizing::opamp::Mos;
     let corner = locked_corners().into_iter().find(|c| c.name == "tt").unwrap();

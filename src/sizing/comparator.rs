@@ -386,6 +386,18 @@ pub fn size(design: &Design, corners: &[CornerTables], constants: &Constants, so
     grid_length("comparator.load_length_um", c.load_length_um, grid)?;
     let finger_area = design.opamp.finger_um * c.pair_length_um;
 
+    // Refuse an odd latch pair, which the interleaved ABBA row cannot centre
+    for (name, fingers) in [
+        ("latch_input_fingers", c.latch_input_fingers),
+        ("latch_cross_fingers", c.latch_cross_fingers),
+    ] {
+        if !fingers.is_multiple_of(2) {
+            return Err(format!(
+                "comparator.{name} = {fingers} must be even, because each latch pair is drawn interleaved ABBA"
+            ));
+        }
+    }
+
     // Size the load for its drop at half the tail current at the slow corner
     let half = c.tail_units as f64 * unit_current(design) / 2.0;
     let curve = LoadCurve::new(&slow.pfet, c.load_length_um, slow.corner.vdd)?;
@@ -400,9 +412,9 @@ pub fn size(design: &Design, corners: &[CornerTables], constants: &Constants, so
 
     // Start from the pair alone and add fingers until the pair's share, beside the loads and the latch, is met
     // The latch's share falls as fingers are added, because the gain rises, so the first count that
-    // meets its own need is the least.
+    // meets its own need is the least. Counts stay even, because the pair is drawn interleaved ABBA.
     let fingers_for = |sigma: f64| {
-        ((constants.nfet_pair_mv_um / sigma).powi(2) / finger_area)
+        2 * ((constants.nfet_pair_mv_um / sigma).powi(2) / finger_area / 2.0)
             .ceil()
             .max(1.0) as u32
     };
@@ -445,7 +457,7 @@ pub fn size(design: &Design, corners: &[CornerTables], constants: &Constants, so
                 misses,
             });
         }
-        fingers += 1;
+        fingers += 2;
     }
     Err(format!(
         "the input pair did not settle in {MAX_PASSES} passes (last {fingers} fingers)"

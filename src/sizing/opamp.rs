@@ -60,6 +60,15 @@ impl Mos {
         Mos::new(device, total_um / m, l_um, m as u32)
     }
 
+    /// Split one side of a matched pair into an even count of fingers near `finger_um`, keeping the total width
+    ///
+    /// The pair is drawn interleaved ABBA, whose centroid is common only for an even count. The finger
+    /// width gives way rather than the total, so the current density, and with it gm/ID, stays as sized.
+    pub fn matched_fingers(device: Device, total_um: f64, l_um: f64, finger_um: f64) -> Mos {
+        let m = 2.0 * (total_um / finger_um / 2.0).round().max(1.0);
+        Mos::new(device, total_um / m, l_um, m as u32)
+    }
+
     pub fn width_um(&self) -> f64 {
         self.w_um * self.m as f64
     }
@@ -517,7 +526,7 @@ pub fn size(design: &Design, corners: &[CornerTables], source: &str) -> Result<S
     // Round the tail to an even count, so each load finger mirrors one unit
     let tail_units = 2 * (gm1_needed / o.pair_gm_id / unit_current).ceil().max(1.0) as u32;
     let tail = tail_units as f64 * unit_current;
-    let pair = Mos::fingers(Device::Pfet, tail / 2.0 / pair_point.id_w, pair_l, finger);
+    let pair = Mos::matched_fingers(Device::Pfet, tail / 2.0 / pair_point.id_w, pair_l, finger);
 
     let mut boost = 1.0;
     let mut iterations = 0;

@@ -8,7 +8,7 @@ rnin nin 0 1k noisy=0
 
 * Bias the pair device as a diode at DC and hold its gate and drain at AC ground
 * The inductor opens the diode above a few hertz, so the drain current's noise flows into vpairm.
-xpair pd pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10.075 nf=1 mult=13 m=13
+xpair pd pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=9.355 nf=1 mult=14 m=14
 ipair pd 0 dc 25u
 lpair pd pg 1e6
 cpairg pg 0 1
