@@ -146,11 +146,11 @@ Area estimates
      - Estimate (um2)
      - Drawn (um2)
    * - mx2_devices
-     - 35
+     - 36
      - 5, 3
      - 0
-     - 1,404
-     - 2,942
+     - 1,456
+     - 2,990
    * - mx2_opamp
      - 263
      - 12, 4
