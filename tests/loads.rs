@@ -281,7 +281,7 @@ fn required(deck: &str) -> Vec<&'static str> {
         "noise" => [&switches[..], &plates[..], &output[..]].concat(),
         "opamp_start" | "stuck_state" => sample.to_vec(),
         "supply" | "powerdown" | "startup" | "settle_real_stage" => output.to_vec(),
-        "cap_array" | "comparator" | "comparator_decision" | "clamp_idle" => Vec::new(),
+        "cap_array" | "comparator" | "comparator_decision" | "clamp_idle" | "devices" => Vec::new(),
         _ => panic!("{deck} is a new deck, so list the loads that it must draw"),
     }
 }
