@@ -27,9 +27,7 @@ fn design() -> Design {
 }
 
 fn scratch(name: &str) -> PathBuf {
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("comparator").join(name);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
+    common::scratch("comparator", name)
 }
 
 fn locked_corners() -> Vec<Corner> {
@@ -652,10 +650,6 @@ const BENCH_FIGURES: [&str; 6] = [
     "decision_ns",
 ];
 
-fn typical() -> Corner {
-    locked_corners().into_iter().find(|c| c.name == "tt").unwrap()
-}
-
 /// Run the comparator's decision bench at tt on the behavioural comparator with its parameters set
 fn run_stand_in(case: &str, params: &[(&str, &str)]) -> Result<BTreeMap<String, Vec<f64>>, String> {
     run_deck("benches/comparator_decision.sp", case, params, &BENCH_FIGURES)
@@ -695,7 +689,7 @@ fn run_deck(
     println!("running {deck} on the behavioural comparator: {case}");
     bench::run(
         Path::new(deck),
-        &typical(),
+        &common::typical(),
         &bench::views(&views).unwrap(),
         &scratch(&format!("stand_in_{case}")).join("run"),
         &expected,
@@ -747,7 +741,7 @@ fn hand_decision_ns(product: f64, overdrive: f64, vdd: f64) -> f64 {
 
 #[test]
 fn decisions_are_timed_past_the_trip_point_after_each_opposite_decision() {
-    let vdd = typical().vdd;
+    let vdd = common::typical().vdd;
     let (first, low, high) = (0.1e-3, -0.05e-3, 0.2e-3);
 
     // Make the rising decision the slower, then the falling one

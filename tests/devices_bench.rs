@@ -1,8 +1,9 @@
 //! Drain current bench tests on behavioural devices
 
+mod common;
+
 use std::path::{Path, PathBuf};
 use suitra::bench;
-use suitra::corners::{self, Corner};
 
 const STAND_IN: &str = "tests/cases/behavioural_devices.sp";
 
@@ -12,14 +13,6 @@ fn scratch(name: &str) -> PathBuf {
         .join(name);
     std::fs::create_dir_all(&dir).unwrap();
     dir
-}
-
-fn typical() -> Corner {
-    corners::from_limits(Path::new("signoff/mx2_stage.limits.toml"))
-        .unwrap()
-        .into_iter()
-        .find(|c| c.name == "tt")
-        .unwrap()
 }
 
 /// Run the bench with the given parameter line in place of the stand-in's own
@@ -43,7 +36,7 @@ fn run(case: &str, params: &str, edit: impl Fn(String) -> String) -> Result<f64,
     std::fs::write(views.join("mx2_devices.spice"), edit(text)).unwrap();
     let figures = bench::run(
         Path::new("benches/devices.sp"),
-        &typical(),
+        &common::typical(),
         &bench::views(&views).unwrap(),
         &scratch(case).join("run"),
         &["current_error_pct".to_string()],

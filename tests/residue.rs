@@ -1,24 +1,15 @@
 //! Residue and decision-timing bench tests on a behavioural stage
 
+mod common;
+
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use suitra::bench;
-use suitra::corners::{self, Corner};
 
 const STAND_IN: &str = "tests/cases/behavioural_stage.sp";
 
 fn scratch(name: &str) -> PathBuf {
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("residue").join(name);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
-
-fn typical() -> Corner {
-    corners::from_limits(Path::new("signoff/mx2_stage.limits.toml"))
-        .unwrap()
-        .into_iter()
-        .find(|c| c.name == "tt")
-        .unwrap()
+    common::scratch("residue", name)
 }
 
 /// Run a bench on the behavioural stage with its parameters set
@@ -71,7 +62,7 @@ fn run(
     let cells = bench::views(&views).unwrap();
     bench::run(
         &deck,
-        &typical(),
+        &common::typical(),
         &cells,
         &scratch(case).join("run"),
         &[figure.to_string()],

@@ -1,10 +1,11 @@
 //! Settle bench and settling study tests on a behavioural stage with a known ring and drift
 
+mod common;
+
 use std::collections::BTreeMap;
 use std::f64::consts::PI;
 use std::path::{Path, PathBuf};
 use suitra::bench;
-use suitra::corners::{self, Corner};
 use suitra::verify::settle_study::FIGURES;
 
 const STAND_IN: &str = "tests/cases/ringing_stage.sp";
@@ -18,17 +19,7 @@ const DELTA: f64 = 5e-3;
 const CROSSING: f64 = 0.25e-9;
 
 fn scratch(name: &str) -> PathBuf {
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("settle").join(name);
-    std::fs::create_dir_all(&dir).unwrap();
-    dir
-}
-
-fn typical() -> Corner {
-    corners::from_limits(Path::new("signoff/mx2_stage.limits.toml"))
-        .unwrap()
-        .into_iter()
-        .find(|c| c.name == "tt")
-        .unwrap()
+    common::scratch("settle", name)
 }
 
 /// Ring amplitude in V and drift in V/s of one branch, both differential
@@ -93,7 +84,7 @@ fn run_deck(case: &str, stage_text: &str, deck: &Path) -> Result<BTreeMap<String
     std::fs::copy("views/mx2_loads.spice", views.join("mx2_loads.spice")).unwrap();
     let cells = bench::views(&views).unwrap();
     let expected: Vec<String> = FIGURES.iter().map(|s| s.to_string()).collect();
-    bench::run(deck, &typical(), &cells, &scratch(case).join("run"), &expected)
+    bench::run(deck, &common::typical(), &cells, &scratch(case).join("run"), &expected)
 }
 
 fn run(case: &str, s: &Stand) -> Result<BTreeMap<String, Vec<f64>>, String> {
@@ -294,7 +285,7 @@ fn garbled_or_missing_stage_fails() {
     let expected: Vec<String> = FIGURES.iter().map(|s| s.to_string()).collect();
     let error = bench::run(
         Path::new(DECK),
-        &typical(),
+        &common::typical(),
         &cells,
         &scratch("no_stage").join("run"),
         &expected,
@@ -338,7 +329,7 @@ fn run_study(case: &str, s: &Stand) -> Result<BTreeMap<String, Vec<f64>>, String
     expected.extend(["stored_low_v".to_string(), "stored_high_v".to_string()]);
     bench::run(
         Path::new(STUDY),
-        &typical(),
+        &common::typical(),
         &cells,
         &scratch(case).join("run"),
         &expected,

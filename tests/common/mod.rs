@@ -1,5 +1,8 @@
 //! Helpers shared by the test binaries
 
+// Each test binary compiles this module and uses a part of it
+#![allow(dead_code)]
+
 use std::path::{Path, PathBuf};
 use std::sync::Mutex;
 use suitra::corners::{self, Corner};
@@ -8,6 +11,18 @@ use suitra::sizing::tables::{self, Device, Grid, Job, Table};
 /// Corners of the locked limits file
 pub fn locked_corners() -> Vec<Corner> {
     corners::from_limits(Path::new("signoff/mx2_stage.limits.toml")).unwrap()
+}
+
+/// Typical corner of the locked limits file
+pub fn typical() -> Corner {
+    locked_corners().into_iter().find(|c| c.process == "tt").unwrap()
+}
+
+/// Scratch folder of one case of a test binary, created
+pub fn scratch(binary: &str, name: &str) -> PathBuf {
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(binary).join(name);
+    std::fs::create_dir_all(&dir).unwrap();
+    dir
 }
 
 /// Tables of both devices at the locked corners on the standard grid, swept once for every test binary
