@@ -14,7 +14,7 @@ iib ibias 0 dc 10u
 * Carry the ideal carry residue of the loads view into the control block
 vcarry carry_ref 0 {mx2_carry}
 
-* Run seven periods of the clock
+* Run six periods of the clock
 vphi1 phi1 0 pulse({vdd} 0 96n 0.5n 0.5n 103.5n 200n)
 vphi1e phi1e 0 pulse({vdd} 0 94n 0.5n 0.5n 105.5n 200n)
 vphi2 phi2 0 pulse(0 {vdd} 100n 0.5n 0.5n 95.5n 200n)
@@ -35,27 +35,24 @@ s1 held1 decided hold1 0 hold_switch
 s2 held2 decided hold2 0 hold_switch
 s3 held3 decided hold3 0 hold_switch
 s4 held4 decided hold4 0 hold_switch
-s5 held5 decided hold5 0 hold_switch
 c0 held0 0 1p
 c1 held1 0 1p
 c2 held2 0 1p
 c3 held3 0 1p
 c4 held4 0 1p
-c5 held5 0 1p
 vhold0 hold0 0 pwl(0 0 110n 0 110.1n 3 120n 3 120.1n 0)
 vhold1 hold1 0 pwl(0 0 310n 0 310.1n 3 320n 3 320.1n 0)
 vhold2 hold2 0 pwl(0 0 510n 0 510.1n 3 520n 3 520.1n 0)
 vhold3 hold3 0 pwl(0 0 710n 0 710.1n 3 720n 3 720.1n 0)
 vhold4 hold4 0 pwl(0 0 910n 0 910.1n 3 920n 3 920.1n 0)
-vhold5 hold5 0 pwl(0 0 1110n 0 1110.1n 3 1120n 3 1120.1n 0)
 
 * Track the trip point: each period after the first, step the differential input against the
-* last decision by half the step before, from 8 mV. The step ramps over 1 ns from 150 ns of the
+* last decision by half the step before, from 4 mV. The step ramps over 1 ns from 150 ns of the
 * period that decided it, while PHI2 holds the input switches open.
-.param first = 8m
+.param first = 4m
 .func ramp(t0) {min(max((time-t0)/1n, 0), 1)}
 bx x 0 v = -{first}*(v(held0)*ramp(150n) + v(held1)*ramp(350n)/2 + v(held2)*ramp(550n)/4
-+ + v(held3)*ramp(750n)/8 + v(held4)*ramp(950n)/16 + v(held5)*ramp(1150n)/32)
++ + v(held3)*ramp(750n)/8 + v(held4)*ramp(950n)/16)
 bvinp vinp 0 v = {vcm} + v(x)/2
 bvinn vinn 0 v = {vcm} - v(x)/2
 
@@ -74,13 +71,13 @@ bvinn vinn 0 v = {vcm} - v(x)/2
 .control
 set num_threads=1
 set numdgt=7
-tran 0.1n 1400n 0 0.2n
+tran 0.1n 1200n 0 0.2n
 let tstop = time[length(time)-1]
 let vd = v(voutp) - v(voutn)
 let vref = v(refp) - v(refn)
 
 * Read every period's input, decision and residue
-let cycles = 7
+let cycles = 6
 let inputs = vector(cycles)
 let decisions = vector(cycles)
 let residues = vector(cycles)
@@ -125,11 +122,11 @@ while k lt cycles
   let k = k + 1
 end
 
-if tstop lt 1399.9e-9
-  echo "Error: residue: the transient stopped at $&tstop s instead of 1.4 us, so no figure is printed"
+if tstop lt 1199.9e-9
+  echo "Error: residue: the transient stopped at $&tstop s instead of 1.2 us, so no figure is printed"
 else
   if found_above*found_below eq 0
-    echo "Error: residue: the trip point lies outside the search range of +-16 mV, so no figure is printed"
+    echo "Error: residue: the trip point lies outside the search range of +-8 mV, so no figure is printed"
   else
     * Refuse a branch that ends short of 0.9 of the carry residue or on the wrong side
     let bound = 0.9*v(carry_ref)[0]

@@ -414,7 +414,7 @@ The first trial of this copy gave no decision_timing figure at ff_cold and no no
 Residue at the carry
 ====================
 
-The peak_residue row holds the residue on both sides of the comparator's trip point at the major carry. The residue bench finds the trip point in one transient of seven periods by a tracking input. The first period takes zero input, and each later one steps the differential input against the last decision, by 8 mV and then by half the step before. Each period's residue is read at 190 ns in the same period as its decision, so a slow decision reaches the figure. After seven decisions the trip point lies in a bracket of 0.25 mV between the least input decided high and the greatest decided low. The residue of each branch is extrapolated from its input to the far edge of the bracket with a slope of 2, more than the stage gain, so the figure lies on the safe side. The bench prints ``peak_vref``, the larger of the two in units of the 1.0 V differential reference.
+The peak_residue row holds the residue on both sides of the comparator's trip point at the major carry. The residue bench finds the trip point in one transient of six periods by a tracking input. The first period takes zero input, and each later one steps the differential input against the last decision, by 4 mV and then by half the step before, so the search reaches 7.75 mV either side of zero, ten times the trip point's sigma over the samples. Each period's residue is read at 190 ns in the same period as its decision, so a slow decision reaches the figure. After six decisions the trip point lies in a bracket of 0.25 mV between the least input decided high and the greatest decided low. The residue of each branch is extrapolated from its input to the far edge of the bracket with a slope of 2, more than the stage gain, so the figure lies on the safe side. The bench prints ``peak_vref``, the larger of the two in units of the 1.0 V differential reference.
 
 Before it extrapolates, the bench checks the sign and size of each branch as read in its own period. The branch decided high must end at -0.869 Vref or below, and the branch decided low at +0.869 Vref or above, which is 0.9 of the carry residue of 28/29 Vref. A stage whose output is stuck at VCM, or whose reference gating is swapped, would otherwise pass the row by its magnitude alone. The bench prints no figure when a branch ends short of that bound or on the wrong side, or when the trip point lies beyond the search's reach of 15.75 mV. With C3 deleted (the planted fault delete_c3_tile), both branches still end near 1.0 Vref, so the fault fails by its figure. Its 30 samples at tt gave peaks of 0.9998 Vref to 1.0049 Vref (the fault's run in ``make test`` of 2026-12-21).
 

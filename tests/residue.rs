@@ -74,14 +74,14 @@ fn hand_bracket(offset: f64) -> (f64, f64) {
     let mut x = 0.0;
     let mut above = f64::INFINITY;
     let mut below = f64::NEG_INFINITY;
-    for k in 0..7 {
+    for k in 0..6 {
         let high = x > offset;
         if high {
             above = above.min(x);
         } else {
             below = below.max(x);
         }
-        x -= 8e-3 / 2f64.powi(k) * if high { 1.0 } else { -1.0 };
+        x -= 4e-3 / 2f64.powi(k) * if high { 1.0 } else { -1.0 };
     }
     (above, below)
 }
@@ -134,8 +134,8 @@ fn residue_peak_follows_the_gain_past_the_limit() {
 
 #[test]
 fn residue_search_refuses_a_trip_point_out_of_its_reach() {
-    // Reach 15.75 mV either way: just inside prints, just outside prints no figure
-    for offset in ["15.6m", "-15.6m"] {
+    // Reach 7.75 mV either way: just inside prints, just outside prints no figure
+    for offset in ["7.6m", "-7.6m"] {
         let figures = run(
             "residue",
             &format!("inside{offset}"),
@@ -145,7 +145,7 @@ fn residue_search_refuses_a_trip_point_out_of_its_reach() {
         .unwrap();
         println!("offset {offset}: trip {} mV", figures["trip_mv"][0]);
     }
-    for offset in ["15.9m", "-15.9m"] {
+    for offset in ["7.9m", "-7.9m"] {
         let case = format!("outside{offset}");
         let error = run("residue", &case, &[("offset", offset)], "peak_vref").unwrap_err();
         println!("offset {offset}: {error}");
