@@ -56,13 +56,13 @@ xloadb voutp_b voutn_b vcm mx2_output_load
 .control
 set num_threads=1
 set numdgt=7
-tran 0.5n 3u 0 0.5n
+tran 0.5n 2.4u 0 0.5n
 
 * Refuse a run that stopped early, because its last period would not be the end of the run
 let tstop = time[length(time)-1]
-let reached = tstop ge 2.9999u
+let reached = tstop ge 2.3999u
 if reached eq 0
-  echo "Error: startup: the transient stopped at $&tstop s instead of 3 us, so no figure is printed"
+  echo "Error: startup: the transient stopped at $&tstop s instead of 2.4 us, so no figure is printed"
 else
 
   * Find the IBIAS pins' least distance inside the supply
@@ -96,7 +96,7 @@ else
 
     * Resample onto a 0.5 ns grid of 400 points a period
     linearize rsa rsb cma cmb
-    let periods = 15
+    let periods = 12
     let p = 400
     let at = 380
     if length(time) ne periods*p+1

@@ -495,7 +495,7 @@ Start-up
 
 The startup bench releases PD at the start of PHI1 in two copies of the stage. One copy starts with both outputs at VDD and the other with both at VSS, held with .ic in the operating point and without uic. Each copy has its own 10 uA IBIAS sink, which is off while PD is high. Each output carries the next stage's input and comparator load (mx2_output_load of the loads view), and the input is +0.3 V, so the residue is -0.386 V.
 
-A start is valid from the first amplify phase whose residue at 190 ns, and that of every later period, lies within 0.5 mV of the residue of the last period of the 3 us run. A stuck start holds a constant residue, so a start whose output common mode ends more than 0.2 V from VCM, or whose residue ends more than 20 mV from the ideal of the charge balance (the loads view's mx2_gain times 0.3 V less its mx2_carry times 1 V), is flagged stuck and given the run length. The bench prints ``time_us``, the longer of the two starts, measured from the start of the PD release.
+A start is valid from the first amplify phase whose residue at 190 ns, and that of every later period, lies within 0.5 mV of the residue of the last period of the 2.4 us run, which is a little longer than the 2 us that the specification allows. A stuck start holds a constant residue, so a start whose output common mode ends more than 0.2 V from VCM, or whose residue ends more than 20 mV from the ideal of the charge balance (the loads view's mx2_gain times 0.3 V less its mx2_carry times 1 V), is flagged stuck and given the run length. The bench prints ``time_us``, the longer of the two starts, measured from the start of the PD release.
 
 .. list-table:: Start-up (``make test`` of 2026-12-21, with the clamp from its signoff run and without it from the run of the remove_startup_clamp fault)
    :header-rows: 1

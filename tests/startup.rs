@@ -7,7 +7,7 @@ use suitra::bench;
 use suitra::corners::{self, Corner};
 
 const DECK: &str = "benches/startup.sp";
-const RUN_US: f64 = 3.0;
+const RUN_US: f64 = 2.4;
 
 /// Figures that every good run must print
 const FIGURES: [&str; 11] = [
@@ -389,7 +389,7 @@ fn a_start_held_at_its_rail_is_stuck_for_the_whole_run() {
 #[test]
 fn a_residue_still_moving_in_the_last_periods_is_stuck() {
     // Step 1 mV up and down in every period but the last
-    let moving: Vec<f64> = (0..14).map(|k| if k % 2 == 0 { 1.0 } else { -1.0 }).collect();
+    let moving: Vec<f64> = (0..11).map(|k| if k % 2 == 0 { 1.0 } else { -1.0 }).collect();
     let figures = run(
         "moving_to_the_end",
         &StandIn::new(Start::with_errors(&moving), Start::settling(3)),
@@ -400,12 +400,12 @@ fn a_residue_still_moving_in_the_last_periods_is_stuck() {
 
     // Stop one period earlier, so the last two periods are valid
     let figures = run(
-        "moving_to_period_12",
-        &StandIn::new(Start::settling(3), Start::with_errors(&moving[..13])),
+        "moving_to_period_9",
+        &StandIn::new(Start::settling(3), Start::with_errors(&moving[..10])),
     )
     .unwrap();
     assert_started(&figures, "vdd", 3);
-    assert_started(&figures, "vss", 13);
+    assert_started(&figures, "vss", 10);
 }
 
 #[test]
@@ -497,7 +497,7 @@ fn a_start_set_with_uic_loses_the_vdd_start() {
 
     // Add uic, so only the named piece of each output net is set and the VDD start reads as VSS
     let stand_in = StandIn::new(Start::settling(5), Start::settling(3));
-    let tran = "tran 0.5n 3u 0 0.5n";
+    let tran = "tran 0.5n 2.4u 0 0.5n";
     let edit = |deck: &str| {
         assert!(deck.contains(tran), "the deck's tran line changed");
         deck.replace(tran, &format!("{tran} uic"))
@@ -516,12 +516,12 @@ fn a_run_that_stops_early_gives_no_figure() {
     let result = run("blows_up", &stand_in);
     assert_refused("blows_up", result, "the transient stopped at");
 
-    // End the run at 2.5 us, as a run that ngspice ends without an error
+    // End the run at 2.0 us, as a run that ngspice ends without an error
     let stand_in = StandIn::new(Start::settling(3), Start::settling(3));
-    let tran = "tran 0.5n 3u 0 0.5n";
+    let tran = "tran 0.5n 2.4u 0 0.5n";
     let edit = |deck: &str| {
         assert!(deck.contains(tran), "the deck's tran line changed");
-        deck.replace(tran, "tran 0.5n 2.5u 0 0.5n")
+        deck.replace(tran, "tran 0.5n 2.0u 0 0.5n")
     };
     let result = run_edited("short_run", &stand_in, &edit);
     assert!(result.as_ref().is_err_and(|e| e.contains("prints no")), "{result:?}");
