@@ -126,9 +126,9 @@ Every port is a pin on the metal 2 track of its net, or on the ring's metal 1 fo
    * - VDD, VSS
      - the VDD well's ring and source, and the p-tap ring
 
-``signoff run signoff/mx2_devices.toml`` judges the cell in drc, lvs, pex, lef and rebuilt, and runs the devices bench on the extracted cell at the specification's three corners. The bench drives every device at 1.0 V of gate and drain voltage, beside the same device in a schematic copy of the cell (mx2_devices_reference), and prints the largest difference of drain current between them. Its row device_current allows 2%, a fifth of the 10% that ``suitra verify`` allows between a predicted and a simulated gm. With every wiring resistor of the extracted netlist set to 1 mOhm the bench gives 0.0001% at tt, so the figure is the cost of the drawn wiring and contacts, and the devices themselves are drawn to their size.
+``signoff run signoff/mx2_devices.toml`` judges the cell in drc, lvs, pex, lef and rebuilt, and runs the devices bench on the extracted cell at the specification's three corners. The bench drives every device at 1.0 V of gate and drain voltage, beside the same device in a schematic copy of the cell (mx2_devices_reference), and prints the largest difference of drain current between them. Its row device_current allows 2%, a fifth of the 10% that ``suitra verify`` allows between a predicted and a simulated gm. With every wiring resistor of the extracted netlist set to 1 mOhm (a copy of the extracted netlist run by ``suitra bench devices`` on 2026-12-21) the bench gives 0.0006% at tt, so the figure is the cost of the drawn wiring and contacts, and the devices themselves are drawn to their size.
 
-In ``signoff run signoff/mx2_devices.toml`` of 2026-12-21 the cell measured 140.92 um by 20.88 um (2,942 um2), with 221 fF of wiring capacitance, and the largest current difference was 0.77% at tt, 0.59% at ss_hot and 1.04% at ff_cold, each in XNS. XNS carries 15 uA at tt through one source strip, so its contacts and via weigh most.
+In the ``signoff run signoff/mx2_devices.toml`` of ``make test`` of 2026-12-21 the cell measured 143.20 um by 20.88 um (2,990 um2), with 233 fF of wiring capacitance, and the largest current difference was 0.77% at tt, 0.59% at ss_hot and 1.04% at ff_cold, each in XNS. XNS carries 15 uA at tt through one source strip, so its contacts and via weigh most.
 
 Area estimates
 ==============
@@ -176,4 +176,4 @@ Area estimates
      - 
      - 8,940
 
-The figures are from ``make layout`` of 2026-12-21. The test cell is drawn at twice its estimate, because its VSS group stacks the 82 um row of the 20 um devices over two short rows, and its groups stand side by side in one long strip. The op-amp's floorplan must therefore fold its rows into groups of similar length to come near its estimate. The four cells of the stage add up to about 31,500 um2 before the stage's own routing and supply ring, above the 30,000 um2 of the specification's stretch row, so that row will stay unmet unless the op-amp's MIM capacitors sit over its device rows.
+The figures are from ``make layout`` of 2026-12-21. The test cell is drawn at twice its estimate, because its VSS group stacks the 81 um row of the 20 um devices over two short rows, and its groups stand side by side in one long strip. The op-amp's floorplan must therefore fold its rows into groups of similar length to come near its estimate. The four cells of the stage add up to about 31,500 um2 before the stage's own routing and supply ring, above the 30,000 um2 of the specification's stretch row, so that row will stay unmet unless the op-amp's MIM capacitors sit over its device rows.

@@ -680,21 +680,23 @@ pub fn draw_group(plan: &GroupPlan, devices: &[Mos]) -> Result<Group, String> {
         });
     }
 
-    // Contact the ring on every side, clear of the corners' contacts
+    // Contact the ring on every side, clear of the corners' contacts, and strap it with mcons
     let edge = rule::TAP_LICON_ENCLOSURE;
-    let pitch = rule::LICON_SIZE + rule::LICON_SPACE;
-    let square = |x: i64, y: i64, layer: Layer| Shape {
-        layer,
-        rect: Rect::new(x, y, x + rule::LICON_SIZE, y + rule::LICON_SIZE),
-    };
-    for (layer, pitch) in [(Layer::Licon, pitch), (Layer::Mcon, rule::MCON_SIZE + rule::MCON_SPACE)] {
-        for x in column(outer.x0 + edge, outer.x1 - edge, rule::LICON_SIZE, pitch) {
-            shapes.push(square(x, outer.y0 + edge, layer));
-            shapes.push(square(x, inner.y1 + edge, layer));
+    for (layer, size, space) in [
+        (Layer::Licon, rule::LICON_SIZE, rule::LICON_SPACE),
+        (Layer::Mcon, rule::MCON_SIZE, rule::MCON_SPACE),
+    ] {
+        let square = |x: i64, y: i64| Shape {
+            layer,
+            rect: Rect::new(x, y, x + size, y + size),
+        };
+        for x in column(outer.x0 + edge, outer.x1 - edge, size, size + space) {
+            shapes.push(square(x, outer.y0 + edge));
+            shapes.push(square(x, inner.y1 + edge));
         }
-        for y in column(inner.y0 + edge, inner.y1 - edge, rule::LICON_SIZE, pitch) {
-            shapes.push(square(outer.x0 + edge, y, layer));
-            shapes.push(square(inner.x1 + edge, y, layer));
+        for y in column(inner.y0 + edge, inner.y1 - edge, size, size + space) {
+            shapes.push(square(outer.x0 + edge, y));
+            shapes.push(square(inner.x1 + edge, y));
         }
     }
 
