@@ -277,7 +277,7 @@ Stuck-state study
 
 Without the clamp, the start from VDD stays stuck at every corner. The state is held at the pair's common source: with the outputs at VDD, the unity-gain connection puts the inputs at VDD as well, the pair is cut off, TAIL sits at VDD (3.299 V at tt) and the loads pull the first-stage outputs to VSS (-7 mV at tt). The second stage is then off and the PMOS sources hold the outputs at VDD. This state is also the operating point that ngspice finds for the clamp-less core with no start given, at every corner. The start from VSS recovers by itself in 1.12 us to 1.17 us, because the pair conducts with its inputs low and the CMFB refresh moves the sense capacitors back in a few periods. The clamp acts on TAIL, the node that holds the stuck state, and releases it as soon as the tail source regains saturation, which is when the pair carries the tail current again.
 
-With the clamp, the start from VDD at tt and ss_hot is set by the CMFB refresh. In the operating point that starts the run, VC can rise only to VDD less the threshold of the sense path's devices, so the sense capacitors start about 1 V from their balance (VC at 1.99 V against outputs at 3.0 V at ss_hot, in a copy of the ``signoff sim`` run's deck on the earlier design that also saves VC). Each refresh removes two thirds of that, because the sense and refresh capacitors share their charge in the ratio 4 to 8, and the path of 0.42/20 adds little at ss_hot. The start from VDD at ss_hot therefore takes 897 ns, 103 ns inside the project row (``signoff run`` of 2026-12-21).
+With the clamp, the start from VDD at tt and ss_hot is set by the CMFB refresh. In the operating point that starts the run, VC can rise only to VDD less the threshold of the sense path's devices, so the sense capacitors start about 1 V from their balance (VC at 1.99 V against outputs at 3.0 V at ss_hot, in a copy of the ``signoff sim`` run's deck on the earlier design that also saves VC). Each refresh removes two thirds of that, because the sense and refresh capacitors share their charge in the ratio 4 to 8, and the path of 0.42/20 adds little at ss_hot. The start from VDD at ss_hot therefore takes 897 ns, 103 ns inside the project row (``signoff run`` of 2026-12-21). With the present pair of 14 fingers of 9.355/1, the signoff run of ``make test`` of 2026-12-21 reads 751 ns, 870 ns and 529 ns from VDD at tt, ss_hot and ff_cold, so the start at ss_hot keeps 130 ns to the row.
 
 A study on the earlier design, with a CMFB tail of 2 units and a diode of one finger, tried to shorten this start, which then took 905 ns. A sense path of 0.42/10 brought it to 718 ns, and 2 sense units instead of 4 brought it to 618 ns, but they raised the stage's settling error at tt from 0.257 mV to 0.429 mV and 0.442 mV (``signoff sim`` and ``suitra bench settle`` of 2026-12-21 on views changed in this way). More refresh units need a fourth finger in the unity-gain switch to keep the sample-phase margin. The sense path and the sense and refresh capacitors are therefore left as they are. The CMFB branch's current was raised later, for the ring in the settling window and not for the start (section Design).
 

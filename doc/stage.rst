@@ -249,7 +249,7 @@ Each figure is also printed for each branch (low_window_mv, high_window_mv, low_
 
    Residue less its held value at ss_hot (``suitra stage-plots`` in ``make doc-images`` of 2026-12-21). The error overshoots to about 1.2 mV at 53 ns after PHI2 rises and settles without the ring of the first CMFB branch.
 
-.. list-table:: Settling and supply at each corner (``make verify`` of 2026-12-21, and the power-down current from ``make test`` of 2026-12-21, not read again; predicted / simulated)
+.. list-table:: Settling and supply at each corner (``make verify`` of 2026-12-21, and the power-down current from ``make test`` of 2026-12-21; predicted / simulated)
    :header-rows: 1
    :widths: 30 23 23 24
 
@@ -266,9 +266,9 @@ Each figure is also printed for each branch (low_window_mv, high_window_mv, low_
      - 0.802 / 0.844
      - 0.839 / 0.866
    * - power-down current (uA), limit 1.0
-     - 0.083
-     - 0.116
-     - 0.070
+     - 0.084
+     - 0.114
+     - 0.071
 
 The predicted settling time is the step model's time to 0.5 mV with the amplify loop of each corner, plus the time constants of the reference and C2 feedback switches. The predicted supply current adds the op-amp, the comparator and the stage's two bias branches, scaled by the mirrors' errors read from the gm/ID tables, and the charge of the switch gates and drivers once a period.
 
@@ -279,7 +279,7 @@ A real next stage
 
 ``make settle-study`` runs the settle bench and the deck study/settle_real_stage.sp at the three corners and prints them side by side. The deck loads the stage with a second mx2_stage, whose outputs carry the next stage's input and comparator load (mx2_output_load of the loads view). It runs four periods with the input 5 mV above, below, above and below the trip point, and it measures the last two. The second stage then holds its own residue of the period before, 0.88 V of the opposite sign, with its C1 at the opposite reference, and the deck refuses a figure when it does not. Each branch is read as in the settle bench against its own held run.
 
-.. list-table:: Settle bench and real second stage (``make settle-study`` of 2026-12-21)
+.. list-table:: Settle bench and real second stage (``make settle-study`` of 2026-12-21, with the earlier op-amp pair of 13 fingers of 10.075/1 and not repeated)
    :header-rows: 1
    :widths: 28 12 12 12 12 12 12
 
@@ -375,8 +375,8 @@ The first trial of this copy gave no decision_timing figure at ff_cold and no no
      - ff_cold
    * - settling error (mV), limit 0.5
      - 0.110
-     - 0.064
-     - 0.064
+     - 0.060
+     - 0.065
    * - supply current (mA), limit 1.0
      - 0.835
      - 0.844
@@ -386,9 +386,9 @@ The first trial of this copy gave no decision_timing figure at ff_cold and no no
      - 83.7
      - 90.7
    * - op-amp recovery in opamp_start (ns), limit 1000
-     - 753
-     - 897
-     - 543
+     - 751
+     - 870
+     - 529
    * - start-up time (us), limit 2.0
      - 0.79
      - 0.99
@@ -398,16 +398,16 @@ The first trial of this copy gave no decision_timing figure at ff_cold and no no
      - 0.9659
      - 0.9659
    * - decision timing margin (ns), limit 0
-     - 3.909
-     - 3.231
-     - 4.415
+     - 3.928
+     - 3.229
+     - 4.418
    * - power-down current (uA), stretch limit 1.0
-     - 0.083
-     - 0.116
-     - 0.070
+     - 0.084
+     - 0.114
+     - 0.071
    * - input-referred noise (uV rms), stretch limit 80
      - 167.0
-     - 161.8
+     - 161.9
      - 161.9
 
 
@@ -416,9 +416,9 @@ Residue at the carry
 
 The peak_residue row holds the residue on both sides of the comparator's trip point at the major carry. The residue bench finds the trip point in one transient of six periods by a tracking input. The first period takes zero input, and each later one steps the differential input against the last decision, by 4 mV and then by half the step before, so the search reaches 7.75 mV either side of zero, ten times the trip point's sigma over the samples. Each period's residue is read at 190 ns in the same period as its decision, so a slow decision reaches the figure. After six decisions the trip point lies in a bracket of 0.25 mV between the least input decided high and the greatest decided low. The residue of each branch is extrapolated from its input to the far edge of the bracket with a slope of 2, more than the stage gain, so the figure lies on the safe side. The bench prints ``peak_vref``, the larger of the two in units of the 1.0 V differential reference.
 
-Before it extrapolates, the bench checks the sign and size of each branch as read in its own period. The branch decided high must end at -0.869 Vref or below, and the branch decided low at +0.869 Vref or above, which is 0.9 of the carry residue of 28/29 Vref. A stage whose output is stuck at VCM, or whose reference gating is swapped, would otherwise pass the row by its magnitude alone. The bench prints no figure when a branch ends short of that bound or on the wrong side, or when the trip point lies beyond the search's reach of 15.75 mV. With C3 deleted (the planted fault delete_c3_tile), both branches still end near 1.0 Vref, so the fault fails by its figure. Its 30 samples at tt gave peaks of 0.9998 Vref to 1.0049 Vref (the fault's run in ``make test`` of 2026-12-21).
+Before it extrapolates, the bench checks the sign and size of each branch as read in its own period. The branch decided high must end at -0.869 Vref or below, and the branch decided low at +0.869 Vref or above, which is 0.9 of the carry residue of 28/29 Vref. A stage whose output is stuck at VCM, or whose reference gating is swapped, would otherwise pass the row by its magnitude alone. The bench prints no figure when a branch ends short of that bound or on the wrong side, or when the trip point lies beyond the search's reach of 7.75 mV. With C3 deleted (the planted fault delete_c3_tile), both branches still end near 1.0 Vref, so the fault fails by its figure. Its 30 samples at tt gave peaks of 0.9998 Vref to 1.0044 Vref (the fault's run in ``make test`` of 2026-12-21, with the six-period search).
 
-The bench integrates by gear. With the trapezoidal method, the run of the C3 fault at the mismatch of seed 6 stopped with a timestep too small at PHI2 of the last period, so the fault ended in a void run instead of a failed row.
+The bench integrates by gear. With the trapezoidal method, the run of the C3 fault at the mismatch of seed 6 stopped with a timestep too small at PHI2 of the last period of the earlier seven-period search, so the fault ended in a void run instead of a failed row.
 
 The next stage's input network loads each output as in the settle bench (mx2_next_stage of the loads view), its stored-state inputs at VCM, with the comparator's input as MIM units to VCM.
 
@@ -463,19 +463,19 @@ The bench solves with a relative tolerance of 1e-4 and gear integration, as the 
      - ss_hot
      - ff_cold
    * - margin to PHI2 (ns)
-     - 3.909
-     - 3.231
-     - 4.415
+     - 3.928
+     - 3.229
+     - 4.418
    * - trip point after a low decision (mV)
      - +0.06
      - -0.06
      - -0.06
    * - trip point after a high decision (mV)
-     - +0.06
+     - -0.06
      - -0.06
      - +0.06
 
-Note that the two searches end in the same bracket at tt and ss_hot and one step (0.125 mV) apart at ff_cold, where the trip point after a high decision lies higher. Any memory that the comparator keeps of its last decision therefore lies within the resolution of the search, which the comparator's own guide ("MX2 comparator", section Results) also finds with a finer search. Each search still follows an opposite decision, because that is the case that the project row names.
+Note that the two searches end in the same bracket at ss_hot and one step (0.125 mV) apart at tt and ff_cold, in opposite senses: after a high decision the trip point lies lower at tt and higher at ff_cold. Any memory that the comparator keeps of its last decision therefore lies within the resolution of the search, which the comparator's own guide ("MX2 comparator", section Results) also finds with a finer search. Each search still follows an opposite decision, because that is the case that the project row names.
 
 Op-amp start-up
 ===============
@@ -563,7 +563,7 @@ The integrals run from 1 MHz to 100 GHz. Below about 1 MHz the offset storage ca
      - total
    * - tt
      - 53.3
-     - 134.9
+     - 135.0
      - 82.0
      - 11.0
      - 167.0
@@ -572,11 +572,11 @@ The integrals run from 1 MHz to 100 GHz. Below about 1 MHz the offset storage ca
      - 129.0
      - 80.4
      - 12.8
-     - 161.8
+     - 161.9
    * - ff_cold
      - 50.7
-     - 131.4
-     - 79.2
+     - 131.5
+     - 79.3
      - 8.9
      - 161.9
 
