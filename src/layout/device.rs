@@ -54,6 +54,18 @@ fn grid_nm(text: &str, what: &str, line: &str) -> Result<i64, String> {
     Ok(nm)
 }
 
+/// Refuse a size in nm below its rule's least value
+fn at_least(device: &str, what: &str, value: i64, least: i64, rule_text: &str) -> Result<(), String> {
+    if value < least {
+        return Err(format!(
+            "{device}: {what} = {} um is below {rule_text}, {} um",
+            value as f64 / 1000.0,
+            least as f64 / 1000.0
+        ));
+    }
+    Ok(())
+}
+
 impl Mos {
     /// Read one instance line such as `XM1 D G S B sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10.075 nf=1 mult=14 m=14`
     pub fn parse(line: &str) -> Result<Mos, String> {
@@ -105,22 +117,20 @@ impl Mos {
         if fingers == 0 {
             return Err(format!("{}: m = 0 leaves no finger to draw", words[0]));
         }
-        if width < rule::GATE_MIN_WIDTH {
-            return Err(format!(
-                "{}: W = {} um is narrower than the least transistor width, {} um (difftap.2)",
-                words[0],
-                width as f64 / 1000.0,
-                rule::GATE_MIN_WIDTH as f64 / 1000.0
-            ));
-        }
-        if length < rule::HV_GATE_MIN_LENGTH {
-            return Err(format!(
-                "{}: L = {} um is shorter than the least thick-oxide gate, {} um (hvpoly.13)",
-                words[0],
-                length as f64 / 1000.0,
-                rule::HV_GATE_MIN_LENGTH as f64 / 1000.0
-            ));
-        }
+        at_least(
+            words[0],
+            "W",
+            width,
+            rule::GATE_MIN_WIDTH,
+            "the least transistor width (difftap.2)",
+        )?;
+        at_least(
+            words[0],
+            "L",
+            length,
+            rule::HV_GATE_MIN_LENGTH,
+            "the least thick-oxide gate (hvpoly.13)",
+        )?;
         Ok(Mos {
             name: words[0].to_string(),
             polarity,
