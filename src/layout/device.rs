@@ -977,3 +977,200 @@ pub fn estimate(devices: &[Mos], mim_units: u32, mim_pitch_nm: (i64, i64)) -> Es
         mim_um2,
     }
 }
+
+/// One MIM capacitor of a netlist: `units` parallel units of `width` by `length` in nm, top plate first
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Mim {
+    pub name: String,
+    pub top: String,
+    pub bottom: String,
+    pub width: i64,
+    pub length: i64,
+    pub units: u32,
+}
+
+impl Mim {
+    /// Read one instance line such as `XCCP ZP OUTP sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=23 m=23`
+    pub fn parse(line: &str) -> Result<Mim, String> {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() < 4 || !words[0].starts_with(['X', 'x']) || words[3] != "sky130_fd_pr__cap_mim_m3_1" {
+            return Err(format!("`{line}` is not a MIM instance"));
+        }
+        let mut params: BTreeMap<String, &str> = BTreeMap::new();
+        for word in &words[4..] {
+            let (key, value) = word
+                .split_once('=')
+                .ok_or_else(|| format!("{}: `{word}` is not a parameter", words[0]))?;
+            if params.insert(key.to_ascii_lowercase(), value).is_some() {
+                return Err(format!("{}: {key} is given twice", words[0]));
+            }
+        }
+        let get = |key: &str| {
+            params
+                .get(key)
+                .copied()
+                .ok_or_else(|| format!("{}: no {key} in `{line}`", words[0]))
+        };
+        let units: u32 = get("m")?
+            .parse()
+            .map_err(|_| format!("{}: m = {} is not a whole count", words[0], params["m"]))?;
+        if params.contains_key("mf") && get("mf")? != get("m")? {
+            return Err(format!("{}: MF and m differ in `{line}`", words[0]));
+        }
+        if units == 0 {
+            return Err(format!("{}: m = 0 leaves no unit to draw", words[0]));
+        }
+        Ok(Mim {
+            name: words[0].to_string(),
+            top: words[1].to_string(),
+            bottom: words[2].to_string(),
+            width: grid_nm(get("w")?, "W", line)?,
+            length: grid_nm(get("l")?, "L", line)?,
+            units,
+        })
+    }
+}
+
+/// Devices of a cell with its subcircuits flattened in
+#[derive(Debug, Clone, Default, PartialEq, Eq)]
+pub struct Flat {
+    pub ports: Vec<String>,
+    pub transistors: Vec<Mos>,
+    pub mims: Vec<Mim>,
+}
+
+/// Lines of a netlist with continuations joined and comments dropped
+fn joined_lines(text: &str) -> Result<Vec<String>, String> {
+    let mut lines: Vec<String> = Vec::new();
+    for raw in text.lines() {
+        let line = raw.trim();
+        if let Some(rest) = line.strip_prefix('+') {
+            let last = lines
+                .last_mut()
+                .ok_or_else(|| "a continuation line opens the netlist".to_string())?;
+            last.push(' ');
+            last.push_str(rest.trim());
+        } else if !line.is_empty() && !line.starts_with('*') {
+            lines.push(line.to_string());
+        }
+    }
+    Ok(lines)
+}
+
+/// Flatten `cell` of a netlist: instances of the netlist's own subcircuits are expanded with their ports
+/// mapped, and their inner nets and devices keep their own names, which must not meet another's
+pub fn flatten(text: &str, cell: &str) -> Result<Flat, String> {
+    let lines = joined_lines(text)?;
+    let mut bodies: BTreeMap<String, (Vec<String>, Vec<String>)> = BTreeMap::new();
+    let mut open: Option<(String, Vec<String>, Vec<String>)> = None;
+    for line in &lines {
+        let mut words = line.split_whitespace();
+        let first = words.next().unwrap_or("").to_ascii_lowercase();
+        if first == ".subckt" {
+            if let Some((name, _, _)) = &open {
+                return Err(format!("subcircuit {name} has no .ends before the next .subckt"));
+            }
+            let name = words.next().ok_or("a .subckt line names no subcircuit")?.to_string();
+            open = Some((name, words.map(String::from).collect(), Vec::new()));
+        } else if first == ".ends" {
+            let (name, ports, body) = open.take().ok_or("an .ends line closes no subcircuit")?;
+            if bodies.insert(name.clone(), (ports, body)).is_some() {
+                return Err(format!("subcircuit {name} is defined twice"));
+            }
+        } else if let Some((_, _, body)) = &mut open {
+            body.push(line.clone());
+        }
+    }
+    if let Some((name, _, _)) = open {
+        return Err(format!("{name}: the subcircuit has no .ends"));
+    }
+    let (ports, _) = bodies
+        .get(cell)
+        .ok_or_else(|| format!("the netlist holds no subcircuit {cell}"))?;
+    let mut flat = Flat {
+        ports: ports.clone(),
+        ..Flat::default()
+    };
+    let map: BTreeMap<String, String> = ports.iter().map(|p| (p.clone(), p.clone())).collect();
+    let mut owner: BTreeMap<String, String> = BTreeMap::new();
+    expand(&bodies, cell, &map, &mut flat, &mut owner, cell, 0)?;
+    Ok(flat)
+}
+
+fn expand(
+    bodies: &BTreeMap<String, (Vec<String>, Vec<String>)>,
+    cell: &str,
+    map: &BTreeMap<String, String>,
+    flat: &mut Flat,
+    owner: &mut BTreeMap<String, String>,
+    path: &str,
+    depth: usize,
+) -> Result<(), String> {
+    if depth > 8 {
+        return Err(format!("{cell}: subcircuits nest more than 8 deep"));
+    }
+    let (_, body) = &bodies[cell];
+
+    // Name a net of this subcircuit in the flat cell; an inner net keeps its name if no other owns it
+    let net = |name: &str, owner: &mut BTreeMap<String, String>| -> Result<String, String> {
+        if let Some(outer) = map.get(name) {
+            return Ok(outer.clone());
+        }
+        match owner.get(name) {
+            Some(other) if other != path => Err(format!(
+                "{cell}: inner net {name} of {path} meets a net of the same name in {other}, so flattening would join them"
+            )),
+            _ => {
+                owner.insert(name.to_string(), path.to_string());
+                Ok(name.to_string())
+            }
+        }
+    };
+    for line in body {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if !words[0].starts_with(['X', 'x']) {
+            return Err(format!("{cell}: `{line}` is no instance that the device generator reads"));
+        }
+        let taken = |name: &str, flat: &Flat| {
+            flat.transistors.iter().any(|m| m.name == name) || flat.mims.iter().any(|m| m.name == name)
+        };
+        if line.contains("_g5v0d10v5 ") {
+            let mut mos = Mos::parse(line).map_err(|e| format!("{cell}: {e}"))?;
+            if taken(&mos.name, flat) {
+                return Err(format!("{cell}: device {} is named twice in the flat cell", mos.name));
+            }
+            for terminal in [&mut mos.drain, &mut mos.gate, &mut mos.source, &mut mos.body] {
+                *terminal = net(terminal, owner)?;
+            }
+            flat.transistors.push(mos);
+        } else if words.contains(&"sky130_fd_pr__cap_mim_m3_1") {
+            let mut mim = Mim::parse(line).map_err(|e| format!("{cell}: {e}"))?;
+            if taken(&mim.name, flat) {
+                return Err(format!("{cell}: device {} is named twice in the flat cell", mim.name));
+            }
+            mim.top = net(&mim.top, owner)?;
+            mim.bottom = net(&mim.bottom, owner)?;
+            flat.mims.push(mim);
+        } else {
+            let sub = words[words.len() - 1];
+            let (sub_ports, _) = bodies
+                .get(sub)
+                .ok_or_else(|| format!("{cell}: `{line}` names {sub}, which the netlist does not define"))?;
+            let args = &words[1..words.len() - 1];
+            if args.len() != sub_ports.len() {
+                return Err(format!(
+                    "{cell}: {} gives {} nets to {sub}, which has {} ports",
+                    words[0],
+                    args.len(),
+                    sub_ports.len()
+                ));
+            }
+            let mut inner = BTreeMap::new();
+            for (port, arg) in sub_ports.iter().zip(args) {
+                inner.insert(port.clone(), net(arg, owner)?);
+            }
+            expand(bodies, sub, &inner, flat, owner, &format!("{path}/{}", words[0]), depth + 1)?;
+        }
+    }
+    Ok(())
+}
