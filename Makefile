@@ -58,9 +58,11 @@ settle-study: views
 layout: views
 	$(SUITRA) --design $(DESIGN) layout --views build/views --gds build/gds --lef build/views
 
-# Check the capacitor array's placement
+# Check the capacitor array's placement, then the test cell's tap rings, dummies and matched pair
 check-layout: layout
 	$(SUITRA) --design $(DESIGN) check-layout build/gds/mx2_cap_array.gds
+	$(SUITRA) --design $(DESIGN) check-layout build/gds/mx2_devices.gds --cell mx2_devices \
+		--netlist build/views/mx2_devices.spice --pair XPA,XPB
 
 # Copy fresh views over the committed ones
 update-views: views layout

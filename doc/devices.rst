@@ -130,6 +130,36 @@ Every port is a pin on the metal 2 track of its net, or on the ring's metal 1 fo
 
 In the ``signoff run signoff/mx2_devices.toml`` of ``make test`` of 2026-12-21 the cell measured 143.20 um by 20.88 um (2,990 um2), with 233 fF of wiring capacitance, and the largest current difference was 0.77% at tt, 0.59% at ss_hot and 1.04% at ff_cold, each in XNS. XNS carries 15 uA at tt through one source strip, so its contacts and via weigh most.
 
+Layout check
+============
+
+``suitra check-layout GDS --cell CELL --netlist NETLIST --pair A,B`` checks a transistor cell in its GDS against the cell's netlist, and ``make check-layout`` runs it on mx2_devices with the pair XPA, XPB after the capacitor array's check. It reads the cell with every cell that it places, through their rotations and reflections, and never the generator's own data. It traces the nets from the labels through diffusion, tap, poly, li1, metals 1 to 4, the MIM top plate and the cuts between them, and it takes each source or drain piece of a diffusion as a node of its own.
+
+A finger is the region where a poly shape crosses diffusion. The check matches each finger to the netlist's devices by its type, its gate net and the two nets of the pieces beside it. A finger whose gate and both pieces share one net is a dummy and needs no device. Then the check confirms the following.
+
+- Every finger lies in a closed tap ring of the type it needs, a p-tap ring for an nfet and an n-tap ring inside an nwell for a pfet. The innermost such ring must carry the body net of the finger's device, and every device that the finger matches must have that body.
+- A ring is closed when a flood from outside its bounding box, through the cells that its tap shapes leave uncovered, does not reach the finger. A gap of one 5 nm grid step therefore opens it.
+- Every connected diffusion ends in a dummy finger at both ends, its left and right end, or its bottom and top end where it runs up the cell.
+- The gate centroids of the two devices of every pair given with ``--pair`` are equal, compared in doubled nanometres.
+
+It also fails on a finger that matches no device, on a device whose finger count differs from the netlist's, on two labels on one net, on a label that lies on nothing, and on a cut that lands on nothing. A missing or unreadable GDS or netlist, a cell that either of them lacks, and a reference at another angle or magnification stop it with an error. Its failure lines read as follows, with places in um at the lower-left corner of the gate or the diffusion.
+
+::
+
+  FAIL tap ring of XPA is open
+  FAIL tap ring of XM1 is tied to VDD, not its body VSS
+  FAIL XPA lies in no n-tap ring
+  FAIL XPA lies outside an nwell
+  FAIL n-tap ring of XPA lies outside an nwell
+  FAIL XNL lies in an nwell
+  FAIL strip at (0.000, 0.000) um has no dummy on its left end
+  FAIL XPA and XPB: centroids differ by (-2.500, 0.000) nm
+  FAIL finger at (3.100, 0.000) um matches no nfet of the netlist with gate D and diffusions S and S
+  FAIL XNL has 1 finger in the layout, not the netlist's 2
+  FAIL nets D and S are shorted
+
+The tests in tests/device_check.rs draw small rows and rings with the gds21 crate and plant each fault in them.
+
 Area estimates
 ==============
 

@@ -192,10 +192,19 @@ enum Command {
     },
     /// Print the kit facts that the sizing reads from the model files
     KitFacts,
-    /// Check the capacitor array's placement in its GDS
+    /// Check the capacitor array's placement in its GDS, or with --cell a transistor cell against its netlist
     CheckLayout {
         #[arg(default_value = "build/gds/mx2_cap_array.gds")]
         gds: PathBuf,
+        /// Transistor cell whose tap rings, row-end dummies and matched pairs to check
+        #[arg(long, requires = "netlist")]
+        cell: Option<String>,
+        /// Netlist that holds the cell's subcircuit
+        #[arg(long, requires = "cell")]
+        netlist: Option<PathBuf>,
+        /// Matched pair whose gate centroids must meet, as two device names such as XPA,XPB; give it once for each pair
+        #[arg(long, requires = "cell")]
+        pair: Vec<String>,
     },
 }
 
@@ -300,13 +309,32 @@ fn run(cli: Cli) -> Result<bool, String> {
             error,
         } => pictures::stage(&corner, &config, &views, &out, &residue, &error)?,
         Command::KitFacts => sizing::kit_facts::print(&design)?,
-        Command::CheckLayout { gds } => {
-            let report = layout::check::check_file(&gds, &design)?;
+        Command::CheckLayout {
+            gds,
+            cell,
+            netlist,
+            pair,
+        } => {
+            let report = match (cell, netlist) {
+                (Some(cell), Some(netlist)) => {
+                    let pairs = pair.iter().map(|p| split_pair(p)).collect::<Result<Vec<_>, _>>()?;
+                    layout::device_check::check_file(&gds, &cell, &netlist, &pairs)?
+                }
+                _ => layout::check::check_file(&gds, &design)?,
+            };
             print!("{}", report.text());
             return Ok(report.passed());
         }
     }
     Ok(true)
+}
+
+/// Two device names of a --pair value
+fn split_pair(text: &str) -> Result<(String, String), String> {
+    match text.split(',').map(str::trim).collect::<Vec<_>>()[..] {
+        [a, b] if !a.is_empty() && !b.is_empty() && a != b => Ok((a.to_string(), b.to_string())),
+        _ => Err(format!("--pair {text} does not name two devices, as in --pair XPA,XPB")),
+    }
 }
 
 fn main() -> ExitCode {

@@ -42,12 +42,19 @@ impl Report {
     }
 }
 
-struct Nets {
+/// Union-find of shapes into nets
+pub(crate) struct Nets {
     parent: Vec<usize>,
 }
 
 impl Nets {
-    fn find(&mut self, i: usize) -> usize {
+    pub(crate) fn new(count: usize) -> Nets {
+        Nets {
+            parent: (0..count).collect(),
+        }
+    }
+
+    pub(crate) fn find(&mut self, i: usize) -> usize {
         let mut root = i;
         while self.parent[root] != root {
             root = self.parent[root];
@@ -61,7 +68,7 @@ impl Nets {
         root
     }
 
-    fn join(&mut self, a: usize, b: usize) {
+    pub(crate) fn join(&mut self, a: usize, b: usize) {
         let (ra, rb) = (self.find(a), self.find(b));
         if ra != rb {
             self.parent[ra] = rb;
@@ -83,9 +90,7 @@ pub fn units(cell: &FlatCell) -> Result<Vec<Unit>, String> {
         })
         .map(|(i, s)| (i, s.layer, s.rect))
         .collect();
-    let mut nets = Nets {
-        parent: (0..cell.shapes.len()).collect(),
-    };
+    let mut nets = Nets::new(cell.shapes.len());
 
     // Join touching shapes of one layer
     let mut by_layer: BTreeMap<Layer, Vec<(usize, Rect)>> = BTreeMap::new();

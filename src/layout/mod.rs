@@ -3,6 +3,7 @@
 pub mod cap_array;
 pub mod check;
 pub mod device;
+pub mod device_check;
 pub mod drawing;
 pub mod gds;
 pub mod geom;

@@ -28,7 +28,7 @@ Other targets:
 | `make stuck-study` | starts the op-amp core without its clamp, and the op-amp with it, from both rails at every corner |
 | `make settle-study` | runs the settle bench and the same measurement with a second mx2_stage as the load at every corner, and prints them side by side |
 | `make layout` | writes the GDS and LEF of the capacitor array and of the test cell, drawing the transistors from the netlists in build/views/, and prints the area of each drawn cell and the estimate of each cell from its finger and MIM counts |
-| `make check-layout` | checks the dummy ring and the centroids of the capacitor groups in the GDS |
+| `make check-layout` | checks the dummy ring and the centroids of the capacitor groups in the GDS, and the test cell's tap rings, row-end dummies and matched-pair centroid |
 | `make update-views` | copies freshly built views over the committed ones in `views/`, which signoff compares with every build |
 | `make doc-images` | renders the layout pictures of the capacitor array and the test cell, the gm/ID curves, the op-amp's Bode plot, the comparator's offset histogram and regeneration waveform, and the stage's settling waveforms of the user guide |
 
