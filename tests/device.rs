@@ -1,11 +1,11 @@
 //! Device generator tests
 
 use std::path::PathBuf;
-use suitra::layout::device::{self, GroupPlan, Mos, Polarity, RowPlan};
+use suitra::layout::device::{self, GroupPlan, Mos, Polarity, Routing, RowPlan};
 use suitra::layout::drawing::Drawing;
 use suitra::layout::geom::Rect;
 use suitra::layout::kit::{rule, Layer};
-use suitra::layout::{gds, test_cell};
+use suitra::layout::{gds, route, test_cell};
 
 const NFET: &str = "sky130_fd_pr__nfet_g5v0d10v5";
 const PFET: &str = "sky130_fd_pr__pfet_g5v0d10v5";
@@ -43,7 +43,7 @@ fn test_netlist(pair: &str) -> String {
 }
 
 fn drawn(pair: &str) -> Result<Drawing, String> {
-    device::draw_cell(&test_netlist(pair), test_cell::CELL_NAME, &test_cell::plan())
+    route::draw_cell(&test_netlist(pair), test_cell::CELL_NAME, &test_cell::plan())
 }
 
 fn on(drawing: &Drawing, layer: Layer) -> Vec<Rect> {
@@ -264,7 +264,8 @@ fn every_group_has_one_marker_over_its_ring_and_well() {
             "{well:?} is not covered whole"
         );
     }
-    let gap = wells[1].x0.max(wells[0].x0) - wells[0].x1.min(wells[1].x1);
+    let (a, b) = (wells[0], wells[1]);
+    let gap = (a.x0.max(b.x0) - a.x1.min(b.x1)).max(a.y0.max(b.y0) - a.y1.min(b.y1));
     println!("wells {} nm apart", gap);
     assert!(gap >= rule::HV_NWELL_SPACE);
 }
@@ -285,11 +286,11 @@ fn the_test_cell_refuses_an_odd_pair_and_a_missing_or_extra_device() {
     let error = drawn("L=1 W=10.075 nf=1 mult=13 m=13").unwrap_err();
     assert!(error.contains("even count"), "{error}");
     let without = test_netlist("L=1 W=10.075 nf=1 m=14").replace("XNS D2", "* XNS D2");
-    let error = device::draw_cell(&without, test_cell::CELL_NAME, &test_cell::plan()).unwrap_err();
+    let error = route::draw_cell(&without, test_cell::CELL_NAME, &test_cell::plan()).unwrap_err();
     assert!(error.contains("XNS"), "{error}");
     let extra = test_netlist("L=1 W=10.075 nf=1 m=14")
         .replace(".ends", &format!("XNX D2 G2 S2 VSS {NFET} L=0.5 W=2 m=1\n.ends"));
-    let error = device::draw_cell(&extra, test_cell::CELL_NAME, &test_cell::plan()).unwrap_err();
+    let error = route::draw_cell(&extra, test_cell::CELL_NAME, &test_cell::plan()).unwrap_err();
     assert!(error.contains("XNX is in no row"), "{error}");
 }
 
@@ -298,16 +299,16 @@ fn a_group_refuses_a_body_apart_from_its_ring() {
     let devices = [Mos::parse(&format!("XP D G S VDD {PFET} L=1 W=10 m=2")).unwrap()];
     let plan = GroupPlan {
         body: "TAIL".into(),
-        rows: vec![RowPlan::Chain(vec!["XP".into()])],
+        rows: vec![vec![RowPlan::Chain(vec!["XP".into()])]],
     };
-    let error = device::draw_group(&plan, &devices).unwrap_err();
+    let error = device::draw_group(&plan, &devices, &Routing::default()).unwrap_err();
     assert!(error.contains("body on VDD"), "{error}");
     let nfets = [Mos::parse(&format!("XN D G S TAIL {NFET} L=1 W=10 m=2")).unwrap()];
     let plan = GroupPlan {
         body: "TAIL".into(),
-        rows: vec![RowPlan::Chain(vec!["XN".into()])],
+        rows: vec![vec![RowPlan::Chain(vec!["XN".into()])]],
     };
-    let error = device::draw_group(&plan, &nfets).unwrap_err();
+    let error = device::draw_group(&plan, &nfets, &Routing::default()).unwrap_err();
     assert!(error.contains("ring is VSS"), "{error}");
 }
 
@@ -343,9 +344,10 @@ fn census_counts_transistors_and_mim_units_of_the_cell_alone() {
 fn estimate_of_one_row_matches_a_hand_calculation() {
     let devices = [Mos::parse(&format!("XM1 D G S VSS {NFET} L=0.5 W=2 nf=1 m=4")).unwrap()];
 
-    // Six fingers of 0.5 um with dummies and seven strips of 0.3 um, by the diffusion, the pad, three tracks and the gap
+    // Six fingers of 0.5 um with dummies and seven strips of 0.3 um, by the diffusion, the pad, three tracks,
+    // and the gap over a tap bar to the next row
     let long: f64 = 6.0 * 0.8 + 0.3;
-    let high = 2.0 + 0.235 + 0.17 + 0.3 + 2.0 * 0.42 + 0.13 + 0.6;
+    let high = 2.0 + 0.235 + 0.17 + 0.3 + 2.0 * 0.42 + 0.13 + (0.3 + 0.41 + 0.55);
     let row = long * high;
     let margin = 0.55 + 0.41 + 0.18 + 1.0;
     let ring = (row.sqrt() + 2.0 * margin).powi(2) - row;

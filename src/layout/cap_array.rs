@@ -525,6 +525,7 @@ pub fn draw(design: &Design, placement: &Placement) -> Result<Drawing, String> {
         name: CELL_NAME.into(),
         shapes,
         pins,
+        labels: Vec::new(),
         extent,
     })
 }

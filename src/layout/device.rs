@@ -1,6 +1,6 @@
 //! Transistor rows, tap rings and thick-oxide groups
 
-use crate::layout::drawing::{Drawing, Pin, Shape};
+use crate::layout::drawing::Shape;
 use crate::layout::geom::Rect;
 use crate::layout::kit::{rule, Layer};
 use std::collections::BTreeMap;
@@ -185,18 +185,35 @@ pub struct Finger {
     pub device: Option<String>,
 }
 
-/// Fingers and source-drain strips of one row, strips[i] and strips[i + 1] on either side of fingers[i]
+/// Fingers and source-drain strips of one row segment, strips[i] and strips[i + 1] on either side of fingers[i]
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct RowNets {
     pub strips: Vec<String>,
     pub fingers: Vec<Finger>,
 }
 
-/// Devices of one row: placed one after the other, or two of a matched pair interleaved ABBA
+/// Devices of one diffusion segment: placed one after the other, or two of a matched pair interleaved ABBA.
+/// A chain item is a device's name, or `NAME:K` for K of its fingers when the device spans several rows
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub enum RowPlan {
     Chain(Vec<String>),
     Pair(String, String),
+}
+
+impl RowPlan {
+    /// Devices of the segment with the fingers that it draws of each
+    pub fn parts(&self, devices: &[Mos]) -> Result<Vec<(String, u32)>, String> {
+        match self {
+            RowPlan::Chain(items) => items
+                .iter()
+                .map(|item| part(item, devices).map(|(mos, k)| (mos.name.clone(), k)))
+                .collect(),
+            RowPlan::Pair(a, b) => Ok(vec![
+                (a.clone(), find(devices, a)?.fingers),
+                (b.clone(), find(devices, b)?.fingers),
+            ]),
+        }
+    }
 }
 
 fn find<'a>(devices: &'a [Mos], name: &str) -> Result<&'a Mos, String> {
@@ -206,7 +223,27 @@ fn find<'a>(devices: &'a [Mos], name: &str) -> Result<&'a Mos, String> {
         .ok_or_else(|| format!("the row names {name}, which the netlist does not hold"))
 }
 
-/// Strip and finger nets of a row, with a dummy finger at each end tied to the strip beside it
+/// Device and finger count of a chain item
+fn part<'a>(item: &str, devices: &'a [Mos]) -> Result<(&'a Mos, u32), String> {
+    match item.split_once(':') {
+        None => {
+            let mos = find(devices, item)?;
+            Ok((mos, mos.fingers))
+        }
+        Some((name, count)) => {
+            let mos = find(devices, name)?;
+            let k: u32 = count
+                .parse()
+                .map_err(|_| format!("`{item}` gives no whole count of fingers"))?;
+            if k == 0 || k > mos.fingers {
+                return Err(format!("`{item}` asks for {k} of the {} fingers of {name}", mos.fingers));
+            }
+            Ok((mos, k))
+        }
+    }
+}
+
+/// Strip and finger nets of a segment, with a dummy finger at each end tied to the strip beside it
 pub fn row_nets(plan: &RowPlan, devices: &[Mos]) -> Result<RowNets, String> {
     let mut strips: Vec<String> = Vec::new();
     let mut fingers: Vec<Finger> = Vec::new();
@@ -215,28 +252,50 @@ pub fn row_nets(plan: &RowPlan, devices: &[Mos]) -> Result<RowNets, String> {
         device: Some(mos.name.clone()),
     };
     match plan {
-        RowPlan::Chain(names) => {
-            if names.is_empty() {
+        RowPlan::Chain(items) => {
+            if items.is_empty() {
                 return Err("a row holds no device".into());
             }
-            for name in names {
-                let mos = find(devices, name)?;
-
+            let parts = items
+                .iter()
+                .map(|item| part(item, devices))
+                .collect::<Result<Vec<_>, _>>()?;
+            for (i, &(mos, count)) in parts.iter().enumerate() {
                 // Share the diffusion with the strip before, from whichever side matches
                 let (first, second) = match strips.last() {
-                    None => (&mos.source, &mos.drain),
+                    None => {
+                        // Start the first device so that its last strip meets the next device
+                        fn ends_on<'b>(start: &'b String, other: &'b String, count: u32) -> &'b String {
+                            if count % 2 == 1 {
+                                other
+                            } else {
+                                start
+                            }
+                        }
+                        let meets = |net: &String| {
+                            parts
+                                .get(i + 1)
+                                .is_none_or(|(next, _)| *net == next.source || *net == next.drain)
+                        };
+                        if meets(ends_on(&mos.source, &mos.drain, count)) {
+                            (&mos.source, &mos.drain)
+                        } else {
+                            (&mos.drain, &mos.source)
+                        }
+                    }
                     Some(last) if *last == mos.source => (&mos.source, &mos.drain),
                     Some(last) if *last == mos.drain => (&mos.drain, &mos.source),
                     Some(last) => {
                         return Err(format!(
-                            "{name} shares no net with the strip before it ({last}), so it cannot continue the row"
+                            "{} shares no net with the strip before it ({last}), so it cannot continue the row",
+                            mos.name
                         ))
                     }
                 };
                 if strips.is_empty() {
                     strips.push(first.clone());
                 }
-                for k in 0..mos.fingers {
+                for k in 0..count {
                     fingers.push(finger(mos));
                     strips.push(if k % 2 == 0 { second.clone() } else { first.clone() });
                 }
@@ -278,7 +337,7 @@ pub fn row_nets(plan: &RowPlan, devices: &[Mos]) -> Result<RowNets, String> {
         }
     }
 
-    // End the row in a dummy finger on each side
+    // End the segment in a dummy finger on each side
     let (left, right) = (strips[0].clone(), strips[strips.len() - 1].clone());
     strips.insert(0, left.clone());
     fingers.insert(
@@ -296,18 +355,15 @@ pub fn row_nets(plan: &RowPlan, devices: &[Mos]) -> Result<RowNets, String> {
     Ok(RowNets { strips, fingers })
 }
 
-/// Devices of one row, their common size and polarity
+/// Common size and polarity of a segment's devices
 fn row_size(plan: &RowPlan, devices: &[Mos]) -> Result<(Polarity, i64, i64), String> {
-    let names: Vec<&String> = match plan {
-        RowPlan::Chain(names) => names.iter().collect(),
-        RowPlan::Pair(a, b) => vec![a, b],
-    };
-    let first = find(devices, names.first().ok_or("a row holds no device")?)?;
-    for name in &names {
+    let parts = plan.parts(devices)?;
+    let first = find(devices, &parts.first().ok_or("a row holds no device")?.0)?;
+    for (name, _) in &parts {
         let mos = find(devices, name)?;
         if (mos.polarity, mos.width, mos.length) != (first.polarity, first.width, first.length) {
             return Err(format!(
-                "{} and {} differ in type or size, so they cannot share a row",
+                "{} and {} differ in type or size, so they cannot share a diffusion segment",
                 first.name, mos.name
             ));
         }
@@ -315,32 +371,101 @@ fn row_size(plan: &RowPlan, devices: &[Mos]) -> Result<(Polarity, i64, i64), Str
     Ok((first.polarity, first.width, first.length))
 }
 
-/// Ringed group of rows of one polarity, whose tap ring and well carry `body`
+/// Side of the cell whose spine a net's tracks run to
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Side {
+    Left,
+    Right,
+}
+
+/// Vertical metal 3 line that joins a net's rows: over the core at an x of the group's own frame, or in the
+/// margin on one side, beyond every group
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Spine {
+    At(i64),
+    Margin(Side),
+}
+
+impl Spine {
+    pub fn side(self) -> Side {
+        match self {
+            Spine::At(x) if x < 0 => Side::Left,
+            Spine::At(_) => Side::Right,
+            Spine::Margin(side) => side,
+        }
+    }
+}
+
+/// Nets that leave their row for a spine, and the mirror partner of each paired net
+#[derive(Debug, Clone, Default)]
+pub struct Routing {
+    pub spines: BTreeMap<String, Spine>,
+    pub mirror: BTreeMap<String, String>,
+}
+
+impl Routing {
+    /// The same routing seen from a group whose frame lies `dx` right of the cell's
+    pub fn shifted(&self, dx: i64) -> Routing {
+        Routing {
+            spines: self
+                .spines
+                .iter()
+                .map(|(net, spine)| {
+                    let moved = match *spine {
+                        Spine::At(x) => Spine::At(x - dx),
+                        other => other,
+                    };
+                    (net.clone(), moved)
+                })
+                .collect(),
+            mirror: self.mirror.clone(),
+        }
+    }
+}
+
+/// Half the length of a via 2's metal 2 pad along its track
+pub const VIA2_PAD_HALF: i64 = (rule::VIA2_SIZE + 2 * 85) / 2;
+
+/// Ringed group of rows of one polarity, whose tap ring and well carry `body`; each row is a list of
+/// diffusion segments side by side, drawn bottom to top and centred on the cell's vertical axis
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct GroupPlan {
     pub body: String,
-    pub rows: Vec<RowPlan>,
+    pub rows: Vec<Vec<RowPlan>>,
 }
 
-/// Drawn group: shapes, the nets' pins, and its thick-oxide extent
+/// End of a metal 2 track that the cell's router may carry on to its net's spine
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Terminal {
+    pub net: String,
+    pub y: i64,
+    pub x0: i64,
+    pub x1: i64,
+}
+
+/// Drawn group: shapes, its track ends, and its thick-oxide extent
 #[derive(Debug, Clone)]
 pub struct Group {
     pub shapes: Vec<Shape>,
-    pub pins: Vec<Pin>,
+    pub terminals: Vec<Terminal>,
     pub extent: Rect,
     pub has_well: bool,
 }
 
 /// Width of a contacted metal 1 strip that takes a via 1
-const STUB_WIDTH: i64 = rule::VIA1_SIZE + 2 * rule::VIA1_ENCLOSURE;
+pub const STUB_WIDTH: i64 = rule::VIA1_SIZE + 2 * rule::VIA1_ENCLOSURE;
 /// Margin over a spacing rule where the generator sets the spacing itself
 const MARGIN: i64 = 20;
 /// Pitch of the horizontal metal 2 tracks above a row
 const TRACK_PITCH: i64 = STUB_WIDTH + rule::MET2_SPACE + MARGIN;
+/// Least gap between two track pieces on one track, clear of a via 2 pad at either end
+const TRACK_END_GAP: i64 = 400;
 /// Gate contact to the first track, which leaves room for the stubs' vias above the pads
 const PAD_TO_TRACK: i64 = 300;
-/// Top of a row's highest track to the next row's diffusion, clear of that row's gate endcaps
-const ROW_GAP: i64 = 600;
+/// Top of a row's highest track to the tap bar above it, clear of the row's metal
+const BAR_CLEARANCE: i64 = 300;
+/// Diffusion of one segment to the next segment's in a row
+const SEGMENT_GAP: i64 = 600;
 /// Wiring of the rows to the inner edge of the tap ring, above every li1 and metal 1 spacing
 const WIRING_TO_RING: i64 = 300;
 /// Least length of an li1 strip of the least width that meets the least li1 area (li.6)
@@ -349,8 +474,13 @@ const LI_LEAST_LENGTH: i64 = (rule::LI_MIN_AREA / rule::LI_WIDTH / rule::GRID + 
 const RING_WIDTH: i64 = rule::LICON_SIZE + 2 * rule::TAP_LICON_ENCLOSURE;
 /// Diffusion to the inner edge of the tap ring, which also keeps the rows' implant off the ring's
 const RING_CLEARANCE: i64 = 550;
+/// Pitch of the contacts along a tap ring or bar
+const RING_CONTACT_PITCH: i64 = 10_000;
+/// Top of a row's highest track to the next row's diffusion, with a tap bar between them, so no
+/// diffusion lies farther than the latch-up distance from a tap (LU.2, LU.3)
+const ROW_GAP: i64 = BAR_CLEARANCE + RING_WIDTH + RING_CLEARANCE;
 
-/// Vertical plan of a row above its diffusion at y = 0
+/// Vertical plan of a segment above its diffusion at y = 0
 struct RowFrame {
     length: i64,
     strip: i64,
@@ -386,10 +516,10 @@ impl RowFrame {
     fn strip_x(&self, i: usize) -> i64 {
         i as i64 * (self.length + self.strip)
     }
+}
 
-    fn track_y(&self, k: usize) -> i64 {
-        self.first_track + k as i64 * TRACK_PITCH
-    }
+fn track_y(first_track: i64, k: usize) -> i64 {
+    first_track + k as i64 * TRACK_PITCH
 }
 
 fn round_up(value: i64, step: i64) -> i64 {
@@ -400,7 +530,7 @@ fn round_down(value: i64, step: i64) -> i64 {
     value.div_euclid(step) * step
 }
 
-/// Positions of `count` squares of `size` at `pitch` from `start`, as many as fit below `end`
+/// Positions of squares of `size` at `pitch` from `start`, as many as fit below `end`
 fn column(start: i64, end: i64, size: i64, pitch: i64) -> Vec<i64> {
     let mut out = Vec::new();
     let mut at = start;
@@ -411,43 +541,49 @@ fn column(start: i64, end: i64, size: i64, pitch: i64) -> Vec<i64> {
     out
 }
 
-/// Shapes of a row with its diffusion from y = 0, and the x and track of every metal 1 stub's via
-struct DrawnRow {
-    shapes: Vec<Shape>,
-    tracks: Vec<String>,
-    /// net, x of the stub's centre
-    stubs: Vec<(String, i64)>,
-    frame: RowFrame,
+/// Contact to metal 1 of a strip or a gate pad: its net, the x of its centre and the bottom of its stub
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Stub {
+    pub net: String,
+    pub x: i64,
+    pub bottom: i64,
 }
 
-fn draw_row(nets: &RowNets, polarity: Polarity, width: i64, length: i64) -> Result<DrawnRow, String> {
+/// Row without its tracks: diffusion, gates and contacts, centred on x = 0
+struct RowLayout {
+    shapes: Vec<Shape>,
+    stubs: Vec<Stub>,
+    first_track: i64,
+}
+
+/// Draw one segment with its diffusion from x = `x0`, y = 0
+fn draw_segment(
+    nets: &RowNets,
+    polarity: Polarity,
+    width: i64,
+    length: i64,
+    x0: i64,
+    shapes: &mut Vec<Shape>,
+    stubs: &mut Vec<Stub>,
+) -> Result<(RowFrame, i64), String> {
     let frame = RowFrame::new(width, length);
-    let mut shapes = Vec::new();
-    let mut add = |layer: Layer, rect: Rect| shapes.push(Shape { layer, rect });
+    let mut add = |layer: Layer, rect: Rect| {
+        shapes.push(Shape {
+            layer,
+            rect: rect.translate(x0, 0),
+        })
+    };
     let count = nets.fingers.len();
-    let row_length = frame.strip_x(count) + frame.strip;
+    let segment_length = frame.strip_x(count) + frame.strip;
 
     // Draw the diffusion strip and its implant
-    let diffusion = Rect::new(0, 0, row_length, width);
+    let diffusion = Rect::new(0, 0, segment_length, width);
     add(Layer::Diff, diffusion);
     let implant = match polarity {
         Polarity::N => Layer::Nsdm,
         Polarity::P => Layer::Psdm,
     };
     add(implant, grow(&diffusion, rule::IMPLANT_ENCLOSURE));
-
-    // Give each net a track in the order it first appears
-    let mut tracks: Vec<String> = Vec::new();
-    let mut track_of = |net: &str| -> usize {
-        match tracks.iter().position(|t| t == net) {
-            Some(k) => k,
-            None => {
-                tracks.push(net.to_string());
-                tracks.len() - 1
-            }
-        }
-    };
-    let mut stubs: Vec<(String, i64, usize, i64)> = Vec::new();
 
     // Contact each source-drain strip down its whole width
     let usable = width - 2 * rule::DIFF_LICON_ENCLOSURE;
@@ -487,8 +623,11 @@ fn draw_row(nets: &RowNets, polarity: Polarity, width: i64, length: i64) -> Resu
                 Rect::new(licon_x, y, licon_x + rule::MCON_SIZE, y + rule::MCON_SIZE),
             );
         }
-        let bottom = mcons[0] - rule::MET1_MCON_ENCLOSURE_END;
-        stubs.push((net.clone(), cx, track_of(net), bottom));
+        stubs.push(Stub {
+            net: net.clone(),
+            x: x0 + cx,
+            bottom: mcons[0] - rule::MET1_MCON_ENCLOSURE_END,
+        });
     }
 
     // Draw each finger with its contacted pad above the diffusion
@@ -515,12 +654,11 @@ fn draw_row(nets: &RowNets, polarity: Polarity, width: i64, length: i64) -> Resu
             Layer::Li1,
             Rect::new(licon_x, li_bottom, licon_x + rule::LI_WIDTH, li_top),
         );
-        stubs.push((
-            finger.gate.clone(),
-            cx,
-            track_of(&finger.gate),
-            pad - rule::MET1_MCON_ENCLOSURE_END,
-        ));
+        stubs.push(Stub {
+            net: finger.gate.clone(),
+            x: x0 + cx,
+            bottom: pad - rule::MET1_MCON_ENCLOSURE_END,
+        });
 
         // Join a finger to the next by a poly bar when both belong to one device
         if let Some(next) = nets.fingers.get(i + 1) {
@@ -550,39 +688,200 @@ fn draw_row(nets: &RowNets, polarity: Polarity, width: i64, length: i64) -> Resu
             pad + rule::LICON_SIZE + rule::NPC_LICON_ENCLOSURE,
         ),
     );
+    Ok((frame, segment_length))
+}
+
+/// Draw a row's segments side by side, centred on x = 0, without tracks
+fn layout_row(row: &[RowPlan], devices: &[Mos]) -> Result<(RowLayout, Polarity), String> {
+    let mut shapes = Vec::new();
+    let mut stubs = Vec::new();
+    let mut first_track = 0;
+    let mut polarity = None;
+    let mut x = 0;
+    for segment in row {
+        let (kind, width, length) = row_size(segment, devices)?;
+        if polarity.is_some_and(|p| p != kind) {
+            return Err("a row mixes nfet and pfet segments".into());
+        }
+        polarity = Some(kind);
+        let nets = row_nets(segment, devices)?;
+        let (frame, long) = draw_segment(&nets, kind, width, length, x, &mut shapes, &mut stubs)?;
+        first_track = first_track.max(frame.first_track);
+        x += long + SEGMENT_GAP;
+    }
+    let polarity = polarity.ok_or("a row holds no segment")?;
+
+    // Cover the segments with one implant, so no implant gap opens between them
+    let diffusion = bounds(&shapes, |l| l == Layer::Diff).ok_or("a row without diffusion")?;
+    let implant = match polarity {
+        Polarity::N => Layer::Nsdm,
+        Polarity::P => Layer::Psdm,
+    };
+    shapes.push(Shape {
+        layer: implant,
+        rect: grow(&diffusion, rule::IMPLANT_ENCLOSURE),
+    });
+
+    // Centre the row on the axis
+    let shift = -round_down((x - SEGMENT_GAP) / 2, rule::GRID);
+    for shape in &mut shapes {
+        shape.rect = shape.rect.translate(shift, 0);
+    }
+    for stub in &mut stubs {
+        stub.x += shift;
+    }
+    Ok((
+        RowLayout {
+            shapes,
+            stubs,
+            first_track,
+        },
+        polarity,
+    ))
+}
+
+/// Span of a net's track piece, reaching past its stubs' vias and on to its spine, and for the body net
+/// on to the tap ring on its spine's side
+fn track_span(net: &str, stubs: &[Stub], routing: &Routing, body: &str) -> (i64, i64) {
+    let reach = rule::VIA1_SIZE / 2 + rule::VIA1_ENCLOSURE_END;
+    let xs = stubs.iter().filter(|s| s.net == net).map(|s| s.x);
+    let (lo, hi) = (xs.clone().min().unwrap_or(0) - reach, xs.max().unwrap_or(0) + reach);
+    let spine = routing.spines.get(net).copied();
+    let far = |side: Side| match side {
+        Side::Left => (i64::MIN / 4, hi),
+        Side::Right => (lo, i64::MAX / 4),
+    };
+    if net == body {
+        return far(spine.map(|s| s.side()).unwrap_or(Side::Left));
+    }
+    match spine {
+        Some(Spine::Margin(Side::Left)) => (i64::MIN / 4, hi),
+        Some(Spine::Margin(Side::Right)) => (lo, i64::MAX / 4),
+        Some(Spine::At(x)) => (lo.min(x - VIA2_PAD_HALF), hi.max(x + VIA2_PAD_HALF)),
+        None => (lo, hi),
+    }
+}
+
+/// Give each net of a row a track by the left-edge method, a mirror pair on one track where both fit
+pub fn assign_tracks(stubs: &[Stub], routing: &Routing, body: &str) -> BTreeMap<String, usize> {
+    let mut nets: Vec<String> = Vec::new();
+    for stub in stubs {
+        if !nets.contains(&stub.net) {
+            nets.push(stub.net.clone());
+        }
+    }
+    let span = |net: &str| track_span(net, stubs, routing, body);
+    nets.sort_by_key(|n| (span(n).0, n.clone()));
+    let mut tracks: Vec<Vec<(i64, i64)>> = Vec::new();
+    let mut given: BTreeMap<String, usize> = BTreeMap::new();
+    let fits = |pieces: &Vec<(i64, i64)>, (a, b): (i64, i64)| {
+        pieces
+            .iter()
+            .all(|&(c, d)| b + TRACK_END_GAP <= c || d + TRACK_END_GAP <= a)
+    };
+    for net in &nets {
+        if given.contains_key(net) {
+            continue;
+        }
+        let own = span(net);
+        let partner = routing
+            .mirror
+            .get(net)
+            .filter(|p| nets.contains(p) && !given.contains_key(*p));
+        let mut k = 0;
+        loop {
+            if k == tracks.len() {
+                tracks.push(Vec::new());
+            }
+            if fits(&tracks[k], own) {
+                tracks[k].push(own);
+                given.insert(net.clone(), k);
+                if let Some(p) = partner {
+                    if fits(&tracks[k], span(p)) {
+                        tracks[k].push(span(p));
+                        given.insert(p.clone(), k);
+                    }
+                }
+                break;
+            }
+            k += 1;
+        }
+    }
+    given
+}
+
+/// Row with its stubs, vias and tracks, and the track pieces that the router may carry on
+struct DrawnRow {
+    shapes: Vec<Shape>,
+    terminals: Vec<Terminal>,
+    top: i64,
+    /// x of every stub of the body net, for the ring tie
+    stubs: Vec<Stub>,
+}
+
+fn draw_row(
+    row: &[RowPlan],
+    devices: &[Mos],
+    routing: &Routing,
+    body: &str,
+) -> Result<(DrawnRow, Polarity), String> {
+    let (layout, polarity) = layout_row(row, devices)?;
+    let RowLayout {
+        mut shapes,
+        stubs,
+        first_track,
+    } = layout;
+    let tracks = assign_tracks(&stubs, routing, body);
+    let mut add = |layer: Layer, rect: Rect| shapes.push(Shape { layer, rect });
 
     // Run every stub up to its net's track and drop a via there
     let half = STUB_WIDTH / 2;
     let via_half = rule::VIA1_SIZE / 2;
-    for (_, cx, track, bottom) in &stubs {
-        let y = frame.track_y(*track);
+    for stub in &stubs {
+        let y = track_y(first_track, tracks[&stub.net]);
         add(
             Layer::Met1,
-            Rect::new(cx - half, *bottom, cx + half, y + via_half + rule::VIA1_ENCLOSURE_END),
+            Rect::new(
+                stub.x - half,
+                stub.bottom,
+                stub.x + half,
+                y + via_half + rule::VIA1_ENCLOSURE_END,
+            ),
         );
         add(
             Layer::Via1,
-            Rect::new(cx - via_half, y - via_half, cx + via_half, y + via_half),
+            Rect::new(stub.x - via_half, y - via_half, stub.x + via_half, y + via_half),
         );
     }
 
     // Draw each track from its first via to its last
-    for (k, net) in tracks.iter().enumerate() {
-        let xs: Vec<i64> = stubs.iter().filter(|s| &s.0 == net).map(|s| s.1).collect();
-        let (x0, x1) = (xs.iter().min().copied(), xs.iter().max().copied());
-        let (Some(x0), Some(x1)) = (x0, x1) else {
+    let mut terminals = Vec::new();
+    let mut top = 0;
+    for (net, &k) in &tracks {
+        let xs: Vec<i64> = stubs.iter().filter(|s| &s.net == net).map(|s| s.x).collect();
+        let (Some(&x0), Some(&x1)) = (xs.iter().min(), xs.iter().max()) else {
             return Err(format!("net {net} has a track but no stub"));
         };
-        let y = frame.track_y(k);
+        let y = track_y(first_track, k);
         let reach = via_half + rule::VIA1_ENCLOSURE_END;
         add(Layer::Met2, Rect::new(x0 - reach, y - half, x1 + reach, y + half));
+        terminals.push(Terminal {
+            net: net.clone(),
+            y,
+            x0: x0 - reach,
+            x1: x1 + reach,
+        });
+        top = top.max(y + half);
     }
-    Ok(DrawnRow {
-        shapes,
-        tracks,
-        stubs: stubs.into_iter().map(|(net, x, _, _)| (net, x)).collect(),
-        frame,
-    })
+    Ok((
+        DrawnRow {
+            shapes,
+            terminals,
+            top,
+            stubs,
+        },
+        polarity,
+    ))
 }
 
 fn grow(rect: &Rect, by: i64) -> Rect {
@@ -608,39 +907,55 @@ fn bounds(shapes: &[Shape], pick: impl Fn(Layer) -> bool) -> Option<Rect> {
 }
 
 /// Draw a group's rows bottom to top in a closed tap ring, with its well and one thick-oxide shape
-pub fn draw_group(plan: &GroupPlan, devices: &[Mos]) -> Result<Group, String> {
+pub fn draw_group(plan: &GroupPlan, devices: &[Mos], routing: &Routing) -> Result<Group, String> {
     if plan.rows.is_empty() {
         return Err(format!("the group of {} holds no row", plan.body));
     }
     let mut shapes: Vec<Shape> = Vec::new();
-    let mut rows: Vec<(DrawnRow, i64)> = Vec::new();
+    let mut rows: Vec<DrawnRow> = Vec::new();
     let mut polarity = None;
+    let mut bars: Vec<i64> = Vec::new();
     let mut y = 0;
     for row in &plan.rows {
-        let (kind, width, length) = row_size(row, devices)?;
+        if !rows.is_empty() {
+            bars.push(y - ROW_GAP + BAR_CLEARANCE);
+        }
+        for segment in row {
+            for (name, _) in segment.parts(devices)? {
+                let mos = find(devices, &name)?;
+                if mos.body != plan.body {
+                    return Err(format!(
+                        "{name} has its body on {}, but its group's ring is tied to {}",
+                        mos.body, plan.body
+                    ));
+                }
+            }
+        }
+        let (drawn, kind) = draw_row(row, devices, routing, &plan.body)?;
         if polarity.is_some_and(|p| p != kind) {
             return Err(format!("the group of {} mixes nfet and pfet rows", plan.body));
         }
         polarity = Some(kind);
-        let nets = row_nets(row, devices)?;
-        for name in nets.fingers.iter().filter_map(|f| f.device.as_ref()) {
-            let mos = find(devices, name)?;
-            if mos.body != plan.body {
-                return Err(format!(
-                    "{name} has its body on {}, but its group's ring is tied to {}",
-                    mos.body, plan.body
-                ));
-            }
-        }
-        let drawn = draw_row(&nets, kind, width, length)?;
-        let top = drawn.frame.track_y(drawn.tracks.len().saturating_sub(1)) + STUB_WIDTH / 2;
-        shapes.extend(drawn.shapes.iter().map(|s| Shape {
-            layer: s.layer,
-            rect: s.rect.translate(0, y),
-        }));
-        let next = y + top + ROW_GAP;
-        rows.push((drawn, y));
-        y = next;
+        let moved = DrawnRow {
+            shapes: drawn
+                .shapes
+                .iter()
+                .map(|s| Shape {
+                    layer: s.layer,
+                    rect: s.rect.translate(0, y),
+                })
+                .collect(),
+            terminals: drawn
+                .terminals
+                .iter()
+                .map(|t| Terminal { y: t.y + y, ..t.clone() })
+                .collect(),
+            top: drawn.top + y,
+            stubs: drawn.stubs.clone(),
+        };
+        y = moved.top + ROW_GAP;
+        shapes.extend(moved.shapes.iter().copied());
+        rows.push(moved);
     }
     let polarity = polarity.ok_or("a group without rows")?;
     if polarity == Polarity::N && plan.body != "VSS" {
@@ -660,25 +975,42 @@ pub fn draw_group(plan: &GroupPlan, devices: &[Mos]) -> Result<Group, String> {
         .max(rule::NDIFF_PTAP_SPACE)
         .max(rule::GATE_TAP_SPACE + 2 * rule::IMPLANT_ENCLOSURE);
     let inner = grow(&diffusion, clearance).union(&grow(&wiring, WIRING_TO_RING));
+
+    // Round the ring outward to the grid, evenly about the axis
+    let half_width = round_up(inner.x1.max(-inner.x0), rule::GRID);
     let inner = Rect::new(
-        round_down(inner.x0, rule::GRID),
+        -half_width,
         round_down(inner.y0, rule::GRID),
-        round_up(inner.x1, rule::GRID),
+        half_width,
         round_up(inner.y1, rule::GRID),
     );
     let outer = grow(&inner, RING_WIDTH);
 
-    // Draw the tap ring with li1 and metal 1 over it, and its implant
+    // Draw the tap ring with li1 and metal 1 over it, and its implant, with a bar across between rows
     let sides = frame_sides(&inner, &outer);
-    let (ring_implant, row_implant) = match polarity {
-        Polarity::N => (Layer::Psdm, Layer::Nsdm),
-        Polarity::P => (Layer::Nsdm, Layer::Psdm),
+    let bar_rects: Vec<Rect> = bars
+        .iter()
+        .map(|&y0| Rect::new(inner.x0, y0, inner.x1, y0 + RING_WIDTH))
+        .collect();
+    let ring_implant = match polarity {
+        Polarity::N => Layer::Psdm,
+        Polarity::P => Layer::Nsdm,
     };
-    debug_assert_ne!(ring_implant, row_implant);
-    for side in sides {
+    for side in sides.iter().chain(bar_rects.iter()) {
         for layer in [Layer::Tap, Layer::Li1, Layer::Met1] {
-            shapes.push(Shape { layer, rect: side });
+            shapes.push(Shape { layer, rect: *side });
         }
+    }
+    for bar in &bar_rects {
+        shapes.push(Shape {
+            layer: ring_implant,
+            rect: Rect::new(
+                inner.x0,
+                bar.y0 - rule::IMPLANT_ENCLOSURE,
+                inner.x1,
+                bar.y1 + rule::IMPLANT_ENCLOSURE,
+            ),
+        });
     }
     for side in frame_sides(
         &grow(&inner, -rule::IMPLANT_ENCLOSURE),
@@ -690,69 +1022,77 @@ pub fn draw_group(plan: &GroupPlan, devices: &[Mos]) -> Result<Group, String> {
         });
     }
 
-    // Contact the ring on every side, clear of the corners' contacts, and strap it with mcons
+    // Contact the ring and its bars sparsely, clear of the corners' contacts, and strap them with mcons.
+    // A contact at every least pitch gave Magic's resistance extraction about 40,000 more pieces on the
+    // supply nets, while the tap itself carries no current but leakage.
     let edge = rule::TAP_LICON_ENCLOSURE;
-    for (layer, size, space) in [
-        (Layer::Licon, rule::LICON_SIZE, rule::LICON_SPACE),
-        (Layer::Mcon, rule::MCON_SIZE, rule::MCON_SPACE),
-    ] {
+    for (layer, size) in [(Layer::Licon, rule::LICON_SIZE), (Layer::Mcon, rule::MCON_SIZE)] {
         let square = |x: i64, y: i64| Shape {
             layer,
             rect: Rect::new(x, y, x + size, y + size),
         };
-        for x in column(outer.x0 + edge, outer.x1 - edge, size, size + space) {
+        for x in column(outer.x0 + edge, outer.x1 - edge, size, RING_CONTACT_PITCH) {
             shapes.push(square(x, outer.y0 + edge));
             shapes.push(square(x, inner.y1 + edge));
         }
-        for y in column(inner.y0 + edge, inner.y1 - edge, size, size + space) {
+        for y in column(inner.y0 + edge, inner.y1 - edge, size, RING_CONTACT_PITCH) {
             shapes.push(square(outer.x0 + edge, y));
             shapes.push(square(inner.x1 + edge, y));
         }
-    }
-
-    // Tie the ring to the body net's tracks, where a row has one
-    let mut pins: Vec<Pin> = Vec::new();
-    let ring_x = outer.x0 + RING_WIDTH / 2;
-    let half = STUB_WIDTH / 2;
-    let via_half = rule::VIA1_SIZE / 2;
-    for (row, y0) in &rows {
-        for (k, net) in row.tracks.iter().enumerate() {
-            let y = y0 + row.frame.track_y(k);
-            let first = row
-                .stubs
-                .iter()
-                .filter(|s| &s.0 == net)
-                .map(|s| s.1)
-                .min()
-                .ok_or_else(|| format!("net {net} has a track but no stub"))?;
-            let reach = via_half + rule::VIA1_ENCLOSURE_END;
-            if *net == plan.body {
-                shapes.push(Shape {
-                    layer: Layer::Met2,
-                    rect: Rect::new(ring_x - reach, y - half, first, y + half),
-                });
-                shapes.push(Shape {
-                    layer: Layer::Via1,
-                    rect: Rect::new(ring_x - via_half, y - via_half, ring_x + via_half, y + via_half),
-                });
-            }
-            if !pins.iter().any(|p| &p.name == net) {
-                let x0 = first - reach;
-                pins.push(Pin {
-                    name: net.clone(),
-                    layer: Layer::Met2,
-                    rect: Rect::new(x0, y - half, x0 + 2 * reach, y + half),
-                });
+        for bar in &bar_rects {
+            for x in column(inner.x0 + edge, inner.x1 - edge, size, RING_CONTACT_PITCH) {
+                shapes.push(square(x, bar.y0 + edge));
             }
         }
     }
-    if !pins.iter().any(|p| p.name == plan.body) {
-        pins.push(Pin {
-            name: plan.body.clone(),
-            layer: Layer::Met1,
-            rect: Rect::new(outer.x0, outer.y0, outer.x0 + 2 * RING_WIDTH, outer.y0 + RING_WIDTH),
-        });
+
+    // Tie the ring to the body net's tracks on the side of its spine
+    let side = routing.spines.get(&plan.body).map(|s| s.side()).unwrap_or(Side::Left);
+    let ring_x = match side {
+        Side::Left => outer.x0 + RING_WIDTH / 2,
+        Side::Right => outer.x1 - RING_WIDTH / 2,
+    };
+    let half = STUB_WIDTH / 2;
+    let via_half = rule::VIA1_SIZE / 2;
+    let reach = via_half + rule::VIA1_ENCLOSURE_END;
+    let via = |x: i64, y: i64| Shape {
+        layer: Layer::Via1,
+        rect: Rect::new(x - via_half, y - via_half, x + via_half, y + via_half),
+    };
+    let mut terminals = Vec::new();
+    for row in &rows {
+        for terminal in &row.terminals {
+            if terminal.net == plan.body {
+                let (x0, x1) = (terminal.x0.min(ring_x - reach), terminal.x1.max(ring_x + reach));
+                shapes.push(Shape {
+                    layer: Layer::Met2,
+                    rect: Rect::new(x0, terminal.y - half, x1, terminal.y + half),
+                });
+                shapes.push(via(ring_x, terminal.y));
+                terminals.push(Terminal {
+                    x0,
+                    x1,
+                    ..terminal.clone()
+                });
+            } else {
+                terminals.push(terminal.clone());
+            }
+        }
     }
+
+    // Give the ring its own track end at its top side, so a ring with no body track is tied too
+    let top_y = outer.y1 - RING_WIDTH / 2;
+    shapes.push(via(ring_x, top_y));
+    shapes.push(Shape {
+        layer: Layer::Met2,
+        rect: Rect::new(ring_x - reach, top_y - half, ring_x + reach, top_y + half),
+    });
+    terminals.push(Terminal {
+        net: plan.body.clone(),
+        y: top_y,
+        x0: ring_x - reach,
+        x1: ring_x + reach,
+    });
 
     // Cover the group with its well and one thick-oxide shape
     let has_well = polarity == Polarity::P;
@@ -772,106 +1112,49 @@ pub fn draw_group(plan: &GroupPlan, devices: &[Mos]) -> Result<Group, String> {
     });
     Ok(Group {
         shapes,
-        pins,
+        terminals,
         extent: marker,
         has_well,
     })
 }
 
-/// Place groups left to right with the hvnwell.8 spacing between their thick-oxide shapes, and check the ports
-pub fn place(name: &str, ports: &[String], groups: Vec<Group>) -> Result<Drawing, String> {
-    let mut shapes: Vec<Shape> = Vec::new();
-    let mut pins: Vec<Pin> = Vec::new();
-    let mut x = 0;
-    for group in groups {
-        let (dx, dy) = (x - group.extent.x0, -group.extent.y0);
-        shapes.extend(group.shapes.iter().map(|s| Shape {
-            layer: s.layer,
-            rect: s.rect.translate(dx, dy),
-        }));
-        for pin in group.pins {
-            if pins.iter().any(|p| p.name == pin.name) {
-                return Err(format!(
-                    "{name}: net {} reaches two groups, and the generator draws no wire between groups",
-                    pin.name
-                ));
-            }
-            pins.push(Pin {
-                rect: pin.rect.translate(dx, dy),
-                ..pin
-            });
-        }
-        x += group.extent.width() + rule::HV_NWELL_SPACE;
-    }
-
-    // Hold every port to one pin and every pin to a port
-    for port in ports {
-        if !pins.iter().any(|p| &p.name == port) {
-            return Err(format!("{name}: port {port} reaches no drawn device"));
-        }
-    }
-    if let Some(pin) = pins.iter().find(|p| !ports.contains(&p.name)) {
-        return Err(format!("{name}: net {} is drawn but is no port", pin.name));
-    }
-
-    // Check the grid and move the origin to the lower-left corner
-    let extent = bounds(&shapes, |_| true).ok_or_else(|| format!("{name}: nothing drawn"))?;
-    for shape in &shapes {
-        let r = shape.rect;
-        if [r.x0, r.y0, r.x1, r.y1].iter().any(|v| v % rule::GRID != 0) {
-            return Err(format!(
-                "{name}: {:?} at {:?} is off the {} nm grid",
-                shape.layer,
-                r,
-                rule::GRID
-            ));
-        }
-    }
-    let (dx, dy) = (-extent.x0, -extent.y0);
-    Ok(Drawing {
-        name: name.to_string(),
-        shapes: shapes
-            .into_iter()
-            .map(|s| Shape {
-                layer: s.layer,
-                rect: s.rect.translate(dx, dy),
-            })
-            .collect(),
-        pins: pins
-            .into_iter()
-            .map(|p| Pin {
-                rect: p.rect.translate(dx, dy),
-                ..p
-            })
-            .collect(),
-        extent: extent.translate(dx, dy),
-    })
-}
-
-/// Draw a cell's groups from its netlist, every transistor exactly once
-pub fn draw_cell(netlist: &str, name: &str, plan: &[GroupPlan]) -> Result<Drawing, String> {
-    let (ports, devices) = parse_subckt(netlist, name)?;
-    let mut placed: Vec<&str> = Vec::new();
+/// Stub positions of every net in every row, before tracks are given
+pub fn stub_positions(plan: &[GroupPlan], devices: &[Mos]) -> Result<Vec<Vec<(String, i64)>>, String> {
+    let mut rows = Vec::new();
     for group in plan {
         for row in &group.rows {
-            match row {
-                RowPlan::Chain(names) => placed.extend(names.iter().map(|n| n.as_str())),
-                RowPlan::Pair(a, b) => placed.extend([a.as_str(), b.as_str()]),
+            let (layout, _) = layout_row(row, devices)?;
+            rows.push(layout.stubs.into_iter().map(|s| (s.net, s.x)).collect());
+        }
+    }
+    Ok(rows)
+}
+
+/// Check that every transistor of the netlist is drawn with all its fingers, exactly once
+pub fn check_placed(name: &str, plan: &[GroupPlan], devices: &[Mos]) -> Result<(), String> {
+    let mut drawn: BTreeMap<String, u32> = BTreeMap::new();
+    for group in plan {
+        for row in &group.rows {
+            for segment in row {
+                for (device, count) in segment.parts(devices).map_err(|e| format!("{name}: {e}"))? {
+                    *drawn.entry(device).or_default() += count;
+                }
             }
         }
     }
-    for mos in &devices {
-        match placed.iter().filter(|&&n| n == mos.name).count() {
-            1 => {}
-            0 => return Err(format!("{name}: {} is in no row", mos.name)),
-            n => return Err(format!("{name}: {} is placed {n} times", mos.name)),
+    for mos in devices {
+        match drawn.get(&mos.name) {
+            None => return Err(format!("{name}: {} is in no row", mos.name)),
+            Some(&n) if n != mos.fingers => {
+                return Err(format!(
+                    "{name}: {} has {} fingers, but the rows draw {n}",
+                    mos.name, mos.fingers
+                ))
+            }
+            _ => {}
         }
     }
-    let groups = plan
-        .iter()
-        .map(|g| draw_group(g, &devices).map_err(|e| format!("{name}: {e}")))
-        .collect::<Result<Vec<_>, _>>()?;
-    place(name, &ports, groups)
+    Ok(())
 }
 
 /// Transistors and MIM units that a cell's netlist holds in its own subcircuits, other cells' instances left out
@@ -946,7 +1229,7 @@ pub fn estimate(devices: &[Mos], mim_units: u32, mim_pitch_nm: (i64, i64)) -> Es
     for ((pfet, body, width, length), (fingers, nets)) in &rows {
         let frame = RowFrame::new(*width, *length);
         let long = (*fingers as i64 + 2) * (length + frame.strip) + frame.strip;
-        let high = frame.track_y(nets.len() - 1) + STUB_WIDTH / 2 + ROW_GAP;
+        let high = track_y(frame.first_track, nets.len() - 1) + STUB_WIDTH / 2 + ROW_GAP;
         let area = long as f64 * high as f64 / 1e6;
         row_um2 += area;
         *groups.entry((*pfet, body.clone())).or_default() += area;

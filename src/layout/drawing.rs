@@ -24,5 +24,7 @@ pub struct Drawing {
     pub name: String,
     pub shapes: Vec<Shape>,
     pub pins: Vec<Pin>,
+    /// Names of inner nets, written as plain text labels without a pin shape
+    pub labels: Vec<Pin>,
     pub extent: Rect,
 }

@@ -48,6 +48,22 @@ pub fn library(drawing: &Drawing) -> GdsLibrary {
         }));
     }
 
+    // Name the inner nets with plain labels
+    for label in &drawing.labels {
+        let (layer, _) = label.layer.gds();
+        let texttype = label.layer.label_datatype().expect("labels are on metal");
+        cell.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: label.name.clone(),
+            layer,
+            texttype,
+            xy: GdsPoint::new(
+                ((label.rect.x0 + label.rect.x1) / 2) as i32,
+                ((label.rect.y0 + label.rect.y1) / 2) as i32,
+            ),
+            ..Default::default()
+        }));
+    }
+
     let mut lib = GdsLibrary::new(drawing.name.clone());
     lib.units = GdsUnits::new(1e-3, 1e-9);
     lib.structs.push(cell);

@@ -9,6 +9,8 @@ pub mod gds;
 pub mod geom;
 pub mod kit;
 pub mod lef;
+pub mod opamp;
+pub mod route;
 pub mod test_cell;
 
 use crate::design::Design;
@@ -51,8 +53,17 @@ pub fn write(design: &Design, source: &str, views: &Path, gds_dir: &Path, lef_di
     let path = views.join(format!("{}.spice", test_cell::CELL_NAME));
     let netlist = std::fs::read_to_string(&path)
         .map_err(|e| format!("cannot read {} ({e}); run `suitra netlist` first", path.display()))?;
-    let drawing = device::draw_cell(&netlist, test_cell::CELL_NAME, &test_cell::plan())?;
+    let drawing = route::draw_cell(&netlist, test_cell::CELL_NAME, &test_cell::plan())?;
     let (ports, _) = device::parse_subckt(&netlist, test_cell::CELL_NAME)?;
+    let ports: Vec<&str> = ports.iter().map(|p| p.as_str()).collect();
+    write_cell(&drawing, &ports, gds_dir, lef_dir, source)?;
+
+    // Draw the op-amp from its netlist
+    let path = views.join(format!("{}.spice", opamp::CELL_NAME));
+    let netlist = std::fs::read_to_string(&path)
+        .map_err(|e| format!("cannot read {} ({e}); run `suitra netlist` first", path.display()))?;
+    let drawing = route::draw_cell(&netlist, opamp::CELL_NAME, &opamp::plan())?;
+    let ports = device::flatten(&netlist, opamp::CELL_NAME)?.ports;
     let ports: Vec<&str> = ports.iter().map(|p| p.as_str()).collect();
     write_cell(&drawing, &ports, gds_dir, lef_dir, source)?;
 
