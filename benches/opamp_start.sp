@@ -25,7 +25,7 @@ xnetworkb innb inpb outpb outnb vcm vdd 0 mx2_sample_network
 * Without uic the start is a DC solution, and every piece of an extracted output net follows the held node.
 .ic v(outpa)={vdd} v(outna)={vdd} v(outpb)=0 v(outnb)=0
 
-* Recovery is judged against the last clock period (4.8 us to 5 us) at the same phase of the
+* Recovery is judged against the last clock period (2.2 us to 2.4 us) at the same phase of the
 * clock, because the switched CMFB leaves a ripple of tens of millivolts on the common mode in
 * every period. At each point the error is the larger of the common mode's deviation over its
 * 10 mV band and the differential output's deviation over its 5 mV band.
@@ -40,7 +40,9 @@ xnetworkb innb inpb outpb outnb vcm vdd 0 mx2_sample_network
 * Every test of a band is written as "inside", so a NaN counts as outside.
 .control
 set num_threads=1
-tran 0.5n 5u 0 1n
+
+* Run 12 periods, so a copy that recovers a little past 1000 ns is not yet in the last 1 us
+tran 0.5n 2.4u 0 1n
 
 * Form the common mode against VCM and the differential output of each copy
 let cma = (v(outpa)+v(outna))/2 - v(vcm)
@@ -50,13 +52,13 @@ let dfb = v(outpb)-v(outnb)
 
 * Refuse a run that stopped early, because its last period would not be the end of the run
 let tstop = time[length(time)-1]
-if tstop lt 4.9999u
-  echo "Error: opamp_start: the transient stopped at $&tstop s instead of 5 us, so no figure is printed"
+if tstop lt 2.3999u
+  echo "Error: opamp_start: the transient stopped at $&tstop s instead of 2.4 us, so no figure is printed"
 else
 
   * Resample onto a 0.5 ns grid of 400 points a period
   linearize cma cmb dfa dfb
-  let periods = 25
+  let periods = 12
   let p = 400
   let rlo = (periods-1)*p
   let rhi = periods*p-1

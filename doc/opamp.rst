@@ -232,7 +232,7 @@ Note that every operating point of the op-amp, in the benches and in ``suitra ve
 Stuck-state study
 =================
 
-``make stuck-study`` runs the op-amp core without its clamp (mx2_opamp_core) and the whole op-amp in the sample phase's unity-gain connection at the three corners, once from both outputs at VDD and once from both at VSS, set with .ic and without uic. It uses the deck study/stuck_state.sp for the core and the opamp_start bench for the whole op-amp, both with the stage's 3-finger unity-gain switch, and both read the recovery time as the opamp_start bench does (section Benches). ``suitra study-stuck --limits study/ff_cold_high.toml --out build/study_crossing`` runs the same study at the crossing ff_cold_high alone (ff, 3.6 V, -40 C, res and cap high), because suitra takes only the corners that the given file itself holds. The runs that this section names were made with the earlier input pair of 13 fingers of 10.075/1, which has the same total width as the present pair, and were not repeated. ``make stuck-study`` and this crossing study of 2026-12-21 gave:
+``make stuck-study`` runs the op-amp core without its clamp (mx2_opamp_core) and the whole op-amp in the sample phase's unity-gain connection at the three corners, once from both outputs at VDD and once from both at VSS, set with .ic and without uic. It uses the deck study/stuck_state.sp for the core and the opamp_start bench for the whole op-amp, both with the stage's 3-finger unity-gain switch, and both read the recovery time as the opamp_start bench does (section Benches). ``suitra study-stuck --limits study/ff_cold_high.toml --out build/study_crossing`` runs the same study at the crossing ff_cold_high alone (ff, 3.6 V, -40 C, res and cap high), because suitra takes only the corners that the given file itself holds. The runs that this section names were made with the earlier input pair of 13 fingers of 10.075/1, which has the same total width as the present pair, and were not repeated. They also used the opamp_start bench's earlier run of 5 us, and study/stuck_state.sp still runs for 5 us. ``make stuck-study`` and this crossing study of 2026-12-21 gave:
 
 .. list-table::
    :header-rows: 1
@@ -399,7 +399,7 @@ A curve gives no figures, and the run fails, when it is inverted at 1 Hz, is not
 
 The test loop_gains_match_the_hand_calculation (tests/opamp_ac.rs) runs the deck on a behavioural op-amp with known gain, poles and output resistance, and compares every figure with a hand calculation from the feedback factor (C2 + C3)/(C1 + C2 + C3) and the loads of the network. Its bounds are 0.05 dB, 2% in frequency and 1.5 degrees. In ``cargo test --release --locked --test opamp_ac`` of 2026-12-20 the largest misses were 0.64% (ugf_hz) and 0.59 degrees (pm_deg). They come from the capacitance of the kit switches, which the hand calculation leaves out. The voltage injection alone in place of T would miss the crossover by 5.7% and the margin by 6.0 degrees.
 
-The opamp_start bench holds two copies of mx2_opamp in the PHI1 connection, each with its own unity-gain and input switches and 57 units on each summing node, and starts one copy with both outputs at VDD and the other with both at VSS. The CMFB clocks run as in the stage for 5 us. Each copy is compared with its own waveform over the last clock period (4.8 us to 5 us) at the same phase of the clock, because the switched CMFB leaves a ripple on the common mode in every period. At each point the bench divides the common mode's deviation by its band of 10 mV and the differential output's deviation by its band of 5 mV, and takes the larger of the two as the error.
+The opamp_start bench holds two copies of mx2_opamp in the PHI1 connection, each with its own unity-gain and input switches and 57 units on each summing node, and starts one copy with both outputs at VDD and the other with both at VSS. The CMFB clocks run as in the stage for 2.4 us, which is 12 periods of 200 ns. A copy counts as stuck when it recovers within the last 1 us of the run. The run is a little longer than the project row's 1000 ns plus that 1 us, so a copy that just misses the row still reads its own time and not the run length. The op-amp's recovery times that this guide quotes were read with the bench's earlier run of 5 us and were not repeated with the run of 2.4 us. Each copy is compared with its own waveform over the last clock period (2.2 us to 2.4 us) at the same phase of the clock, because the switched CMFB leaves a ripple on the common mode in every period. At each point the bench divides the common mode's deviation by its band of 10 mV and the differential output's deviation by its band of 5 mV, and takes the larger of the two as the error.
 
 The recovery time is read from the peak error of each period, so that it does not jump by a period when one peak passes a band. Each peak is placed at the latest point of its period that comes within 0.001 of it. The bench takes the last period whose peak exceeds 1 and the period after it, draws the logarithm of the peak as a straight line between the two, and reads the time at which that line reaches zero. A peak below 0.001 in the period after counts as 0.001. An exponential approach is read exactly, and a held error is read at the time it ends. The bench prints the recovery time of each copy (recover_vdd_ns, recover_vss_ns) and the longer of the two (recover_ns), which the project row opamp_start judges.
 
@@ -410,7 +410,7 @@ The recovery time is read from the peak error of each period, so that it does no
    * - Figure
      - Meaning
    * - recover_vdd_ns, recover_vss_ns
-     - recovery time of the copy started from VDD and of the one started from VSS, or the run length (5000 ns) when the copy has not recovered
+     - recovery time of the copy started from VDD and of the one started from VSS, or the run length (2400 ns) when the copy has not recovered
    * - recover_ns
      - the longer of the two
    * - stuck_vdd, stuck_vss

@@ -9,7 +9,7 @@ use suitra::corners::{self, Corner};
 
 const DECK: &str = "benches/opamp_start.sp";
 const VCM: f64 = 1.5;
-const RUN_NS: f64 = 5000.0;
+const RUN_NS: f64 = 2400.0;
 const PERIOD_NS: f64 = 200.0;
 const CM_BAND: f64 = 0.010;
 const DIFF_BAND: f64 = 0.005;
@@ -19,7 +19,7 @@ const DIFF_BOUND: f64 = 0.050;
 
 /// Points of the deck's grid in one period, and periods in the run
 const POINTS: usize = 400;
-const PERIODS: usize = 25;
+const PERIODS: usize = 12;
 
 /// Figures that every good run must print
 const FIGURES: [&str; 10] = [
@@ -94,7 +94,7 @@ impl Model {
             ripple: 0.0,
             cm_step: 0.0,
             diff_step: 0.0,
-            step_ns: 2000.0,
+            step_ns: 1200.0,
             blows_up: false,
         }
     }
@@ -473,7 +473,7 @@ fn a_final_differential_output_just_past_50_mv_is_stuck() {
 fn a_common_mode_step_just_past_its_band_delays_the_recovery() {
     let vdd = tt().vdd;
 
-    // Step the settled common mode by 11 mV at 2 us, up and down
+    // Step the settled common mode by 11 mV at 1.2 us, up and down
     for (name, step) in [("cm_up_11mv", 0.011), ("cm_down_11mv", -0.011)] {
         let model = Model {
             cm_step: step,
@@ -482,7 +482,7 @@ fn a_common_mode_step_just_past_its_band_delays_the_recovery() {
         let figures = run(name, &model).unwrap();
         for rail in [Rail::Vdd, Rail::Vss] {
             let time = assert_read_by_rule(&figures, &model, rail, vdd);
-            assert!(time > 1998.5, "the held error before 2 us reads as over at {time} ns");
+            assert!(time > 1198.5, "the held error before 1.2 us reads as over at {time} ns");
         }
     }
 
@@ -502,7 +502,7 @@ fn a_common_mode_step_just_past_its_band_delays_the_recovery() {
 fn a_differential_step_just_past_its_band_delays_the_recovery() {
     let vdd = tt().vdd;
 
-    // Step the differential output by 6 mV at 2 us
+    // Step the differential output by 6 mV at 1.2 us
     let model = Model {
         diff_step: 0.006,
         ..Model::relaxing(60.0, 60.0)
@@ -510,7 +510,7 @@ fn a_differential_step_just_past_its_band_delays_the_recovery() {
     let figures = run("diff_6mv", &model).unwrap();
     for rail in [Rail::Vdd, Rail::Vss] {
         let time = assert_read_by_rule(&figures, &model, rail, vdd);
-        assert!(time > 1998.5, "the held error before 2 us reads as over at {time} ns");
+        assert!(time > 1198.5, "the held error before 1.2 us reads as over at {time} ns");
     }
 
     // Step it by 4 mV, which lies inside its band
@@ -591,24 +591,27 @@ fn a_final_common_mode_just_past_200_mv_from_vcm_is_stuck() {
 fn a_copy_that_leaves_a_band_in_the_last_microsecond_is_stuck() {
     let vdd = tt().vdd;
 
-    // Step the common mode at 3.95 us, before the last 1 us of the run
+    // Step the common mode at 1.35 us, before the last 1 us of the run
     let model = Model {
         cm_step: 0.011,
-        step_ns: 3950.0,
+        step_ns: 1350.0,
         ..Model::relaxing(60.0, 60.0)
     };
-    let figures = run("step_at_3950ns", &model).unwrap();
+    let figures = run("step_at_1350ns", &model).unwrap();
     for rail in [Rail::Vdd, Rail::Vss] {
         let time = assert_read_by_rule(&figures, &model, rail, vdd);
-        assert!(time > 3948.5 && time < 4000.0, "the copy recovers at {time} ns");
+        assert!(
+            time > 1348.5 && time < RUN_NS - 1000.0,
+            "the copy recovers at {time} ns"
+        );
     }
 
-    // Step it at 4.05 us, within the last 1 us
+    // Step it at 1.45 us, within the last 1 us
     let model = Model {
-        step_ns: 4050.0,
+        step_ns: 1450.0,
         ..model
     };
-    let figures = run("step_at_4050ns", &model).unwrap();
+    let figures = run("step_at_1450ns", &model).unwrap();
     assert_stuck(&figures, Rail::Vdd);
     assert_stuck(&figures, Rail::Vss);
 }
