@@ -58,9 +58,11 @@ settle-study: views
 layout: views
 	$(SUITRA) --design $(DESIGN) layout --views build/views --gds build/gds --lef build/views
 
-# Check the capacitor array's placement, then the test cell's tap rings, dummies and matched pair
+# Check the capacitor array's placement, and the tap rings, dummies and matched pairs of the transistor cells
 check-layout: layout
 	$(SUITRA) --design $(DESIGN) check-layout build/gds/mx2_cap_array.gds
+	$(SUITRA) --design $(DESIGN) check-layout build/gds/mx2_opamp.gds --cell mx2_opamp \
+		--netlist build/views/mx2_opamp.spice --pair XM1,XM2
 	$(SUITRA) --design $(DESIGN) check-layout build/gds/mx2_devices.gds --cell mx2_devices \
 		--netlist build/views/mx2_devices.spice --pair XPA,XPB
 
@@ -71,7 +73,8 @@ update-views: views layout
 # Render the layout picture, the gm/ID curves, the op-amp's Bode plot, and the comparator's and the stage's plots of the user guide
 doc-images: layout verify
 	klayout -zz -r doc/render_layout.py -rd gds=build/gds/mx2_cap_array.gds -rd png=doc/images/mx2_cap_array.png
-	klayout -zz -r doc/render_layout.py -rd gds=build/gds/mx2_devices.gds -rd png=doc/images/mx2_devices.png -rd width=1600 -rd height=300
+	klayout -zz -r doc/render_layout.py -rd gds=build/gds/mx2_devices.gds -rd png=doc/images/mx2_devices.png -rd width=1400 -rd height=1000
+	klayout -zz -r doc/render_layout.py -rd gds=build/gds/mx2_opamp.gds -rd png=doc/images/mx2_opamp.png -rd width=800 -rd height=1700
 	$(SUITRA) --design $(DESIGN) tables --limits $(LIMITS) --out build/gmid --plot doc/images
 	$(SUITRA) --design $(DESIGN) bode --corner tt --config $(CONFIG) --views build/views --png doc/images/mx2_opamp_bode.png
 	$(SUITRA) --design $(DESIGN) comparator-plots --corner ss_hot --config $(CONFIG) --views build/views --verify build/verify

@@ -58,6 +58,10 @@ xnetworku usump usumn uresp uresn vcm vdd 0 mx2_sample_network
 * Hold the operating point to 0.1 mV, because the default tolerance lets the ties sit a millivolt off
 .option reltol=1e-4
 
+* Solve with KLU, because an operating point of the extracted op-amp, whose every finger is a device
+* of its own on a resistor mesh, takes about five times as long with the default sparse solver
+.option klu
+
 .control
 set num_threads=1
 set numdgt=7

@@ -21,6 +21,10 @@ xopb inpb innb outpb outnb vcm phi1 phi2 pd ibiasb vdd 0 mx2_opamp
 ibb ibiasb 0 10u
 xnetworkb innb inpb outpb outnb vcm vdd 0 mx2_sample_network
 
+* Solve with KLU, because an operating point of the extracted op-amp, whose every finger is a device
+* of its own on a resistor mesh, takes about five times as long with the default sparse solver
+.option klu
+
 * Hold the outputs at the rails in the operating point only
 * Without uic the start is a DC solution, and every piece of an extracted output net follows the held node.
 .ic v(outpa)={vdd} v(outna)={vdd} v(outpb)=0 v(outnb)=0

@@ -2,7 +2,7 @@
 Design review
 =============
 
-This table gives you every finding against the plan in "suitra architecture", the fix made in the plan, and the test or run that covers it. Rows R1 to R9 are the findings of "Design review of the architecture". Rows R10 to R12 come from a second review of the plan, whose cases were worked from the plan and the specification without simulation.
+This table gives you every finding against the plan in "suitra architecture", the fix made in the plan, and the test or run that covers it. Rows R1 to R9 are the findings of "Design review of the architecture". Rows R10 to R12 come from a second review of the plan, whose cases were worked from the plan and the specification without simulation. Rows R13 to R16 come from the review of the plan's layout sections before the first transistor cell was drawn.
 
 Where a row says that its cover is not built yet, its key (suitra:review:R1 and so on) is listed in signoff/pending until that cover exists.
 
@@ -75,3 +75,23 @@ Where a row says that its cover is not built yet, its key (suitra:review:R1 and 
      - high
      - The search starts from VSS as well as from VDD, and the clamp must release every stuck state found. The startup bench reports the longer of the two start times.
      - The stuck-state study and the opamp_start bench start from both rails and report the longer recovery. The stage's startup bench starts one copy from each rail, with .ic and without uic, and reports the longer time.
+   * - R13. A thick-oxide marker drawn per device fails every pfet group
+     - M5 (10 fingers of 10/2) sits in a VDD well. The n-tap ring lies at least 0.27 um from the device's diffusion and the well encloses the ring by 0.33 um (hvdifftap.19), so the well edge lies at least 0.75 um outside the device. A marker drawn over each device with the kit's enclosure stops short of that edge, and the ring's tap straddles or lies outside it (hvdifftap.21, hvdifftap.22). Two separate high-voltage wells of one net placed 1.27 um apart also fail, because hvnwell.8 asks for 2.0 um between any two such wells whatever their nets.
+     - high
+     - One thick-oxide shape covers each ringed group whole, wells and tap rings included, with 0.18 um of enclosure. Wells that are not merged keep 2.0 um.
+     - The device generator's test cell mx2_devices holds a pfet pair in a TAIL well beside a VDD well, and mx2_opamp holds a VDD well, the input pair's TAIL well and the CMFB pair's CTAIL well, each group 2.0 um from the next. Both cells pass signoff's drc in the kit's KLayout deck and in Magic's full rules ("Device generator", and "MX2 op-amp", section Layout). The test every_group_has_one_marker_over_its_ring_and_well (tests/device.rs) checks the marker's enclosure of every diffusion and tap and the gap between the wells.
+   * - R14. The CI table did not hold the benches as built
+     - The table was written before the benches. decision_timing (24 periods, 4.8 us a corner) and opamp_start (two op-amp copies of 5 us) were not in it, startup runs two stage copies of 3 us, and the clamp fault on opamp_start is a fourth fault. Each fault copy also rebuilt suitra and re-ran the tables and the sizing before its re-extraction. The corrected table reaches 50 minutes on 2 cores at r = 22 s/us, and the schematic stage already runs at 20 to 30 s/us.
+     - high
+     - ``suitra verify`` reads the figures of the sign-off run that ``make test`` has just made, tables and sizing are file targets that a fault copy reuses, and each bench is as long as its row needs. The table is rebuilt from measured core-seconds when the op-amp is first extracted and again for the stage.
+     - The CI time on 8 cores and on 2 cores is recorded in the closing note of every issue from the op-amp layout on. The op-amp's extraction is costed bench by bench in "MX2 stage", section CI time. The table for the extracted stage comes with the stage's layout (suitra:review:R14).
+   * - R15. The area estimate was below the bare device area
+     - The netlists hold 247 fingers in the op-amp, 81 in the comparator and 257 in the stage's switches, logic and bias. Their bare diffusion is 7,740 um2, and the op-amp's 70 MIM units take another 3,240 um2. With tap rings, well spacing and channels (about 1.6 times the devices) and the array's 8,940 um2, the stage is about 24,600 um2 before its supply ring and the gaps of the floorplan, against 8,800 um2 planned for everything but the array and the 30,000 um2 stretch row.
+     - medium
+     - The area is estimated per cell from its finger and MIM counts, and the op-amp's MIM capacitors may sit over its own device rows.
+     - ``make layout`` prints the estimate of every cell beside the drawn area, and signoff prints mx2_opamp.area_um2. The drawn op-amp is 1.7 times its estimate ("MX2 op-amp", section Layout), so the estimate still reads low. The stretch row on the area of mx2_stage is judged when the stage is laid out (suitra:review:R15).
+   * - R16. Coupling that is positive feedback was not budgeted
+     - A coupling Cx from a summing node to the output that is not in its own feedback path, or to the C2 and C3 bottom plates of the other side, which PHI2 ties to that output, lowers the effective feedback capacitance to 1,538 fF - Cx and raises the carry residue by about 0.63 mV per fF. Twenty micrometres of wire at minimum spacing is about 1.5 fF, so about 0.9 mV, against the 0.3 mV that the residue boundary leaves unallocated.
+     - medium
+     - The opposite output and the opposite feedback bottom plates join the nets that may not run beside a summing node, and suitra reads the extracted stage and fails when a summing node's coupling to its own C1 bottom plate plus its positive-feedback coupling exceeds 2.2 fF.
+     - Not built yet (suitra:review:R16). The planned cover is that coupling check on the extracted mx2_stage with its tests, and peak_residue over the 30 samples after extraction.

@@ -20,7 +20,7 @@ A netlist line such as ``XM1 X1 INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 L=1 W
 
 A row is one diffusion strip crossed by its gate fingers. Source and drain strips alternate between the fingers, and each strip is shared by the fingers on either side. A finger's width is the strip's height and is drawn from the lower edge of the diffusion, so a width of 10.175 um or 9.355 um is exact and every edge stays on the grid. Each strip holds a column of contacts down its whole width, covered by li1 and strapped to a metal 1 stub by mcons. Above the diffusion every finger widens into a contacted poly pad under one npc strip, and the fingers of one device are joined by a poly bar there.
 
-Every stub runs up on metal 1 to a horizontal metal 2 track of its net above the row and drops a via there. A row has one track for each of its nets. The values that the generator derives from the rules are these:
+Every stub runs up on metal 1 to a horizontal metal 2 track of its net above the row and drops a via there. The tracks of a row are given by the left-edge method, so two nets whose pieces do not overlap share a track, and the two nets of a mirror pair (OUTP and OUTN, for example) share one where each lies on its own side. A track reaches from its net's first stub to its last and on toward the net's spine (section Routing). The values that the generator derives from the rules are these:
 
 .. list-table::
    :header-rows: 1
@@ -44,23 +44,41 @@ Every stub runs up on metal 1 to a horizontal metal 2 track of its net above the
    * - track pitch
      - 0.42 um
      - track width and metal 2 spacing (m2.2)
-   * - tap ring width
+   * - tap ring width, and the metal 1 strap on its tie side
      - 0.41 um
      - a contact with the tap's enclosure on both sides (licon.7)
    * - diffusion to tap ring
      - 0.55 um
      - gate to tap (poly.6) with both implants' enclosure (n/psdm.5a)
+   * - highest track to the tap bar above it
+     - 0.30 um
+     - metal 1 spacing of the stubs' ends to the bar's metal (m1.2), with margin
+   * - two segments of one row
+     - 0.60 um
+     - diffusion spacing, with the row's implant drawn over both (nsdm.1, psdm.1)
+   * - contacts along a tap ring or bar
+     - every 10 um
+     - the number of pieces in Magic's resistance extraction (section Routing)
 
 Every rule value comes from one table in suitra's kit module, each value with its rule name, and the kit's DRC decks under signoff judge the result.
 
 Rows, rings and wells
 =====================
 
-Devices of one type and size sit in one row. Where a device's source or drain net is the net of the last strip, the next device continues the row on that strip. Each row ends in a dummy finger on each side, whose gate and both strips are tied to the net of the strip beside it, so the outer fingers see the same poly neighbourhood as the inner ones and LVS drops the dummy as a shorted device.
+A row is made of one or more diffusion segments side by side, 0.6 um apart, each with its own dummies. The devices of one segment share its type and size, and where a device's source or drain net is the net of the last strip, the next device continues the segment on that strip. The first device of a segment starts from whichever of its strips lets its last strip meet the next device. A large device can be split over several rows, where a row's plan names it as ``XM7P:14`` for 14 of its fingers, and the generator refuses a plan that draws any device with more or fewer fingers than the netlist gives it. Each segment ends in a dummy finger on each side, whose gate and both strips are tied to the net of the strip beside it, so the outer fingers see the same poly neighbourhood as the inner ones and LVS drops the dummy as a shorted device. Every row is centred on the cell's vertical axis, so a row whose plan is symmetric, such as OUTP's load fingers beside OUTN's, is drawn as a mirror image.
 
-The rows of one group are stacked bottom to top inside a closed tap ring. An nfet group has a p-tap ring tied to VSS. A pfet group sits in an nwell that reaches 0.33 um past its n-tap ring (hvdifftap.19), and the ring is tied to the well's net, which is VDD or the body net of the schematic. A row's track of the ring's net runs over the ring and drops a via onto it, so the well is tied through its own ring.
+The rows of one group are stacked bottom to top inside a closed tap ring, with a tap bar across the group between every two rows, so no diffusion lies 15 um or more from a tap (LU.2, LU.3). An nfet group has a p-tap ring tied to VSS. A pfet group sits in an nwell that reaches 0.33 um past its n-tap ring (hvdifftap.19), and the ring is tied to the well's net, which is VDD or the body net of the schematic. A row's track of the ring's net runs over the ring's tie side, the side toward the net's spine, and drops a via onto its metal 1 strap there, and the ring has a track end of its own at the top of that side, so the well is tied through its own ring even where no row holds the ring's net.
 
-One thick-oxide shape covers each group whole, with its well and ring. For a pfet group the shape is the well itself. For an nfet group it encloses the ring by 0.18 um (hvdifftap.22). No edge of the shape crosses a diffusion, tap or well (hvdifftap.21, hvpoly.14). Groups are placed side by side with 2.0 um between their shapes, which is the spacing that two thick-oxide wells need whatever their nets (hvnwell.8).
+One thick-oxide shape covers each group whole, with its well and ring. For a pfet group the shape is the well itself. For an nfet group it encloses the ring by 0.18 um (hvdifftap.22). No edge of the shape crosses a diffusion, tap or well (hvdifftap.21, hvpoly.14). Groups are stacked bottom to top with 2.0 um between their shapes, which is the spacing that two thick-oxide wells need whatever their nets (hvnwell.8).
+
+Routing
+=======
+
+Every port, and every net that leaves its row, gets a vertical metal 3 spine. A spine lies over the groups near the mean position of its net's stubs, and the spines of a mirror pair lie at mirrored positions. Each row's track of the net runs on metal 2 to the spine's x and drops a via 2 there. The generator refuses a track that would cross another group on its way, which is why the groups of a cell are stacked and not placed side by side. The spine of a port runs down to the cell's bottom edge, where it ends in the port's metal 3 pin. The spines of a mirror pair reach from the lower of their lowest vias to the higher of their highest, so the two are of equal length. Every inner net is named by a plain label on its spine, or on its track when it stays in one row, so the layout check can name every finger's nets.
+
+A MIM capacitor is a block of units on one metal 3 bottom plate, each unit with its own top plate, contacts and a metal 4 strap over its column. The blocks of a mirror pair lie at mirrored places above the groups, from the axis outward. Each bottom plate leaves by a metal 3 tab down to a metal 2 line below the blocks, which runs to the net's spine. The straps of each top plate join above its block, and a metal 4 riser takes them up to a metal 4 line above the blocks, the line of the outermost block lowest so that no riser crosses another block's line. The top-plate nets have their spines in the margin beside the blocks, because a spine over the core would cross the blocks' bottom plates on metal 3.
+
+Magic's resistance extraction, as signoff runs it, keeps every piece of every net, and every loop of a net's metal adds pieces. With contacts at the least pitch along the tap rings the op-amp's supply nets alone came to about 48,600 resistors, and with a contact every 10 um to about 3,900 (``signoff extract`` of 2026-12-21 on both forms). The rings and bars are therefore contacted sparsely to li1, and only the ring's tie side carries metal 1, so the ring's metal forms no loop. That took the op-amp from 6,333 to 5,291 resistors (``signoff extract`` of 2026-12-21). The rings and bars carry only leakage, and the tap itself keeps the latch-up distance.
 
 Matched pairs
 =============
@@ -107,7 +125,7 @@ The test cell holds these devices. Its netlist takes the op-amp's pair from the 
      - TAIL well
      - the op-amp's input pair, interleaved in a well tied to its source, 2.0 um from the VDD well
 
-Every port is a pin on the metal 2 track of its net, or on the ring's metal 1 for a ring net without a track.
+Every port is a metal 3 pin at the bottom edge, at the end of its net's spine.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +151,7 @@ In the ``signoff run signoff/mx2_devices.toml`` of ``make test`` of 2026-12-21 t
 Layout check
 ============
 
-``suitra check-layout GDS --cell CELL --netlist NETLIST --pair A,B`` checks a transistor cell in its GDS against the cell's netlist, and ``make check-layout`` runs it on mx2_devices with the pair XPA, XPB after the capacitor array's check. It reads the cell with every cell that it places, through their rotations and reflections, and never the generator's own data. It traces the nets from the labels through diffusion, tap, poly, li1, metals 1 to 4, the MIM top plate and the cuts between them, and it takes each source or drain piece of a diffusion as a node of its own.
+``suitra check-layout GDS --cell CELL --netlist NETLIST --pair A,B`` checks a transistor cell in its GDS against the cell's netlist, and ``make check-layout`` runs it on mx2_opamp with the pair XM1, XM2 and on mx2_devices with the pair XPA, XPB after the capacitor array's check. It reads the cell with every cell that it places, through their rotations and reflections, and never the generator's own data. It traces the nets from the labels through diffusion, tap, poly, li1, metals 1 to 4, the MIM top plate and the cuts between them, and it takes each source or drain piece of a diffusion as a node of its own.
 
 A finger is the region where a poly shape crosses diffusion. The check matches each finger to the netlist's devices by its type, its gate net and the two nets of the pieces beside it. A finger whose gate and both pieces share one net is a dummy and needs no device. Then the check confirms the following.
 

@@ -4,405 +4,462 @@ MACRO mx2_devices ;
     CLASS BLOCK  ;
     FOREIGN mx2_devices 0 0 ;
     ORIGIN 0 0 ;
-    SIZE 143.2 BY 20.88 ;
+    SIZE 83.68 BY 57.045 ;
     PIN D1 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
-            LAYER met2 ;
-                RECT 41.68 2.555 42 2.815 ; 
+            LAYER met3 ;
+                RECT 41.64 0 42.04 1 ; 
         END 
     END D1 
     PIN G1 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
-            LAYER met2 ;
-                RECT 31.54 2.975 31.86 3.235 ; 
+            LAYER met3 ;
+                RECT 44.84 0 45.24 1 ; 
         END 
     END G1 
     PIN S1 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
-            LAYER met2 ;
-                RECT 1.12 2.135 1.44 2.395 ; 
+            LAYER met3 ;
+                RECT 36.04 0 36.44 1 ; 
         END 
     END S1 
     PIN D2 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
-            LAYER met2 ;
-                RECT 2.73 6.83 3.05 7.09 ; 
+            LAYER met3 ;
+                RECT 44.04 0 44.44 1 ; 
         END 
     END D2 
     PIN G2 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
-            LAYER met2 ;
-                RECT 2.33 7.25 2.65 7.51 ; 
+            LAYER met3 ;
+                RECT 37.64 0 38.04 1 ; 
         END 
     END G2 
     PIN S2 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
-            LAYER met2 ;
-                RECT 1.13 6.41 1.45 6.67 ; 
+            LAYER met3 ;
+                RECT 35.24 0 35.64 1 ; 
         END 
     END S2 
     PIN D3 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
-            LAYER met2 ;
-                RECT 3.68 19.28 4 19.54 ; 
+            LAYER met3 ;
+                RECT 39.24 0 39.64 1 ; 
         END 
     END D3 
     PIN G3 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
-            LAYER met2 ;
-                RECT 3.04 19.7 3.36 19.96 ; 
+            LAYER met3 ;
+                RECT 45.64 0 46.04 1 ; 
         END 
     END G3 
     PIN S3 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
-            LAYER met2 ;
-                RECT 1.12 18.86 1.44 19.12 ; 
+            LAYER met3 ;
+                RECT 48.04 0 48.44 1 ; 
         END 
     END S3 
     PIN D4 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
-            LAYER met2 ;
-                RECT 91.51 12.285 91.83 12.545 ; 
+            LAYER met3 ;
+                RECT 38.44 0 38.84 1 ; 
         END 
     END D4 
     PIN G4 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
-            LAYER met2 ;
-                RECT 90.37 13.125 90.69 13.385 ; 
+            LAYER met3 ;
+                RECT 36.84 0 37.24 1 ; 
         END 
     END G4 
     PIN D5 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
-            LAYER met2 ;
-                RECT 96.07 12.705 96.39 12.965 ; 
+            LAYER met3 ;
+                RECT 46.44 0 46.84 1 ; 
         END 
     END D5 
     PIN G5 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
-            LAYER met2 ;
-                RECT 94.93 13.545 95.25 13.805 ; 
+            LAYER met3 ;
+                RECT 47.24 0 47.64 1 ; 
         END 
     END G5 
     PIN XA 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
-            LAYER met2 ;
-                RECT 103.21 11.22 103.53 11.48 ; 
+            LAYER met3 ;
+                RECT 40.84 0 41.24 1 ; 
         END 
     END XA 
     PIN XB 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
-            LAYER met2 ;
-                RECT 107.05 12.06 107.37 12.32 ; 
+            LAYER met3 ;
+                RECT 42.44 0 42.84 1 ; 
         END 
     END XB 
     PIN INP 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
-            LAYER met2 ;
-                RECT 105.13 12.48 105.45 12.74 ; 
+            LAYER met3 ;
+                RECT 40.04 0 40.44 1 ; 
         END 
     END INP 
     PIN INN 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
-            LAYER met2 ;
-                RECT 106.41 12.9 106.73 13.16 ; 
+            LAYER met3 ;
+                RECT 43.24 0 43.64 1 ; 
         END 
     END INN 
     PIN TAIL 
         DIRECTION INOUT ; 
         USE ANALOG ; 
         PORT 
-            LAYER met2 ;
-                RECT 105.77 11.64 106.09 11.9 ; 
+            LAYER met3 ;
+                RECT 34.44 0 34.84 1 ; 
         END 
     END TAIL 
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
         PORT 
-            LAYER met2 ;
-                RECT 86.95 11.865 87.27 12.125 ; 
+            LAYER met3 ;
+                RECT 33.64 0 34.04 1 ; 
         END 
     END VDD 
     PIN VSS 
         DIRECTION INOUT ; 
         USE GROUND ; 
         PORT 
-            LAYER met1 ;
-                RECT 0.18 0.18 1 0.59 ; 
+            LAYER met3 ;
+                RECT 48.84 0 49.24 1 ; 
         END 
     END VSS 
     OBS 
         LAYER li1 ;
-            RECT 0.18 0.18 83.5 0.59 ; 
-            RECT 0.18 0.59 0.59 20.29 ; 
-            RECT 0.18 20.29 83.5 20.7 ; 
-            RECT 1.195 1.185 1.365 1.52 ; 
-            RECT 1.195 8.1 1.365 18.29 ; 
-            RECT 1.205 3.82 1.375 5.85 ; 
-            RECT 1.605 5.99 1.775 6.325 ; 
-            RECT 1.835 18.44 2.005 18.775 ; 
-            RECT 2.005 3.82 2.175 5.85 ; 
-            RECT 2.405 5.99 2.575 6.325 ; 
-            RECT 2.475 8.1 2.645 18.29 ; 
-            RECT 2.805 3.82 2.975 5.85 ; 
-            RECT 3.115 18.44 3.285 18.775 ; 
-            RECT 3.205 5.99 3.375 6.325 ; 
-            RECT 3.605 3.82 3.775 5.85 ; 
-            RECT 3.755 8.1 3.925 18.29 ; 
-            RECT 4.395 18.44 4.565 18.775 ; 
-            RECT 5.035 8.1 5.205 18.29 ; 
-            RECT 5.675 18.44 5.845 18.775 ; 
-            RECT 6.315 8.1 6.485 18.29 ; 
-            RECT 11.335 1.715 11.505 2.05 ; 
-            RECT 21.475 1.185 21.645 1.52 ; 
-            RECT 31.615 1.715 31.785 2.05 ; 
-            RECT 41.755 1.185 41.925 1.52 ; 
-            RECT 51.895 1.715 52.065 2.05 ; 
-            RECT 62.035 1.185 62.205 1.52 ; 
-            RECT 72.175 1.715 72.345 2.05 ; 
-            RECT 82.315 1.185 82.485 1.52 ; 
-            RECT 83.09 0.59 83.5 20.29 ; 
-            RECT 86.01 0.33 99.61 0.74 ; 
-            RECT 86.01 0.74 86.42 14.135 ; 
-            RECT 86.01 14.135 99.61 14.545 ; 
-            RECT 87.025 1.365 87.195 11.215 ; 
-            RECT 88.165 11.445 88.335 11.78 ; 
-            RECT 89.305 1.365 89.475 11.215 ; 
-            RECT 90.445 11.445 90.615 11.78 ; 
-            RECT 91.585 1.365 91.755 11.215 ; 
-            RECT 92.725 11.445 92.895 11.78 ; 
-            RECT 93.865 1.365 94.035 11.215 ; 
-            RECT 95.005 11.445 95.175 11.78 ; 
-            RECT 96.145 1.365 96.315 11.215 ; 
-            RECT 97.285 11.445 97.455 11.78 ; 
-            RECT 98.425 1.365 98.595 11.215 ; 
-            RECT 99.2 0.74 99.61 14.135 ; 
-            RECT 102.27 0.33 142.87 0.74 ; 
-            RECT 102.27 0.74 102.68 13.49 ; 
-            RECT 102.27 13.49 142.87 13.9 ; 
-            RECT 103.285 1.38 103.455 10.55 ; 
-            RECT 103.925 10.8 104.095 11.135 ; 
-            RECT 104.565 1.38 104.735 10.55 ; 
-            RECT 105.205 10.8 105.375 11.135 ; 
-            RECT 105.845 1.38 106.015 10.55 ; 
-            RECT 106.485 10.8 106.655 11.135 ; 
-            RECT 107.125 1.38 107.295 10.55 ; 
-            RECT 107.765 10.8 107.935 11.135 ; 
-            RECT 108.405 1.38 108.575 10.55 ; 
-            RECT 109.045 10.8 109.215 11.135 ; 
-            RECT 109.685 1.38 109.855 10.55 ; 
-            RECT 110.325 10.8 110.495 11.135 ; 
-            RECT 110.965 1.38 111.135 10.55 ; 
-            RECT 111.605 10.8 111.775 11.135 ; 
-            RECT 112.245 1.38 112.415 10.55 ; 
-            RECT 112.885 10.8 113.055 11.135 ; 
-            RECT 113.525 1.38 113.695 10.55 ; 
-            RECT 114.165 10.8 114.335 11.135 ; 
-            RECT 114.805 1.38 114.975 10.55 ; 
-            RECT 115.445 10.8 115.615 11.135 ; 
-            RECT 116.085 1.38 116.255 10.55 ; 
-            RECT 116.725 10.8 116.895 11.135 ; 
-            RECT 117.365 1.38 117.535 10.55 ; 
-            RECT 118.005 10.8 118.175 11.135 ; 
-            RECT 118.645 1.38 118.815 10.55 ; 
-            RECT 119.285 10.8 119.455 11.135 ; 
-            RECT 119.925 1.38 120.095 10.55 ; 
-            RECT 120.565 10.8 120.735 11.135 ; 
-            RECT 121.205 1.38 121.375 10.55 ; 
-            RECT 121.845 10.8 122.015 11.135 ; 
-            RECT 122.485 1.38 122.655 10.55 ; 
-            RECT 123.125 10.8 123.295 11.135 ; 
-            RECT 123.765 1.38 123.935 10.55 ; 
-            RECT 124.405 10.8 124.575 11.135 ; 
-            RECT 125.045 1.38 125.215 10.55 ; 
-            RECT 125.685 10.8 125.855 11.135 ; 
-            RECT 126.325 1.38 126.495 10.55 ; 
-            RECT 126.965 10.8 127.135 11.135 ; 
-            RECT 127.605 1.38 127.775 10.55 ; 
-            RECT 128.245 10.8 128.415 11.135 ; 
-            RECT 128.885 1.38 129.055 10.55 ; 
-            RECT 129.525 10.8 129.695 11.135 ; 
-            RECT 130.165 1.38 130.335 10.55 ; 
-            RECT 130.805 10.8 130.975 11.135 ; 
-            RECT 131.445 1.38 131.615 10.55 ; 
-            RECT 132.085 10.8 132.255 11.135 ; 
-            RECT 132.725 1.38 132.895 10.55 ; 
-            RECT 133.365 10.8 133.535 11.135 ; 
-            RECT 134.005 1.38 134.175 10.55 ; 
-            RECT 134.645 10.8 134.815 11.135 ; 
-            RECT 135.285 1.38 135.455 10.55 ; 
-            RECT 135.925 10.8 136.095 11.135 ; 
-            RECT 136.565 1.38 136.735 10.55 ; 
-            RECT 137.205 10.8 137.375 11.135 ; 
-            RECT 137.845 1.38 138.015 10.55 ; 
-            RECT 138.485 10.8 138.655 11.135 ; 
-            RECT 139.125 1.38 139.295 10.55 ; 
-            RECT 139.765 10.8 139.935 11.135 ; 
-            RECT 140.405 1.38 140.575 10.55 ; 
-            RECT 141.045 10.8 141.215 11.135 ; 
-            RECT 141.685 1.38 141.855 10.55 ; 
-            RECT 142.46 0.74 142.87 13.49 ; 
+            RECT 0.18 3.18 83.5 3.59 ; 
+            RECT 0.18 3.59 0.59 24.19 ; 
+            RECT 0.18 24.19 83.5 24.6 ; 
+            RECT 0.59 6.535 83.09 6.945 ; 
+            RECT 0.59 11.05 83.09 11.46 ; 
+            RECT 1.195 4.185 1.365 4.52 ; 
+            RECT 11.335 4.715 11.505 5.05 ; 
+            RECT 21.475 4.185 21.645 4.52 ; 
+            RECT 21.54 43.145 62.14 43.555 ; 
+            RECT 21.54 43.555 21.95 56.305 ; 
+            RECT 21.54 56.305 62.14 56.715 ; 
+            RECT 22.555 44.195 22.725 53.365 ; 
+            RECT 23.195 53.615 23.365 53.95 ; 
+            RECT 23.835 44.195 24.005 53.365 ; 
+            RECT 24.475 53.615 24.645 53.95 ; 
+            RECT 25.115 44.195 25.285 53.365 ; 
+            RECT 25.755 53.615 25.925 53.95 ; 
+            RECT 26.395 44.195 26.565 53.365 ; 
+            RECT 27.035 53.615 27.205 53.95 ; 
+            RECT 27.675 44.195 27.845 53.365 ; 
+            RECT 28.315 53.615 28.485 53.95 ; 
+            RECT 28.955 44.195 29.125 53.365 ; 
+            RECT 29.595 53.615 29.765 53.95 ; 
+            RECT 30.235 44.195 30.405 53.365 ; 
+            RECT 30.875 53.615 31.045 53.95 ; 
+            RECT 31.515 44.195 31.685 53.365 ; 
+            RECT 31.615 4.715 31.785 5.05 ; 
+            RECT 32.155 53.615 32.325 53.95 ; 
+            RECT 32.795 44.195 32.965 53.365 ; 
+            RECT 33.435 53.615 33.605 53.95 ; 
+            RECT 34.075 44.195 34.245 53.365 ; 
+            RECT 34.715 53.615 34.885 53.95 ; 
+            RECT 35.04 27.11 48.64 27.52 ; 
+            RECT 35.04 27.52 35.45 40.075 ; 
+            RECT 35.04 40.075 48.64 40.485 ; 
+            RECT 35.355 44.195 35.525 53.365 ; 
+            RECT 35.995 53.615 36.165 53.95 ; 
+            RECT 36.055 28.145 36.225 37.995 ; 
+            RECT 36.635 44.195 36.805 53.365 ; 
+            RECT 37.195 38.225 37.365 38.56 ; 
+            RECT 37.275 53.615 37.445 53.95 ; 
+            RECT 37.915 44.195 38.085 53.365 ; 
+            RECT 38.335 28.145 38.505 37.995 ; 
+            RECT 38.555 53.615 38.725 53.95 ; 
+            RECT 39.195 12 39.365 22.19 ; 
+            RECT 39.195 44.195 39.365 53.365 ; 
+            RECT 39.475 38.225 39.645 38.56 ; 
+            RECT 39.835 22.34 40.005 22.675 ; 
+            RECT 39.835 53.615 40.005 53.95 ; 
+            RECT 40.475 12 40.645 22.19 ; 
+            RECT 40.475 44.195 40.645 53.365 ; 
+            RECT 40.555 7.48 40.725 9.51 ; 
+            RECT 40.615 28.145 40.785 37.995 ; 
+            RECT 40.955 9.65 41.125 9.985 ; 
+            RECT 41.115 22.34 41.285 22.675 ; 
+            RECT 41.115 53.615 41.285 53.95 ; 
+            RECT 41.355 7.48 41.525 9.51 ; 
+            RECT 41.755 4.185 41.925 4.52 ; 
+            RECT 41.755 9.65 41.925 9.985 ; 
+            RECT 41.755 12 41.925 22.19 ; 
+            RECT 41.755 38.225 41.925 38.56 ; 
+            RECT 41.755 44.195 41.925 53.365 ; 
+            RECT 42.155 7.48 42.325 9.51 ; 
+            RECT 42.395 22.34 42.565 22.675 ; 
+            RECT 42.395 53.615 42.565 53.95 ; 
+            RECT 42.555 9.65 42.725 9.985 ; 
+            RECT 42.895 28.145 43.065 37.995 ; 
+            RECT 42.955 7.48 43.125 9.51 ; 
+            RECT 43.035 12 43.205 22.19 ; 
+            RECT 43.035 44.195 43.205 53.365 ; 
+            RECT 43.675 22.34 43.845 22.675 ; 
+            RECT 43.675 53.615 43.845 53.95 ; 
+            RECT 44.035 38.225 44.205 38.56 ; 
+            RECT 44.315 12 44.485 22.19 ; 
+            RECT 44.315 44.195 44.485 53.365 ; 
+            RECT 44.955 53.615 45.125 53.95 ; 
+            RECT 45.175 28.145 45.345 37.995 ; 
+            RECT 45.595 44.195 45.765 53.365 ; 
+            RECT 46.235 53.615 46.405 53.95 ; 
+            RECT 46.315 38.225 46.485 38.56 ; 
+            RECT 46.875 44.195 47.045 53.365 ; 
+            RECT 47.455 28.145 47.625 37.995 ; 
+            RECT 47.515 53.615 47.685 53.95 ; 
+            RECT 48.155 44.195 48.325 53.365 ; 
+            RECT 48.23 27.52 48.64 40.075 ; 
+            RECT 48.795 53.615 48.965 53.95 ; 
+            RECT 49.435 44.195 49.605 53.365 ; 
+            RECT 50.075 53.615 50.245 53.95 ; 
+            RECT 50.715 44.195 50.885 53.365 ; 
+            RECT 51.355 53.615 51.525 53.95 ; 
+            RECT 51.895 4.715 52.065 5.05 ; 
+            RECT 51.995 44.195 52.165 53.365 ; 
+            RECT 52.635 53.615 52.805 53.95 ; 
+            RECT 53.275 44.195 53.445 53.365 ; 
+            RECT 53.915 53.615 54.085 53.95 ; 
+            RECT 54.555 44.195 54.725 53.365 ; 
+            RECT 55.195 53.615 55.365 53.95 ; 
+            RECT 55.835 44.195 56.005 53.365 ; 
+            RECT 56.475 53.615 56.645 53.95 ; 
+            RECT 57.115 44.195 57.285 53.365 ; 
+            RECT 57.755 53.615 57.925 53.95 ; 
+            RECT 58.395 44.195 58.565 53.365 ; 
+            RECT 59.035 53.615 59.205 53.95 ; 
+            RECT 59.675 44.195 59.845 53.365 ; 
+            RECT 60.315 53.615 60.485 53.95 ; 
+            RECT 60.955 44.195 61.125 53.365 ; 
+            RECT 61.73 43.555 62.14 56.305 ; 
+            RECT 62.035 4.185 62.205 4.52 ; 
+            RECT 72.175 4.715 72.345 5.05 ; 
+            RECT 82.315 4.185 82.485 4.52 ; 
+            RECT 83.09 3.59 83.5 24.19 ; 
         LAYER met1 ;
-            RECT 0.18 0.59 0.59 20.29 ; 
-            RECT 0.18 20.29 83.5 20.7 ; 
-            RECT 1 0.18 83.5 0.59 ; 
-            RECT 1.15 1.125 1.41 2.425 ; 
-            RECT 1.15 8.04 1.41 19.15 ; 
-            RECT 1.16 3.76 1.42 6.7 ; 
-            RECT 1.56 6.01 1.82 6.7 ; 
-            RECT 1.79 18.46 2.05 19.15 ; 
-            RECT 1.96 3.76 2.22 6.7 ; 
-            RECT 2.36 6.01 2.62 7.54 ; 
-            RECT 2.43 8.04 2.69 19.15 ; 
-            RECT 2.76 3.76 3.02 7.12 ; 
-            RECT 3.07 18.46 3.33 19.99 ; 
-            RECT 3.16 6.01 3.42 7.12 ; 
-            RECT 3.56 3.76 3.82 7.12 ; 
-            RECT 3.71 8.04 3.97 19.57 ; 
-            RECT 4.35 18.46 4.61 19.99 ; 
-            RECT 4.99 8.04 5.25 19.15 ; 
-            RECT 5.63 18.46 5.89 19.15 ; 
-            RECT 6.27 8.04 6.53 19.15 ; 
-            RECT 11.29 1.735 11.55 2.425 ; 
-            RECT 21.43 1.125 21.69 2.425 ; 
-            RECT 31.57 1.735 31.83 3.265 ; 
-            RECT 41.71 1.125 41.97 2.845 ; 
-            RECT 51.85 1.735 52.11 3.265 ; 
-            RECT 61.99 1.125 62.25 2.425 ; 
-            RECT 72.13 1.735 72.39 2.425 ; 
-            RECT 82.27 1.125 82.53 2.425 ; 
-            RECT 83.09 0.59 83.5 20.29 ; 
-            RECT 86.01 0.33 99.61 0.74 ; 
-            RECT 86.01 0.74 86.42 14.135 ; 
-            RECT 86.01 14.135 99.61 14.545 ; 
-            RECT 86.98 1.305 87.24 12.155 ; 
-            RECT 88.12 11.465 88.38 12.155 ; 
-            RECT 89.26 1.305 89.52 12.155 ; 
-            RECT 90.4 11.465 90.66 13.415 ; 
-            RECT 91.54 1.305 91.8 12.575 ; 
-            RECT 92.68 11.465 92.94 13.415 ; 
-            RECT 93.82 1.305 94.08 12.155 ; 
-            RECT 94.96 11.465 95.22 13.835 ; 
-            RECT 96.1 1.305 96.36 12.995 ; 
-            RECT 97.24 11.465 97.5 12.995 ; 
-            RECT 98.38 1.305 98.64 12.995 ; 
-            RECT 99.2 0.74 99.61 14.135 ; 
-            RECT 102.27 0.33 142.87 0.74 ; 
-            RECT 102.27 0.74 102.68 13.49 ; 
-            RECT 102.27 13.49 142.87 13.9 ; 
-            RECT 103.24 1.32 103.5 11.51 ; 
-            RECT 103.88 10.82 104.14 11.51 ; 
-            RECT 104.52 1.32 104.78 11.51 ; 
-            RECT 105.16 10.82 105.42 12.77 ; 
-            RECT 105.8 1.32 106.06 11.93 ; 
-            RECT 106.44 10.82 106.7 13.19 ; 
-            RECT 107.08 1.32 107.34 12.35 ; 
-            RECT 107.72 10.82 107.98 13.19 ; 
-            RECT 108.36 1.32 108.62 11.93 ; 
-            RECT 109 10.82 109.26 12.77 ; 
-            RECT 109.64 1.32 109.9 11.51 ; 
-            RECT 110.28 10.82 110.54 12.77 ; 
-            RECT 110.92 1.32 111.18 11.93 ; 
-            RECT 111.56 10.82 111.82 13.19 ; 
-            RECT 112.2 1.32 112.46 12.35 ; 
-            RECT 112.84 10.82 113.1 13.19 ; 
-            RECT 113.48 1.32 113.74 11.93 ; 
-            RECT 114.12 10.82 114.38 12.77 ; 
-            RECT 114.76 1.32 115.02 11.51 ; 
-            RECT 115.4 10.82 115.66 12.77 ; 
-            RECT 116.04 1.32 116.3 11.93 ; 
-            RECT 116.68 10.82 116.94 13.19 ; 
-            RECT 117.32 1.32 117.58 12.35 ; 
-            RECT 117.96 10.82 118.22 13.19 ; 
-            RECT 118.6 1.32 118.86 11.93 ; 
-            RECT 119.24 10.82 119.5 12.77 ; 
-            RECT 119.88 1.32 120.14 11.51 ; 
-            RECT 120.52 10.82 120.78 12.77 ; 
-            RECT 121.16 1.32 121.42 11.93 ; 
-            RECT 121.8 10.82 122.06 13.19 ; 
-            RECT 122.44 1.32 122.7 12.35 ; 
-            RECT 123.08 10.82 123.34 13.19 ; 
-            RECT 123.72 1.32 123.98 11.93 ; 
-            RECT 124.36 10.82 124.62 12.77 ; 
-            RECT 125 1.32 125.26 11.51 ; 
-            RECT 125.64 10.82 125.9 12.77 ; 
-            RECT 126.28 1.32 126.54 11.93 ; 
-            RECT 126.92 10.82 127.18 13.19 ; 
-            RECT 127.56 1.32 127.82 12.35 ; 
-            RECT 128.2 10.82 128.46 13.19 ; 
-            RECT 128.84 1.32 129.1 11.93 ; 
-            RECT 129.48 10.82 129.74 12.77 ; 
-            RECT 130.12 1.32 130.38 11.51 ; 
-            RECT 130.76 10.82 131.02 12.77 ; 
-            RECT 131.4 1.32 131.66 11.93 ; 
-            RECT 132.04 10.82 132.3 13.19 ; 
-            RECT 132.68 1.32 132.94 12.35 ; 
-            RECT 133.32 10.82 133.58 13.19 ; 
-            RECT 133.96 1.32 134.22 11.93 ; 
-            RECT 134.6 10.82 134.86 12.77 ; 
-            RECT 135.24 1.32 135.5 11.51 ; 
-            RECT 135.88 10.82 136.14 12.77 ; 
-            RECT 136.52 1.32 136.78 11.93 ; 
-            RECT 137.16 10.82 137.42 13.19 ; 
-            RECT 137.8 1.32 138.06 12.35 ; 
-            RECT 138.44 10.82 138.7 13.19 ; 
-            RECT 139.08 1.32 139.34 11.93 ; 
-            RECT 139.72 10.82 139.98 12.77 ; 
-            RECT 140.36 1.32 140.62 11.51 ; 
-            RECT 141 10.82 141.26 11.51 ; 
-            RECT 141.64 1.32 141.9 11.51 ; 
-            RECT 142.46 0.74 142.87 13.49 ; 
+            RECT 1.15 4.125 1.41 5.425 ; 
+            RECT 11.29 4.735 11.55 5.425 ; 
+            RECT 21.43 4.125 21.69 5.425 ; 
+            RECT 21.54 43.145 21.95 56.715 ; 
+            RECT 22.51 44.135 22.77 54.745 ; 
+            RECT 23.15 53.635 23.41 54.745 ; 
+            RECT 23.79 44.135 24.05 54.745 ; 
+            RECT 24.43 53.635 24.69 55.165 ; 
+            RECT 25.07 44.135 25.33 54.325 ; 
+            RECT 25.71 53.635 25.97 55.585 ; 
+            RECT 26.35 44.135 26.61 56.005 ; 
+            RECT 26.99 53.635 27.25 55.585 ; 
+            RECT 27.63 44.135 27.89 54.325 ; 
+            RECT 28.27 53.635 28.53 55.165 ; 
+            RECT 28.91 44.135 29.17 54.745 ; 
+            RECT 29.55 53.635 29.81 55.165 ; 
+            RECT 30.19 44.135 30.45 54.325 ; 
+            RECT 30.83 53.635 31.09 55.585 ; 
+            RECT 31.47 44.135 31.73 56.005 ; 
+            RECT 31.57 4.735 31.83 5.845 ; 
+            RECT 32.11 53.635 32.37 55.585 ; 
+            RECT 32.75 44.135 33.01 54.325 ; 
+            RECT 33.39 53.635 33.65 55.165 ; 
+            RECT 34.03 44.135 34.29 54.745 ; 
+            RECT 34.67 53.635 34.93 55.165 ; 
+            RECT 35.04 27.11 35.45 40.485 ; 
+            RECT 35.31 44.135 35.57 54.325 ; 
+            RECT 35.95 53.635 36.21 55.585 ; 
+            RECT 36.01 28.085 36.27 38.935 ; 
+            RECT 36.59 44.135 36.85 56.005 ; 
+            RECT 37.15 38.245 37.41 38.935 ; 
+            RECT 37.23 53.635 37.49 55.585 ; 
+            RECT 37.87 44.135 38.13 54.325 ; 
+            RECT 38.29 28.085 38.55 38.935 ; 
+            RECT 38.51 53.635 38.77 55.165 ; 
+            RECT 39.15 11.94 39.41 23.05 ; 
+            RECT 39.15 44.135 39.41 54.745 ; 
+            RECT 39.43 38.245 39.69 39.355 ; 
+            RECT 39.79 22.36 40.05 23.05 ; 
+            RECT 39.79 53.635 40.05 55.165 ; 
+            RECT 40.43 11.94 40.69 23.05 ; 
+            RECT 40.43 44.135 40.69 54.325 ; 
+            RECT 40.51 7.42 40.77 10.36 ; 
+            RECT 40.57 28.085 40.83 39.775 ; 
+            RECT 40.91 9.67 41.17 10.36 ; 
+            RECT 41.07 22.36 41.33 23.89 ; 
+            RECT 41.07 53.635 41.33 55.585 ; 
+            RECT 41.31 7.42 41.57 10.36 ; 
+            RECT 41.71 4.125 41.97 6.265 ; 
+            RECT 41.71 9.67 41.97 10.78 ; 
+            RECT 41.71 11.94 41.97 23.47 ; 
+            RECT 41.71 38.245 41.97 39.355 ; 
+            RECT 41.71 44.135 41.97 56.005 ; 
+            RECT 42.11 7.42 42.37 10.36 ; 
+            RECT 42.35 22.36 42.61 23.89 ; 
+            RECT 42.35 53.635 42.61 55.585 ; 
+            RECT 42.51 9.67 42.77 10.36 ; 
+            RECT 42.85 28.085 43.11 38.935 ; 
+            RECT 42.91 7.42 43.17 10.36 ; 
+            RECT 42.99 11.94 43.25 23.05 ; 
+            RECT 42.99 44.135 43.25 54.325 ; 
+            RECT 43.63 22.36 43.89 23.05 ; 
+            RECT 43.63 53.635 43.89 55.165 ; 
+            RECT 43.99 38.245 44.25 38.935 ; 
+            RECT 44.27 11.94 44.53 23.05 ; 
+            RECT 44.27 44.135 44.53 54.745 ; 
+            RECT 44.91 53.635 45.17 55.165 ; 
+            RECT 45.13 28.085 45.39 39.355 ; 
+            RECT 45.55 44.135 45.81 54.325 ; 
+            RECT 46.19 53.635 46.45 55.585 ; 
+            RECT 46.27 38.245 46.53 39.355 ; 
+            RECT 46.83 44.135 47.09 56.005 ; 
+            RECT 47.41 28.085 47.67 39.355 ; 
+            RECT 47.47 53.635 47.73 55.585 ; 
+            RECT 48.11 44.135 48.37 54.325 ; 
+            RECT 48.75 53.635 49.01 55.165 ; 
+            RECT 49.39 44.135 49.65 54.745 ; 
+            RECT 50.03 53.635 50.29 55.165 ; 
+            RECT 50.67 44.135 50.93 54.325 ; 
+            RECT 51.31 53.635 51.57 55.585 ; 
+            RECT 51.85 4.735 52.11 5.845 ; 
+            RECT 51.95 44.135 52.21 56.005 ; 
+            RECT 52.59 53.635 52.85 55.585 ; 
+            RECT 53.23 44.135 53.49 54.325 ; 
+            RECT 53.87 53.635 54.13 55.165 ; 
+            RECT 54.51 44.135 54.77 54.745 ; 
+            RECT 55.15 53.635 55.41 55.165 ; 
+            RECT 55.79 44.135 56.05 54.325 ; 
+            RECT 56.43 53.635 56.69 55.585 ; 
+            RECT 57.07 44.135 57.33 56.005 ; 
+            RECT 57.71 53.635 57.97 55.585 ; 
+            RECT 58.35 44.135 58.61 54.325 ; 
+            RECT 58.99 53.635 59.25 55.165 ; 
+            RECT 59.63 44.135 59.89 54.745 ; 
+            RECT 60.27 53.635 60.53 54.745 ; 
+            RECT 60.91 44.135 61.17 54.745 ; 
+            RECT 61.99 4.125 62.25 5.425 ; 
+            RECT 72.13 4.735 72.39 5.425 ; 
+            RECT 82.27 4.125 82.53 5.425 ; 
+            RECT 83.09 3.18 83.5 24.6 ; 
         LAYER met2 ;
-            RECT 1.44 2.135 82.56 2.395 ; 
-            RECT 1.44 18.86 6.56 19.12 ; 
-            RECT 1.45 6.41 2.25 6.67 ; 
-            RECT 3.05 6.83 3.85 7.09 ; 
-            RECT 3.36 19.7 4.64 19.96 ; 
-            RECT 31.86 2.975 52.14 3.235 ; 
-            RECT 86.055 11.865 86.95 12.125 ; 
-            RECT 87.27 11.865 94.11 12.125 ; 
-            RECT 90.69 13.125 92.97 13.385 ; 
-            RECT 96.39 12.705 98.67 12.965 ; 
-            RECT 102.315 11.64 105.77 11.9 ; 
-            RECT 103.53 11.22 141.93 11.48 ; 
-            RECT 105.45 12.48 140.01 12.74 ; 
-            RECT 106.09 11.64 139.37 11.9 ; 
-            RECT 106.73 12.9 138.73 13.16 ; 
-            RECT 107.37 12.06 138.09 12.32 ; 
+            RECT 1.12 5.135 82.56 5.395 ; 
+            RECT 21.585 54.035 58.64 54.295 ; 
+            RECT 21.585 56.38 21.905 56.64 ; 
+            RECT 21.905 56.38 34.825 56.64 ; 
+            RECT 22.48 54.455 61.2 54.715 ; 
+            RECT 24.4 54.875 59.28 55.135 ; 
+            RECT 25.04 54.035 58.64 54.295 ; 
+            RECT 25.68 55.295 58 55.555 ; 
+            RECT 26.32 55.715 57.36 55.975 ; 
+            RECT 31.54 5.555 52.14 5.815 ; 
+            RECT 33.655 38.635 34.025 38.915 ; 
+            RECT 33.655 38.645 35.085 38.905 ; 
+            RECT 33.655 40.14 34.025 40.42 ; 
+            RECT 33.655 40.15 35.085 40.41 ; 
+            RECT 34.455 54.025 34.825 54.305 ; 
+            RECT 34.455 56.37 34.825 56.65 ; 
+            RECT 35.085 38.645 43.14 38.905 ; 
+            RECT 35.085 40.15 35.405 40.41 ; 
+            RECT 35.255 10.06 35.625 10.34 ; 
+            RECT 35.255 10.07 40.48 10.33 ; 
+            RECT 35.98 38.645 43.14 38.905 ; 
+            RECT 36.055 5.125 36.425 5.405 ; 
+            RECT 36.855 39.055 37.225 39.335 ; 
+            RECT 36.855 39.065 39.4 39.325 ; 
+            RECT 37.655 10.48 38.025 10.76 ; 
+            RECT 37.655 10.49 41.68 10.75 ; 
+            RECT 38.455 39.475 38.825 39.755 ; 
+            RECT 38.455 39.485 40.54 39.745 ; 
+            RECT 39.12 22.76 44.56 23.02 ; 
+            RECT 39.255 23.17 39.625 23.45 ; 
+            RECT 39.255 23.18 41.68 23.44 ; 
+            RECT 39.4 39.065 42 39.325 ; 
+            RECT 40.055 54.865 40.425 55.145 ; 
+            RECT 40.48 10.07 41.6 10.33 ; 
+            RECT 40.54 39.485 40.86 39.745 ; 
+            RECT 40.855 54.445 41.225 54.725 ; 
+            RECT 41.04 23.6 42.64 23.86 ; 
+            RECT 41.655 5.965 42.025 6.245 ; 
+            RECT 41.68 5.975 42 6.235 ; 
+            RECT 41.68 10.49 42 10.75 ; 
+            RECT 41.68 23.18 42 23.44 ; 
+            RECT 42.08 10.07 43.2 10.33 ; 
+            RECT 42.455 55.705 42.825 55.985 ; 
+            RECT 42.64 23.6 46.025 23.86 ; 
+            RECT 43.2 10.07 44.425 10.33 ; 
+            RECT 43.255 55.285 43.625 55.565 ; 
+            RECT 43.96 38.645 44.28 38.905 ; 
+            RECT 44.055 10.06 44.425 10.34 ; 
+            RECT 44.28 38.645 47.625 38.905 ; 
+            RECT 44.56 22.76 48.425 23.02 ; 
+            RECT 44.855 5.545 45.225 5.825 ; 
+            RECT 45.1 39.065 47.7 39.325 ; 
+            RECT 45.655 23.59 46.025 23.87 ; 
+            RECT 46.455 39.055 46.825 39.335 ; 
+            RECT 47.255 38.635 47.625 38.915 ; 
+            RECT 48.055 22.75 48.425 23.03 ; 
+            RECT 48.855 24.255 49.225 24.535 ; 
+            RECT 48.855 24.265 83.135 24.525 ; 
+            RECT 83.135 24.265 83.455 24.525 ; 
+        LAYER met3 ;
+            RECT 33.64 1 34.04 40.465 ; 
+            RECT 34.44 1 34.84 56.695 ; 
+            RECT 35.24 1 35.64 10.385 ; 
+            RECT 36.04 1 36.44 5.45 ; 
+            RECT 36.84 1 37.24 39.38 ; 
+            RECT 37.64 1 38.04 10.805 ; 
+            RECT 38.44 1 38.84 39.8 ; 
+            RECT 39.24 1 39.64 23.495 ; 
+            RECT 40.04 1 40.44 55.61 ; 
+            RECT 40.84 1 41.24 56.03 ; 
+            RECT 41.64 1 42.04 6.29 ; 
+            RECT 42.44 1 42.84 56.03 ; 
+            RECT 43.24 1 43.64 55.61 ; 
+            RECT 44.04 1 44.44 10.385 ; 
+            RECT 44.84 1 45.24 5.87 ; 
+            RECT 45.64 1 46.04 23.915 ; 
+            RECT 46.44 1 46.84 39.38 ; 
+            RECT 47.24 1 47.64 38.96 ; 
+            RECT 48.04 1 48.44 23.075 ; 
+            RECT 48.84 1 49.24 24.58 ; 
     END 
 END mx2_devices 
 END LIBRARY 

@@ -997,7 +997,7 @@ pub fn draw_group(plan: &GroupPlan, devices: &[Mos], routing: &Routing) -> Resul
         Polarity::P => Layer::Nsdm,
     };
     for side in sides.iter().chain(bar_rects.iter()) {
-        for layer in [Layer::Tap, Layer::Li1, Layer::Met1] {
+        for layer in [Layer::Tap, Layer::Li1] {
             shapes.push(Shape { layer, rect: *side });
         }
     }
@@ -1022,27 +1022,24 @@ pub fn draw_group(plan: &GroupPlan, devices: &[Mos], routing: &Routing) -> Resul
         });
     }
 
-    // Contact the ring and its bars sparsely, clear of the corners' contacts, and strap them with mcons.
-    // A contact at every least pitch gave Magic's resistance extraction about 40,000 more pieces on the
-    // supply nets, while the tap itself carries no current but leakage.
+    // Contact the ring and its bars sparsely. Contacts at the least pitch gave Magic's resistance
+    // extraction about 40,000 more pieces on the supply nets, and the taps carry only leakage.
     let edge = rule::TAP_LICON_ENCLOSURE;
-    for (layer, size) in [(Layer::Licon, rule::LICON_SIZE), (Layer::Mcon, rule::MCON_SIZE)] {
-        let square = |x: i64, y: i64| Shape {
-            layer,
-            rect: Rect::new(x, y, x + size, y + size),
-        };
-        for x in column(outer.x0 + edge, outer.x1 - edge, size, RING_CONTACT_PITCH) {
-            shapes.push(square(x, outer.y0 + edge));
-            shapes.push(square(x, inner.y1 + edge));
-        }
-        for y in column(inner.y0 + edge, inner.y1 - edge, size, RING_CONTACT_PITCH) {
-            shapes.push(square(outer.x0 + edge, y));
-            shapes.push(square(inner.x1 + edge, y));
-        }
-        for bar in &bar_rects {
-            for x in column(inner.x0 + edge, inner.x1 - edge, size, RING_CONTACT_PITCH) {
-                shapes.push(square(x, bar.y0 + edge));
-            }
+    let square = |layer: Layer, x: i64, y: i64| Shape {
+        layer,
+        rect: Rect::new(x, y, x + rule::LICON_SIZE, y + rule::LICON_SIZE),
+    };
+    for x in column(outer.x0 + edge, outer.x1 - edge, rule::LICON_SIZE, RING_CONTACT_PITCH) {
+        shapes.push(square(Layer::Licon, x, outer.y0 + edge));
+        shapes.push(square(Layer::Licon, x, inner.y1 + edge));
+    }
+    for y in column(inner.y0 + edge, inner.y1 - edge, rule::LICON_SIZE, RING_CONTACT_PITCH) {
+        shapes.push(square(Layer::Licon, outer.x0 + edge, y));
+        shapes.push(square(Layer::Licon, inner.x1 + edge, y));
+    }
+    for bar in &bar_rects {
+        for x in column(inner.x0 + edge, inner.x1 - edge, rule::LICON_SIZE, RING_CONTACT_PITCH) {
+            shapes.push(square(Layer::Licon, x, bar.y0 + edge));
         }
     }
 
@@ -1052,6 +1049,19 @@ pub fn draw_group(plan: &GroupPlan, devices: &[Mos], routing: &Routing) -> Resul
         Side::Left => outer.x0 + RING_WIDTH / 2,
         Side::Right => outer.x1 - RING_WIDTH / 2,
     };
+
+    // Strap the tie side alone on metal 1, so the ring's metal forms no loop
+    let strap = Rect::new(ring_x - RING_WIDTH / 2, outer.y0, ring_x + RING_WIDTH / 2, outer.y1);
+    shapes.push(Shape {
+        layer: Layer::Met1,
+        rect: strap,
+    });
+    for y in column(outer.y0 + edge, outer.y1 - edge, rule::MCON_SIZE, RING_CONTACT_PITCH / 4) {
+        shapes.push(Shape {
+            layer: Layer::Mcon,
+            rect: Rect::new(strap.x0 + edge, y, strap.x0 + edge + rule::MCON_SIZE, y + rule::MCON_SIZE),
+        });
+    }
     let half = STUB_WIDTH / 2;
     let via_half = rule::VIA1_SIZE / 2;
     let reach = via_half + rule::VIA1_ENCLOSURE_END;

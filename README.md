@@ -2,7 +2,7 @@
 
 suitra sizes and compiles one stage of a 1-bit-per-stage pipeline ADC on SKY130: the MX2 stage of radix 56/29 with digital self-calibration ("A 15-b 1-Msample/s Digitally Self-Calibrated Pipeline ADC", sections II to V), built from g5v0d10v5 devices and MIM capacitors at 3.3 V for a duty-cycled sensor node. You change the design input in `design/mx2_stage.toml` and run suitra again instead of sizing and drawing by hand.
 
-suitra builds its own gm/ID tables of both devices at every corner. The first compiled cell is the capacitor array `mx2_cap_array`. suitra's device generator draws every transistor from its netlist line, and its test cell `mx2_devices` holds the design's least and largest devices and the op-amp's input pair. The comparator `mx2_comparator`, the op-amp `mx2_opamp` and the stage's switches, gating logic and bias are sized from the tables and written as schematics, and the stage `mx2_stage` joins them over the capacitor array, with benches and a comparison of predicted against simulated figures. The layouts of the op-amp, the comparator and the stage, and the calibration model, follow in later releases. `signoff/pending` lists every part and figure that is not there yet.
+suitra builds its own gm/ID tables of both devices at every corner. The first compiled cell is the capacitor array `mx2_cap_array`. suitra's device generator draws every transistor from its netlist line, and its test cell `mx2_devices` holds the design's least and largest devices and the op-amp's input pair. The op-amp `mx2_opamp` is the first transistor cell drawn by it, with its rows, tap rings, MIM blocks and routing, and signoff simulates the op-amp as its RC-extracted layout. The comparator `mx2_comparator` and the stage's switches, gating logic and bias are sized from the tables and written as schematics, and the stage `mx2_stage` joins them with the op-amp over the capacitor array, with benches and a comparison of predicted against simulated figures. The layouts of the comparator and the stage, and the calibration model, follow in later releases. `signoff/pending` lists every part and figure that is not there yet.
 
 ## Set-up and use
 
@@ -27,10 +27,10 @@ Other targets:
 | `make verify` | simulates the sized schematic on its own, without signoff: it runs the opamp_ac bench and an operating point of the sized op-amp at every corner, the comparator's offset bench at every corner and over 30 mismatch samples at tt and its decision bench at every corner, the stage's settle, supply, decision_timing and startup benches at every corner and its residue bench at every corner and over the 30 samples, and prints predicted against simulated figures and each binding row's margin to its limit at its worst run |
 | `make stuck-study` | starts the op-amp core without its clamp, and the op-amp with it, from both rails at every corner |
 | `make settle-study` | runs the settle bench and the same measurement with a second mx2_stage as the load at every corner, and prints them side by side |
-| `make layout` | writes the GDS and LEF of the capacitor array and of the test cell, drawing the transistors from the netlists in build/views/, and prints the area of each drawn cell and the estimate of each cell from its finger and MIM counts |
-| `make check-layout` | checks the dummy ring and the centroids of the capacitor groups in the GDS, and the test cell's tap rings, row-end dummies and matched-pair centroid |
+| `make layout` | writes the GDS and LEF of the capacitor array, the test cell and the op-amp, drawing the transistors from the netlists in build/views/, and prints the area of each drawn cell and the estimate of each cell from its finger and MIM counts |
+| `make check-layout` | checks the dummy ring and the centroids of the capacitor groups in the GDS, and the tap rings, row-end dummies and matched-pair centroids of the op-amp and the test cell |
 | `make update-views` | copies freshly built views over the committed ones in `views/`, which signoff compares with every build |
-| `make doc-images` | renders the layout pictures of the capacitor array and the test cell, the gm/ID curves, the op-amp's Bode plot, the comparator's offset histogram and regeneration waveform, and the stage's settling waveforms of the user guide |
+| `make doc-images` | renders the layout pictures of the capacitor array, the test cell and the op-amp, the gm/ID curves, the op-amp's Bode plot, the comparator's offset histogram and regeneration waveform, and the stage's settling waveforms of the user guide |
 
 While you work on a bench, `suitra bench cap_array --corner tt` runs one bench of `signoff/mx2_stage.toml` on the committed views at one corner of the specification, with the models and cells loaded as signoff loads them. It takes the kit from `$PDK_ROOT`, prints every figure of the log as "name = value" and names its run folder under build/bench/. It fails when ngspice fails or when a figure that a specification row judges is missing or not a number. With `--views DIR` the bench loads the SPICE views of that folder instead of `views/`, for example those of a patched copy in a study.
 
