@@ -118,7 +118,6 @@ rtien aoutn asumn 1e8 noisy=0
 * Hold the operating point to 0.1 mV, because the default tolerance lets the ties sit a millivolt off
 .option reltol=1e-4
 
-
 .control
 set num_threads=1
 set numdgt=7
