@@ -298,10 +298,17 @@ fn run_macro(model: &Macro) -> (Result<BTreeMap<String, Vec<f64>>, String>, Stri
     std::fs::write(&cell, model.netlist()).unwrap();
     let cells = [cell, PathBuf::from(LOADS_VIEW)];
     let expected: Vec<String> = FIGURES.iter().map(|f| f.to_string()).collect();
-    println!("running {DECK} on the macro-model {} ({model:?})", model.name);
+
+    // Run a copy without the deck's KLU line, because KLU stops the transient that finds the ideal
+    // macro-model's operating point (timestep too small); the extracted op-amp needs it for speed
+    let text = std::fs::read_to_string(DECK).unwrap();
+    assert_eq!(text.matches("\n.option klu\n").count(), 1, "the deck must choose KLU once");
+    let deck = dir.join("opamp_ac_sparse.sp");
+    std::fs::write(&deck, text.replace("\n.option klu\n", "\n")).unwrap();
+    println!("running {DECK} with the default solver on the macro-model {} ({model:?})", model.name);
     let result = {
         let _turn = ngspice_turn();
-        bench::run(Path::new(DECK), &tt(), &cells, &dir.join("run"), &expected)
+        bench::run(&deck, &tt(), &cells, &dir.join("run"), &expected)
     };
     let log = std::fs::read_to_string(dir.join("run/run.log")).unwrap_or_default();
     (result, log)
