@@ -35,10 +35,12 @@ xcomparatora aresp aresn vcm mx2_comparator_load
 
 * Give each summing node a DC path to its own output
 * The operating point converges only by ngspice's transient fallback, in which an inductor's
-* current cannot build, so the ties are resistors that settle within its 5000 s run. At 1 Hz they
-* move the feedback factor by about 0.5%, and above 10 Hz by less than 0.1%.
-rdcp aresp asump 1e13
-rdcn aresn asumn 1e13
+* current cannot build, so the ties are resistors of 1 MOhm in the operating point and 1e13 Ohm
+* in the AC analyses. A tie of 1e13 Ohm in the operating point left the extracted op-amp's
+* summing nodes up to 5.9 mV off their outputs. At 1 Hz the AC ties move the feedback factor
+* by about 0.5%, and above 10 Hz by less than 0.1%.
+rdcp aresp asump 1e6 ac=1e13
+rdcn aresn asumn 1e6 ac=1e13
 
 * Unity-gain copy with PHI1 high
 vphi1u uphi1 0 {vdd}
@@ -67,9 +69,7 @@ set num_threads=1
 set numdgt=7
 
 * Read the output common mode of the amplify copy
-* The operating point comes from a transient of 5000 s in 1000 steps, because the ties of the
-* extracted op-amp still sat 2.4 mV to 6.6 mV off their outputs after 1000 s.
-optran 0 0 0 5 5000 0
+optran 0 0 0 1 1000 0
 op
 let out_cm_v = (v(aoutp) + v(aoutn))/2
 let tie_v = abs(v(asump) - v(aresp))

@@ -146,7 +146,7 @@ Every port is a metal 3 pin at the bottom edge, at the end of its net's spine.
 
 ``signoff run signoff/mx2_devices.toml`` judges the cell in drc, lvs, pex, lef and rebuilt, and runs the devices bench on the extracted cell at the specification's three corners. The bench drives every device at 1.0 V of gate and drain voltage, beside the same device in a schematic copy of the cell (mx2_devices_reference), and prints the largest difference of drain current between them. Its row device_current allows 2%, a fifth of the 10% that ``suitra verify`` allows between a predicted and a simulated gm. With every wiring resistor of the extracted netlist set to 1 mOhm (a copy of the extracted netlist run by ``suitra bench devices`` on 2026-12-21) the bench gives 0.0006% at tt, so the figure is the cost of the drawn wiring and contacts, and the devices themselves are drawn to their size.
 
-In the ``signoff run signoff/mx2_devices.toml`` of ``make test`` of 2026-12-21 the cell measured 143.20 um by 20.88 um (2,990 um2), with 233 fF of wiring capacitance, and the largest current difference was 0.77% at tt, 0.59% at ss_hot and 1.04% at ff_cold, each in XNS. XNS carries 15 uA at tt through one source strip, so its contacts and via weigh most.
+In the ``signoff run signoff/mx2_devices.toml`` of the fresh-clone CI of 2026-12-21 on commit 5cf7d8f (6 cores), the cell measured 83.68 um by 57.05 um (4,774 um2), with 291 fF of wiring capacitance, and the largest current difference was 1.03% at tt, 0.90% at ss_hot and 1.19% at ff_cold. The drawing with the groups side by side, contacts at the least pitch along the rings and pins on the tracks measured 143.20 um by 20.88 um (2,990 um2), 233 fF, and 0.77%, 0.59% and 1.04% (``make test`` of 2026-12-21, before the op-amp's layout). The stacked groups, the spines and the tap bars make the larger area. The differences grew by 0.15 to 0.31 points and stay below the row's 2%, and which of the drawing's changes moved them was not studied.
 
 Layout check
 ============

@@ -239,7 +239,7 @@ suitra draws mx2_opamp with its device generator from the flat netlist of the op
 
 The groups are stacked from the bottom edge, where every port is a metal 3 pin, to the capacitors at the top. The lowest group holds the nfets in a p-tap ring: the CMFB switches with the clock inverters and the power-down devices, the loads M3 and M4 on either side of the CMFB diode M11, the second stages M6P and M6N with the nulling devices beside them, and the clamp's long devices in three rows. Above it the input pair sits alone in its TAIL well, interleaved ABBA, and the CMFB pair M9 and M10 in its CTAIL well. The pfet group holds the output sources M7P and M7N in four rows of 14 fingers a side, the tail, CMFB and bias sources with the clamp's detector, and the small pfets in a last row. Every row is centred on the cell's vertical axis, so the loads, second stages, output sources and CMFB switches of the two sides are mirror images. The compensation, sense and refresh capacitors are MIM blocks above the pfet group, each side's blocks the mirror image of the other's, with the sense blocks on the axis. Nets that leave their row run on metal 3 spines over the groups, and the spines of each mirror pair (INP and INN, OUTP and OUTN, X1 and X2, and the plates of each side) lie at mirrored places with equal lengths. The top-plate nets have their spines beside the capacitors.
 
-The capacitors do not sit over the device rows. The spines run on metal 3 over the rows, where a MIM block would need its bottom plate, so the blocks take their own band. This costs about 3,500 um2 of the area.
+The capacitors do not sit over the device rows. The spines run on metal 3 over the rows, where a MIM block would need its bottom plate, so the blocks take their own band above the pfet group. That band, with the metal 2 lines of the bottom plates below it and the metal 4 lines of the top plates above it, is 49.3 um of the cell's 212.6 um height, about 4,900 um2, of which the 70 top plates cover 1,750 um2 (the GDS of ``make`` of 2026-12-21).
 
 ``make check-layout`` checks the cell's tap rings, row-end dummies and the centroids of the input pair ("Device generator", section Layout check). signoff runs three planted faults on it, each a patch in tests/faults/ that ``make layout`` draws in a copy of the project. The layout check must print the failure line given with each fault.
 
@@ -399,7 +399,7 @@ Benches
 
 The opamp_ac bench measures the gain of mx2_opamp and the loop gain of the stage in both phases. It holds two copies of the op-amp, each with its own clocks, capacitors and switches, and PD low. The amplify copy has PHI2 high, the bottom plates of C2 and C3 switched to the outputs and those of C1 to REFP and REFN. Each of its outputs also drives the next stage in its sample phase, 56 units behind that stage's input switches with the far plates held at VCM by its unity-gain switch, and 10 units for the comparator's input (0.53 pF at nominal, against 0.50 to 0.60 pF in the comparator's sizing). The unity-gain copy has PHI1 high, each output switched to its own summing node, and the bottom plates of C1, C2 and C3 switched to VCM. Every switch is a transmission gate of g5v0d10v5 devices with W = 10 um and L = 0.5 um, with the stage's counts: m = 3 for the unity-gain switch, m = 1 for the C3 switches and m = 4 for the others.
 
-The summing nodes of the amplify copy have no DC path, so a 1e13 Ohm resistor ties each to its own output. The operating point converges only by ngspice's transient fallback, in which an inductor's current cannot build, so the bench runs that transient for 5000 s in 1000 steps and then checks that each summing node lies within 2 mV of its output. It solves with a relative tolerance of 1e-4, so that the ties settle inside that guard. On the schematic, with a transient of 1000 s, the largest distance (tie_v) was 165 uV, at ss_hot (``signoff run`` of ``make test`` of 2026-12-21). On the extracted op-amp a transient of 1000 s left the ties 2.4 mV to 6.6 mV off (``signoff run`` of 2026-12-21), and operating points of 5000 s and of 10000 s both left 1.33 mV and 1.38 mV at tt, so the remaining distance is the operating point's and not the transient's (copies of the run's deck that stop after the operating point, 2026-12-21). The guard of 2 mV then keeps little margin, and the section Layout gives each corner's distance. The tie moves the feedback factor by about 0.5% at 1 Hz, the lowest frequency of the sweep, and by less than 1e-8 at the crossovers. An earlier form of the bench tied the summing nodes with 1e15 H inductors, which never carried current in the transient fallback, so the amplify copy's outputs sat 0.35 V apart and its DC gain read 1.3 dB high at ss_hot.
+The summing nodes of the amplify copy have no DC path, so a resistor ties each to its own output. It is 1 MOhm in the operating point and 1e13 Ohm in the AC analyses (ngspice's ``ac`` value of a resistor). The operating point converges only by ngspice's transient fallback, in which an inductor's current cannot build, so the bench runs that transient for 1000 s and then checks that each summing node lies within 2 mV of its output. It solves with a relative tolerance of 1e-4. On the schematic, with ties of 1e13 Ohm in the operating point too, the largest distance (tie_v) was 165 uV, at ss_hot (``signoff run`` of ``make test`` of 2026-12-21). On the extracted op-amp those ties left 1.7 mV at tt, 5.9 mV at ss_hot and 1.9 mV at ff_cold even after a transient of 5000 s (the fresh-clone CI of 2026-12-21 on commit 5cf7d8f), so the operating point takes the ties of 1 MOhm, which leave about 2 uV. The tie moves the feedback factor by about 0.5% at 1 Hz, the lowest frequency of the sweep, and by less than 1e-8 at the crossovers. An earlier form of the bench tied the summing nodes with 1e15 H inductors, which never carried current in the transient fallback, so the amplify copy's outputs sat 0.35 V apart and its DC gain read 1.3 dB high at ss_hot.
 
 Each copy is broken at the op-amp outputs by a series voltage source and a shunt current source on each side, driven antisymmetrically (Tian's method). The run with the voltage source gives Tv = -v(OUTP,OUTN)/v(RESP,RESN), where RESP and RESN are the network side of the break. The run with the current source gives Ti = -i_op/i_net, where i_net is the differential current into the network and i_op = i_net - 2 A is the current that the op-amp delivers beside the injected 2 A. The loop gain is
 

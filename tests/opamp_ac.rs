@@ -409,13 +409,16 @@ fn ties_are_negligible_where_the_deck_measures() {
     let corner = tt();
     let network = Network::new(&corner);
 
-    // Read the DC ties from the deck
+    // Read the ties that the AC analyses see from the deck
     let deck = std::fs::read_to_string(DECK).unwrap();
     let netlist = &deck[..deck.find("\n.control").expect("the deck has a .control block")];
     let ohms: Vec<f64> = netlist
         .lines()
         .filter(|l| l.to_ascii_lowercase().starts_with("rdc"))
-        .map(|l| l.split_whitespace().last().unwrap().parse().unwrap())
+        .map(|l| {
+            let ac = l.split_whitespace().find_map(|w| w.strip_prefix("ac="));
+            ac.expect("a tie gives its AC value").parse().unwrap()
+        })
         .collect();
     println!("ties of the deck: {ohms:?} ohm");
     assert_eq!(ohms.len(), 2, "the deck must hold one tie a side");
