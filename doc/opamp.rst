@@ -241,6 +241,64 @@ The groups are stacked from the bottom edge, where every port is a metal 3 pin, 
 
 The capacitors do not sit over the device rows. The spines run on metal 3 over the rows, where a MIM block would need its bottom plate, so the blocks take their own band above the pfet group. That band, with the metal 2 lines of the bottom plates below it and the metal 4 lines of the top plates above it, is 49.3 um of the cell's 212.6 um height, about 4,900 um2, of which the 70 top plates cover 1,750 um2 (the GDS of ``make`` of 2026-12-21).
 
+The cell measures 98.88 um by 212.57 um (21,019 um2), against the estimate of 12,579 um2 that ``make layout`` prints from its 263 fingers and 70 MIM units, so the estimate reads 1.7 times low. Magic's RC extraction, as signoff runs it, gives the op-amp 313 transistors, the 263 fingers of the schematic and 50 dummies, 70 MIM units, 5,291 resistors and 1,309 capacitors (the fresh-clone CI of 2026-12-21 on commit 28fb474).
+
+.. list-table:: Schematic against extracted layout (schematic: ``signoff sim --schematic`` of 2026-12-21 with the present decks; extracted: ``signoff run`` in the fresh-clone CI of 2026-12-21 on commit 28fb474)
+   :header-rows: 1
+   :widths: 24 13 13 13 13 12 12
+
+   * - Figure
+     - tt schematic
+     - tt extracted
+     - ss_hot schematic
+     - ss_hot extracted
+     - ff_cold schematic
+     - ff_cold extracted
+   * - DC gain (dB)
+     - 88.80
+     - 88.80
+     - 83.66
+     - 83.62
+     - 90.72
+     - 90.77
+   * - unity-gain frequency (MHz)
+     - 40.06
+     - 37.73
+     - 29.74
+     - 28.25
+     - 56.14
+     - 52.42
+   * - phase margin (deg)
+     - 57.45
+     - 55.71
+     - 62.92
+     - 61.19
+     - 54.28
+     - 52.54
+   * - loop crossover, amplify phase (MHz)
+     - 21.41
+     - 20.11
+     - 16.02
+     - 15.17
+     - 29.67
+     - 27.63
+   * - loop phase margin, amplify phase (deg)
+     - 70.98
+     - 69.80
+     - 73.51
+     - 72.38
+     - 69.40
+     - 68.23
+   * - recovery (opamp_start, ns)
+     - 751
+     - 749
+     - 869
+     - 970
+     - 521
+     - 616
+
+The extracted wiring lowers the unity-gain frequency and the loop crossover by 5% to 7% and the margins by 1.1 to 1.7 degrees. The DC gain moves by 0.05 dB at most. The recovery from VDD takes 101 ns longer at ss_hot and 95 ns longer at ff_cold, so the project row opamp_start keeps only 30 ns at ss_hot. The op-amp still meets opamp_dc_gain and opamp_start at the three corners. Note that a copy of the opamp_ac deck that found the operating point by a transient of 5000 s instead of 1000 s read 87.55 dB at ss_hot on the same extracted op-amp, so the DC gain at ss_hot depends by about 4 dB on which operating point the transient settles into. Both readings are far above the specification's 72 dB.
+
 ``make check-layout`` checks the cell's tap rings, row-end dummies and the centroids of the input pair ("Device generator", section Layout check). signoff runs three planted faults on it, each a patch in tests/faults/ that ``make layout`` draws in a copy of the project. The layout check must print the failure line given with each fault.
 
 .. list-table::

@@ -636,6 +636,78 @@ Margins
      - ss_hot
      - 3.23 ns
 
+CI time
+=======
+
+CI must end within 60 minutes on 2 cores. The table gives the core-seconds of every bench's runs in the ``signoff run`` of ``make test``, with the op-amp as its schematic (the fresh-clone CI of 2026-12-21 on commit 41ae671, 8 cores) and as its extracted layout (the fresh-clone CI of 2026-12-21 on commit 28fb474, 6 cores). Each run's time runs from the writing of its deck to the last write of its log, as ``python3 doc/run_times.py`` reads them from a sign-off run's folder, and each run is one ngspice process with one thread.
+
+.. list-table:: Core-seconds of the sign-off runs, schematic op-amp against extracted op-amp
+   :header-rows: 1
+   :widths: 22 30 16 16 16
+
+   * - Bench
+     - Runs
+     - Schematic op-amp
+     - Extracted op-amp
+     - Factor
+   * - opamp_ac
+     - 3 corners
+     - 37
+     - 1,096
+     - 30
+   * - opamp_start
+     - 3 corners (5 us, then 2.4 us)
+     - 47
+     - 430
+     - 9.1
+   * - noise
+     - 3 corners
+     - 34
+     - 1,545
+     - 45
+   * - residue
+     - 30 samples
+     - 1,102
+     - 1,005
+     - 0.91
+   * - decision_timing
+     - 3 corners
+     - 439
+     - 496
+     - 1.13
+   * - startup
+     - 3 corners
+     - 369
+     - 310
+     - 0.84
+   * - comparator
+     - 30 samples
+     - 215
+     - 185
+     - 0.86
+   * - settle
+     - 3 corners
+     - 200
+     - 182
+     - 0.91
+   * - comparator_decision
+     - 3 corners
+     - 110
+     - 91
+     - 0.83
+   * - supply, powerdown, cap_array
+     - 3 corners each
+     - 56
+     - 49
+     - 0.88
+   * - all benches
+     -
+     - 2,609
+     - 5,389
+     - 2.07
+
+The benches of the stage take as long with the extracted op-amp inside the stage's schematic as with its schematic, within the spread of two runs on differently loaded machines. The three benches of the op-amp alone take 9 to 45 times as long, because each of their operating points comes from a transient of the whole extracted op-amp, whose every finger is a device of its own on a resistor mesh. The opamp_start bench was shortened from 5 us to 2.4 us for this, and on the schematic it now takes 6 s to 7 s a corner (``signoff sim --schematic`` of 2026-12-21). opamp_ac and opamp_start solve with KLU, which finds their operating points about five times faster than ngspice's default solver. The noise bench cannot, because ngspice runs no noise analysis with KLU, and its four operating points come from a transient of 3 ms instead of 100 ms.
+
 Calibration
 ===========
 
@@ -648,4 +720,4 @@ The chain bench drives two extracted stages across the major carry of the first.
 Status
 ======
 
-The capacitor array mx2_cap_array exists with its GDS, LEF and SPICE views, its layout check (``suitra check-layout``) and its capacitance bench. The op-amp mx2_opamp exists as a sized schematic with its opamp_ac and opamp_start benches, and its guide is "MX2 op-amp". The comparator mx2_comparator exists as a sized schematic with its offset and decision benches, and its guide is "MX2 comparator". The stage mx2_stage exists as a schematic over the three cells with its switches, gating logic and bias, and with its settle, supply, powerdown, residue, decision_timing, startup and noise benches. Every binding row is met on the schematic at the three corners, and peak_residue and comparator_offset over the 30 samples. The faults delete_c3_tile, halve_tail_width and remove_startup_clamp fail the peak_residue, settling_error and startup rows. Every bench draws its networks and loads from the generated view mx2_loads.spice, and signoff loads that view into every run. ``make test`` compares the sizing's predictions with the figures of its own signoff run, and it simulates only the op-amp's operating point, the comparator's preamplifier and the residue's corners, which signoff does not run. The layouts of the op-amp, the comparator and the stage, and the later blocks, are listed in signoff/pending.
+The capacitor array mx2_cap_array exists with its GDS, LEF and SPICE views, its layout check (``suitra check-layout``) and its capacitance bench. The op-amp mx2_opamp exists as a sized schematic and as a layout drawn by the device generator, clean in DRC, LVS and RC extraction, with its opamp_ac and opamp_start benches run on the extracted layout, and its guide is "MX2 op-amp". Every bench of the stage runs with the extracted op-amp and capacitor array inside the stage's schematic. The comparator mx2_comparator exists as a sized schematic with its offset and decision benches, and its guide is "MX2 comparator". The stage mx2_stage exists as a schematic over the three cells with its switches, gating logic and bias, and with its settle, supply, powerdown, residue, decision_timing, startup and noise benches. Every binding row is met on the schematic at the three corners, and peak_residue and comparator_offset over the 30 samples. The faults delete_c3_tile, halve_tail_width and remove_startup_clamp fail the peak_residue, settling_error and startup rows. Every bench draws its networks and loads from the generated view mx2_loads.spice, and signoff loads that view into every run. ``make test`` compares the sizing's predictions with the figures of its own signoff run, and it simulates only the op-amp's operating point, the comparator's preamplifier and the residue's corners, which signoff does not run. The layouts of the comparator and the stage, and the later blocks, are listed in signoff/pending.
