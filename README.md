@@ -45,7 +45,7 @@ While you work on a bench, `suitra bench cap_array --corner tt` runs one bench o
 | `signoff/` | the sign-off configurations of the stage and of the device generator's test cell, the locked copy of the specification's limits and the pending list |
 | `tests/` | Rust tests, own test inputs (`tests/cases`), planted faults (`tests/faults`) |
 | `study/` | decks and configurations of the design studies that `make stuck-study` and `make settle-study` run outside signoff |
-| `doc/` | the user guide (the stage, the op-amp, the comparator, the capacitor array, the device generator, the gm/ID tables) and the design review table |
+| `doc/` | the user guide (the stage, the op-amp, the comparator, the capacitor array, the device generator, the gm/ID tables), the design review table, the KLayout script that renders the layout pictures, and `run_times.py`, which prints the core-seconds of each bench in a sign-off run's folder |
 
 ## Packages
 
