@@ -708,7 +708,7 @@ CI must end within 60 minutes on 2 cores. The table gives the core-seconds of ev
 
 The benches of the stage take as long with the extracted op-amp inside the stage's schematic as with its schematic, within the spread of two runs on differently loaded machines. The three benches of the op-amp alone take 9 to 45 times as long, because each of their operating points comes from a transient of the whole extracted op-amp, whose every finger is a device of its own on a resistor mesh. The opamp_start bench was shortened from 5 us to 2.4 us for this, and on the schematic it now takes 6 s to 7 s a corner (``signoff sim --schematic`` of 2026-12-21). opamp_ac and opamp_start solve with KLU, which finds their operating points about five times faster than ngspice's default solver. The noise bench cannot, because ngspice runs no noise analysis with KLU, and its four operating points come from a transient of 3 ms instead of 100 ms.
 
-With the extracted op-amp, ``make test`` took 2,736 s on 6 cores (taskset -c 2-7) with 9,801 s of user time, and the whole CI 45:40 (the fresh-clone CI of 2026-12-21 on commit 3574d5d, while another CI ran on the other two cores). With the schematic op-amp it took 1,875 s on 8 cores with 5,685 s of user time (commit 41ae671). The faults took 1,231 s and the specification's benches 1,041 s of that run. On 2 cores the user time alone gives about 82 minutes, so the CI no longer fits its 60 minutes there. The op-amp's three benches are the cause, about 3,070 core-seconds of the specification's runs and about 430 more in the clamp fault's opamp_start runs, and the stage's own extraction will add to every stage bench. The stage layout therefore needs shorter forms of these three benches before it is extracted.
+With the extracted op-amp, ``make test`` took 2,736 s on 6 cores (taskset -c 2-7) with 9,801 s of user time, and the whole CI 45:40 (the fresh-clone CI of 2026-12-21 on commit 3574d5d, while two other CI runs shared the other two cores). With the schematic op-amp it took 1,875 s on 8 cores with 5,685 s of user time (commit 41ae671). The faults took 1,231 s and the specification's benches 1,041 s of that run. On 2 cores the user time alone gives about 82 minutes, so the CI no longer fits its 60 minutes there. The op-amp's three benches are the cause, about 3,070 core-seconds of the specification's runs and about 430 more in the clamp fault's opamp_start runs, and the stage's own extraction will add to every stage bench. The stage layout therefore needs shorter forms of these three benches before it is extracted.
 
 Calibration
 ===========
