@@ -241,7 +241,7 @@ The groups are stacked from the bottom edge, where every port is a metal 3 pin, 
 
 The capacitors do not sit over the device rows. The spines run on metal 3 over the rows, where a MIM block would need its bottom plate, so the blocks take their own band above the pfet group. That band, with the metal 2 lines of the bottom plates below it and the metal 4 lines of the top plates above it, is 49.3 um of the cell's 212.6 um height, about 4,900 um2, of which the 70 top plates cover 1,750 um2 (the GDS of ``make`` of 2026-12-21).
 
-The cell measures 98.88 um by 212.57 um (21,019 um2), against the estimate of 12,579 um2 that ``make layout`` prints from its 263 fingers and 70 MIM units, so the estimate reads 1.7 times low. Magic's RC extraction, as signoff runs it, gives the op-amp 313 transistors, the 263 fingers of the schematic and 50 dummies, 70 MIM units, 5,291 resistors and 1,309 capacitors (the fresh-clone CI of 2026-12-21 on commit 28fb474).
+The cell measures 98.88 um by 212.57 um (21,019 um2), against the estimate of 12,579 um2 that ``make layout`` prints from its 263 fingers and 70 MIM units, so the estimate reads 1.7 times low. Magic's RC extraction, as signoff runs it, gives the op-amp 313 transistors, the 263 fingers of the schematic and 50 dummies, 70 MIM units, 5,291 resistors and 1,309 capacitors, with 2,226 fF of wiring capacitance (signoff's mx2_opamp.wiring_fF in the fresh-clone CIs of 2026-12-21 on commits 28fb474 and 3574d5d, which gave the same figures).
 
 .. list-table:: Schematic against extracted layout (schematic: ``signoff sim --schematic`` of 2026-12-21 with the present decks; extracted: ``signoff run`` in the fresh-clone CI of 2026-12-21 on commit 28fb474)
    :header-rows: 1
