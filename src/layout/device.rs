@@ -66,6 +66,20 @@ fn at_least(device: &str, what: &str, value: i64, least: i64, rule_text: &str) -
     Ok(())
 }
 
+/// Parameters of an instance line, each given once, keyed in lower case
+fn parameters<'a>(device: &str, words: &[&'a str]) -> Result<BTreeMap<String, &'a str>, String> {
+    let mut params: BTreeMap<String, &str> = BTreeMap::new();
+    for word in words {
+        let (key, value) = word
+            .split_once('=')
+            .ok_or_else(|| format!("{device}: `{word}` is not a parameter"))?;
+        if params.insert(key.to_ascii_lowercase(), value).is_some() {
+            return Err(format!("{device}: {key} is given twice"));
+        }
+    }
+    Ok(params)
+}
+
 impl Mos {
     /// Read one instance line such as `XM1 D G S B sky130_fd_pr__pfet_g5v0d10v5 L=1 W=10.075 nf=1 mult=14 m=14`
     pub fn parse(line: &str) -> Result<Mos, String> {
@@ -80,15 +94,7 @@ impl Mos {
         };
 
         // Read the parameters, each once
-        let mut params: BTreeMap<String, &str> = BTreeMap::new();
-        for word in &words[6..] {
-            let (key, value) = word
-                .split_once('=')
-                .ok_or_else(|| format!("{}: `{word}` is not a parameter", words[0]))?;
-            if params.insert(key.to_ascii_lowercase(), value).is_some() {
-                return Err(format!("{}: {key} is given twice", words[0]));
-            }
-        }
+        let params = parameters(words[0], &words[6..])?;
         let get = |key: &str| {
             params
                 .get(key)
@@ -147,19 +153,7 @@ impl Mos {
 
 /// Ports and transistors of one subcircuit of a netlist, continuation lines joined
 pub fn parse_subckt(text: &str, cell: &str) -> Result<(Vec<String>, Vec<Mos>), String> {
-    let mut lines: Vec<String> = Vec::new();
-    for raw in text.lines() {
-        let line = raw.trim();
-        if let Some(rest) = line.strip_prefix('+') {
-            let last = lines
-                .last_mut()
-                .ok_or_else(|| format!("{cell}: a continuation line opens the netlist"))?;
-            last.push(' ');
-            last.push_str(rest.trim());
-        } else if !line.is_empty() && !line.starts_with('*') {
-            lines.push(line.to_string());
-        }
-    }
+    let lines = joined_lines(text).map_err(|e| format!("{cell}: {e}"))?;
     let start = lines
         .iter()
         .position(|l| {
@@ -1289,15 +1283,7 @@ impl Mim {
         if words.len() < 4 || !words[0].starts_with(['X', 'x']) || words[3] != "sky130_fd_pr__cap_mim_m3_1" {
             return Err(format!("`{line}` is not a MIM instance"));
         }
-        let mut params: BTreeMap<String, &str> = BTreeMap::new();
-        for word in &words[4..] {
-            let (key, value) = word
-                .split_once('=')
-                .ok_or_else(|| format!("{}: `{word}` is not a parameter", words[0]))?;
-            if params.insert(key.to_ascii_lowercase(), value).is_some() {
-                return Err(format!("{}: {key} is given twice", words[0]));
-            }
-        }
+        let params = parameters(words[0], &words[4..])?;
         let get = |key: &str| {
             params
                 .get(key)
