@@ -125,7 +125,7 @@ set numdgt=7
 * Find every operating point by a 3 ms transient
 * Newton iteration fails on the op-amp copies at tt and ff_cold, and the transient settles
 * the 0.3 ms ties of the amplify copy in ten of their time constants. Each of the four operating
-* points of the run costs about 3 minutes on the extracted op-amp with a transient of 100 ms.
+* points of the run took about 7 minutes on the extracted op-amp with a transient of 100 ms.
 optran 0 0 0 10u 3m 0
 
 * Read the temperature and the operating points
