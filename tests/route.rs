@@ -268,3 +268,43 @@ fn the_op_amp_is_drawn_whole_with_mirrored_spines_and_passes_the_layout_check() 
     println!("{}", report.text());
     assert!(report.passed());
 }
+
+#[test]
+fn mim_blocks_must_place_every_capacitor_once_as_fitting_mirror_pairs() {
+    let text = format!(
+        ".subckt cell A B C D VSS\n\
+         XM A A VSS VSS {NFET} L=0.5 W=2 m=1\n\
+         XCL A B sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4\n\
+         XCR C D sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=4 m=4\n\
+         XCO C D sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=3 m=3\n\
+         .ends\n"
+    );
+    let group = GroupPlan {
+        body: "VSS".into(),
+        rows: vec![vec![RowPlan::Chain(vec!["XM".into()])]],
+    };
+    let plan = |pairs: Vec<(&str, &str, usize, usize)>| CellPlan {
+        bands: vec![Band::one(group.clone())],
+        mims: pairs
+            .into_iter()
+            .map(|(left, right, columns, rows)| route::MimPair {
+                left: left.into(),
+                right: right.into(),
+                columns,
+                rows,
+            })
+            .collect(),
+        mirror: Vec::new(),
+    };
+    for (pairs, expected) in [
+        (vec![("XCL", "XCR", 2, 2)], "XCO is in no MIM block"),
+        (vec![("XCL", "XCR", 2, 2), ("XCL", "XCO", 2, 2)], "differ in size or units"),
+        (vec![("XCL", "XCR", 3, 1), ("XCO", "XCO", 3, 1)], "more than its 3 by 1 block"),
+        (vec![("XCL", "XCR", 2, 2), ("XCO", "XCX", 2, 2)], "does not hold"),
+        (vec![("XCL", "XCR", 2, 2), ("XCR", "XCL", 2, 2), ("XCO", "XCO", 3, 1)], "placed 2 times"),
+    ] {
+        let error = route::draw_cell(&text, "cell", &plan(pairs)).unwrap_err();
+        println!("refused: {error}");
+        assert!(error.contains(expected), "{error}");
+    }
+}
