@@ -237,7 +237,7 @@ suitra draws mx2_opamp with its device generator from the flat netlist of the op
 .. image:: images/mx2_opamp.png
    :alt: Layout of mx2_opamp
 
-The groups are stacked from the bottom edge, where every port is a metal 3 pin, to the capacitors at the top. The lowest group holds the nfets in a p-tap ring: the CMFB switches with the clock inverters and the power-down devices, the loads M3 and M4 on either side of the CMFB diode M11, the second stages M6P and M6N with the nulling devices beside them, and the clamp's long devices in three rows. Above it the input pair sits alone in its TAIL well, interleaved ABBA, and the CMFB pair M9 and M10 in its CTAIL well. The pfet group holds the output sources M7P and M7N in four rows of 14 fingers a side, the tail, CMFB and bias sources with the clamp's detector, and the small pfets in a last row. Every row is centred on the cell's vertical axis, so the loads, second stages, output sources and CMFB switches of the two sides are mirror images. The compensation, sense and refresh capacitors are MIM blocks above the pfet group, each side's blocks the mirror image of the other's, with the sense blocks on the axis. Nets that leave their row run on metal 3 spines over the groups, and the spines of each mirror pair (INP and INN, OUTP and OUTN, X1 and X2, and the plates of each side) lie at mirrored places with equal lengths. The top-plate nets have their spines beside the capacitors.
+The groups are stacked from the bottom edge, where every port is a metal 3 pin, to the capacitors at the top. The lowest group holds the nfets in a p-tap ring: the CMFB switches with the clock inverters and the power-down devices, the loads M3 and M4 on either side of the CMFB diode M11, the second stages M6P and M6N with the nulling devices beside them, and the clamp's long devices in three rows. Above it the input pair sits alone in its TAIL well, interleaved ABBA, and the CMFB pair M9 and M10 in its CTAIL well. The pfet group holds the output sources M7P and M7N in four rows of 14 fingers a side, the tail, CMFB and bias sources with the clamp's detector, and the small pfets in a last row. Every row is centred on the cell's vertical axis, so the loads, second stages, output sources and CMFB switches of the two sides are mirror images. The compensation, sense and refresh capacitors are MIM blocks above the pfet group, each side's blocks the mirror image of the other's, with the sense blocks on the axis. Nets that leave their row run on metal 3 spines over the groups, and the spines of each mirror pair (INP and INN, OUTP and OUTN, X1 and X2, and the plates of each side) lie at mirrored places with equal lengths. Their neighbours differ: INP's spine runs beside PHI2's and INN's beside VCM's, so the extraction couples INP alone to PHI2 ("MX2 stage", section Residue at the carry). The top-plate nets have their spines beside the capacitors.
 
 The capacitors do not sit over the device rows. The spines run on metal 3 over the rows, where a MIM block would need its bottom plate, so the blocks take their own band above the pfet group. That band, with the metal 2 lines of the bottom plates below it and the metal 4 lines of the top plates above it, is 49.3 um of the cell's 212.6 um height, about 4,900 um2, of which the 70 top plates cover 1,750 um2 (the GDS of ``make`` of 2026-12-21).
 

@@ -317,7 +317,7 @@ Note that at ss_hot the real second stage reads 0.221 mV against the bench's 0.0
 The drift of the held value
 ---------------------------
 
-The held value is not only the settled residue. While PHI2 is held, the CMFB is not refreshed, and the output common mode creeps up through the clamp's continuous sense path. The differential output follows, and the held value drifts by the figures of drift_mv. The drift is positive on both branches at every corner, so it reads on the safe side. Extrapolated linearly from 90 ns to 500 ns after PHI2 rises, it makes up about 0.08 mV of the tt error of 0.110 mV.
+The held value is not only the settled residue. While PHI2 is held, the CMFB is not refreshed, and the output common mode creeps up through the clamp's continuous sense path. The differential output follows, and the held value drifts by the figures of drift_mv. The drift is positive on both branches at every corner, so it reads on the safe side. Extrapolated linearly from 90 ns to 500 ns after PHI2 rises, it makes up about 0.08 mV of the tt error of 0.110 mV. With the drawn array inside, the differential output follows the common mode several times more, because the array's summing nodes carry unequal parasitics ("Capacitor array", section Sign-off and extracted figures), and the drift then takes the bench's figure past the limit at tt.
 
 The ring of the CMFB loop
 -------------------------
@@ -442,6 +442,8 @@ The next stage's input network loads each output as in the settle bench (mx2_nex
      - -1.62 to +1.37
      -
      -
+
+These figures are from the op-amp's schematic. With the drawn op-amp inside, both carry residues shift the same way, because its INP spine runs beside the PHI2 spine while INN runs beside VCM, and the row fails at ff_cold without mismatch.
 
 The worst sample (seed 21) leaves 0.0101 Vref (10.1 mV) to the specification's 0.98 Vref. The stage's trip point scatters with a sigma of 0.76 mV over the samples, near the comparator's own 0.78 mV. signoff runs the residue over the samples alone, because the row has samples, so the comparison in ``make test`` runs the three corners itself.
 
@@ -641,7 +643,7 @@ CI time
 
 CI must end within 60 minutes on 2 cores. The table gives the core-seconds of every bench's runs in the ``signoff run`` of ``make test``, with the op-amp as its schematic (the fresh-clone CI of 2026-12-21 on commit 41ae671, 8 cores) and as its extracted layout (the fresh-clone CI of 2026-12-21 on commit 28fb474, 6 cores). Each run's time runs from the writing of its deck to the last write of its log, as ``python3 doc/run_times.py`` reads them from a sign-off run's folder, and each run is one ngspice process with one thread.
 
-.. list-table:: Core-seconds of the sign-off runs, schematic op-amp against extracted op-amp
+.. list-table:: Core-seconds of the sign-off runs, schematic op-amp against extracted op-amp (the stage's benches held the schematics of its cells in both runs, so only the op-amp's own benches ran on its extracted netlist)
    :header-rows: 1
    :widths: 22 30 16 16 16
 
@@ -706,7 +708,7 @@ CI must end within 60 minutes on 2 cores. The table gives the core-seconds of ev
      - 5,389
      - 2.07
 
-The benches of the stage take as long with the extracted op-amp inside the stage's schematic as with its schematic, within the spread of two runs on differently loaded machines. The three benches of the op-amp alone take 9 to 45 times as long, because each of their operating points comes from a transient of the whole extracted op-amp, whose every finger is a device of its own on a resistor mesh. The opamp_start bench was shortened from 5 us to 2.4 us for this, and on the schematic it now takes 6 s to 7 s a corner (``signoff sim --schematic`` of 2026-12-21). opamp_ac and opamp_start solve with KLU, which finds their operating points about five times faster than ngspice's default solver. The noise bench cannot, because ngspice runs no noise analysis with KLU, and its four operating points come from a transient of 3 ms instead of 100 ms.
+The stage's benches held the schematics of its cells in both runs, so only the op-amp's own benches ran on its extracted netlist. The three benches of the op-amp alone take 9 to 45 times as long, because each of their operating points comes from a transient of the whole extracted op-amp, whose every finger is a device of its own on a resistor mesh. The opamp_start bench was shortened from 5 us to 2.4 us for this, and on the schematic it now takes 6 s to 7 s a corner (``signoff sim --schematic`` of 2026-12-21). opamp_ac and opamp_start solve with KLU, which finds their operating points about five times faster than ngspice's default solver. The noise bench cannot, because ngspice runs no noise analysis with KLU, and its four operating points come from a transient of 3 ms instead of 100 ms.
 
 With the extracted op-amp, ``make test`` took 2,736 s on 6 cores (taskset -c 2-7) with 9,801 s of user time, and the whole CI 45:40 (the fresh-clone CI of 2026-12-21 on commit 3574d5d, while two other CI runs shared the other two cores). With the schematic op-amp it took 1,875 s on 8 cores with 5,685 s of user time (commit 41ae671). The faults took 1,231 s and the specification's benches 1,041 s of that run. On 2 cores the user time alone gives about 82 minutes, so the CI no longer fits its 60 minutes there. The op-amp's three benches are the cause, about 3,070 core-seconds of the specification's runs and about 430 more in the clamp fault's opamp_start runs, and the stage's own extraction will add to every stage bench. The stage layout therefore needs shorter forms of these three benches before it is extracted.
 
@@ -722,4 +724,4 @@ The chain bench drives two extracted stages across the major carry of the first.
 Status
 ======
 
-The capacitor array mx2_cap_array exists with its GDS, LEF and SPICE views, its layout check (``suitra check-layout``) and its capacitance bench. The op-amp mx2_opamp exists as a sized schematic and as a layout drawn by the device generator, clean in DRC, LVS and RC extraction, with its opamp_ac and opamp_start benches run on the extracted layout, and its guide is "MX2 op-amp". Every bench of the stage runs with the extracted op-amp and capacitor array inside the stage's schematic. The comparator mx2_comparator exists as a sized schematic with its offset and decision benches, and its guide is "MX2 comparator". The stage mx2_stage exists as a schematic over the three cells with its switches, gating logic and bias, and with its settle, supply, powerdown, residue, decision_timing, startup and noise benches. Every binding row is met on the schematic at the three corners, and peak_residue and comparator_offset over the 30 samples. The faults delete_c3_tile, halve_tail_width and remove_startup_clamp fail the peak_residue, settling_error and startup rows. Every bench draws its networks and loads from the generated view mx2_loads.spice, and signoff loads that view into every run. ``make test`` compares the sizing's predictions with the figures of its own signoff run, and it simulates only the op-amp's operating point, the comparator's preamplifier and the residue's corners, which signoff does not run. The layouts of the comparator and the stage, and the later blocks, are listed in signoff/pending.
+The capacitor array mx2_cap_array exists with its GDS, LEF and SPICE views, its layout check (``suitra check-layout``) and its capacitance bench. The op-amp mx2_opamp exists as a sized schematic and as a layout drawn by the device generator, clean in DRC, LVS and RC extraction, with its opamp_ac and opamp_start benches run on the extracted layout, and its guide is "MX2 op-amp". Every bench of the stage runs on the stage's schematic with the schematics of its cells. With the drawn op-amp inside, the peak_residue row fails at ff_cold, and with the drawn array inside, the settle bench fails at tt. The comparator mx2_comparator exists as a sized schematic with its offset and decision benches, and its guide is "MX2 comparator". The stage mx2_stage exists as a schematic over the three cells with its switches, gating logic and bias, and with its settle, supply, powerdown, residue, decision_timing, startup and noise benches. Every binding row is met on the schematic at the three corners, and peak_residue and comparator_offset over the 30 samples. The faults delete_c3_tile, halve_tail_width and remove_startup_clamp fail the peak_residue, settling_error and startup rows. Every bench draws its networks and loads from the generated view mx2_loads.spice, and signoff loads that view into every run. ``make test`` compares the sizing's predictions with the figures of its own signoff run, and it simulates only the op-amp's operating point, the comparator's preamplifier and the residue's corners, which signoff does not run. The layouts of the comparator and the stage, and the later blocks, are listed in signoff/pending.
